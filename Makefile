@@ -1,0 +1,37 @@
+# bierate build and checks
+
+PYTHON ?= python3
+CORNER ?= tt
+SPICEINIT := build/spiceinit/.spiceinit
+
+.PHONY: all channel plots spiceinit test lane signoff clean
+
+all: channel spiceinit
+
+# Regenerate the channel netlist
+channel:
+	$(PYTHON) channel/make_channel.py channel/channel.sp
+
+# Start-up file for ngspice runs outside signoff
+spiceinit: $(SPICEINIT)
+
+$(SPICEINIT):
+	mkdir -p $(dir $@)
+	printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n' > $@
+	for f in $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi; do echo "osdi $$f" >> $@; done
+
+plots:
+	$(PYTHON) channel/plot_loss.py doc/channel_loss.png
+
+test: all
+	SPICE_USERINIT_DIR=$(abspath $(dir $(SPICEINIT))) $(PYTHON) -m pytest -q tests
+
+# One lane run at one corner
+lane:
+	signoff sim signoff/bierate.toml lane --corner $(CORNER)
+
+signoff: all
+	signoff run signoff/bierate.toml
+
+clean:
+	rm -rf build

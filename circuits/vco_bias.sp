@@ -1,0 +1,38 @@
+* Ring oscillator bias
+
+.subckt vco_bias VCTL BAND2 BAND1 BAND0 ISIG ICC IREF ITAIL VCC VDD VSS IBIAS
+
+* BAND2..0 are not used here. The replica in vco_ring scales ITAIL with the
+* band, and the split below scales with it.
+
+* bias input, kit-computed junction areas (as/ad/ps/pd left at 0)
+XMBD IBIAS IBIAS VSS VSS sg13_hv_nmos w=4u l=1u ng=1 m=1
+XMBR PREF IBIAS VSS VSS sg13_hv_nmos w=4u l=1u ng=1 m=1
+
+* reference current for the ring replica amplifier
+XMPR PREF PREF VCC VCC sg13_hv_pmos w=4u l=1u ng=1 m=2
+XMPI IREF PREF VCC VCC sg13_hv_pmos w=4u l=1u ng=1 m=1
+
+* control reference, half of VDD
+XRV1 VDD VREF VSS rppd w=1u l=40u b=0
+XRV2 VREF VSS VSS rppd w=1u l=40u b=0
+
+* Tail current from the ring replica, split in twentieths: 11 always to the
+* signal pairs and nine steered between them and the cross-coupled pairs.
+* The cross-coupled pairs never get more than 9/11 of the signal pairs'
+* current, so the ring can't latch at any VCTL.
+XMTD ITAIL ITAIL VCC VCC sg13_hv_pmos w=1u l=1u ng=1 m=20
+XMTS ISIG ITAIL VCC VCC sg13_hv_pmos w=1u l=1u ng=1 m=11
+XMTP STEER ITAIL VCC VCC sg13_hv_pmos w=1u l=1u ng=1 m=9
+
+* Keep about 1% on the cross-coupled pairs, so their emitters never float
+* when the pair is fully steered (VCTL near VDD).
+XMTB ICC ITAIL VCC VCC sg13_hv_pmos w=1u l=4u ng=1 m=1
+
+* Steering pair. Each PMOS has its well tied to its source, which removes
+* the body effect so the pair is fully steered just outside 0.35 to 0.85 V.
+XRSC STEER SC VSS rppd w=1u l=1u b=0
+XRSR STEER SR VSS rppd w=1u l=1u b=0
+XMSC ICC VCTL SC SC sg13_hv_pmos w=40u l=0.5u ng=1 m=1
+XMSR ISIG VREF SR SR sg13_hv_pmos w=40u l=0.5u ng=1 m=1
+.ends

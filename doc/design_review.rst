@@ -1,0 +1,104 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it and were given only the
+requirements and the plan. They worked cases by hand from the kit's model cards, with no simulation.
+A second reading of the plan added five cases (R1 to R5 below). The table keeps each failing case, its
+severity, the fix taken and the run that covers it. "Open" means that the part that will cover the case
+is not built yet, and the case stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - One CK/2 clocked both demultiplexers, so the odd one sampled inside a latch's setup and hold window.
+     - Serious
+     - ``div_cml2`` gives CK2I (slave) and CK2Q (master). The even demultiplexer takes CK2I and the odd
+       one CK2Q. The CMOS shift edge lies in the common valid window of the four streams.
+     - ``des`` bench (setup and hold at the shift and parallel-load edges), PRBS rows of the ``lane`` bench.
+   * - 2
+     - The bench's coupling capacitors stored the first bit, which offset the pads for the whole run.
+     - Serious
+     - The bench transmitter sits at its differential mean for the operating point.
+     - ``lane`` bench prints ``pad_mean_mv``, the mean differential pad voltage over the counted bits.
+   * - 3
+     - An hv PMOS band switch was too slow for the top band and moved 30% over corners.
+     - Serious
+     - lv PMOS switches of 0.13 um at the output node, gated between VCC and VCCL, with a replica switch in
+       the tail bias.
+     - ``ring`` bench, ``band_r540_margin`` at every corner.
+   * - 4
+     - A resistive divider left the pump's steering pairs partly on, which moved the lock point by up to 47 ps.
+     - Serious
+     - ``cp_hogge`` steers with npn pairs at full CML swing through emitter followers. ``cml2cmos`` takes the
+       full swing.
+     - Open: the ``pdcp`` bench (``phase_offset``, ``phase_offset_corners``).
+   * - 5
+     - The NMOS steering pair in ``vco_bias`` had no headroom with its gates at 0.35 to 0.85 V.
+     - Serious
+     - A degenerated hv PMOS pair on VCC against a 0.6 V reference, with its drains into NMOS mirrors.
+     - ``ring`` bench, ``osc_min_amp_mv`` over VCTL from 0 to VDD.
+   * - 6
+     - The lane could not absorb an error in the VCTL preset.
+     - Serious
+     - The preset is searched on the lane's own clock path and loads, to 100 ppm.
+     - ``lane`` bench prints ``preset_error_ppm``.
+   * - 7
+     - The crossing to CMOS assumed that clock and data delays track.
+     - Minor
+     - The shift edge is placed in the common valid window, and the parallel-load budget counts the
+       divider's clock-to-output and the WCLK buffers.
+     - ``des`` bench at ss_hot and ff_cold.
+   * - 8
+     - The CI time left out the phase-offset searches.
+     - Minor
+     - One transient with a slow phase ramp for each phase-offset run.
+     - Open: the ``pdcp`` bench.
+   * - 9
+     - The first CTLE stage exceeded the HBT model's Vce limit at ff_cold.
+     - Minor
+     - VTERM = VCC - 0.55 V.
+     - ``ctle`` bench (``vce_max_v``, ``vbc_max_v``).
+   * - 10
+     - One filter zero served both loop bandwidths, so the 1.62 Gb/s loop peaks by about 2 dB.
+     - Minor
+     - Stated in the datasheet. No row limits peaking.
+     - Open: the lane model, which will print peaking beside each jitter transfer bandwidth.
+   * - 11
+     - The PRBS error count could tear across clock domains.
+     - Minor
+     - A snapshot under a request and acknowledge handshake.
+     - Open: the logic bench.
+   * - R1
+     - A capacitor-coupled data crossing sized for 8 equal bits loses a run of PRBS31, whose streams hold
+       runs of up to 31 equal bits.
+     - Serious
+     - The four data crossings in ``cml2cmos`` are DC-coupled. Only the clock could be capacitor-coupled.
+     - ``des`` bench (31 equal bits then one opposite bit through the crossing).
+   * - R2
+     - The jitter tolerance rows leave out duty error and mismatch offset, so they pass when the lane misses.
+     - Serious
+     - The model will carry clock duty, and the tolerance runs will apply 10 ps of offset and 3% of duty
+       error in the worst combination of signs.
+     - Open: the lane model.
+   * - R3
+     - Thin-oxide NMOS sinks in single-level stages and emitter followers see 1.5 to 1.75 V.
+     - Serious
+     - hv NMOS sinks wherever the drain can exceed 1.26 V. lv sinks stay only in two-level stacks.
+     - The block benches print the largest lv drain voltage at 2.625 V.
+   * - R4
+     - DES and RCLK timing against wclk at the logic boundary was undefined.
+     - Serious
+     - The logic will capture DES on the falling edge of wclk and give the wclk to rclk transfer half a cycle.
+     - Open: the logic and its flow constraints.
+   * - R5
+     - No restart was defined after a rate or band write, and the reset that leaves FAIL cleared them.
+     - Serious
+     - Any write to rate or band override restarts the sequence at reset with the registers kept.
+     - Open: the logic bench, with cases from Track and from FAIL.
