@@ -10,7 +10,7 @@ all: channel spiceinit
 
 # Regenerate the channel netlist
 channel:
-	$(PYTHON) channel/make_channel.py channel/channel.sp
+	$(PYTHON) channel/make_channel.py --output channel/channel.sp
 
 # Start-up file for ngspice runs outside signoff
 spiceinit: $(SPICEINIT)
@@ -20,8 +20,8 @@ $(SPICEINIT):
 	printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n' > $@
 	for f in $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi; do echo "osdi $$f" >> $@; done
 
-plots:
-	$(PYTHON) channel/plot_loss.py doc/channel_loss.png
+plots: spiceinit
+	SPICE_USERINIT_DIR=$(abspath $(dir $(SPICEINIT))) $(PYTHON) channel/plot_loss.py --output doc/channel_loss.png
 
 test: all
 	SPICE_USERINIT_DIR=$(abspath $(dir $(SPICEINIT))) $(PYTHON) -m pytest -q tests

@@ -6,6 +6,8 @@ VSN sourcen 0 dc 0 ac 0.5 180
 RSP sourcep inp 50
 RSN sourcen inn 50
 
+* channel model
+.include channel/channel.sp
 XCHANNEL inp inn outp outn channel
 
 * receiver load, 50 ohm a side

@@ -104,6 +104,11 @@ VODN odn_src vcc pwl(0.0p 0 744.3p 0 774.3p -0.25 1114.6p -0.25 1144.6p 0 1855.4
 + -0.25 40033.5p 0 40373.9p 0 40403.9p -0.25 40744.3p -0.25 40774.3p 0 41485.0p 0 41515.0p -0.25)
 RODN odn_src odn 200
 
+* blocks above the listed cells
+.include circuits/demux_cml.sp
+.include circuits/des_1to5.sp
+.include circuits/div_cmos.sp
+
 * demultiplexers
 XDMI evp evn ck2ip ck2in qeap qean qebp qebn ib1 vcc_dmx 0 demux_cml
 XDMQ odp odn ck2qp ck2qn qoap qoan qobp qobn ib2 vcc_dmx 0 demux_cml

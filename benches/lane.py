@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 # Lane bench
 
-import math
+import json
 import os
 import resource
 import subprocess
@@ -9,13 +9,11 @@ import sys
 import time
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 
 from lanelib import bits as bitlib  # noqa: E402
-from lanelib import clock, energy, eye, waveform  # noqa: E402
+from lanelib import align, clock, energy, eye, waveform  # noqa: E402
 from lanelib.prbs import prbs7  # noqa: E402
 from lanelib.transmitter import transmitter_lines  # noqa: E402
 from lanelib.waveform import MeasurementError  # noqa: E402
@@ -124,11 +122,6 @@ def ring_run(env, folder, index, vctl, bits, tx_start, stop):
     return waveform.read_wrdata(folder / f"{name}.txt", ["v(ckp)", "v(ckn)", "v(dp)", "v(dn)"])
 
 
-def circular_mean(phases, period):
-    angles = 2 * math.pi * np.asarray(phases) / period
-    return (math.atan2(np.mean(np.sin(angles)), np.mean(np.cos(angles))) / (2 * math.pi) * period) % period
-
-
 def search_preset(env, folder, bits, tx_start, stop, window):
     """Secant search of VCTL for the ring at half the bit rate."""
     points = []
@@ -151,17 +144,9 @@ def search_preset(env, folder, bits, tx_start, stop, window):
 
 
 def alignment_delay(data, window):
-    """Delay that puts the data's crossings midway between clock edges at the detector."""
-    t = data["time"]
-    ck = data["v(ckp)"] - data["v(ckn)"]
-    dd = data["v(dp)"] - data["v(dn)"]
-    edges = waveform.crossings(t, ck, 0.0, "both", *window)
-    transitions = waveform.crossings(t, dd, 0.0, "both", *window)
-    if edges.size < 8 or transitions.size < 6:
-        raise MeasurementError(f"too few clock edges ({edges.size}) or data crossings ({transitions.size}) to align")
-    clock_phase = circular_mean(edges % UI, UI)
-    data_phase = circular_mean(transitions % UI, UI)
-    return (clock_phase + UI / 2 - data_phase) % UI
+    """Transmitter delay that puts the data crossings midway between clock edges at the detector."""
+    return align.alignment_delay(data["time"], data["v(ckp)"] - data["v(ckn)"], data["v(dp)"] - data["v(dn)"],
+                                 UI, *window)
 
 
 def main_run(env, folder, vctl, bits, tx_start, stop):
@@ -188,7 +173,7 @@ def measure(data, bits, tx_start, vdd, vcc, preset_error):
 
     # Eye at the detector input
     dd = data["v(dp)"] - data["v(dn)"]
-    delay = detector_delay(t, dd, tx_start)
+    delay = align.whole_bit_delay(t, dd, UI, tx_start)
     window = (count_start + delay, count_stop + delay)
     width = eye.eye_width_ui(t, dd, UI, tx_start + delay, *window)
     height = eye.eye_height_mv(t, dd, UI, tx_start + delay, bits, *window)
@@ -204,7 +189,7 @@ def measure(data, bits, tx_start, vdd, vcc, preset_error):
     pads = data["v(padp)"] - data["v(padn)"]
     pad_mean = energy.window_mean(t, pads, *window)
 
-    return {
+    return window, {
         "errors": result.errors,
         "bits": result.bits,
         "eye_width_ui": width,
@@ -217,14 +202,6 @@ def measure(data, bits, tx_start, vdd, vcc, preset_error):
     }
 
 
-def detector_delay(t, dd, tx_start):
-    """Whole bits of delay from the transmitter to the detector input: the first crossing after the start."""
-    first = waveform.crossings(t, dd, 0.0, "both", tx_start, None)
-    if first.size == 0:
-        raise MeasurementError("no data crossing reached the detector input")
-    return math.floor((first[0] - tx_start) / UI) * UI
-
-
 def lane():
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
@@ -235,20 +212,22 @@ def lane():
     tx_start = 0.3e-9
 
     # Find the VCTL preset with the phase pump off
-    preset_stop = 6e-9
-    window = (2.5e-9, preset_stop)
-    vctl, preset_error, preset = search_preset(env, folder, bits, tx_start, preset_stop, window)
+    preset_stop = 6.5e-9
+    vctl, preset_error, preset = search_preset(env, folder, bits, tx_start, preset_stop, (2.5e-9, preset_stop))
 
     # Align the data to the ring
-    shift = alignment_delay(preset, window)
+    shift = alignment_delay(preset, (2.0e-9, preset_stop))
     tx_start += shift
     log(f"transmitter delayed by {shift * 1e12:.1f} ps to centre the data on the clock edges")
 
     # Run the whole lane
     stop = tx_start + (SENT_BITS + 45) * UI
     data, cpu = main_run(env, folder, vctl, bits, tx_start, stop)
-    figures = measure(data, bits, tx_start, vdd, vcc, preset_error)
+    window, figures = measure(data, bits, tx_start, vdd, vcc, preset_error)
     figures["lane_cpu_s"] = cpu
+    summary = {"corner": env["SIGNOFF_CORNER"], "ui": UI, "tx_start": tx_start, "window": window,
+               "vctl": vctl, "figures": figures}
+    (folder / "lane_summary.json").write_text(json.dumps(summary, indent=1))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 

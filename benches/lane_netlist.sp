@@ -42,8 +42,8 @@ Xpd dp dn ckp ckn xp xn yp yn q0p q0n q1p q1n ib2 vcc 0 pd_hogge
 Xcp xp xn yp yn pd_en ib3 vctl vcc vdd 0 cp_hogge
 
 * Frequency loop, held off
-Xpfd refclk divclk pfd_en up dn vdd 0 pfd
-Xcpf up dn pfd_en ib4 vctl vdd 0 cp_pfd
+Xpfd refclk divclk pfd_en pfd_up pfd_dn vdd 0 pfd
+Xcpf pfd_up pfd_dn pfd_en ib4 vctl vdd 0 cp_pfd
 
 * Filter and ring
 Xfilter vctl filter_rst vdd 0 loop_filter

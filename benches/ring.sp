@@ -28,6 +28,11 @@ RB0 band0_drive band0 1k
 VCTL vctl_drive 0 {vctl_set}
 RCTL vctl_drive vctl 2.5k
 
+* blocks above the listed cells
+.include circuits/pd_hogge.sp
+.include circuits/div_cml2.sp
+.include circuits/demux_cml.sp
+
 * ring and its bias
 Xbias vctl band2 band1 band0 isig icc iref itail vcc vdd 0 ib_bias vco_bias
 Xband band2 band1 band0 bandg2 bandg1 bandg0 vdd vcc vccl 0 band_drv

@@ -30,4 +30,9 @@ XMGS CLAMP VDD VSS VSS sg13_hv_nmos w=0.5u l=20u ng=1 m=1
 X2 BAND2 BANDG2 CLAMP VDD VCC VCCL VSS band_drv_bit
 X1 BAND1 BANDG1 CLAMP VDD VCC VCCL VSS band_drv_bit
 X0 BAND0 BANDG0 CLAMP VDD VCC VCCL VSS band_drv_bit
+
+* estimated wire load, gate lines along the ring
+XCW2 BANDG2 VSS cparasitic c=30f
+XCW1 BANDG1 VSS cparasitic c=30f
+XCW0 BANDG0 VSS cparasitic c=30f
 .ends

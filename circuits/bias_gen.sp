@@ -85,4 +85,24 @@ XMPL1 GL GL XL XL sg13_hv_pmos w=80u l=0.5u ng=8 m=1
 XRL2 VCC VCCL VSS rppd w=1u l=49u b=0
 XMPL2 VSS GL VCCL VCCL sg13_hv_pmos w=80u l=0.5u ng=8 m=1
 XCL VCCL VSS cap_cmim w=50u l=50u
+
+* estimated wire load, bias lines across the lane
+XCWIB0 IB0 VSS cparasitic c=50f
+XCWIB1 IB1 VSS cparasitic c=50f
+XCWIB2 IB2 VSS cparasitic c=50f
+XCWIB3 IB3 VSS cparasitic c=50f
+XCWIB4 IB4 VSS cparasitic c=50f
+XCWIB5 IB5 VSS cparasitic c=50f
+XCWIB6 IB6 VSS cparasitic c=50f
+XCWIB7 IB7 VSS cparasitic c=50f
+XCWIB8 IB8 VSS cparasitic c=50f
+XCWIB9 IB9 VSS cparasitic c=50f
+XCWIB10 IB10 VSS cparasitic c=50f
+XCWIB11 IB11 VSS cparasitic c=50f
+XCWIB12 IB12 VSS cparasitic c=50f
+XCWIB13 IB13 VSS cparasitic c=50f
+XCWIB14 IB14 VSS cparasitic c=50f
+XCWIB15 IB15 VSS cparasitic c=50f
+XCWVT VTERM VSS cparasitic c=30f
+XCWVL VCCL VSS cparasitic c=50f
 .ends

@@ -1,10 +1,10 @@
 * CML latch
 
-.subckt cml_latch DP DN CKP CKN QP QN IBIAS VCC VSS diode=1 weight=8 follower=2
+.subckt cml_latch DP DN CKP CKN QP QN IBIAS VCC VSS weight=8 follower=2
 * weight sets the tail current and follower the current of each clock follower, both in units
 * of the IBIAS current. The loads are weight 2.3 kOhm rppd units in parallel, so the swing stays
-* 0.25 V a side at any weight. A parent that holds its own bias diode sets diode=0 and ties every
-* cell's IBIAS to that diode.
+* 0.25 V a side at any weight. The parent block holds the bias diode that IBIAS feeds, so every
+* tail in the block mirrors one gate node.
 
 * pull up with rppd units
 XRP VCC QP VSS rppd w=0.5u l=4.25u b=0 m={weight}
@@ -32,9 +32,6 @@ XRLP CKPL SINKP VSS rppd w=0.5u l=15.5u b=0 m={follower}
 XRLN CKNL SINKN VSS rppd w=0.5u l=15.5u b=0 m={follower}
 
 * mirror the tail and sinks from IBIAS (kit-computed junction areas, as/ad/ps/pd left at 0)
-.if (diode == 1)
-XMD IBIAS IBIAS VSS VSS sg13_lv_nmos w=10u l=1u ng=1 m=1
-.endif
 XMT TAIL IBIAS VSS VSS sg13_lv_nmos w=10u l=1u ng=1 m={weight}
 XMP SINKP IBIAS VSS VSS sg13_lv_nmos w=10u l=1u ng=1 m={follower}
 XMN SINKN IBIAS VSS VSS sg13_lv_nmos w=10u l=1u ng=1 m={follower}

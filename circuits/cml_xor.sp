@@ -1,7 +1,7 @@
 * CML exclusive-or
 
-.subckt cml_xor AP AN BP BN YP YN IBIAS VCC VSS diode=1 weight=8 follower=2
-* diode, weight and follower work as in cml_latch.
+.subckt cml_xor AP AN BP BN YP YN IBIAS VCC VSS weight=8 follower=2
+* weight and follower work as in cml_latch.
 
 * pull up with rppd units
 XRP VCC YP VSS rppd w=0.5u l=4.25u b=0 m={weight}
@@ -29,9 +29,6 @@ XRLP BPL SINKP VSS rppd w=0.5u l=15.5u b=0 m={follower}
 XRLN BNL SINKN VSS rppd w=0.5u l=15.5u b=0 m={follower}
 
 * mirror the tail and sinks from IBIAS (kit-computed junction areas, as/ad/ps/pd left at 0)
-.if (diode == 1)
-XMD IBIAS IBIAS VSS VSS sg13_lv_nmos w=10u l=1u ng=1 m=1
-.endif
 XMT TAIL IBIAS VSS VSS sg13_lv_nmos w=10u l=1u ng=1 m={weight}
 XMP SINKP IBIAS VSS VSS sg13_lv_nmos w=10u l=1u ng=1 m={follower}
 XMN SINKN IBIAS VSS VSS sg13_lv_nmos w=10u l=1u ng=1 m={follower}

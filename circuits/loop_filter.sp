@@ -17,4 +17,7 @@ XC2 VCTL VSS cap_cmim w=32.5u l=32.5u
 * A thick-oxide device is used because its off-state leakage at 105 C is far lower.
 XMRST VCTL RST VSS VSS sg13_hv_nmos w=2u l=1u
 
+* estimated wire load
+XCW VCTL VSS cparasitic c=20f
+
 .ends loop_filter

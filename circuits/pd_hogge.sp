@@ -9,16 +9,16 @@ XRDP DP DLP VSS rppd w=1u l=0.9u b=0
 XRDN DN DLN VSS rppd w=1u l=0.9u b=0
 
 * sample the data, L1 on CK high and L2 on CK low
-XL1 DLP DLN CKP CKN L1P L1N IBIAS VCC VSS cml_latch diode=0 follower=1
-XL2 DLP DLN CKN CKP L2P L2N IBIAS VCC VSS cml_latch diode=0 follower=1
+XL1 DLP DLN CKP CKN L1P L1N IBIAS VCC VSS cml_latch follower=1
+XL2 DLP DLN CKN CKP L2P L2N IBIAS VCC VSS cml_latch follower=1
 
 * retime into the even (L3) and odd (L4) streams
-XL3 L1P L1N CKN CKP Q0P Q0N IBIAS VCC VSS cml_latch diode=0 follower=1
-XL4 L2P L2N CKP CKN Q1P Q1N IBIAS VCC VSS cml_latch diode=0 follower=1
+XL3 L1P L1N CKN CKP Q0P Q0N IBIAS VCC VSS cml_latch follower=1
+XL4 L2P L2N CKP CKN Q1P Q1N IBIAS VCC VSS cml_latch follower=1
 
 * compare for the error and reference pulses
-XXE L1P L1N L2P L2N XIP XIN IBIAS VCC VSS cml_xor diode=0 follower=1
-XXR Q0P Q0N Q1P Q1N YIP YIN IBIAS VCC VSS cml_xor diode=0 follower=1
+XXE L1P L1N L2P L2N XIP XIN IBIAS VCC VSS cml_xor follower=1
+XXR Q0P Q0N Q1P Q1N YIP YIN IBIAS VCC VSS cml_xor follower=1
 
 * Buffer X and Y with emitter followers. XP/XN and YP/YN sit one Vbe below the CML top level,
 * which is the level the pump's npn steering pairs expect.

@@ -24,4 +24,7 @@ XMN9 n3 y VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
 * output inverter
 XMP10 Q qb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XMN10 Q qb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+
+* estimated wire load inside the register
+XCWQ Q VSS cparasitic c=1f
 .ends tspc_dff

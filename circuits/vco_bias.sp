@@ -35,4 +35,10 @@ XRSC STEER SC VSS rppd w=1u l=1u b=0
 XRSR STEER SR VSS rppd w=1u l=1u b=0
 XMSC ICC VCTL SC SC sg13_hv_pmos w=40u l=0.5u ng=1 m=1
 XMSR ISIG VREF SR SR sg13_hv_pmos w=40u l=0.5u ng=1 m=1
+
+* estimated wire load, bias lines into the ring
+XCWS ISIG VSS cparasitic c=20f
+XCWC ICC VSS cparasitic c=20f
+XCWR IREF VSS cparasitic c=20f
+XCWT ITAIL VSS cparasitic c=20f
 .ends

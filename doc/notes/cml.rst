@@ -21,18 +21,17 @@ Each load is a number of 2.3 kOhm rppd units in parallel, one unit for each 100 
 The IBIAS current is set as V/R on rppd by bias_gen, so the swing stays at 0.25 V a side whatever
 the sheet resistance and whatever the tail current of the cell.
 
-Both cells take three instance parameters:
+Both cells take two instance parameters:
 
 ========== ======= ===========================================================================
 Parameter  Default Meaning
 ========== ======= ===========================================================================
 weight     8       tail current in units of the IBIAS current (and number of load units)
 follower   2       current of each emitter follower, in the same units
-diode      1       1 when the cell holds its own IBIAS diode, 0 when its parent holds it
 ========== ======= ===========================================================================
 
-A parent block receives one 100 uA IBIAS for all its cells. It holds one full-size diode and
-instantiates its cells with diode=0, so every tail is mirrored from the same gate node.
+A parent block receives one 100 uA IBIAS for all its cells and holds one full-size diode, so every
+tail is mirrored from the same gate node. The cells hold no diode of their own.
 
 Bias and headroom
 -----------------
@@ -199,7 +198,12 @@ above each lv sink replaced it.
 Cells in one block first shared the IBIAS current by scaling each cell's diode to 1/n of its width.
 The narrow diodes (1.4 um) have a higher threshold than the 10 um mirror units, the IBIAS pin rose
 from 0.463 V to 0.498 V and every tail ran 25% high (pd_hogge drew 27 mW). The parent now holds one
-full-size diode and its cells take diode=0.
+full-size diode.
+
+The cells first held their own diode under ``.if (diode == 1)``, with the parent passing diode=0.
+signoff's netlist of the cells moves the device lines out of the ``.if`` block, so in the lane every
+cell held a diode and pd_hogge's IBIAS sat at 0.30 V with its tails starved. The cells now hold no
+diode and use no ``.if``.
 
 With 2.5 kOhm load units the latch swung 0.54 Vppd at tt, because the tail sits at 0.8 V against
 the diode's 0.46 V and carries about 8% more than eight times IBIAS. The units were cut to 2.3 kOhm.

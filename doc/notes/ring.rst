@@ -133,16 +133,17 @@ The band edges are f(0.35 V) and f(0.85 V) in GHz, with the margin of each band:
 ========= ================== ================== ================== =================================
 Corner    BAND0 (0.81 GHz)   BAND1 (1.35 GHz)   BAND2 (2.7 GHz)    Margins r162 / r270 / r540 (%)
 ========= ================== ================== ================== =================================
-tt        0.563 / 1.221      0.937 / 2.022      1.986 / 4.030      30.4 / 30.6 / 26.4
+tt        0.560 / 1.210      0.931 / 2.002      1.973 / 3.997      30.8 / 31.0 / 26.9
 ss_hot    0.462 / 0.940      0.799 / 1.612      1.773 / 3.219      16.0 / 19.4 / 19.2
 ss_cold   0.514 / 1.149      0.855 / 1.913      1.775 / 3.786      36.6 / 36.7 / 34.3
 ff_cold   0.676 / 1.550      1.096 / 2.524      2.203 / 4.892      16.5 / 18.8 / 18.4
 ========= ================== ================== ================== =================================
 
-The ff_cold row comes from the testbench with the delivered clk_buf, pd_hogge, div_cml2, demux_cml and
-cml2cmos. The other rows come from the same testbench with capacitive stand-ins for the detector, divider and
-demultiplexer clock inputs and a one-stage stand-in for clk_buf, which runs the ring about 2 % faster than
-the delivered blocks. The lowest end at ff_cold and the highest end at ss_hot limit every band.
+The tt and ff_cold rows come from the testbench with the delivered clk_buf, pd_hogge, div_cml2, demux_cml
+and cml2cmos. The ss_hot and ss_cold rows and the table of frequency against VCTL come from the same
+testbench with capacitive stand-ins for the detector, divider and demultiplexer clock inputs and a one-stage
+stand-in for clk_buf, which runs the ring 1 to 2 % faster than the delivered blocks. The lowest end at
+ff_cold and the highest end at ss_hot limit every band.
 
 The ss_hot edges of BAND1 and the low edge of BAND2 were measured before the 1 % leg on the cross-coupled
 pairs was added. That leg lowers the frequency by about 2 %.
@@ -162,7 +163,7 @@ ff_cold   78 / 463       190 / 1300     384 / 2433
 
 At tt in BAND2 and VCTL = 0.6 V, the three subcircuits draw 2.72 mA from VCC and 58 uA from VDD, 6.9 mW.
 The four cells take 1.93 mA of that. The testbench costs about 3 CPU minutes a corner with the stand-ins and
-about 13 CPU minutes with the delivered clock path (80 s for a BAND2 transient, 150 s for a BAND0 transient).
+8 (tt) to 13 (ff_cold) CPU minutes with the delivered clock path, that is 40 to 150 s a transient.
 
 Failures met during design
 --------------------------

@@ -1,0 +1,75 @@
+bierate receiver lane
+=====================
+
+bierate receives 5.4, 2.7 or 1.62 Gb/s NRZ from a pair of pads and delivers 20-bit words on a word
+clock, which the control logic gathers into a 40-bit word. It is built on IHP SG13G2. The data path
+and the clock are npn13G2 current-mode logic at 2.5 V, and the bias, pumps, crossings, deserializer
+and dividers are 1.2 V CMOS. One four-stage differential ring covers all three rates at half the bit
+rate, because each delay cell connects one of three rppd loads to its output nodes through an lv PMOS
+switch. A half-rate linear (Hogge) detector retimes the data and drives the phase loop's charge pump.
+
+This revision is a first cut on schematics. Every figure below comes from a schematic simulation in
+ngspice with the kit's models, junction areas computed by the kit and estimated wire loads. No block
+is drawn yet, and the C++ lane model, the IBIS files and the control logic are not built yet.
+
+Operating conditions
+--------------------
+
+============================ ========================= ========================
+Parameter                    Value                     Note
+============================ ========================= ========================
+VCC (CML)                    2.375 to 2.625 V          2.5 V nominal
+VDD (CMOS)                   1.14 to 1.26 V            1.2 V nominal
+Junction temperature         -40 to 105 C
+Bit rates                    5.4, 2.7, 1.62 Gb/s       half-rate clock
+Reference clock              135 MHz
+============================ ========================= ========================
+
+The sign-off corners are tt (1.2 V, 2.5 V, 27 C), ss_hot (1.14 V, 2.375 V, 105 C, resistors,
+capacitors and HBTs at their worst case), ss_cold (as ss_hot at -40 C) and ff_cold (1.26 V, 2.625 V,
+-40 C, best case).
+
+Pins of the analog lane
+-----------------------
+
+========================= ========= =====================================================
+Pin                       Direction Use
+========================= ========= =====================================================
+PADP, PADN                in        line input, 50 ohm to VTERM a side
+REFCLK                    in        135 MHz reference for the frequency loop
+RATE[1:0]                 in        00 = 1.62, 01 = 2.7, 10 = 5.4 Gb/s divide ratio
+BAND[2:0]                 in        one-hot ring band, BAND2 for 5.4 Gb/s
+PD_EN, PFD_EN             in        phase and frequency pump enables
+FILTER_RST                in        holds VCTL at VSS
+DES[19:0]                 out       20-bit word, changes on the rising edge of WCLK
+WCLK, RCLK, DIVCLK        out       CK/10, CK/20 and the divided clock for the logic
+VCC, VDD, VSS             supply
+========================= ========= =====================================================
+
+Bit order
+---------
+
+Each des_1to5 shifts on the CMOS CK2 edge that follows the falling edge of CK2I, and the word loads on
+the rising edge of WCLK. DES[4:0] carry the even detector stream's A output, DES[9:5] the odd stream's A
+output, DES[14:10] the even B output and DES[19:15] the odd B output, with bit 4 of each group the
+oldest. In serial order, the oldest bits of a word are DES[14], DES[19], DES[4], DES[9], then DES[13],
+DES[18], DES[3], DES[8], and so on to DES[10], DES[15], DES[0], DES[5]. The word boundary within the
+serial stream depends on the state in which the dividers start, so the logic finds the alignment.
+
+Results
+-------
+
+RESULTS
+
+Power
+-----
+
+POWER
+
+Limitations of this revision
+----------------------------
+
+- The transistor lane runs 5.4 Gb/s only. The other rates are covered by the ring's band margins.
+- The lane run counts a few hundred bits, which proves no low error rate.
+- The phase offset, the divider and frequency detector, jitter transfer, jitter tolerance and lock time
+  are not measured yet. ``signoff/pending`` lists every open row with its reason.
