@@ -34,9 +34,9 @@ CLOCK_PATH = "benches/lane_netlist.sp"
 WORD_PATH = "benches/lane_words.sp"
 
 # DES bit of each serial position in a word, oldest first
-# Each shift stage holds four bits in the order even B, odd B, even A, odd A, and Q4 is the oldest stage.
+# Each shift stage holds four bits in the order odd B, even B, odd A, even A, and Q4 is the oldest stage.
 STREAMS = {"even_a": range(0, 5), "odd_a": range(5, 10), "even_b": range(10, 15), "odd_b": range(15, 20)}
-WORD_ORDER = [STREAMS[stream][4 - stage] for stage in range(5) for stream in ("even_b", "odd_b", "even_a", "odd_a")]
+WORD_ORDER = [STREAMS[stream][4 - stage] for stage in range(5) for stream in ("odd_b", "even_b", "odd_a", "even_a")]
 
 # Filter preset
 FILTER_NODES = ["vctl", "xfilter.zero"]

@@ -52,8 +52,8 @@ Bit order
 Each des_1to5 shifts on the CMOS CK2 edge that follows the falling edge of CK2I, and the word loads on
 the rising edge of WCLK. DES[4:0] carry the even detector stream's A output, DES[9:5] the odd stream's A
 output, DES[14:10] the even B output and DES[19:15] the odd B output, with bit 4 of each group the
-oldest. In serial order, the oldest bits of a word are DES[14], DES[19], DES[4], DES[9], then DES[13],
-DES[18], DES[3], DES[8], and so on to DES[10], DES[15], DES[0], DES[5]. The word boundary within the
+oldest. In serial order, the oldest bits of a word are DES[19], DES[14], DES[9], DES[4], then DES[18],
+DES[13], DES[8], DES[3], and so on to DES[15], DES[10], DES[5], DES[0]. The word boundary within the
 serial stream depends on the state in which the dividers start, so the logic finds the alignment.
 
 Results
