@@ -64,6 +64,8 @@ def environment():
 def deck_text(env, title, netlists, params, ics, sources, control):
     lines = [f"* {title}",
              f".include {env['SIGNOFF_HEADER']}",
+             "* The whole lane's operating point needs a firmer shunt than the header's to converge at ff_cold.",
+             ".option rshunt=1e8",
              f".include {env['SIGNOFF_NETLIST']}",
              *[f".include {ROOT / path}" for path in PARENTS],
              *[f".param {name}={value}" for name, value in params.items()],

@@ -11,7 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from lanelib import waveform  # noqa: E402
+from lanelib import eye, waveform  # noqa: E402
 
 
 def main():
@@ -22,12 +22,14 @@ def main():
     data = waveform.read_wrdata(folder / "lane.txt", ["v(dp)", "v(dn)"])
     ui, (start, stop) = summary["ui"], summary["window"]
 
-    # Fold the counted bits on two UI of the transmitter's clock
+    # Fold the counted bits on two UI of the transmitter's clock, eye centre at 1 UI
     t = data["time"]
+    differential = data["v(dp)"] - data["v(dn)"]
+    _, centre = eye.widest_gap(eye.crossing_phases(t, differential, ui, summary["tx_start"], start, stop))
     inside = (t >= start) & (t <= stop)
     grid = np.arange(start, stop, ui / 64)
-    v = np.interp(grid, t[inside], (data["v(dp)"] - data["v(dn)"])[inside])
-    phase = ((grid - summary["tx_start"]) % (2 * ui)) / ui
+    v = np.interp(grid, t[inside], differential[inside])
+    phase = ((grid - summary["tx_start"] - (centre - 1.0) * ui) % (2 * ui)) / ui
 
     # Draw each trace between wraps
     figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)

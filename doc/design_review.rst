@@ -80,7 +80,7 @@ is not built yet, and the case stands in ``signoff/pending``.
        runs of up to 31 equal bits.
      - Serious
      - The four data crossings in ``cml2cmos`` are DC-coupled. Only the clock could be capacitor-coupled.
-     - ``des`` bench (31 equal bits then one opposite bit through the crossing).
+     - ``crossing`` bench (31 equal bits at 405 Mb/s, then one opposite bit, both polarities, every corner).
    * - R2
      - The jitter tolerance rows leave out duty error and mismatch offset, so they pass when the lane misses.
      - Serious
@@ -90,8 +90,11 @@ is not built yet, and the case stands in ``signoff/pending``.
    * - R3
      - Thin-oxide NMOS sinks in single-level stages and emitter followers see 1.5 to 1.75 V.
      - Serious
-     - hv NMOS sinks wherever the drain can exceed 1.26 V. lv sinks stay only in two-level stacks.
-     - The block benches print the largest lv drain voltage at 2.625 V.
+     - hv NMOS sinks wherever the drain can exceed 1.26 V (equaliser, clock buffer, ring). The latch,
+       exclusive-or and detector follower sinks are lv NMOS below an rppd that drops 0.8 V, which holds
+       their drains at or below about 1.1 V.
+     - Operating points read at each corner while designing. Open: a bench that prints the largest lv
+       terminal voltage at 2.625 V and 105 C.
    * - R4
      - DES and RCLK timing against wclk at the logic boundary was undefined.
      - Serious

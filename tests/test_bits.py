@@ -10,19 +10,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from lanelib.bits import UNRESOLVED, compare, sample_words, serial_order, word_instants  # noqa: E402
 from lanelib.waveform import MeasurementError  # noqa: E402
+from lanelib.prbs import prbs7  # noqa: E402
 
 VDD = 1.2
 WCLK_PERIOD = 1 / 270e6
-
-
-def prbs7(count):
-    state = 0x7F
-    bits = []
-    for _ in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
-        bits.append(bit)
-    return bits
 
 
 def test_word_instants_follow_rising_wclk():

@@ -10,19 +10,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from lanelib.eye import eye_height_mv, eye_width_ui, sampling_margin_mv  # noqa: E402
 from lanelib.waveform import MeasurementError  # noqa: E402
+from lanelib.prbs import prbs7  # noqa: E402
 
 UI = 185.19e-12
 T_REF = 1.0e-9
-
-
-def prbs7(count):
-    state = 0x7F
-    bits = []
-    for _ in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
-        bits.append(bit)
-    return bits
 
 
 def sine_edge_wave(levels, crossing_times, edge_time, step=UI / 200):
