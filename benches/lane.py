@@ -117,11 +117,13 @@ def transmitter(bits, start):
 def ring_run(env, folder, index, vctl, bits, tx_start, stop):
     """Lane with its phase pump held off: the ring's frequency and phase, and the data's phase."""
     name = f"preset{index}"
-    saved = ["v(ckp)", "v(ckn)", "v(dp)", "v(dn)"]
+    saved = ["v(ckp)", "v(ckn)", "v(dp)", "v(dn)", "v(vctl)"]
     text = deck_text(env, f"bierate lane preset run {index}", [CLOCK_PATH], lane_params(0), filter_ics(vctl),
                      transmitter(bits, tx_start), control_lines(stop, saved, f"{name}.txt"))
     run_ngspice(folder, name, text)
-    return waveform.read_wrdata(folder / f"{name}.txt", ["v(ckp)", "v(ckn)", "v(dp)", "v(dn)"])
+    data = waveform.read_wrdata(folder / f"{name}.txt", saved)
+    check_preset(data, vctl, name)
+    return data
 
 
 def search_preset(env, folder, bits, tx_start, stop, window):
@@ -155,7 +157,16 @@ def main_run(env, folder, vctl, bits, tx_start, stop):
     text = deck_text(env, "bierate lane", [CLOCK_PATH, WORD_PATH], lane_params(1), filter_ics(vctl),
                      transmitter(bits, tx_start), control_lines(stop, SAVED, "lane.txt"))
     cpu = run_ngspice(folder, "lane", text)
-    return waveform.read_wrdata(folder / "lane.txt", SAVED), cpu
+    data = waveform.read_wrdata(folder / "lane.txt", SAVED)
+    check_preset(data, vctl, "lane")
+    return data, cpu
+
+
+def check_preset(data, vctl, name):
+    """Fail a run whose operating point let VCTL off its preset, which ngspice's fallback can do."""
+    start = float(data["v(vctl)"][0])
+    if abs(start - vctl) > 1e-3:
+        raise LaneError(f"{name} started at VCTL {start:.4f} V, not the preset {vctl:.4f} V")
 
 
 def measure(data, bits, tx_start, vdd, vcc, preset_error):
