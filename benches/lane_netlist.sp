@@ -15,7 +15,9 @@ Vband1 band1_drive 0 {band1*vdd}
 Rband1 band1_drive band1 1k
 Vband0 band0_drive 0 {band0*vdd}
 Rband0 band0_drive band0 1k
-Vpden pd_en_drive 0 {pd_en*vdd}
+* PD_EN rises after the operating point, as the logic raises it at handover. With the pump on,
+* the operating point does not converge at ss_cold.
+Vpden pd_en_drive 0 pwl(0 0 0.3n 0 0.4n {pd_en*vdd})
 Rpden pd_en_drive pd_en 1k
 Vpfden pfd_en_drive 0 0
 Rpfden pfd_en_drive pfd_en 1k
