@@ -42,7 +42,7 @@ WORD_ORDER = [STREAMS[stream][4 - stage] for stage in range(5) for stream in ("o
 FILTER_NODES = ["vctl", "xfilter.zero"]
 
 SAVED = ["v(padp)", "v(padn)", "v(dp)", "v(dn)", "v(ckp)", "v(ckn)", "v(vctl)", "v(wclk)",
-         *[f"v(des{bit})" for bit in range(20)], "i(vcc)", "i(vdd)", "i(vddw)"]
+         *[f"v(des{bit})" for bit in range(20)], "i(vcc)", "i(vdd)"]
 
 
 class LaneError(RuntimeError):
@@ -195,8 +195,8 @@ def measure(data, bits, tx_start, vdd, vcc, preset_error):
     duty = clock.duty_pct(t, data["v(ckp)"] - data["v(ckn)"], *window)
 
     # Energy from both supplies
-    pj = energy.energy_pj_per_bit(t, {"vcc": data["i(vcc)"], "vdd": data["i(vdd)"], "vddw": data["i(vddw)"]},
-                                  {"vcc": vcc, "vdd": vdd, "vddw": vdd}, *window, BIT_RATE)
+    pj = energy.energy_pj_per_bit(t, {"vcc": data["i(vcc)"], "vdd": data["i(vdd)"]},
+                                  {"vcc": vcc, "vdd": vdd}, *window, BIT_RATE)
 
     # Mean differential pad voltage
     pads = data["v(padp)"] - data["v(padn)"]

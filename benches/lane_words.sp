@@ -1,21 +1,16 @@
 * bierate lane, data crossings and deserializer
 
-* Supply of the data crossings and the deserializer
-* It rises from 0 V over the first 1.2 ns, because the whole lane's operating point does not
-* converge at every corner with the TSPC flops powered. The data reaches them after the ramp.
-VDDW vddw 0 pwl(0 0 0.2n 0 1.2n {vdd})
-
 * Crossings to CMOS
-Xc2cea eap ean sea ib11 vcc vddw 0 cml2cmos
-Xc2coa oap oan soa ib12 vcc vddw 0 cml2cmos
-Xc2ceb ebp ebn seb ib13 vcc vddw 0 cml2cmos
-Xc2cob obp obn sob ib14 vcc vddw 0 cml2cmos
+Xc2cea eap ean sea ib11 vcc vdd 0 cml2cmos
+Xc2coa oap oan soa ib12 vcc vdd 0 cml2cmos
+Xc2ceb ebp ebn seb ib13 vcc vdd 0 cml2cmos
+Xc2cob obp obn sob ib14 vcc vdd 0 cml2cmos
 
 * Deserializer
-Xdesea sea ck2 wclk des4 des3 des2 des1 des0 vddw 0 des_1to5
-Xdesoa soa ck2 wclk des9 des8 des7 des6 des5 vddw 0 des_1to5
-Xdeseb seb ck2 wclk des14 des13 des12 des11 des10 vddw 0 des_1to5
-Xdesob sob ck2 wclk des19 des18 des17 des16 des15 vddw 0 des_1to5
+Xdesea sea ck2 wclk des4 des3 des2 des1 des0 vdd 0 des_1to5
+Xdesoa soa ck2 wclk des9 des8 des7 des6 des5 vdd 0 des_1to5
+Xdeseb seb ck2 wclk des14 des13 des12 des11 des10 vdd 0 des_1to5
+Xdesob sob ck2 wclk des19 des18 des17 des16 des15 vdd 0 des_1to5
 
 * Logic inputs, estimated pin and wire load of the word
 XCLdes0 des0 0 cparasitic c=2f

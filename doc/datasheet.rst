@@ -59,12 +59,35 @@ serial stream depends on the state in which the dividers start, so the logic fin
 Results
 -------
 
-RESULTS
+Every figure in this section comes from the whole ``signoff run signoff/bierate.toml`` on commit
+001ba07, from schematics. ".." marks a corner at which the bench is not run.
+
+LANE_TABLE
+
+============================================= ===== ====== ======= ======= ==================
+Block figure                                  tt    ss_hot ss_cold ff_cold Limit
+============================================= ===== ====== ======= ======= ==================
+Ring margin at 0.81 GHz (%)                   30.7  15.3   36.4    16.4    at least 10
+Ring margin at 1.35 GHz (%)                   31.0  15.9   36.2    18.7    at least 10
+Ring margin at 2.7 GHz (%)                    26.9  18.2   34.7    18.4    at least 10
+Ring smallest swing, VCTL 0 to 1.2 V (mV)     211   194    193     226     oscillates
+Equaliser peaking at 2.7 GHz, two stages (dB) 14.2  12.5   15.9    15.4    no row
+Equaliser largest Vce (V)                     1.34  1.27   1.40    1.46    at most 1.6
+Equaliser largest forward Vbc (V)             0.26  0.24   0.27    0.28    at most 0.3
+Pad and ESD capacitance at 2.7 GHz (fF)       209   227    223     191     at least 200 at tt
+Termination (ohm)                             50.1  54.6   54.4    45.9    42.5 to 57.5
+Crossing errors after 31 equal bits           0     0      0       0       0
+Deserializer wrong bits                       ..    0      ..      0       0
+Parallel-load hold at the flop pins (ps)      ..    113    ..      235     at least 50
+Channel loss at 2.7 GHz (dB)                  14.00 ..     ..      ..      13.5 to 14.5
+============================================= ===== ====== ======= ======= ==================
 
 Power
 -----
 
-POWER
+The lane's energy per bit is measured over the counted bits of the lane run, from VCC and VDD,
+including the clock buffers, the dividers and the bias generator. The control logic is not in the
+transistor lane and is not counted.
 
 Limitations of this revision
 ----------------------------

@@ -16,7 +16,19 @@ REFCLK -> pfd -> cp_pfd ------------------^           bias_gen and band_drv feed
 
 ## Results
 
-RESULTS
+Every figure here comes from a schematic simulation in ngspice with the kit's models (no block is
+drawn yet). The lane figures come from `signoff sim signoff/bierate.toml lane --corner CORNER` on
+commit 9c5ff77, one run a corner. The ring, equaliser, crossing, deserializer and channel figures
+come from the whole `signoff run signoff/bierate.toml` on commit e17ff98, and the pad figures from
+`signoff sim signoff/bierate.toml pad --corner CORNER` on commit 001ba07. A lane run counts LANE_BITS
+bits after 32 bits of settling, which proves no low error rate.
+
+LANE_TABLE
+
+The datasheet (`doc/datasheet.rst`) has the block figures at every corner, and the design notes are in `doc/notes/`.
+
+The model, the IBIS files, the logic, the phase-offset, divider and frequency-detector benches and
+the drawn ring are not built yet. `signoff/pending` lists every row that is not met, with its reason.
 
 ## Quick start
 
