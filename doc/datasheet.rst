@@ -59,10 +59,14 @@ serial stream depends on the state in which the dividers start, so the logic fin
 Results
 -------
 
-Every figure in this section comes from the whole ``signoff run signoff/bierate.toml`` on commit
-001ba07, from schematics. ".." marks a corner at which the bench is not run.
+Every figure in this section comes from schematics. The lane figures come from
+``signoff sim signoff/bierate.toml lane --corner CORNER`` on commit 434fdb2, one run a corner, which
+counts 153 bits and so proves no low error rate. The block figures come from the whole
+``signoff run signoff/bierate.toml`` on commit 001ba07, whose circuits and block benches are the same.
+".." marks a corner at which the bench is not run.
 
-LANE_TABLE
+The lane runs on commit 434fdb2 had not finished when this revision was written, so no lane
+figure is given here. `signoff/pending` lists the lane rows as unmet.
 
 ============================================= ===== ====== ======= ======= ==================
 Block figure                                  tt    ss_hot ss_cold ff_cold Limit

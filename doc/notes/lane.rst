@@ -30,6 +30,23 @@ Too few data crossings to align
    held only five crossings. The alignment now reads from 2.0 ns and needs four crossings, which the
    circular mean of the crossing phases serves.
 
+Operating point at ss_cold and ff_cold
+   The whole lane's operating point failed at ff_cold, and at ss_cold ngspice fell back to a transient
+   operating point that ignored the ``.ic`` on VCTL, so the ring ran 39% fast and every bit was wrong.
+   The lane decks now carry ``.option rshunt=1e8``, PD_EN rises at 0.3 ns as the logic raises it at
+   handover (with the pump on, the operating point fails at ss_cold), and the lane bench fails any run
+   whose VCTL does not start at its preset.
+
+Deserializer supply ramped after the operating point
+   A 1.2 ns ramp of the deserializer's VDD after the operating point was tried to help convergence. With
+   it every corner gave 59 to 64 wrong bits of 153 while the eye at the detector stayed open (0.74 to
+   0.77 UI). The cause was not found in the time given, and the ramp was taken out.
+
+Bit order
+   The first run at tt counted 40 wrong bits of 153 with a clean eye. Each stream alone matched the
+   PRBS7 with no error, so the four streams' serial order was wrong in the bench. Within each shift
+   stage the order is odd B, even B, odd A, even A, and the lane bench and the datasheet use it.
+
 Run time
    A lane run cost about 25 CPU seconds per nanosecond, four times the plan's estimate of one CPU second
    a bit. About 60% of the matrix load time is the PSP models of the CMOS deserializer. The VCTL search
