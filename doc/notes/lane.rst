@@ -40,7 +40,8 @@ Operating point at ss_cold and ff_cold
 Deserializer supply ramped after the operating point
    A 1.2 ns ramp of the deserializer's VDD after the operating point was tried to help convergence. With
    it every corner gave 59 to 64 wrong bits of 153 while the eye at the detector stayed open (0.74 to
-   0.77 UI). The cause was not found in the time given, and the ramp was taken out.
+   0.77 UI). The ramp was taken out, and tt still gave 64 wrong bits of 153 (commit 434fdb2). Commit e17ff98 gave
+   none at tt and ss_hot, so the cause lies in the later changes to the lane decks and is not found yet.
 
 Bit order
    The first run at tt counted 40 wrong bits of 153 with a clean eye. Each stream alone matched the

@@ -19,7 +19,7 @@ REFCLK -> pfd -> cp_pfd ------------------^           bias_gen and band_drv feed
 Every figure here comes from a schematic simulation in ngspice with the kit's models (no block is
 drawn yet). The lane figures come from `signoff sim signoff/bierate.toml lane --corner CORNER` on
 commit 434fdb2, one run a corner. A lane run counts 153 bits after 32 bits of settling, which proves
-no low error rate. The eye plot `doc/eye_tt.png` comes from the tt run.
+no low error rate.
 
 The lane runs on commit 434fdb2 had not finished when this revision was written, so no lane
 figure is given here. `signoff/pending` lists the lane rows as unmet.
