@@ -3,6 +3,7 @@
 import os
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -10,6 +11,9 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CHANNEL = ROOT / "channel" / "channel.sp"
+sys.path.insert(0, str(ROOT / "channel"))
+
+import make_channel  # noqa: E402
 
 UI = 185.19e-12
 EDGE = 20e-12
@@ -167,3 +171,50 @@ def test_pulse_matches_inverse_fft(simulator, tmp_path):
     assert peak > 0.05, "pulse response too small to compare"
     assert abs(peak_error) < PEAK_TOLERANCE
     assert rms_error < RMS_TOLERANCE
+
+
+def test_netlist_matches_generator(simulator, tmp_path):
+    commands = "\n".join([
+        "ac dec 10 1e7 1e10",
+        "let h = v(outp) - v(outn)",
+        "let r = 2 * (v(inp) - v(inn)) - 1",
+        "wrdata match.txt h r",
+    ])
+    (table,) = run_deck(simulator, tmp_path, "match", AC_SOURCE, commands, ["match.txt"])
+    frequency = table[:, 0]
+    simulated_s21 = 2 * complex_column(table)
+    simulated_s11 = table[:, 4] + 1j * table[:, 5]
+
+    # compare the netlist with the generator's own chain model
+    channel = make_channel.design()
+    s21_error = np.max(np.abs(simulated_s21 - channel.s21(frequency)))
+    s11_error = np.max(np.abs(simulated_s11 - channel.s11(frequency)))
+    print(f"largest difference from the generator: S21 {s21_error:.2e}, S11 {s11_error:.2e}")
+    assert s21_error < 2e-3
+    assert s11_error < 2e-3
+
+
+def test_connector_reflects_as_a_capacitance():
+    frequency = np.array([1e8, 1e9, 2.7e9])
+    connector = make_channel.Connector(c_cable=0.0, l_pin=0.0, c_board=0.5e-12)
+    channel = make_channel.design()
+    channel.connector = connector
+    alone = channel.s11(frequency, ("connector",))
+    admittance = 2j * np.pi * frequency * 0.5e-12 * make_channel.Z0
+    print(f"shunt 0.5 pF reflects {np.abs(alone[-1]):.4f} at 2.7 GHz")
+    assert np.allclose(alone, -admittance / (2 + admittance), rtol=1e-9)
+
+    # the real connector reflects less than its capacitance alone, because the pin adds inductance
+    channel.connector = make_channel.CONNECTOR
+    assert 0.1 < np.abs(channel.s11(2.7e9, ("connector",)))[0] < np.abs(alone[-1])
+
+
+def test_cable_loss_is_mostly_skin_and_trace_loss_mostly_dielectric():
+    channel = make_channel.design()
+    cable_skin, cable_dielectric = make_channel.loss_split(channel.cable, F_NYQUIST)
+    trace_skin, trace_dielectric = make_channel.loss_split(channel.trace, F_NYQUIST)
+    print(f"cable skin {cable_skin:.2f} dB, dielectric {cable_dielectric:.2f} dB; "
+          f"trace skin {trace_skin:.2f} dB, dielectric {trace_dielectric:.2f} dB")
+    assert cable_skin > 2 * cable_dielectric
+    assert trace_dielectric > 2 * trace_skin
+    assert abs(make_channel.db(channel.s21(F_NYQUIST))[0] - make_channel.LOSS_TARGET_DB) < 1e-3
