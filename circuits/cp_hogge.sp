@@ -1,26 +1,47 @@
 * Hogge charge pump
 * MOS junction areas and perimeters are left at 0 and computed by the kit model.
 
-.subckt cp_hogge XP XN YP YN EN IBIAS VCTL VCC VDD VSS
+.subckt cp_hogge XP XN YP YN EN ICP2 ICP1 ICP0 IBIAS VCTL VCC VDD VSS
 
-* bias diode and tails (5 uA a unit)
-* The tails run at four times the pump current, and the up mirror divides by four,
+* reference diode for the code
+XMR IBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=4u m=8
+
+* code segments, 12.5 uA each
+* The reference into the pump core is (3 + code) segments, so the pump current is
+* I = 0.625 uA x (3 + code) at the 100 uA bias. Every tail, the sink and the
+* cascode bias follow that one reference, which keeps the 16:8:1 ratio by geometry.
+XMSF DACF IBIAS VSS VSS sg13_lv_nmos w=4u l=4u m=3
+XMS0 DAC0 IBIAS VSS VSS sg13_lv_nmos w=4u l=4u m=1
+XMS1 DAC1 IBIAS VSS VSS sg13_lv_nmos w=4u l=4u m=2
+XMS2 DAC2 IBIAS VSS VSS sg13_lv_nmos w=4u l=4u m=4
+XMWF DACO VDD DACF VSS sg13_lv_nmos w=2u l=0.13u m=3
+XMW0 DACO ICP0 DAC0 VSS sg13_lv_nmos w=2u l=0.13u m=1
+XMW1 DACO ICP1 DAC1 VSS sg13_lv_nmos w=2u l=0.13u m=2
+XMW2 DACO ICP2 DAC2 VSS sg13_lv_nmos w=2u l=0.13u m=4
+
+* turn the code current round into the pump core
+XMPR DACO DACO VDD VDD sg13_lv_pmos w=8u l=2u m=8
+XMPO NB DACO VDD VDD sg13_lv_pmos w=8u l=2u m=8
+
+* bias diode and tails
+* The tails run at eight times the pump current, and the up mirror divides by eight,
 * which buys mirror bandwidth for the same matching.
-XMB IBIAS IBIAS VSS VSS sg13_lv_nmos w=12u l=24u m=20
-XMTX TXD IBIAS VSS VSS sg13_lv_nmos w=12u l=24u m=8
-XMTY TYD IBIAS VSS VSS sg13_lv_nmos w=12u l=24u m=4
-XMTC CHAIN IBIAS VSS VSS sg13_lv_nmos w=12u l=24u m=1
+XMB NB NB VSS VSS sg13_lv_nmos w=12u l=24u m=20
+XMTX TXD NB VSS VSS sg13_lv_nmos w=12u l=24u m=16
+XMTY TYD NB VSS VSS sg13_lv_nmos w=12u l=24u m=8
+XMTC CHAIN NB VSS VSS sg13_lv_nmos w=12u l=24u m=1
+XMTF FOLB NB VSS VSS sg13_lv_nmos w=12u l=24u m=1
 
 * constant sink unit
 * The sink is 0.33% narrower than a tail unit. This cancels the base current that the
 * steering pairs lose and the small dynamic error of the pairs at lock.
-XMSINK SINKD IBIAS VSS VSS sg13_lv_nmos w=11.96u l=24u m=1
+XMSINK SINKD NB VSS VSS sg13_lv_nmos w=11.96u l=24u m=1
 
 * tail cascodes
 * They are narrow to keep the emitter nodes light, because every coulomb stored there
 * lands on one collector or the other.
-XMCX TAILX CASX TXD VSS sg13_lv_nmos w=2u l=0.5u m=8
-XMCY TAILY CASY TYD VSS sg13_lv_nmos w=2u l=0.5u m=4
+XMCX TAILX CASX TXD VSS sg13_lv_nmos w=2u l=0.5u m=16
+XMCY TAILY CASY TYD VSS sg13_lv_nmos w=2u l=0.5u m=8
 
 * steering pairs, equal current density
 XQXP SUM XP TAILX VSS npn13G2 Nx=2
@@ -31,26 +52,35 @@ XQYN SUM YN TAILY VSS npn13G2 Nx=1
 * collector loads
 * The thin-oxide PMOS sit in an n-well at VCC, and their drains never fall more than
 * about 0.8 V below VCC, so the collectors stay near the base level and out of saturation.
-XMDS SUM SUM VCC VCC sg13_lv_pmos w=1.2u l=3.7u m=8
-XMDD DUMMY DUMMY VCC VCC sg13_lv_pmos w=1.2u l=3.7u m=16
+* The collector diode and the up source are drawn as separate devices, because
+* each device's width error is its own and averages only across devices.
+XMDS1 SUM SUM VCC VCC sg13_lv_pmos w=0.6u l=3.7u m=2
+XMDS2 SUM SUM VCC VCC sg13_lv_pmos w=0.6u l=3.7u m=2
+XMDS3 SUM SUM VCC VCC sg13_lv_pmos w=0.6u l=3.7u m=2
+XMDS4 SUM SUM VCC VCC sg13_lv_pmos w=0.6u l=3.7u m=2
+XMDS5 SUM SUM VCC VCC sg13_lv_pmos w=0.6u l=3.7u m=2
+XMDS6 SUM SUM VCC VCC sg13_lv_pmos w=0.6u l=3.7u m=2
+XMDS7 SUM SUM VCC VCC sg13_lv_pmos w=0.6u l=3.7u m=2
+XMDS8 SUM SUM VCC VCC sg13_lv_pmos w=0.6u l=3.7u m=2
+XMDD DUMMY DUMMY VCC VCC sg13_lv_pmos w=0.6u l=3.7u m=32
 
-* up source, a quarter of the summed collector current
+* up source, an eighth of the summed collector current
 * Sign: current flows into VCTL while XP > XN (2I) and out of it while YP > YN (I),
 * so the net current is 2I*duty(X) - I*duty(Y). A wide X pulse (clock late) pumps
 * VCTL up, which speeds the ring up.
-XMOU UPD SUM VCC VCC sg13_lv_pmos w=1.2u l=3.7u m=2
-XMCU VCTL CASP UPD VCC sg13_hv_pmos w=4u l=0.5u
+XMOU1 UPD SUM VCC VCC sg13_lv_pmos w=0.6u l=3.7u m=1
+XMOU2 UPD SUM VCC VCC sg13_lv_pmos w=0.6u l=3.7u m=1
+XMCU UPO CASP UPD VCC sg13_hv_pmos w=4u l=0.5u
 
-* cascode bias chain
-XMPB1 PB1 PB1 VCC VCC sg13_lv_pmos w=1.2u l=3.7u m=2
+* cascode bias chain, always on
+XMPB1 PB1 PB1 VCC VCC sg13_lv_pmos w=0.6u l=3.7u m=2
 XMHB1 CASP CASP PB1 VCC sg13_hv_pmos w=4u l=0.5u
-XMEN1 CASP EN CHAIN VSS sg13_hv_nmos w=2u l=0.5u
+XMCC CASP VDD CHAIN VSS sg13_hv_nmos w=2u l=0.5u
 
 * regulated cascode amplifiers
-* Each amplifier holds its tail or sink drain at its own Vgs, so the 8:4:1 ratio of
-* X tail, Y tail and sink holds at any VCTL. The tail loops stay closed while EN is
-* low, which keeps every emitter node from floating up towards its base.
-XMTV PVD IBIAS VSS VSS sg13_lv_nmos w=12u l=24u m=1
+* Each amplifier holds its tail or sink drain at its own Vgs, so the 16:8:1 ratio of
+* X tail, Y tail and sink holds at any VCTL.
+XMTV PVD NB VSS VSS sg13_lv_nmos w=12u l=24u m=1
 XMPV PVD PVD VDD VDD sg13_lv_pmos w=1.2u l=3.7u m=2
 XMPAN CASN PVD VDD VDD sg13_lv_pmos w=1.2u l=3.7u m=1
 XMPAX CASX PVD VDD VDD sg13_lv_pmos w=1.2u l=3.7u m=1
@@ -60,21 +90,35 @@ XMAX CASX TXD VSS VSS sg13_lv_nmos w=4u l=1u
 XMAY CASY TYD VSS VSS sg13_lv_nmos w=4u l=1u
 
 * constant sink of I
-XMSC VCTL CASN SINKD VSS sg13_lv_nmos w=2u l=0.5u
+XMSC SNO CASN SINKD VSS sg13_lv_nmos w=2u l=0.5u
 
-* enable inverter and level shifter
-XMIP ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u
-XMIN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XMLN1 LA EN VSS VSS sg13_hv_nmos w=2u l=0.45u
-XMLN2 LB ENB VSS VSS sg13_hv_nmos w=2u l=0.45u
-XMLP1 LA LB VCC VCC sg13_hv_pmos w=0.5u l=0.5u
-XMLP2 LB LA VCC VCC sg13_hv_pmos w=0.5u l=0.5u
+* buffer EN
+XMIP1 ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMIN1 ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+XMIP2 ENI ENB VDD VDD sg13_lv_pmos w=1u l=0.13u
+XMIN2 ENI ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u
 
-* off state
-* Pulling both output cascode gates to their rails leaves VCTL floating while the
-* tails keep running.
-XMOFFP CASP LB VCC VCC sg13_hv_pmos w=1u l=0.45u
-XMOFFN CASN ENB VSS VSS sg13_lv_nmos w=1u l=0.13u
+* output steering
+* EN only chooses where the up and sink currents go. With EN low they flow into
+* PARK, which the follower holds at VCTL, so every source, cascode and bias keeps its
+* operating point and VCTL sees only the off switches.
+XMUV VCTL ENB UPO VDD sg13_lv_pmos w=1u l=0.13u
+XMUP PARK ENI UPO VDD sg13_lv_pmos w=1u l=0.13u
+XMSV VCTL ENI SNO VSS sg13_lv_nmos w=1u l=0.13u
+XMSP PARK ENB SNO VSS sg13_lv_nmos w=1u l=0.13u
+
+* follower that holds PARK at VCTL
+* Thick-oxide PMOS inputs on VCC take VCTL from 0 to 0.9 V, and the 6I tail covers
+* the parked current, which lies between -I and 2I.
+XMFD FOLG FOLG VCC VCC sg13_hv_pmos w=2u l=1u m=1
+XMFB FOLG VDD FOLB VSS sg13_hv_nmos w=2u l=0.5u
+XMFT FTAIL FOLG VCC VCC sg13_hv_pmos w=2u l=1u m=6
+XMF1 FMIR VCTL FTAIL FTAIL sg13_hv_pmos w=4u l=0.5u
+XMF2 PARK PARK FTAIL FTAIL sg13_hv_pmos w=4u l=0.5u
+XMFM1 FMIR FMIR VSS VSS sg13_lv_nmos w=2u l=1u
+XMFM2 PARK FMIR VSS VSS sg13_lv_nmos w=2u l=1u
+* The output node is made the dominant pole.
+XCPARK PARK VSS cap_cmim w=10u l=10u
 
 * estimated wire load
 XCW1 VCTL VSS cparasitic c=20f

@@ -13,37 +13,56 @@ Phase loop pump (cp_hogge)
 The pump takes the detector's error pulse X and reference pulse Y as CML
 signals that have already passed an emitter follower in ``pd_hogge``, so each
 side swings between VCC - Vbe and VCC - 0.25 V - Vbe. Two npn pairs steer their
-tails at full swing. The error pair carries 8 units of 5 uA (40 uA) and the
-reference pair 4 units (20 uA). The collector of the error pair's XP side and
-the collector of the reference pair's YN side are summed in one thin-oxide PMOS
-diode on VCC. A quarter of the summed current is mirrored onto VCTL through a
-thick-oxide PMOS cascode, and a constant sink of one unit (I = 5 uA) takes it
-away again. The sink is 0.33% narrower than a tail unit, which cancels the base
+tails at full swing. The error pair carries 16 units and the reference pair 8
+units, where a unit equals the pump current I. The collector of the error pair's
+XP side and the collector of the reference pair's YN side are summed in one
+thin-oxide PMOS diode on VCC. An eighth of the summed current is mirrored
+through a thick-oxide PMOS cascode, and a constant sink of one unit takes I away
+again. The sink is 0.33% narrower than a tail unit, which cancels the base
 current of the steering pairs and their small dynamic error at lock. The net
 current into VCTL is therefore::
 
     I(VCTL) = 2I duty(X) - I duty(Y)
 
-with I = 5 uA, and it is zero when X is exactly half as wide as Y.
+and it is zero when X is exactly half as wide as Y.
 
 Sign convention. Current flows into VCTL while XP is above XN. A wide X pulse
 (the clock is late against the data) raises VCTL, which speeds the ring up. A Y
 pulse (YP above YN) pulls VCTL down. If the detector's X polarity is the other
 way round, swap XP and XN at the instance, never inside the pump.
 
-The collectors sit on thin-oxide PMOS diodes in an n-well at VCC. Their gate
-and drain are never more than 0.85 V below VCC, so every thin-oxide device
-stays below 1.26 V across its terminals and the collectors stay at or above the
-base level (worst base-collector forward bias 0.18 V at ss_hot). The tails, the
-sink and the bias diode are one unit (W = 12 um, L = 24 um) so that their 8:4:1
-ratio holds. Each tail and the sink has a one-transistor regulated cascode
-that holds its drain at the same 0.25 to 0.34 V, so the ratio does not move
-with VCTL or with the emitter voltage. The tail cascodes are narrow to keep the
-emitter nodes light.
+The current code ICP[2:0] sets I. IBIAS feeds a diode of eight 12.5 uA
+segments, and (3 + code) segments are switched by the code into a PMOS mirror
+that feeds the core's reference diode. Every tail, the sink and the cascode
+biases mirror that one diode, so the code scales the error current 2I and the
+reference current I together, and their ratio is set by device count alone::
 
-EN at VDD turns the pump on. With EN low, a level shifter pulls the PMOS
-cascode's gate to VCC and the sink cascode's gate to VSS, so VCTL sees only
-leakage. The tails keep running while EN is low.
+    I = 0.625 uA x (3 + code)      at 100 uA into IBIAS
+
+The code's step is 33% at code 0 and 11% at code 7, so the loop bandwidth can be
+set within about 17% of its target. With the filter's 2.5 kOhm and a ring gain
+of 5.4 GHz/V at tt, 3.5 GHz/V at ss_hot and 6.1 GHz/V at ff_cold near the top
+band's preset, 10 MHz (bandwidth about I R Kvco / pi) needs code 1 at tt, code 3
+at ss_hot and code 0 at ff_cold. The lane's deck uses code 1.
+
+The collectors sit on thin-oxide PMOS diodes in an n-well at VCC. At code 7 and
+tt their gate and drain sit 0.98 V below VCC, which keeps every thin-oxide
+device below 1.26 V across its terminals and forward biases the steering pairs'
+base-collector junctions by about 0.1 V. The tails, the sink and the reference diode are one unit
+(W = 12 um, L = 24 um) so that their 16:8:1 ratio holds. Each tail and the sink
+has a one-transistor regulated cascode that holds its drain at the same voltage,
+so the ratio does not move with VCTL or with the emitter voltage. The tail
+cascodes are narrow to keep the emitter nodes light.
+
+EN only chooses where the pump's output currents go. Every bias, tail,
+cascode and mirror runs while EN is low, and the up current and the sink are
+steered by small thin-oxide switches either into VCTL or into a parking node.
+A follower holds the parking node at VCTL, so the source and sink see the same
+voltage in both states and nothing has to settle when EN rises. The follower is
+a thick-oxide PMOS pair on VCC with a tail of 6I and an NMOS mirror, which
+covers VCTL from 0 to 0.9 V and the parked current between -I and 2I. With EN
+low VCTL sees only the off switches, whose drain and source sit within the
+follower's offset of each other.
 
 .. list-table:: cp_hogge ports
    :header-rows: 1
@@ -59,10 +78,13 @@ leakage. The tails keep running while EN is low.
      - reference pulse, CML one Vbe below top level
    * - EN
      - in
-     - CMOS, VDD turns the pump on
+     - CMOS, VDD steers the currents into VCTL
+   * - ICP2, ICP1, ICP0
+     - in
+     - CMOS current code, ICP2 the most significant bit
    * - IBIAS
      - in
-     - 100 uA pushed in by ``bias_gen``, about 0.4 V
+     - 100 uA pushed in by ``bias_gen``
    * - VCTL
      - out
      - current into the loop filter, 0.35 to 0.85 V
@@ -102,90 +124,270 @@ switches are open and VCTL sees only leakage.
 Results
 -------
 
-The pump benches drive X and Y from pulse sources through 100 ohm with 20 ps
-edges at 1.35 GHz. X is 185.19 ps wide and Y is 370.37 ps wide, with X ending
-where Y starts. VCTL is held by a bench source, and the net current is averaged
-over 27 periods after 40 ns of settling. The gain comes from X widths of 175.19
-and 195.19 ps. The offset is the change of X width that brings the net current
-to zero. A positive offset means that the loop locks with X that much wider,
-so the clock sits that much late. The steering, voltage and EN figures come from
-operating points with X and Y held high or low through the same 100 ohm.
+The pump bench (``benches/pump.sp``, bench ``pump``) drives ``cp_hogge`` from
+the lane's ``bias_gen`` and from X and Y at lock (X one UI wide, Y two UI wide,
+1.35 GHz), each through an XOR load of 287 ohm and an emitter follower built as
+in ``pd_hogge``. The pump works into the lane's ``loop_filter`` beside a
+``cp_pfd`` held off, with VCTL and the filter's zero node started at 0.6 V. EN
+rises at 2 ns through 1 kOhm with a 100 ps edge. ``vctl_step_mv`` is the
+magnitude of the mean VCTL over 20 to 40 ns less its mean over 0.5 to 1.9 ns,
+and ``vctl_kick_mv`` is the largest excursion after EN rises. A second pump
+with X low, Y high and VCTL held at 0.6 V gives I at each code from operating
+points.
 
-The mismatch figure is an estimate from two operating points a sample (X and Y
-both high, then both low), which give the error and reference currents, with
-the kit's mismatch models and seeds 1 to 20. It leaves out the small dynamic
-part of the offset, which the trimmed sink cancels in the typical run.
+The pdcp bench (``benches/pdcp.sp``, bench ``pdcp``) holds VCTL at ``{vctl}`` and
+drives ``bias_gen``, ``clk_buf``, ``div_cml2``, ``pd_hogge`` and ``cp_hogge`` as in
+the lane. The clock is the ring's output (513 ohm a side, 125 mV peak around
+VCC - 0.123 V) through ``clk_buf``, and the data is PRBS3 at 5.4 Gb/s with 30 ps
+edges through the second CTLE stage's 67 ohm, 0.24 V below VCC when low. The
+demultiplexers' input latches load the detector's streams. The ring's phase is
+ramped by one UI in 15 ns and back, and the current into VCTL is averaged over
+seven CK periods in windows placed in pairs about the turning point. The two
+windows of a pair see the same clock phase with opposite ramp directions, so the
+pump's lag cancels in their mean. ``offset_ps`` is the clock edge against the
+data eye's centre at zero net current (positive when the clock edge comes after
+the centre), and ``gain_ua_per_ui`` is the fitted slope within 0.15 UI of that
+point. The clock's phase at a window's centre is interpolated from the rising
+edges around it and from the falling edges around it, and the mean of the two is
+used, so the clock's duty error (``edge_split_ps``, rising less falling) stays
+out of the offset. Each run writes its curve to ``pdcp_curve.txt`` (phase in
+ps, net current in uA). The deck uses only ``{vdd}``, ``{vcc}`` and ``{vctl}``
+from signoff, so it can run behind ``.include`` lines for a header and a
+netlist, from the project's root or with it on ngspice's source path (the deck
+includes ``circuits/pd_hogge.sp`` and ``circuits/div_cml2.sp``). Its run time
+is given after its results below.
 
-.. list-table:: cp_hogge, locked condition
+The pdcp bench runs the pump at code 7. Its output pole (the collector diode) is
+near 3 ns at code 1 and near 2 ns at code 7, and each zero crossing must lie
+about four time constants from the ramp's start and turning point. At code 1
+this would take a run of about 45 ns, against 30 ns at code 7. Static errors
+of the pump scale with I, so their offset in ps does not depend on the code. The
+charge that the steering pairs move at each edge does not scale with I, so that
+part of the offset is about 2.4 times larger at code 1 than at code 7.
+
+.. list-table:: cp_hogge, pump current I (uA) by code, pump bench
+   :header-rows: 1
+
+   * - Code
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - 0
+     - 1.91
+     - 1.66
+     - 1.73
+     - 2.20
+   * - 1
+     - 2.54
+     - 2.20
+     - 2.30
+     - 2.92
+   * - 2
+     - 3.16
+     - 2.73
+     - 2.86
+     - 3.63
+   * - 3
+     - 3.77
+     - 3.25
+     - 3.42
+     - 4.34
+   * - 4
+     - 4.38
+     - 3.76
+     - 3.98
+     - 5.04
+   * - 5
+     - 4.99
+     - 4.27
+     - 4.53
+     - 5.74
+   * - 6
+     - 5.59
+     - 4.76
+     - 5.07
+     - 6.44
+   * - 7
+     - 6.19
+     - 5.25
+     - 5.62
+     - 7.13
+
+I follows 1/R of rppd through ``bias_gen``, so I R, and with it the loop's
+proportional gain, does not follow the sheet resistance.
+
+.. list-table:: cp_hogge, enable at code 1, pump bench
+   :header-rows: 1
+
+   * - Corner
+     - Lasting VCTL step (mV)
+     - Largest excursion (mV)
+   * - tt
+     - 0.017
+     - 0.25
+   * - ss_hot
+     - 0.045
+     - 0.21
+   * - ss_cold
+     - 0.021
+     - 0.24
+   * - ff_cold
+     - 0.006
+     - 0.28
+
+.. list-table:: cp_hogge, pdcp bench, code 7, no mismatch
    :header-rows: 1
 
    * - Corner
      - VCTL (V)
-     - Net current (nA)
-     - Gain (nA/ps)
      - Offset (ps)
+     - Gain (uA/UI)
+     - Rising less falling edge (ps)
    * - tt
      - 0.35
-     - 2.0
-     - 13.19
-     - -0.15
+     - 0.39
+     - 6.00
+     - 1.04
    * - tt
      - 0.85
-     - 0.7
-     - 13.19
-     - -0.05
+     - 0.38
+     - 6.02
+     - 1.04
    * - ss_hot
      - 0.35
-     - 0.8
-     - 12.75
-     - -0.06
+     - 0.64
+     - 4.59
+     - 1.05
    * - ss_hot
      - 0.85
-     - -6.3
-     - 12.75
-     - 0.50
+     - 0.71
+     - 4.63
+     - 1.05
    * - ss_cold
      - 0.35
-     - 5.5
-     - 13.34
-     - -0.41
+     - -0.45
+     - 5.85
+     - 0.99
    * - ss_cold
      - 0.85
-     - -0.8
-     - 13.33
-     - 0.06
+     - 0.12
+     - 5.86
+     - 0.99
    * - ff_cold
      - 0.35
-     - 6.3
-     - 13.25
-     - -0.47
+     - 0.04
+     - 7.04
+     - 1.05
    * - ff_cold
      - 0.85
-     - 5.4
-     - 13.25
-     - -0.41
+     - -0.34
+     - 7.33
+     - 1.05
 
-.. list-table:: cp_hogge, other figures
+With the kit's mismatch models at tt (seeds 1 to 20, both VCTL), 34 of 40 runs
+gave offsets from -5.4 to 6.1 ps (mean -0.1 ps, sigma 2.8 ps), within the
+specification's 10 ps but above the 5 ps design target at its ends. Each sample
+gives the same offset at both VCTL within 0.1 ps except one (1.4 and -0.8 ps).
+The other 6 runs (5 at 0.85 V, 1 at 0.35 V) stop at the operating point (see the
+design notes), so the mismatch row stays open.
+
+At zero phase error the pump's net current is the offset times the gain:
+about -13 nA at tt, -16 to -18 nA at ss_hot, -4 to +14 nA at ss_cold and -2 to
++13 nA at ff_cold, at code 7 and VCTL 0.85 and 0.35 V. At the lane's codes the gain, and so
+this current, scales with I (0.41 times at code 1).
+
+A pdcp run is set by its largest time step. Nearly every accepted step sits at
+that limit, apart from the cuts at the data source's breakpoints, and about four
+fifths of the CPU time goes into loading the devices, so the time follows the
+simulated length over the step. The table gives the options tried at tt and
+VCTL 0.35 V. CPU time on the shared machine moved by up to a third with its
+load, so compare the timepoints and Newton iterations, or the runs marked as
+paired, which ran side by side.
+
+.. list-table:: pdcp run time, tt, VCTL 0.35 V
    :header-rows: 1
 
-   * - Figure
-     - Value
-   * - Steered fraction, both pairs, ss_hot
-     - 99.94%
-   * - Current into VCTL with EN low, tt
-     - -0.3 to -0.5 nA
-   * - Current into VCTL with EN low, ss_hot
-     - -2.2 to -3.3 nA
-   * - Mirror pole at the lock current, tt and ss_hot
-     - 61 MHz and 44 MHz
-   * - Offset sigma from mismatch, tt, 20 samples, static estimate
-     - 2.1 ps (worst sample -3.6 ps)
-   * - Worst base-collector forward bias, every corner
-     - 0.18 V (ss_hot)
-   * - Worst collector-emitter voltage, every corner
-     - 1.15 V (ff_cold)
-   * - Worst voltage across a thin-oxide device, every corner
-     - VDD (1.26 V at ff_cold)
+   * - Deck
+     - Timepoints
+     - Iterations
+     - CPU (s)
+     - Offset (ps)
+     - Gain (uA/UI)
+   * - 15 ns ramp each way, stop 31.5 ns, 5 ps step, every vector saved
+     - 7007
+     - 25023
+     - 50.9 alone, 69.7 and 67.3 paired
+     - 0.39
+     - 6.00
+   * - the same with a 2 ps step
+     - 16433
+     - 51851
+     - 103.5
+     - 0.34
+     - 6.00
+   * - the first deck with five vectors saved
+     - 7007
+     - 25023
+     - 38.7
+     - 0.39
+     - 6.00
+   * - the same with reltol 3e-3
+     - 7007
+     - 24314
+     - 39.2
+     - 0.39
+     - 6.00
+   * - 12 ns ramp each way, stop 24.5 ns, 5 ps step, five vectors saved
+     - 5452
+     - 19488
+     - 40.1
+     - -4.16
+     - 4.05
+   * - stop 29.6 ns, 6 ps step, five vectors saved
+     - 5580
+     - 21009
+     - 48.1 alone, 56.0 paired with 69.7
+     - 0.46
+     - 5.99
+   * - the same with reltol 3e-3
+     - 5580
+     - 20217
+     - 55.6
+     - 0.46
+     - 5.99
+   * - the same with abstol 1e-10 and vntol 1e-5
+     - 5580
+     - 20201
+     - 55.7
+     - 0.45
+     - 5.99
+   * - 7 ps step
+     - aborted at 3 ns
+     -
+     -
+     -
+     -
+   * - stop 29.6 ns, 5 ps step, five vectors saved (used)
+     - 6585
+     - 23556
+     - 60.9 paired with 67.3
+     - 0.39
+     - 6.00
+
+The bench keeps its 15 ns ramp and its 5 ps step. It stops at 29.6 ns, once the
+last window's clock edges are in, and saves only the data, clock and VCTL
+vectors, which leaves every figure exactly as before at every corner. A shorter
+ramp cannot be used, because the pump's lag of about 1.2 uA at a current slope
+of 0.4 uA/ns points to a time constant near 3 ns, and the 12 ns ramp left the
+pairs far from settled (the curve dips on the early side and the zero moves by
+4.6 ps). A ramp across the central part only would put the turning point on the
+curve's slope, where the lag reverses in full, instead of on the flat end where
+it is small. The 6 ps step cuts 16% of the iterations and moves the offsets
+by at most 0.11 ps and the gain by at most 2% (ff_cold at 0.85 V), but it
+aborted mismatch sample 1. Looser tolerances save only 4% of the iterations.
+One run therefore still takes about nine tenths of its former CPU time (6% fewer
+iterations), well above 30 CPU seconds.
 
 .. list-table:: loop_filter
    :header-rows: 1
@@ -310,10 +512,6 @@ linearity at ss_hot matches tt within 0.6 ps over the same delays.
      - VCC
      - VDD
      - Total
-   * - cp_hogge
-     - 68.5 uA
-     - 12.5 uA
-     - 0.19 mW
    * - cp_pfd, idle
      - 0
      - 99 uA
@@ -374,14 +572,73 @@ the fix.
   ``pd_hogge``'s emitter followers do in the lane.
 - The thin-oxide reset switch leaked 8 nA at 105 C with VCTL at 0.85 V, worth
   0.6 ps of phase offset. The switch is now thick oxide and leaks 1.4 pA.
+- Enabling the pump in the lane moved VCTL by about -62 mV for several
+  nanoseconds and left a -4 mV step, because the off state pulled the output
+  cascode gates to the rails and the cascode bias took more than 25 ns to come
+  back. Every bias and cascode now runs while EN is low, EN only steers the up
+  current and the sink between VCTL and a parking node that a follower holds at
+  VCTL, and the enable step is below 0.05 mV at every corner.
+- With the code reference, the parking follower and the lane's ``bias_gen``,
+  the pdcp deck's operating point failed at tt and in 9 of 20 mismatch samples
+  (the HBT self-heating nodes of ``bias_gen`` went to NaN under gmin and source
+  stepping). With ideal bias currents it converged. The deck now sets gmin to
+  1e-10 and gives the pump's cascode, collector and follower nodes a
+  ``.nodeset``, which converges at every corner. In the mismatch run 6 of 40
+  runs still fail (5 at VCTL 0.85 V). A nodeset of every block node fixed two of
+  them, a default gmin one more, and neither all. Starting VCTL at 0.6 V and
+  taking it to its value within 0.5 ns left 3 of 20 failing at each VCTL, and
+  the step disturbed the pump for longer than the ramp allows at ss_hot (gain
+  1.8 instead of 4.6 uA/UI at 0.35 V), so it was dropped. The failures start in
+  ``bias_gen``, whose HBT self-heating nodes go to NaN.
+- The first ramped runs at code 1 showed the two passes 1.4 uA apart at the
+  same phase, and the mean of a pair was still about 5 ps off the static zero
+  6 ns after the turning point. The pump's output pole was 4.5 ns at code 1,
+  set by the collector diode's gate area at a Vov of about 0.3 V. The tails now
+  run at eight times I with a 1:8 mirror of half-width devices, which keeps the
+  mirror's mismatch and brings the pole to about 3 ns at code 1. The bench runs
+  at code 7 (about 2 ns, from the square root of the current) so that a 31.5 ns
+  ramp settles.
+- Removing the lag with tau times the slope of each window's average gave a
+  curve with about 0.2 uA of window-to-window scatter, because the slope of a
+  seven-period average still carries the data pattern's ripple. The bench uses
+  the mean of mirrored windows alone.
+- The first mismatch run took the clock edge after each window's centre, rising
+  or falling as it came. Near the zero crossing the pairs switched from one edge
+  type to the other, and the clock's duty error put steps of up to 10 ps into
+  the phase axis (samples 2 and 4 read -7.9 and -6.3 ps). The phase is now the
+  mean of both edge types, interpolated to the window's centre, which gives
+  -6.0 and -3.0 ps for the same samples.
+- With the half-width mirror devices, 14 mismatch samples at tt and VCTL 0.35 V
+  gave offsets from -7.6 to 4.6 ps (sigma 3.6 ps). In sample 11 (-7.6 ps) the up
+  mirror alone was 1.8% strong against the collector diode, worth about -3 ps.
+  The kit draws one width error of 4 nm for each instance whatever its
+  multiplier, which is 0.67% of a 0.6 um device. The collector diode is now
+  eight devices and the up source two, as they are laid out, so their width
+  errors average across devices.
+- Before the edge averaging, the offset moved with the largest time step: 0.27,
+  0.26, 1.23, 0.31 and -0.21 ps at 2, 3, 4, 5 and 6 ps (tt, VCTL 0.6 V). With
+  the edge averaging, 2, 5 and 6 ps give 0.34, 0.39 and 0.46 ps at tt and VCTL
+  0.35 V. The bench uses 5 ps, because 6 ps aborted mismatch sample 1 at 12.9 ns
+  (time step too small in a ``pd_hogge`` latch HBT) and 7 ps aborted at 3 ns
+  without mismatch (in ``bias_gen``).
 
 Open items
 ----------
 
-- The mirror pole of the phase pump is 61 MHz at tt and 44 MHz at ss_hot. The
-  loop model should carry it beside the filter's own pole near 40 MHz.
-- The offset sigma from the pump's mismatch is about 2.1 ps before the
-  detector's own share, against the specification's 10 ps limit with mismatch.
+- The phase pump's output pole is about 3 ns (53 MHz) at code 1 and tt, from a
+  phase step in a pdcp trial, and it falls with the code. The loop model should
+  carry it beside the filter's own pole near 40 MHz.
+- The pdcp bench measures the offset at code 7. The lane uses codes 0 to 3,
+  where the per-edge charge part of the offset weighs up to three times more.
+- The offset sigma with mismatch is 2.8 ps. By their sizes the up mirror and
+  the sink account for about 1 ps of it, so most of it is expected from the
+  detector, whose HBTs each get a 10% area spread in the kit's mismatch model.
+  Six of the 40 mismatch runs fail the operating point (see the design notes).
+- The worst base-collector forward bias of the steering pairs at code 7 and
+  ss_cold, where the collector diode's Vsg is largest, is not measured yet.
+- The power of the redesigned ``cp_hogge`` (code reference, tails at eight
+  times I, parking follower) is not measured yet. By its currents it is about
+  0.3 mW at code 1 and tt.
 - The PFD's outputs overshoot VDD by about 80 mV for some tens of picoseconds
   when both flops are cleared, because two inputs of the output NAND rise
   together.
