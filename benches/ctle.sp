@@ -10,7 +10,7 @@ VDD vdd 0 {vdd}
 .subckt bias_load pin VSS
 XM pin pin VSS VSS sg13_hv_nmos w=2.5u l=0.5u ng=1 m=1
 .ends
-XB ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 ib13 ib14 ib15 vterm vccl vdd vccb 0 bias_gen
+XB ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 ib13 ib14 ib15 vterm vccl vdd vccb 0 vref bias_gen
 XL2 ib2 0 bias_load
 XL3 ib3 0 bias_load
 XL4 ib4 0 bias_load
@@ -73,7 +73,7 @@ XCLN o2n 0 cparasitic c=20f
 * terminal at exactly 0 V, and the operating point then fails.
 VCCR vccr 0 pwl(0 1m 1u {vcc})
 VDDR vddr 0 pwl(0 1m 1u {vdd})
-XR ir0 ir1 ir2 ir3 ir4 ir5 ir6 ir7 ir8 ir9 ir10 ir11 ir12 ir13 ir14 ir15 vtermr vcclr vddr vccr 0 bias_gen
+XR ir0 ir1 ir2 ir3 ir4 ir5 ir6 ir7 ir8 ir9 ir10 ir11 ir12 ir13 ir14 ir15 vtermr vcclr vddr vccr 0 vrefr bias_gen
 VIR0 ir0 irl0 0
 XLR0 irl0 0 bias_load
 

@@ -6,7 +6,7 @@ VDD vdd 0 {vdd}
 VSS vss 0 0
 
 * VTERM from the lane's bias generator, its current outputs unloaded
-XBIAS ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 ib13 ib14 ib15 vterm vccl vdd vcc vss bias_gen
+XBIAS ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 ib13 ib14 ib15 vterm vccl vdd vcc vss vref bias_gen
 
 * Differential AC current into the pads, no DC
 * VTERM carries no signal current, so each pad sees its own side alone.

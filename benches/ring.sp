@@ -1,21 +1,8 @@
-Switched-load ring oscillator with the lane clock path
+* Switched-load ring oscillator with the lane clock path
 
 * supplies
 VCC vcc 0 {vcc}
 VDD vdd 0 {vdd}
-
-* VCCL as bias_gen delivers it
-VCCL vccl_drive 0 {vcc-1.2}
-RCCL vccl_drive vccl 100
-
-* bias currents, 100 uA into each block
-IBVB 0 ib_bias 100u
-IBCB 0 ib_clkbuf 100u
-IBPD 0 ib_pd 100u
-IBDV 0 ib_div 100u
-IBDE 0 ib_even 100u
-IBDO 0 ib_odd 100u
-IBCC 0 ib_c2c 100u
 
 * band select and control voltage from the logic and the filter
 .param band2=1 band1=0 band0=0 vctl_set=0.6
@@ -29,149 +16,367 @@ VCTL vctl_drive 0 {vctl_set}
 RCTL vctl_drive vctl 2.5k
 
 * blocks above the listed cells
-.include circuits/pd_hogge.sp
-.include circuits/div_cml2.sp
-.include circuits/demux_cml.sp
+.include ../circuits/pd_hogge.sp
+.include ../circuits/div_cml2.sp
+.include ../circuits/demux_cml.sp
+
+* bias as the lane takes it, spare outputs into diodes like a block's
+.subckt ring_bias_load PIN VSS
+XM PIN PIN VSS VSS sg13_hv_nmos w=2.5u l=0.5u ng=1 m=1
+.ends
+Xbias ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 ib13 ib14 ib15 vterm vccl vdd vcc 0 vref bias_gen
+XL0 ib0 0 ring_bias_load
+XL1 ib1 0 ring_bias_load
+XL3 ib3 0 ring_bias_load
+XL4 ib4 0 ring_bias_load
+XL11 ib11 0 ring_bias_load
+XL12 ib12 0 ring_bias_load
+XL13 ib13 0 ring_bias_load
+XL14 ib14 0 ring_bias_load
+XL15 ib15 0 ring_bias_load
 
 * ring and its bias
-Xbias vctl band2 band1 band0 isig icc iref itail vcc vdd 0 ib_bias vco_bias
-Xband band2 band1 band0 bandg2 bandg1 bandg0 vdd vcc vccl 0 band_drv
-Xring isig icc iref itail bandg2 bandg1 bandg0 vccl ringp ringn vcc 0 vco_ring
+Xvcobias vctl band2 band1 band0 isig icc iref itail vcc vdd 0 ib5 vref vco_bias
+Xbanddrv band2 band1 band0 bandg2 bandg1 bandg0 vdd vcc vccl 0 band_drv
+Xvco isig icc iref itail bandg2 bandg1 bandg0 vccl ringp ringn vcc 0 vco_ring
 
-* Kick the ring with a 25 ps current pulse, so every run starts alike.
-* An .ic on the ring nodes leaves the operating point without convergence
-* at some corners.
-IKICK ringp 0 pwl(0 0 5p 300u 25p 300u 30p 0)
+* the lane's start kick
+Ikick ringp 0 pulse(0 300u 0 10p 10p 40p 1)
+
+* A gmin of 1e-9 S lets the operating point converge at ss_cold. A reltol of 3e-3 saves a fifth of
+* the time and moves the crossings by less than 1 fs. The operating point always needs gmin stepping,
+* so noopiter skips the plain Newton attempt before it.
+.option gmin=1e-9 reltol=3e-3 noopiter
 
 * clock path
-Xclkbuf ringp ringn ckp ckn ib_clkbuf vcc 0 clk_buf
-Xdiv ckp ckn ck2ip ck2in ck2qp ck2qn ib_div vcc 0 div_cml2
+Xclkbuf ringp ringn ckp ckn ib6 vcc 0 clk_buf
+Xdiv ckp ckn ck2ip ck2in ck2qp ck2qn ib7 vcc 0 div_cml2
 
 * detector, held data at its input
 VDP dp_drive 0 {vcc}
 RDP dp_drive dp 50
 VDN dn_drive 0 {vcc-0.25}
 RDN dn_drive dn 50
-Xpd dp dn ckp ckn xp xn yp yn q0p q0n q1p q1n ib_pd vcc 0 pd_hogge
+Xpd dp dn ckp ckn xp xn yp yn q0p q0n q1p q1n ib2 vcc 0 pd_hogge
 
-* demultiplexers and the clock crossing
-Xdemuxeven q0p q0n ck2ip ck2in eap ean ebp ebn ib_even vcc 0 demux_cml
-Xdemuxodd q1p q1n ck2qp ck2qn oap oan obp obn ib_odd vcc 0 demux_cml
-Xc2cclock ck2ip ck2in ck2 ib_c2c vcc vdd 0 cml2cmos
+* demultiplexers and the clock crossing, on the lane's phases
+Xdemuxeven q0p q0n ck2qp ck2qn eap ean ebp ebn ib8 vcc 0 demux_cml
+Xdemuxodd q1p q1n ck2ip ck2in oap oan obp obn ib9 vcc 0 demux_cml
+Xc2cclock ck2qn ck2qp ck2 ib10 vcc vdd 0 cml2cmos
 
-* loads standing for the pump, the data crossings and the deserializer
-CXP xp 0 10f
-CXN xn 0 10f
-CYP yp 0 10f
-CYN yn 0 10f
-CEAP eap 0 10f
-CEAN ean 0 10f
-CEBP ebp 0 10f
-CEBN ebn 0 10f
-COAP oap 0 10f
-COAN oan 0 10f
-COBP obp 0 10f
-COBN obn 0 10f
-CCK2 ck2 0 100f
+* loads standing for the pump, the data crossings, div_cmos and the deserializer clock pins
+XCXP xp 0 cparasitic c=10f
+XCXN xn 0 cparasitic c=10f
+XCYP yp 0 cparasitic c=10f
+XCYN yn 0 cparasitic c=10f
+XCEAP eap 0 cparasitic c=10f
+XCEAN ean 0 cparasitic c=10f
+XCEBP ebp 0 cparasitic c=10f
+XCEBN ebn 0 cparasitic c=10f
+XCOAP oap 0 cparasitic c=10f
+XCOAN oan 0 cparasitic c=10f
+XCOBP obp 0 cparasitic c=10f
+XCOBN obn 0 cparasitic c=10f
+XCCK2 ck2 0 cparasitic c=100f
 
 .control
-set ringruns = ( 2 0.35 2 0.85 1 0.35 1 0.85 0 0.35 0 0.85 2 0 2 0.6 2 1.2 )
-set freqs = ( )
-set ampmin = 1e9
-set ampok = 1
-set dutyok = 0
-let nrun = $#ringruns / 2
-let run = 0
-while run < nrun
-  let kb = 2 * run + 1
-  let kv = 2 * run + 2
-  set band = $ringruns[$&kb]
-  set vc = $ringruns[$&kv]
-  let run = run + 1
+set names = ( r162 r270 r540 )
+set targets = ( 0.81e9 1.35e9 2.7e9 )
 
-  * select the band and the control voltage
+* The VBIC model stops with too small a time step above about 8 ps, so the steps are small in every band.
+set steps = ( 6p 6p 5p )
+
+* Runs are (band, VCTL, kind). The kinds are 1 curve end, 2 and 3 near the preset, 4 and 5 with
+* VDD and VCC 5% up, and 6 oscillation at the ends of the control range. Kinds 2 to 6 are added
+* as results come in.
+set plan = ( 0 0.35 1 0 0.85 1 1 0.35 1 1 0.85 1 2 0.35 1 2 0.85 1 )
+set runband = ( )
+set runvctl = ( )
+set runkind = ( )
+set runfreq = ( )
+set vddnom = 0
+set vccnom = 0
+set dutyok = 0
+set ampok = 1
+set ampmin = 1e9
+set failed = 0
+
+let run = 0
+let nrun = $#plan / 3
+while run < nrun
+  let kb = 3 * run + 1
+  let kv = kb + 1
+  let kk = kb + 2
+  set band = $plan[$&kb]
+  set vc = $plan[$&kv]
+  set kind = $plan[$&kk]
+  let run = run + 1
+  let nb = $band + 1
+
+  * Expect a frequency below the slowest corner's, settle for one period and count one period, or
+  * two for the duty cycle and the supply pushing.
+  let fexp = $targets[$&nb]
+  if $vc < 0.2
+    let fexp = 0.5 * fexp
+  end
+  if $vc > 0.2 and $vc < 0.45
+    let fexp = 0.55 * fexp
+  end
+  if $vc > 0.8
+    let fexp = 1.15 * fexp
+  end
+  let count = 1
+  if $kind > 3 and $kind < 6
+    let count = 2
+  end
+  if $kind = 2 and $band = 2
+    let count = 2
+  end
+  let settle = 0.15e-9 + 1 / fexp
+  let tstop = settle + (count + 1.1) / fexp
+
+  * select the band, the control voltage and the supplies
   alterparam band2 = 0
   alterparam band1 = 0
   alterparam band0 = 0
   alterparam band$band = 1
   alterparam vctl_set = $vc
-  reset
-
-  * run long enough for three periods after start-up
-  if $band = 2
-    set tdelay = 2.5n
-    tran 1p 5n 0 1p
-  end
-  if $band = 1
-    set tdelay = 4n
-    tran 1p 11n 0 1p
-  end
-  if $band = 0
-    set tdelay = 5n
-    tran 1p 16n 0 1p
+  if $vddnom > 0
+    let vdrun = $vddnom
+    let vcrun = $vccnom
+    if $kind = 4
+      let vdrun = 1.05 * $vddnom
+    end
+    if $kind = 5
+      let vcrun = 1.05 * $vccnom
+    end
+    alterparam vdd = $&vdrun
+    alterparam vcc = $&vcrun
   end
 
-  * measure period and amplitude at the ring output
-  let ta = -1
-  let tb = -1
-  let dmax = -1
-  let dmin = 1
-  meas tran ta when v(ringp)=v(ringn) rise=1 td=$tdelay
-  meas tran tb when v(ringp)=v(ringn) rise=4 td=$tdelay
+  * Run, and once more for longer if the ring came out slower than expected.
+  let nc = count + 1
+  let f = 0
+  let try = 0
+  let retried = 0
+  set runstep = $steps[$&nb]
+  while try < 3
+    reset
+    tran $runstep $&tstop 0 $runstep
+    let npts = 0
+    let npts = length(time)
+    if $vddnom = 0 and npts > 2
+      let vn = v(vdd)[0]
+      let cn = v(vcc)[0]
+      set vddnom = $&vn
+      set vccnom = $&cn
+    end
+    let ta = -1
+    let tb = -1
+    if npts > 2
+      meas tran ta when v(ringp)=v(ringn) rise=1 td=$&settle
+      meas tran tb when v(ringp)=v(ringn) rise=$&nc td=$&settle
+    end
+    if ta > 0 and tb > ta
+      let try = 3
+    else
+      let try = try + 1
+      if retried = 0 and npts > 2
+        let tstop = 1.6 * tstop
+        let retried = 1
+      else
+        let try = 3
+      end
+      if try < 3
+        destroy all
+      end
+    end
+  end
+
+  * period and amplitude at the ring output
   if ta > 0 and tb > ta
     let vd = v(ringp) - v(ringn)
+    let dmax = -1
+    let dmin = 1
     meas tran dmax max vd from=$&ta to=$&tb
     meas tran dmin min vd from=$&ta to=$&tb
-    let f = 3 / (tb - ta)
+    let f = count / (tb - ta)
     let amp = (dmax - dmin) / 2 * 1000
-    set freqs = ( $freqs $&f )
-    echo ring: band $band, VCTL $vc V, f $&f Hz, amplitude $&amp mV
-    if $band = 2 and amp < $ampmin
+    echo ring: band $band, VCTL $vc V, kind $kind, f $&f Hz, amplitude $&amp mV
+    if amp < $ampmin
       set ampmin = $&amp
     end
   else
-    set freqs = ( $freqs 0 )
     set ampok = 0
-    echo ring: band $band, VCTL $vc V, fewer than four rising crossings
+    echo ring: band $band, VCTL $vc V, kind $kind, fewer than $&nc rising crossings after $&settle s
   end
 
-  * duty cycle at the detector clock input, top band at 0.6 V
-  if $band = 2 and $vc = 0.6
-    let r1 = -1
-    let r2 = -1
-    let r3 = -1
-    let r4 = -1
-    let f1 = -1
-    let f2 = -1
-    let f3 = -1
-    meas tran r1 when v(ckp)=v(ckn) rise=1 td=$tdelay
-    meas tran r2 when v(ckp)=v(ckn) rise=2 td=$tdelay
-    meas tran r3 when v(ckp)=v(ckn) rise=3 td=$tdelay
-    meas tran r4 when v(ckp)=v(ckn) rise=4 td=$tdelay
-    meas tran f1 when v(ckp)=v(ckn) fall=1 td=$&r1
-    meas tran f2 when v(ckp)=v(ckn) fall=1 td=$&r2
-    meas tran f3 when v(ckp)=v(ckn) fall=1 td=$&r3
-    if r1 > 0 and r2 > f1 and r3 > f2 and r4 > f3 and f1 > r1
-      let high = (f1 - r1) + (f2 - r2) + (f3 - r3)
-      let dutyv = high / (r4 - r1) * 100
+  * duty cycle at the detector clock input, top band near the preset
+  if $band = 2 and $kind = 2
+    let high = 0
+    let k = 1
+    let dok = 1
+    while k <= count
+      let kn = k + 1
+      let r1 = -1
+      let r2 = -1
+      let f1 = -1
+      meas tran r1 when v(ckp)=v(ckn) rise=$&k td=$&settle
+      meas tran r2 when v(ckp)=v(ckn) rise=$&kn td=$&settle
+      if r1 > 0
+        meas tran f1 when v(ckp)=v(ckn) fall=1 td=$&r1
+      end
+      if r1 > 0 and f1 > r1 and r2 > f1
+        let high = high + (f1 - r1) / (r2 - r1)
+      else
+        let dok = 0
+      end
+      let k = k + 1
+    end
+    if dok = 1
+      let dutyv = high / count * 100
       set duty = $&dutyv
       set dutyok = 1
     end
   end
+
+  set runband = ( $runband $band )
+  set runvctl = ( $runvctl $vc )
+  set runkind = ( $runkind $kind )
+  set runfreq = ( $runfreq $&f )
   destroy all
+
+  * after both ends of a band, a run at the linear estimate of the preset
+  if $kind = 1 and $vc = 0.85
+    let kh = $#runfreq
+    let kl = kh - 1
+    let fl = $runfreq[$&kl]
+    let fh = $runfreq[$&kh]
+    let ft = $targets[$&nb]
+    let vp = 0.6
+    if fl > 0 and fh > fl
+      let vp = 0.35 + 0.5 * (ft - fl) / (fh - fl)
+    end
+    if vp < 0.4
+      let vp = 0.4
+    end
+    if vp > 0.8
+      let vp = 0.8
+    end
+    set plan = ( $plan $band $&vp 2 )
+  end
+
+  * then a secant step towards the preset, at least 20 mV away, for the gain
+  if $kind = 2
+    let kp = $#runfreq
+    let fp = $runfreq[$&kp]
+    let ft = $targets[$&nb]
+    let vq = $vc + 0.02
+    let k = 1
+    while k < kp
+      if $runband[$&k] = $band
+        let fk = $runfreq[$&k]
+        let vk = $runvctl[$&k]
+        if fp > 0 and fk > 0 and fk <> fp
+          if (ft - fp) * (fk - fp) > 0
+            let vq = $vc + (ft - fp) * (vk - $vc) / (fk - fp)
+          end
+        end
+      end
+      let k = k + 1
+    end
+    if abs(vq - $vc) < 0.02
+      let vq = $vc + 0.02
+      if ft < fp
+        let vq = $vc - 0.02
+      end
+    end
+    set plan = ( $plan $band $&vq 3 )
+    if $band = 2
+      set plan = ( $plan 2 $vc 4 2 $vc 5 )
+    end
+  end
+
+  * one more secant step if the two points do not bracket the target and the second is more than 2% off
+  if $kind = 3
+    let kq = $#runfreq
+    let fq = $runfreq[$&kq]
+    let ft = $targets[$&nb]
+    let nq = 0
+    let fp = -1
+    let vp = -1
+    let k = 1
+    while k < kq
+      if $runband[$&k] = $band and $runkind[$&k] = 2
+        let fp = $runfreq[$&k]
+        let vp = $runvctl[$&k]
+      end
+      if $runband[$&k] = $band and $runkind[$&k] = 3
+        let nq = nq + 1
+      end
+      let k = k + 1
+    end
+    if nq = 0 and fq > 0 and fp > 0 and fq <> fp and abs(fq - ft) > 0.02 * ft and (fq - ft) * (fp - ft) > 0
+      let vr = $vc + (ft - fq) * ($vc - vp) / (fq - fp)
+      if vr < 0.3
+        let vr = 0.3
+      end
+      if vr > 0.9
+        let vr = 0.9
+      end
+      if abs(vr - $vc) < 0.02
+        let vr = $vc + 0.02
+        if ft < fq
+          let vr = $vc - 0.02
+        end
+      end
+      set plan = ( $plan $band $&vr 3 )
+    end
+  end
+
+  * oscillation at both ends of the control range, last
+  if $kind = 5
+    set plan = ( $plan 2 0 6 2 $vddnom 6 )
+  end
+  let nrun = $#plan / 3
 end
 
-* tuning margins over 0.35 to 0.85 V, lowest band first
-set names = ( r162 r270 r540 )
-set targets = ( 0.81e9 1.35e9 2.7e9 )
+* restore the corner's supplies for anything run after this deck
+alterparam vdd = $vddnom
+alterparam vcc = $vccnom
+
+* margins, gain near the preset and curves per band
+let nall = $#runfreq
 foreach band 0 1 2
-  let kl = 2 * (2 - $band) + 1
-  let kh = kl + 1
-  let fl = $freqs[$&kl]
-  let fh = $freqs[$&kh]
   let nb = $band + 1
   set name = $names[$&nb]
   let ft = $targets[$&nb]
+  let fl = -1
+  let fh = -1
+  let fp = -1
+  let fq = -1
+  let vp = -1
+  let vq = -1
+  let k = 1
+  while k <= nall
+    if $runband[$&k] = $band
+      let fk = $runfreq[$&k]
+      let vk = $runvctl[$&k]
+      if $runkind[$&k] = 1 and vk < 0.5
+        let fl = fk
+      end
+      if $runkind[$&k] = 1 and vk > 0.5
+        let fh = fk
+      end
+      if $runkind[$&k] = 2 or $runkind[$&k] = 3
+        let fp = fq
+        let vp = vq
+        let fq = fk
+        let vq = vk
+      end
+    end
+    let k = k + 1
+  end
   if fl > 0 and fh > 0
     let up = (fh / ft - 1) * 100
     let down = (1 - fl / ft) * 100
@@ -182,19 +387,92 @@ foreach band 0 1 2
     echo margin_{$name}_pct = $&margin
   else
     echo ring: band $band not measured at both ends, no margin_{$name}_pct
+    set failed = 1
+  end
+  if fp > 0 and fq > 0 and fq <> fp
+    let kvco = (fq - fp) / (vq - vp) / 1e9
+    let vpre = vp + (ft - fp) / (kvco * 1e9)
+    echo kvco_{$name}_ghz_per_v = $&kvco
+    echo vctl_preset_{$name}_v = $&vpre
+  else
+    echo ring: band $band has no gain near the preset, no kvco_{$name}_ghz_per_v
+    set failed = 1
+  end
+
+  * curve file, VCTL ascending
+  set curve = ring_curve_{$name}.txt
+  echo "* vctl_v frequency_hz" > $curve
+  let vlast = -1
+  let written = 1
+  while written > 0
+    let written = 0
+    let vbest = 10
+    let fbest = 0
+    let k = 1
+    while k <= nall
+      if $runband[$&k] = $band and $runkind[$&k] < 4
+        let vk = $runvctl[$&k]
+        let fk = $runfreq[$&k]
+        if vk > vlast and vk < vbest and fk > 0
+          let vbest = vk
+          let fbest = fk
+          let written = 1
+        end
+      end
+      let k = k + 1
+    end
+    if written > 0
+      echo "$&vbest $&fbest" >> $curve
+      let vlast = vbest
+    end
   end
 end
 
-* duty cycle and oscillation over 0 to VDD
+* supply pushing in the top band near the preset
+let fp = -1
+let fd = -1
+let fs = -1
+let k = 1
+while k <= nall
+  if $runband[$&k] = 2
+    if $runkind[$&k] = 2
+      let fp = $runfreq[$&k]
+    end
+    if $runkind[$&k] = 4
+      let fd = $runfreq[$&k]
+    end
+    if $runkind[$&k] = 5
+      let fs = $runfreq[$&k]
+    end
+  end
+  let k = k + 1
+end
+if fp > 0 and fd > 0 and fs > 0
+  let dfdvdd = (fd - fp) / (0.05 * $vddnom) / 1e6
+  let dfdvcc = (fs - fp) / (0.05 * $vccnom) / 1e6
+  echo df_dvdd_mhz_per_v = $&dfdvdd
+  echo df_dvcc_mhz_per_v = $&dfdvcc
+else
+  echo ring: supply pushing not measured, no df_dvdd_mhz_per_v or df_dvcc_mhz_per_v
+  set failed = 1
+end
+
+* duty cycle and oscillation over the whole control range
 if $dutyok = 1
   echo duty_pct = $duty
 else
   echo ring: duty cycle not measured, no duty_pct
+  set failed = 1
 end
 if $ampok = 1
   echo osc_min_amp_mv = $ampmin
 else
   echo ring: a run gave no period, no osc_min_amp_mv
+  set failed = 1
+end
+if $failed = 1
+  echo ring: failed, see the lines above
+  quit 1
 end
 .endc
 

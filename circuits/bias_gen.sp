@@ -1,6 +1,6 @@
 * Bias generator
 
-.subckt bias_gen IB0 IB1 IB2 IB3 IB4 IB5 IB6 IB7 IB8 IB9 IB10 IB11 IB12 IB13 IB14 IB15 VTERM VCCL VDD VCC VSS
+.subckt bias_gen IB0 IB1 IB2 IB3 IB4 IB5 IB6 IB7 IB8 IB9 IB10 IB11 IB12 IB13 IB14 IB15 VTERM VCCL VDD VCC VSS VREF
 * MOS junction areas and perimeters are computed by the kit model (as, ad, ps, pd left at 0).
 * VDD is not used.
 
@@ -86,6 +86,12 @@ XRL2 VCC VCCL VSS rppd w=1u l=49u b=0
 XMPL2 VSS GL VCCL VCCL sg13_hv_pmos w=80u l=0.5u ng=8 m=1
 XCL VCCL VSS cap_cmim w=50u l=50u
 
+* make VREF
+* One more output on a rppd of about 0.58 R4 gives 0.6 V that follows VBG and
+* neither supply. vco_bias filters it at its own end.
+XMOV VREF OG VCC VCC sg13_hv_pmos w=40u l=1u ng=4 m=1
+XRV VREF VSS VSS rppd w=1u l=23u b=0
+
 * estimated wire load, bias lines across the lane
 XCWIB0 IB0 VSS cparasitic c=50f
 XCWIB1 IB1 VSS cparasitic c=50f
@@ -105,4 +111,5 @@ XCWIB14 IB14 VSS cparasitic c=50f
 XCWIB15 IB15 VSS cparasitic c=50f
 XCWVT VTERM VSS cparasitic c=30f
 XCWVL VCCL VSS cparasitic c=50f
+XCWVR VREF VSS cparasitic c=50f
 .ends

@@ -1,9 +1,9 @@
 * Ring oscillator bias
 
-.subckt vco_bias VCTL BAND2 BAND1 BAND0 ISIG ICC IREF ITAIL VCC VDD VSS IBIAS
+.subckt vco_bias VCTL BAND2 BAND1 BAND0 ISIG ICC IREF ITAIL VCC VDD VSS IBIAS VREF
 
-* BAND2..0 are not used here. The replica in vco_ring scales ITAIL with the
-* band, and the split below scales with it.
+* BAND2..0 and VDD are not used here. The replica in vco_ring scales ITAIL
+* with the band, and the split below scales with it.
 
 * bias input, kit-computed junction areas (as/ad/ps/pd left at 0)
 XMBD IBIAS IBIAS VSS VSS sg13_hv_nmos w=4u l=1u ng=1 m=1
@@ -13,9 +13,10 @@ XMBR PREF IBIAS VSS VSS sg13_hv_nmos w=4u l=1u ng=1 m=1
 XMPR PREF PREF VCC VCC sg13_hv_pmos w=4u l=1u ng=1 m=2
 XMPI IREF PREF VCC VCC sg13_hv_pmos w=4u l=1u ng=1 m=1
 
-* control reference, half of VDD
-XRV1 VDD VREF VSS rppd w=1u l=40u b=0
-XRV2 VREF VSS VSS rppd w=1u l=40u b=0
+* filter the 0.6 V reference from bias_gen
+* About 27 kOhm and 2.4 pF put the corner near 2.5 MHz, below the loop's bandwidth.
+XRVF VREF VREFF VSS rppd w=1u l=100u b=0
+XCVF VREFF VSS cap_cmim w=40u l=40u
 
 * Tail current from the ring replica, split in twentieths: 11 always to the
 * signal pairs and nine steered between them and the cross-coupled pairs.
@@ -34,7 +35,7 @@ XMTB ICC ITAIL VCC VCC sg13_hv_pmos w=1u l=4u ng=1 m=1
 XRSC STEER SC VSS rppd w=1u l=1u b=0
 XRSR STEER SR VSS rppd w=1u l=1u b=0
 XMSC ICC VCTL SC SC sg13_hv_pmos w=40u l=0.5u ng=1 m=1
-XMSR ISIG VREF SR SR sg13_hv_pmos w=40u l=0.5u ng=1 m=1
+XMSR ISIG VREFF SR SR sg13_hv_pmos w=40u l=0.5u ng=1 m=1
 
 * estimated wire load, bias lines into the ring
 XCWS ISIG VSS cparasitic c=20f

@@ -45,8 +45,11 @@ tail, and I (R + Ron) stays at the reference in every band and at every corner, 
 A copy of the replica sink (``ITAIL``) feeds ``vco_bias``.
 
 ``vco_bias`` splits ``ITAIL`` in twentieths. Eleven always go to the signal pairs (``ISIG``). Nine go to a
-degenerated hv PMOS pair on VCC, whose gates are VCTL and a 0.6 V reference (half of VDD, from two rppd).
-Each PMOS has its well tied to its source, so the pair is fully steered just outside 0.35 to 0.85 V. The
+degenerated hv PMOS pair on VCC, whose gates are VCTL and the 0.6 V reference ``VREF`` from ``bias_gen``.
+``bias_gen`` makes VREF with one more copy of its V/R current into an rppd of 0.58 times R4, so VREF is
+0.58 VBG and follows neither supply (0.604 to 0.609 V over the corners). ``vco_bias`` filters it at its own
+end with about 27 kOhm of rppd and 2.4 pF of cap_cmim (corner near 2.5 MHz). VDD is no longer used in
+``vco_bias``. Each PMOS has its well tied to its source, so the pair is fully steered just outside 0.35 to 0.85 V. The
 VCTL side feeds the cross-coupled pairs (``ICC``), the reference side the signal pairs. A small always-on
 leg (about 1 %) keeps the cross-coupled emitters from floating at high VCTL. The cross-coupled pairs never
 get more than 9/11 of the signal pairs' current, so the ring can't latch at any VCTL from 0 to VDD. The
@@ -64,7 +67,7 @@ Ports
 -----
 
 The bias nets between ``vco_bias`` and ``vco_ring`` differ from the first port list. ``ITAIL`` and
-``ISTEER`` are replaced by four nets.
+``ISTEER`` are replaced by four nets. ``VREF`` is the last port of both ``bias_gen`` and ``vco_bias``.
 
 =========== ============ ==============================================================================
 Subcircuit  Port         Use
@@ -75,6 +78,8 @@ vco_bias    ISIG, ICC    currents pushed into the ring's signal and cross-couple
 vco_bias    IREF         50 uA pushed into the ring's replica amplifier
 vco_bias    ITAIL        replica current, sunk by the ring from the bias block's PMOS diode
 vco_bias    IBIAS        100 uA from bias_gen into an hv NMOS diode
+vco_bias    VREF         0.6 V steering reference from bias_gen, gate input behind the local filter
+bias_gen    VREF         0.58 VBG on about 6 kOhm, for vco_bias only
 vco_ring    BANDG2..0    switch gates, VCC off and VCCL on
 vco_ring    VCCL         not used inside (kept for the port order)
 vco_ring    CKP, CKN     clock at top level, into clk_buf
@@ -84,86 +89,195 @@ band_drv    BANDG2..0    switch gates
 
 The port orders are::
 
-    vco_bias VCTL BAND2 BAND1 BAND0 ISIG ICC IREF ITAIL VCC VDD VSS IBIAS
+    vco_bias VCTL BAND2 BAND1 BAND0 ISIG ICC IREF ITAIL VCC VDD VSS IBIAS VREF
+    bias_gen IB0 ... IB15 VTERM VCCL VDD VCC VSS VREF
     vco_ring ISIG ICC IREF ITAIL BANDG2 BANDG1 BANDG0 VCCL CKP CKN VCC VSS
     band_drv BAND2 BAND1 BAND0 BANDG2 BANDG1 BANDG0 VDD VCC VCCL VSS
 
 Testbench
 ---------
 
-``benches/ring.sp`` carries the ring with the lane's whole clock path: ``clk_buf``, the clock inputs of
-``pd_hogge`` (with held data), ``div_cml2``, both ``demux_cml`` on CK2I and CK2Q, and ``cml2cmos`` on
-CK2I. VCCL is an ideal VCC - 1.2 V through 100 ohm, BAND comes through 1 kOhm and VCTL through 2.5 kOhm, and
-every IBIAS is an ideal 100 uA. A 25 ps current pulse into CKP starts each run alike. The bench runs nine
-transients at a maximum step of 1 ps and measures three periods after start-up. It prints:
+``benches/ring.sp`` carries the ring with the lane's clock path and loads: ``clk_buf``, the clock inputs of
+``pd_hogge`` (with held data), ``div_cml2``, ``demux_cml`` on CK2Q (even) and CK2I (odd), and ``cml2cmos``
+on CK2Q. ``bias_gen`` feeds every block as in the lane (IB5 to ``vco_bias``, IB6 to ``clk_buf``, IB2, IB7
+to IB10 to the clock path) together with VCCL and VREF, and its spare outputs go into hv NMOS diodes. BAND
+comes through 1 kOhm and VCTL through 2.5 kOhm.
 
-==================== ========================================================================================
-Figure               Definition
-==================== ========================================================================================
-margin_r162_pct      min(f(0.85 V) / 0.81 GHz - 1, 1 - f(0.35 V) / 0.81 GHz) x 100, band 0
-margin_r270_pct      the same at 1.35 GHz, band 1
-margin_r540_pct      the same at 2.7 GHz, band 2
-duty_pct             high time over period of CKP - CKN at the clk_buf output, band 2, VCTL = 0.6 V
-osc_min_amp_mv       smallest peak differential amplitude at the ring output, band 2, VCTL 0, 0.35, 0.6,
-                     0.85 and 1.2 V
-==================== ========================================================================================
+Each run is one transient at one band and VCTL, and the ring is started as in the lane, by a 300 uA pulse of
+40 ps into RINGP at t = 0. The deck sets gmin to 1e-9 S, which the operating point needs at ss_cold, and
+reltol to 3e-3. Every operating point of the deck goes on to gmin stepping, so the deck sets noopiter,
+which skips the plain Newton attempt before it. The runs are:
 
-A figure is printed only when every measurement behind it ran. A run that finds fewer than four rising
-crossings prints no figure for its band and no osc_min_amp_mv.
+========================= =====================================================================================
+Runs                      Purpose
+========================= =====================================================================================
+VCTL 0.35 and 0.85 V      band edges, in each band
+two or three near preset  the first at the straight-line estimate between the edges, the next a secant step
+                          towards the target (at least 20 mV away), and a third if the two do not bracket the
+                          target and the second is more than 2% off
+VDD and VCC 5% up         at the first near-preset VCTL of BAND2, for the supply pushing
+VCTL 0 and VDD            BAND2, oscillation at both ends of the control range
+========================= =====================================================================================
+
+A run settles for one expected period (0.55, 1 or 1.15 times the target at 0.35 V, near the preset and at
+0.85 V) and counts one period, or two for the duty cycle and the supply pushing, and is repeated once 1.6
+times longer if too few crossings came. The maximum step is 6 ps in BAND0 and BAND1 and 5 ps in BAND2.
+
+It prints:
+
+======================== ===================================================================================
+Figure                   Definition
+======================== ===================================================================================
+margin_r162_pct          min(f(0.85 V) / 0.81 GHz - 1, 1 - f(0.35 V) / 0.81 GHz) x 100, band 0
+margin_r270_pct          the same at 1.35 GHz, band 1
+margin_r540_pct          the same at 2.7 GHz, band 2
+kvco_RATE_ghz_per_v      slope between the last two runs near the preset
+vctl_preset_RATE_v       VCTL for the target frequency on that slope
+duty_pct                 high time over period of CKP - CKN at the clk_buf output, band 2 near the preset
+df_dvdd_mhz_per_v        frequency change for VDD 5% up, band 2 near the preset, over the VDD step
+df_dvcc_mhz_per_v        the same for VCC
+osc_min_amp_mv           smallest peak differential amplitude at the ring output over every run
+======================== ===================================================================================
+
+A figure is printed only when every measurement behind it ran, and the deck exits with 1 otherwise. In its
+run folder the deck writes ``ring_curve_r162.txt``, ``ring_curve_r270.txt`` and ``ring_curve_r540.txt``, two
+columns (VCTL in V, frequency in Hz) in ascending VCTL, with the band edges and the runs near the preset.
+The deck uses only ``{vdd}``, ``{vcc}`` and its own parameters, and its title line starts with ``*``, so a
+script can put ``.include $SIGNOFF_HEADER`` and ``.include $SIGNOFF_NETLIST`` in front of it and include it
+by its path (its parents are included relative to ``benches/``).
+
+Accuracy and cost
+-----------------
+
+Against a run at a 1 ps maximum step (tt, BAND2, 0.6 V), the period at 5 ps is 0.05% long and at 6 ps 0.08%
+long, and BAND0 at 6 ps is within 0.01% of 2 ps. With a kick held through the operating point (an earlier
+start, see below) the first period after the start was 1% long and the second 0.3% long in BAND2, and BAND0
+kept drifting by about 0.07% a period for more than 10 ns, which follows the HBTs' thermal time constant (rth
+cth of about 5 ns). The lane's start leaves the ring at its balanced operating point and moves BAND0 at 0.35 V
+by 0.15% against the held kick. A reltol of 3e-3 cuts the time by a fifth and moves the crossings by less than
+1 fs. Steps of 10 and 12 ps stop every band with too small a time step in the VBIC model. A BAND2 run costs
+about 25 ms of CPU a time step and a BAND0 run about 10 ms, so the simulated time sets the cost. The first
+bench (nine runs, about 80 ns at 1 ps) ran past 20 minutes. Counting two or three periods in each of 16 runs
+took 417 s at ss_hot, one period 285 s at tt, and reltol at 3e-3 with the lane's start 192 to 301 s. The rest
+of the cost is the clock path's latches, which the bench keeps. Each operating point takes about 5 s at tt,
+and skipping the plain Newton attempt before gmin stepping saves about 0.8 s of it (5.3 to 4.4 s), or
+about 15 s a run, with every figure unchanged at the four corners. Whole runs on the shared machine vary by
+more than that (tt 197 and 154 s, ff_cold 317 and 329 s, without and with it). Settling for half a period
+instead of one brought the tt run to 133 s, but it read the ss_cold BAND0 top 0.23% low (margin 0.32 point
+low), so the settling stays at one period.
 
 Results
 -------
 
-The frequency against VCTL at tt, with the ring driving the clock path, is:
+Band edges f(0.35 V) / f(0.85 V) in GHz and margins in %:
 
-====== ======== ======== ======== ======== ======== ======== ========
-Band   0 V      0.35 V   0.5 V    0.6 V    0.7 V    0.85 V   1.2 V
-====== ======== ======== ======== ======== ======== ======== ========
-BAND2  1.891    1.986    2.510    3.051    3.533    4.030    4.150
-BAND1  0.925    0.937    1.133    1.476    1.787    2.022    2.038
-BAND0  0.559    0.563    0.654    0.880    1.096    1.221    1.226
-====== ======== ======== ======== ======== ======== ======== ========
+========= ================== ================== ================== =====================================
+Corner    BAND0 (0.81 GHz)   BAND1 (1.35 GHz)   BAND2 (2.7 GHz)    Margins r162 / r270 / r540
+========= ================== ================== ================== =====================================
+tt        0.565 / 1.222      0.936 / 2.016      1.983 / 4.007      30.3 / 30.7 / 26.6
+ss_hot    0.458 / 0.934      0.774 / 1.561      1.692 / 3.153      15.2 / 15.6 / 16.8
+ss_cold   0.492 / 1.096      0.820 / 1.826      1.708 / 3.701      35.3 / 35.2 / 36.7
+ff_cold   0.682 / 1.571      1.105 / 2.555      2.261 / 4.989      15.8 / 18.1 / 16.3
+========= ================== ================== ================== =====================================
 
-Frequencies are in GHz. The curve rises monotonically and flattens outside about 0.4 to 0.8 V, where the
-steering pair saturates. The gain at the target frequency is about 5.4 GHz/V in BAND2, 3.4 GHz/V in BAND1 and
-2.2 GHz/V in BAND0, and its mean over 0.35 to 0.85 V is 4.1, 2.2 and 1.3 GHz/V.
+The lowest end at ff_cold and the highest end at ss_hot limit every band. Gain near the preset in GHz/V,
+with the preset VCTL:
 
-The band edges are f(0.35 V) and f(0.85 V) in GHz, with the margin of each band:
+========= ================== ================== ==================
+Corner    BAND0              BAND1              BAND2
+========= ================== ================== ==================
+tt        2.42 at 0.572 V    3.58 at 0.566 V    5.37 at 0.538 V
+ss_hot    1.23 at 0.687 V    1.87 at 0.689 V    3.21 at 0.676 V
+ss_cold   2.49 at 0.614 V    3.74 at 0.611 V    5.90 at 0.592 V
+ff_cold   2.97 at 0.504 V    4.17 at 0.503 V    5.43 at 0.460 V
+========= ================== ================== ==================
 
-========= ================== ================== ================== =================================
-Corner    BAND0 (0.81 GHz)   BAND1 (1.35 GHz)   BAND2 (2.7 GHz)    Margins r162 / r270 / r540 (%)
-========= ================== ================== ================== =================================
-tt        0.560 / 1.210      0.931 / 2.002      1.973 / 3.997      30.8 / 31.0 / 26.9
-ss_hot    0.462 / 0.940      0.799 / 1.612      1.773 / 3.219      16.0 / 19.4 / 19.2
-ss_cold   0.514 / 1.149      0.855 / 1.913      1.775 / 3.786      36.6 / 36.7 / 34.3
-ff_cold   0.676 / 1.550      1.096 / 2.524      2.203 / 4.892      16.5 / 18.8 / 18.4
-========= ================== ================== ================== =================================
+At ff_cold in BAND0 the first two runs near the preset (0.422 and 0.479 V) sat on the flat bottom of the
+curve, 9% below the target, and the third run (0.572 V) came out 25% above it. That gain is the slope
+across the preset, not at it.
 
-The tt and ff_cold rows come from the testbench with the delivered clk_buf, pd_hogge, div_cml2, demux_cml
-and cml2cmos. The ss_hot and ss_cold rows and the table of frequency against VCTL come from the same
-testbench with capacitive stand-ins for the detector, divider and demultiplexer clock inputs and a one-stage
-stand-in for clk_buf, which runs the ring 1 to 2 % faster than the delivered blocks. The lowest end at
-ff_cold and the highest end at ss_hot limit every band.
+Supply pushing in BAND2 near the preset, duty cycle at the clk_buf output, smallest amplitude, the
+frequencies at VCTL 0 and VDD in BAND2, and the CPU time of one run:
 
-The ss_hot edges of BAND1 and the low edge of BAND2 were measured before the 1 % leg on the cross-coupled
-pairs was added. That leg lowers the frequency by about 2 %.
+========= =========== =========== ======== =========== ================= =======
+Corner    df/dVDD     df/dVCC     Duty     Amplitude   f(0) / f(VDD)     CPU
+          (MHz/V)     (MHz/V)     (%)      (mV)        (GHz)             (s)
+========= =========== =========== ======== =========== ================= =======
+tt        0.3         175         50.00    208         1.893 / 4.131     154
+ss_hot    0.2         224         50.00    196         1.590 / 3.301     269
+ss_cold   0.2         200         49.99    182         1.683 / 3.744     234
+ff_cold   0.5         95          50.04    220         2.185 / 5.088     329
+========= =========== =========== ======== =========== ================= =======
 
-The ring oscillates at VCTL 0, 0.35, 0.6, 0.85 and 1.2 V in BAND2 at tt, ss_cold and ff_cold. The smallest
-peak differential amplitude is 193 mV (ss_cold, 1.2 V), and the largest is 312 mV (ff_cold, 0 V). The duty
-cycle at the clk_buf output is 50.0 % without mismatch.
+The ring oscillates at every run from VCTL 0 to VDD at every corner, ss_cold included. The VCTL gain near
+the preset is 5.4 GHz/V at tt, so VDD now pushes the ring by less than 1 MHz/V, where the divider reference
+gave about half the VCTL gain (review finding L5). The VCC pushing comes from the swing reference,
+0.124 VCC below VCC.
 
-========= ============== ============== ==============
-Corner    Ron / R BAND2  Ron / R BAND1  Ron / R BAND0
-========= ============== ============== ==============
-tt        102 / 513 ohm  249 / 1445     501 / 2716
-ss_hot    126 / 567      307 / 1601     617 / 3021
-ss_cold   111 / 558      268 / 1572     538 / 2957
-ff_cold   78 / 463       190 / 1300     384 / 2433
-========= ============== ============== ==============
+The top band's gain spread (3.21 to 5.90 GHz/V, 1.8 times) follows from where the preset lands on the
+steering curve. At ss_hot the slow ring needs most of the steered share and sits near the upper end, where
+the curve flattens. Moving VREF does not change this, because the gain at the preset depends only on the
+share the preset needs. The usual remedies all act the wrong way here: rppd degeneration rises at wcs, and
+an npn or PMOS pair loses gain hot, while the slow corner is the hot one. A swing reference that falls with
+temperature (a fraction of a Vbe instead of 0.124 VCC) would speed the ring up hot and slow it down cold,
+moving both presets towards mid-curve and widening the ss_hot upper and ff_cold lower margins. It is not
+built, so the spread is left to the pump's current code.
 
-At tt in BAND2 and VCTL = 0.6 V, the three subcircuits draw 2.72 mA from VCC and 58 uA from VDD, 6.9 mW.
-The four cells take 1.93 mA of that. The testbench costs about 3 CPU minutes a corner with the stand-ins and
-8 (tt) to 13 (ff_cold) CPU minutes with the delivered clock path, that is 40 to 150 s a transient.
+Divider bench
+-------------
+
+``benches/divpfd.sp`` drives ``clk_buf``, ``div_cml2``, the clock's ``cml2cmos`` on CK2Q, ``div_cmos``
+and ``pfd`` from a stand-in for the ring at exactly 1.2 times each band's clock (0.972, 1.62 and 3.24 GHz),
+with the detector's and demultiplexers' clock loads and an 80 fF stand-in for the deserializer's clock
+pins. ``bias_gen`` feeds the blocks as in the lane. The stand-in is a sine on each side around VCC less 6%
+behind the band's load and switch (3.21 kOhm in BAND0, 1.69 kOhm in BAND1, 610 ohm in BAND2). Ring runs
+near 1.2 times the target give 98 mV a side at ss_hot to 143 mV at ff_cold, and the bench takes the least
+(4.1% of VCC) at every corner. ``pfd`` compares DIVCLK with a 135 MHz REFCLK through 50 ohm. RATE1 RATE0
+are 00, 01 and 10 for 1.62, 2.7 and 5.4 Gb/s.
+
+Each rate is one transient of 2 ns plus two DIVCLK periods at a 6 ps step. The deck counts the CK rising
+edges in one DIVCLK period from the first DIVCLK edge after 2 ns, in a window that starts half a CK period
+before a CK edge, and prints ``ratio_r162``, ``ratio_r270`` and ``ratio_r540``. It fails when fewer than
+three DIVCLK edges or two CK edges come or when the detector gives no DN pulse, which it must with DIVCLK
+above REFCLK.
+
+========= ============== ============== ============== ==========
+Corner    r162           r270           r540           CPU (s)
+========= ============== ============== ============== ==========
+tt        6              10             20             136
+ss_hot    6              10             20             157
+ss_cold   6              10             20             178
+ff_cold   6              10             20             159
+========= ============== ============== ============== ==========
+
+The ring's own top is beyond the divider chain. At ss_cold ``div_cmos`` still divides CK2 from the clock's
+``cml2cmos`` at 1.70 GHz (ring at 3.40 GHz), 5% above the top band's 1.2 times, and DIVCLK stops at
+1.725 GHz. With VCTL at VDD the ring runs at 3.74 GHz in BAND2 at ss_cold, where the crossing gives CK2 a
+swing of only 0 to 0.69 V (VDD 1.14 V). Without DIVCLK edges the detector reads the ring as too slow and
+pushes it faster still, so the frequency loop must never drive the ring into this range. The logic starts
+acquisition from VCTL at VSS, and the loop's overshoot is small, which keeps the ring well below the limit.
+
+Thin-oxide stress bench
+-----------------------
+
+``benches/lv_stress.sp`` includes the lane's own netlists (``benches/lane_netlist.sp`` and
+``benches/lane_words.sp``, with the channel) and sets VCC to 2.625 V and VDD to 1.26 V. It solves the
+operating point with VCTL held at 0.6 V at the corner's temperature and at 105 C and writes both as ASCII raw
+files. ``benches/lv_stress.py`` reads the deck and everything it includes, finds every sg13_lv_nmos and
+sg13_lv_pmos with its four terminals named as ngspice names them, and prints the largest voltage between any
+two terminals as ``lv_vmax_v``. The limit, 1.32 V, is the kit's 1.2 V rating of the thin-oxide devices plus
+10%. The row ``lv_terminal_max`` is held at ss_hot and ff_cold, because the deck sets the supplies and
+temperature itself and the corners differ only in process.
+
+========= ============ ======================================================
+Corner    lv_vmax_v    Worst device
+========= ============ ======================================================
+ss_hot    1.261 V      ``xbanddrv.x2.xmop`` drain to source (BANDG2 at VCCL)
+ff_cold   1.267 V      the same at 105 C; 1.260 V gate to bulk in ``cp_hogge`` at -40 C
+========= ============ ======================================================
+
+948 thin-oxide devices are checked. The band driver's output PMOS sees VCC - VCCL, which ``bias_gen`` holds
+at about 1.26 V at the highest VCC.
 
 Failures met during design
 --------------------------
@@ -192,3 +306,53 @@ PMOS leg now keeps about 1 % of the tail on those pairs.
 *Floating stand-in outputs.* Stand-in loads made of capacitors only left the detector and demultiplexer
 outputs without a DC path, and the operating point failed. The stand-ins now hold their outputs through
 resistors. The delivered blocks drive these nets themselves.
+
+*The ring followed VDD.* ``vco_bias`` compared VCTL with VDD/2 from two rppd, so the ring moved with VDD at
+about half its VCTL gain. The reference now comes from ``bias_gen`` (VREF, 0.58 VBG) through an rppd and
+cap_cmim filter. At tt the bench measures 0.3 MHz/V from VDD against 5.4 GHz/V from VCTL.
+
+*The operating point fails in the mismatch samples (open).* The ring's balanced state is its only DC
+solution, so at the operating point the clock at ``clk_buf``'s output is balanced and every CML latch of
+``pd_hogge``, ``div_cml2`` and ``demux_cml`` sits at its metastable point. With mismatch that point folds,
+and gmin stepping, source stepping and the transient operating point all fail at tt. With ideal bias
+currents the ring and ``clk_buf`` alone converged, so did the clock path driven by a decided clock, and a
+kick of about twice a cell's tail held through the operating point (ringp - ringn = -0.7 V, ckp - ckn =
+-0.24 V in BAND2) made a failing sample converge. With ``bias_gen`` feeding the bench, sample 1 fails with
+the held kick (0.6 and 1.2 mA in BAND2), with the lane's start, with a gmin of 1e-8 S, with more iterations
+and steps and with nodesets on ``bias_gen``'s core, and every failure names ``bias_gen``'s Q1, whose
+self-heating returns NaN at the first iteration. With the final deck sample 2 converges and samples 1 and
+3 fail. ``bias_gen`` alone converges in every sample (VREF 0.593 to 0.611 V). Nodesets on every
+latch output did not help either. The pump bench converges in its mismatch samples because its clock
+source is decided at t = 0 and nodesets hold the pump's own loops, and a gmin of 1e-10 S alone does not
+converge sample 1 here. Nodesets on every node of the bench, taken from the operating point without
+mismatch in BAND2 at 0.6 V, converge all ten samples at that run by plain Newton steps. The replica, band
+driver and steering nodes move with the band and VCTL, though, and with those left out BAND0 at 0.35 V
+converged in samples 1 and 3 only after true gmin stepping and not in sample 6. A fixed set of nodesets
+therefore does not serve every run of the deck, and clock_duty_mismatch stays open.
+
+*A kick held through the operating point broke it at -40 C.* The held kick tilted the ring, and at ff_cold
+and ss_cold the operating point then failed where the balanced one converged. It also disturbed the
+HBTs' temperatures, which settle over about 5 ns. As it no longer helps with mismatch, the bench uses the
+lane's start.
+
+*The operating point failed at ss_cold with bias_gen feeding the bench.* The old bench with ideal currents
+converged. Without the clock latches it converged, so the latches are again the cause. An rshunt of 1e7
+converged but moved VREF by 3% and VCCL by 35 mV, and an rshunt of 1e8, more gmin or source steps, a clock
+held decided by a current into CKP and nodesets on ``bias_gen`` did not converge. A gmin of 1e-10 S
+converged at some VCTL, and 1e-9 S converged at every run of the bench with VREF and VCCL unchanged to
+0.1 mV. The deck sets 1e-9 S, and so does ``benches/divpfd.sp``, with the same reltol.
+
+*Large steps stopped runs with too small a time step.* Maximum steps of 10 and 12 ps stopped runs in every
+band in the VBIC model (``bias_gen``'s Q1, a ``clk_buf`` input, a ``div_cml2`` latch), and so did releasing
+the held kick within 30 ps, so the steps stay at 5 and 6 ps.
+
+*The divider count was one short at ss_cold.* Counting CK edges from one DIVCLK edge to the next gave 19
+at 3.24 GHz, while the DIVCLK period was 20.000 CK periods. The chain's delay from CK to DIVCLK was within a
+fraction of a picosecond of a whole number of CK periods, so a CK edge fell on the end of the window. The
+window now starts half a CK period before a CK edge.
+
+*The divider bench's DN pulses were the detector's held data.* The first ``benches/divpfd.sp`` named the
+``pfd`` outputs UP and DN like the held data nets of ``pd_hogge``, so DN was tied to VCC - 0.25 V through
+50 ohm, the pulse check read 2.17 V and passed, and the operating point failed at ss_cold. The outputs are
+now PFD_UP and PFD_DN. With that fixed the deck's operating point converges at ss_cold in every band.
+
