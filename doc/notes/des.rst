@@ -1,74 +1,85 @@
 Deserializer and CMOS clocks
 ============================
 
-The four demultiplexed streams leave the CML domain through ``cml2cmos`` and
-enter four ``des_1to5`` shift registers, which give 20 bits on WCLK. A fifth
-``cml2cmos`` carries CK2I into the CMOS domain, where it clocks the shift
-registers and ``div_cmos``. Every flop is the ``tspc_dff`` true single-phase
+The two demultiplexers split the detector's even and odd streams into four streams at a quarter of
+the bit rate. These leave the CML domain through ``cml2cmos`` and enter four ``des_1to5`` shift
+registers, which give 20 bits on WCLK. A fifth ``cml2cmos`` carries CK2Q into the CMOS domain, where
+it clocks the shift registers and ``div_cmos``. Every flop is the ``tspc_dff`` true single-phase
 clocked flip-flop on 1.2 V lv devices.
 
 Clock edges
 -----------
 
-``demux_cml`` changes QA and QB together on the rising edge of its CK2
-(CK2P above CK2N). The even demultiplexer runs on CK2I and the odd one on
-CK2Q, a quarter period later, so all four streams are valid together from
-the odd launch to the next even launch (see *bierate architecture*, section
-Clocks).
+In ``pd_hogge`` the even stream Q0 changes after the falling edge of CK and the odd stream Q1 after
+the rising edge. In ``div_cml2`` the master's output CK2Q changes after the rising edge of CK and the
+slave's output CK2I after the falling edge, so CK2I lags CK2Q by one UI. Each demultiplexer is clocked
+by the phase that changes on the other CK edge, which puts both of its sampling edges in the middle
+of its stream's bits.
 
-You connect the clock ``cml2cmos`` with its inputs crossed (INP to CK2IN,
-INN to CK2IP). Its output CK2 then rises on the falling edge of CK2I, the
-edge opposite the demultiplexers' launch edge.
+``demux_cml`` samples its input on both CK2 edges (latch A1 closes on the rising edge, B1 on the
+falling edge) and changes QA and QB together after the rising edge of its CK2 (CK2P above CK2N).
 
 .. list-table::
    :header-rows: 1
 
    * - Event
      - Edge
-   * - Demultiplexer outputs change
-     - CK2I rising (even), CK2Q rising (odd)
-   * - Shift register shifts
-     - CMOS CK2 rising, which is CK2I falling
+   * - Q0 (even) changes
+     - CK falling
+   * - Q1 (odd) changes
+     - CK rising
+   * - Even demultiplexer samples Q0
+     - CK2Q rising (A) and falling (B)
+   * - Odd demultiplexer samples Q1
+     - CK2I rising (A) and falling (B)
+   * - Even outputs change
+     - CK2Q rising
+   * - Odd outputs change, one UI later
+     - CK2I rising
+   * - Shift registers shift
+     - CMOS CK2 rising, which is CK2Q falling
    * - Divide-by-5 and divide-by-3 count
-     - CMOS CK2 falling, which is CK2I rising
-   * - Parallel register loads
+     - CMOS CK2 falling, which is CK2Q rising
+   * - Parallel registers load
      - WCLK rising, half a CK2 period after a shift edge plus the divider delay
 
-The shift edge follows the even launch by half a CK2 period plus the extra
-delay of the clock path (the heavier CK2 net and the local buffer in
-``des_1to5``, about 0.1 ns at tt). This puts it near the middle of the
-common valid window, which is about 0.55 ns wide.
+You connect the clock ``cml2cmos`` with its inputs crossed (INP to CK2QN, INN to CK2QP), so its
+output CK2 rises on the falling edge of CK2Q. All four streams are valid together from the odd
+launch to the next even launch, about three UI of the four-UI CK2 period. The CK2Q falling edge lies
+two UI after the even launch and one after the odd launch. The clock crossing and the local buffer
+in ``des_1to5`` delay it slightly more than a data crossing delays its stream, which leaves the
+shift edge near the middle of that window (the shift setup and hold below differ by 43 ps at tt).
 
 Bit order
 ---------
 
-Q4 holds the oldest bit of a stream and Q0 the newest. In serial order a
-word is read as Q4 of every stream before Q3, and within one Q position the
-streams follow the serial phase. The testbench finds each stream's serial
-offset, and at every corner the streams sit on four consecutive serial
-positions in this order:
+Q4 holds the oldest bit of a stream and Q0 the newest. In serial order a word is read as Q4 of every
+stream before Q3, and within one Q position the streams follow the serial phase. The testbench
+finds each stream's serial offset, and at every corner run the streams sit on four consecutive
+serial positions in this order:
 
 .. list-table::
    :header-rows: 1
 
    * - Serial position in a group of four
      - Demultiplexer output
-     - Bench net
+     - DES bits, Q4 to Q0
    * - 0 (oldest)
      - even, QB
-     - ``d1``
+     - 14 to 10
    * - 1
      - odd, QB
-     - ``d3``
+     - 19 to 15
    * - 2
      - even, QA
-     - ``d0``
+     - 4 to 0
    * - 3 (newest)
      - odd, QA
-     - ``d2``
+     - 9 to 5
 
-Where a group of four starts within the 20-bit word depends on the state
-in which ``div_cmos`` powers up, so the logic must find the word alignment.
+A word in serial order, oldest first, is therefore DES 14, 19, 4, 9, 13, 18, 3, 8, 12, 17, 2, 7,
+11, 16, 1, 6, 10, 15, 0, 5. Where a group of four starts within the 20-bit word depends on the
+state in which ``div_cmos`` powers up, so the logic must find the word alignment.
 
 cml2cmos
 --------
@@ -184,76 +195,136 @@ A scratch run at ss_hot, started from a 1 ns supply ramp with an ideal CK2,
 gave DIVCLK periods of 3.00, 5.00 and 10.00 CK2 periods for RATE 00, 01
 and 10.
 
-Testbench
----------
+Testbenches
+-----------
 
-``benches/des.sp`` holds both ``demux_cml``, the five ``cml2cmos``, the four
-``des_1to5`` and ``div_cmos`` at RATE 10. Bench sources give CK2I and CK2Q
-(185 ps apart) and the even and odd 2.7 Gb/s streams of one PRBS7 at
-5.4 Gb/s, each through 200 ohm with 30 ps edges. The supplies ramp from zero
-in 1 ns and the run starts without an operating point, because the dynamic
-TSPC nodes leave the DC solution without a unique answer. The ramp also
-shows that ``div_cmos`` starts from its power-up state.
+``benches/demux.sp`` and ``benches/des.sp`` share ``benches/des_front.sp``, which holds the lane's
+second equaliser stage, ``pd_hogge`` with ``cp_hogge`` behind it, ``clk_buf``, ``div_cml2``, both
+``demux_cml`` and the five ``cml2cmos``, connected as in the lane. Two bench sources stand in for the
+blocks in front:
 
-The timing figures are the separation between a signal's transition and the
-clock edges at the flop pins, the worst over every transition after 8.5 ns.
-The shift figures time each D pin against ``ck_shift`` of its
-``des_1to5``, and the load figures time each shift register output against
-``ck_load``. They do not subtract the flop's own setup and hold time.
-``bits_wrong`` compares five loaded words of every stream (100 bits in all)
-with the pattern at that stream's best serial offset, and it adds a full
-word count when two streams share a serial phase. Only bits sent after
-4.5 ns are compared, once the supplies and the bias have settled. Any
-failed measurement adds 1000 to ``bits_wrong`` and sets every timing figure
-to -1e12.
+- The ring is a 2.7 GHz sine of 5.2% of VCC a side around 94% of VCC, behind 610 ohm. A ring run
+  with the lane's clock loads gave a sine of 5.3% of VCC a side at tt and 4.7% at ss_hot (76 to 79
+  ps from 20 to 80%), and its output sits behind a 513 ohm rppd load and about 100 ohm of band
+  switch.
+- The first equaliser stage is a PRBS7 from the all-ones seed at 5.4 Gb/s, 0.2 V a side with 40 ps
+  edges, behind its 67 ohm loads. The edges are placed so that the data crosses at the detector
+  midway between CK edges, where the phase loop holds it. The benches print the data crossing's
+  distance from the nearest CK edge (``clock_to_data_ui``, 0.44 to 0.47 UI) and fail below 0.3 UI.
 
-.. list-table::
+Bias currents are 100 uA sources into each block, the pump is enabled at code 1 with VCTL held at
+0.6 V, and the operating point is solved with ``rshunt=1e8`` as in the lane.
+
+``demux.sp`` loads the crossings' outputs with estimated pin and wire capacitance and runs 12 ns at
+a 5 ps maximum step. For each sampling latch (A1 and B1 of each demultiplexer) it takes every close
+after 2 ns, where the latch's own clock after its emitter followers falls through zero, and prints
+the setup (last change of the stream at the latch's data pins within one CK2 period before the
+close) and the hold (first change within one period after it), worst over the closes. Because the
+clock is read inside the latch, a demultiplexer wired to the wrong CK2 phase shows in the figures.
+A sampler with fewer than four changes on either side fails the run. A 2 ps step moved the figures
+by at most 0.3 ps.
+
+``des.sp`` adds the four ``des_1to5``, ``div_cmos`` at RATE 10 and the logic's pin loads, and runs
+17.5 ns. Besides the demultiplexer figures, it times every stream at the shift flops' D pins against
+``ck_shift`` of its ``des_1to5`` and every shift register output against ``ck_load``, after 3.5 ns.
+The figures do not subtract the flop's own setup and hold time. ``bits_wrong`` compares three loaded
+words of every stream (60 bits, sent after about 2.5 ns) with the pattern at that stream's best
+serial offset, and adds 100 when two streams share a serial phase. The bench prints the DES bits in
+serial order. Any failed measurement adds 1000 to ``bits_wrong`` and sets every timing figure to
+-1e12.
+
+.. list-table:: Demultiplexer sampling, ``benches/demux.sp``, ps
    :header-rows: 1
 
    * - Figure
      - tt
      - ss_hot
+     - ss_cold
      - ff_cold
-   * - shift_setup_ps
-     - 235
-     - 266
-     - 206
-   * - shift_hold_ps
+   * - even A setup / hold
+     - 191.1 / 179.1
+     - 193.3 / 176.8
+     - 191.3 / 179.0
+     - 189.5 / 180.8
+   * - even B setup / hold
+     - 191.2 / 179.1
+     - 193.4 / 176.9
+     - 191.3 / 179.1
+     - 189.4 / 180.8
+   * - odd A setup / hold
+     - 191.5 / 178.9
+     - 193.8 / 176.4
+     - 191.7 / 178.6
+     - 189.8 / 180.5
+   * - odd B setup / hold
+     - 191.5 / 178.8
+     - 193.9 / 176.4
+     - 191.7 / 178.6
+     - 189.9 / 180.5
+
+The rows hold the worst setup and the worst hold of each demultiplexer to at least 46 ps, a quarter
+of a UI, at every corner. That leaves room for the latch's own setup and hold, which the figures do
+not subtract, and for the duty cycle error (3%, 11 ps on a CK edge) and the detector's offset. Each
+latch closes within 9 ps of the middle of its stream's bit, because Q0 and CK2Q (or Q1 and CK2I)
+are launched by opposite CK edges through latches of nearly equal delay. Setup and hold add up to
+one CK period at every corner, and the streams' data-dependent jitter is below 1 ps.
+
+The ``des_*`` rows hold at ss_hot and ff_cold, and the table below adds tt and ss_cold.
+
+.. list-table:: Deserializer timing, ``benches/des.sp``
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - ``shift_setup_ps``
+     - 244
+     - 280
      - 291
+     - 215
+   * - ``shift_hold_ps``
+     - 287
      - 248
-     - 324
-   * - load_setup_ps
-     - 511
-     - 569
-     - 472
-   * - load_hold_ps
-     - 186
-     - 115
-     - 236
-   * - bits_wrong
+     - 221
+     - 317
+   * - ``load_setup_ps``
+     - 522
+     - 584
+     - 539
+     - 480
+   * - ``load_hold_ps``
+     - 177
+     - 99
+     - 143
+     - 230
+   * - ``bits_wrong``
+     - 0
      - 0
      - 0
      - 0
 
-A run costs 180 to 225 CPU seconds at one corner, almost all of it in the
-transient. The four streams land in the same serial order at all three
-corners.
+The four streams land in the same serial order at every corner run. A run of ``demux.sp`` costs
+44 to 62 CPU seconds and a run of ``des.sp`` 164 to 208, almost all of it in the transient.
 
-Power at tt, per instance, from the testbench (IBIAS current not included):
+Power at tt, per instance, from ``des.sp`` (IBIAS current not included):
 
 .. list-table::
    :header-rows: 1
 
    * - Block
      - Power (mW)
+   * - demux_cml
+     - 5.4
    * - cml2cmos, data
      - 0.89
    * - cml2cmos, clock
      - 1.05
    * - des_1to5
-     - 0.27
+     - 0.28
    * - div_cmos
-     - 0.27
+     - 0.26
 
 Failures met while designing
 ----------------------------
@@ -283,18 +354,49 @@ spread to about 4%.
 The first replica filter (54 fF, with sinks 3 um long) made the bias settle
 in about 10 ns after power-up. Shorter sinks and a 13 fF filter speed this
 up. Even so, two bits sent in the first 2 ns came out wrong at ss_hot, so
-the testbench now compares only bits sent after 4.5 ns.
+the first testbench compared only bits sent after 4.5 ns.
 
-In the testbench, the operating point did not converge with the TSPC nodes,
-even with a node shunt, so the bench ramps the supplies and starts from
-zero. With the first buffers the parallel-load hold was 134 ps at tt, in a
-run with a stand-in demultiplexer. Larger drivers for the divider's clock,
-WCLK and the load clock give 186 ps at tt with ``demux_cml``.
+In the first testbench, the operating point did not converge with the TSPC nodes, even with a
+node shunt, so that bench ramped the supplies and started from zero. The new testbenches solve it
+with ``rshunt=1e8``, as the lane does. With the first buffers the
+parallel-load hold was 134 ps at tt, in a run with a stand-in demultiplexer. Larger drivers for the
+divider's clock, WCLK and the load clock gave 186 ps at tt with ``demux_cml``.
+
+The first testbench placed ideal even and odd streams 185 ps from the CK2I edges, with CK2Q lagging
+CK2I. In the lane the even stream changes with CK2I and CK2Q leads it by one UI, so that bench
+could not see that each demultiplexer sampled its own stream's transitions (the design review's
+finding L1), and it timed the shift hold against the wrong stream. The even demultiplexer now runs
+on CK2Q and the odd one on CK2I, and both testbenches take every clock and data phase from the
+lane's own detector, divider and demultiplexers.
+
+The first run of the new testbench timed the data at the detector only 0.34 UI from the nearest CK
+edge, because ``clk_buf`` (21 to 28 ps) and the equaliser stage delay the clock and the data by
+different amounts. The data source's edges were moved 28.6 ps later, which gives 0.44 to 0.47 UI.
+
+In the same run the first loaded word held bits that were sent while the divider and the
+demultiplexers started, and 9 of 60 bits were wrong. The testbench now samples words from 4.5 ns
+and finds every bit right.
+
+The first sampler timing read CK2Q and CK2I at the divider's outputs, whichever phase each
+demultiplexer was wired to, so a run with the two phases swapped back gave the same figures. The
+timing now reads the clock inside each sampling latch. With the phases swapped it gives 5.0 ps
+(even) and 6.8 ps (odd) of setup at tt, against 191 ps as wired.
+
+``signoff`` voids a run in which a measure finds nothing, and the timing loops end on exactly such
+a measure. The loop measures are listed in each bench's ``may_fail``, and a loop that times too few
+edges or transitions fails the run itself.
+
+At a 2 ps maximum step the whole chain cost 335 CPU seconds for 17 ns at tt. A 5 ps step costs
+about half as much and moved the demultiplexer figures by at most 0.3 ps, so both testbenches use
+5 ps.
 
 Not covered
 -----------
 
-The testbench was not run at ss_cold. The flop's own setup and hold times
-were not characterized, so the timing figures are separations at the pins.
-The 1.62 and 2.7 Gb/s rates were not run through the bench. The parallel
-load hold (115 ps at ss_hot) is below the 0.15 ns that the plan expects.
+The flop's own setup and hold times were not characterized, so the timing figures are separations
+at the pins. The 1.62 and 2.7 Gb/s rates were not run through the testbenches. The ring stand-in
+keeps one swing at every corner, 5.2% of VCC a side, which is 11% above the ring's swing at
+ss_hot. A run at ss_hot with the ring's own swing (223 mV peak, differential) moved the sampler
+figures by less than 0.1 ps, because ``clk_buf`` restores the swing. The parallel-load hold (99 ps at ss_hot) is below the 0.15 ns that the plan expects. It
+follows from the divide-by-5's clock-to-output and WCLK's buffers, which the new front end does not
+touch, and the first testbench measured 115 ps there.
