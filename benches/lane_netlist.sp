@@ -15,9 +15,13 @@ Vband1 band1_drive 0 {band1*vdd}
 Rband1 band1_drive band1 1k
 Vband0 band0_drive 0 {band0*vdd}
 Rband0 band0_drive band0 1k
-* PD_EN rises after the operating point, as the logic raises it at handover. With the pump on,
-* the operating point does not converge at ss_cold.
-Vpden pd_en_drive 0 pwl(0 0 0.3n 0 0.4n {pd_en*vdd})
+Vicp2 icp2_drive 0 {icp2*vdd}
+Ricp2 icp2_drive icp2 1k
+Vicp1 icp1_drive 0 {icp1*vdd}
+Ricp1 icp1_drive icp1 1k
+Vicp0 icp0_drive 0 {icp0*vdd}
+Ricp0 icp0_drive icp0 1k
+Vpden pd_en_drive 0 {pd_en*vdd}
 Rpden pd_en_drive pd_en 1k
 Vpfden pfd_en_drive 0 0
 Rpfden pfd_en_drive pfd_en 1k
@@ -33,7 +37,7 @@ Xchannel txp txn padp padn channel
 Xpad padp padn inp inn vterm vcc 0 rx_pad
 
 * Bias
-Xbias ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 ib13 ib14 ib15 vterm vccl vdd vcc 0 bias_gen
+Xbias ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 ib13 ib14 ib15 vterm vccl vdd vcc 0 vref bias_gen
 
 * Equaliser
 Xctle1 inp inn eq1p eq1n ib0 vcc vdd 0 ctle
@@ -41,7 +45,7 @@ Xctle2 eq1p eq1n dp dn ib1 vcc vdd 0 ctle
 
 * Detector and phase pump
 Xpd dp dn ckp ckn xp xn yp yn q0p q0n q1p q1n ib2 vcc 0 pd_hogge
-Xcp xp xn yp yn pd_en ib3 vctl vcc vdd 0 cp_hogge
+Xcp xp xn yp yn pd_en icp2 icp1 icp0 ib3 vctl vcc vdd 0 cp_hogge
 
 * Frequency loop, held off
 Xpfd refclk divclk pfd_en pfd_up pfd_dn vdd 0 pfd
@@ -49,7 +53,7 @@ Xcpf pfd_up pfd_dn pfd_en ib4 vctl vdd 0 cp_pfd
 
 * Filter and ring
 Xfilter vctl filter_rst vdd 0 loop_filter
-Xvcobias vctl band2 band1 band0 isig icc iref itail vcc vdd 0 ib5 vco_bias
+Xvcobias vctl band2 band1 band0 isig icc iref itail vcc vdd 0 ib5 vref vco_bias
 Xbanddrv band2 band1 band0 bandg2 bandg1 bandg0 vdd vcc vccl 0 band_drv
 Xvco isig icc iref itail bandg2 bandg1 bandg0 vccl ringp ringn vcc 0 vco_ring
 
@@ -63,11 +67,15 @@ Xclkbuf ringp ringn ckp ckn ib6 vcc 0 clk_buf
 Xdiv ckp ckn ck2ip ck2in ck2qp ck2qn ib7 vcc 0 div_cml2
 
 * Demultiplexers
-Xdemuxeven q0p q0n ck2ip ck2in eap ean ebp ebn ib8 vcc 0 demux_cml
-Xdemuxodd q1p q1n ck2qp ck2qn oap oan obp obn ib9 vcc 0 demux_cml
+* Q0 and CK2I both change after the falling CK edge, and Q1 and CK2Q after the rising one, so
+* each stream is sampled by the other divider phase, in the middle of its bit.
+Xdemuxeven q0p q0n ck2qp ck2qn eap ean ebp ebn ib8 vcc 0 demux_cml
+Xdemuxodd q1p q1n ck2ip ck2in oap oan obp obn ib9 vcc 0 demux_cml
 
 * Clock crossing to CMOS
-Xc2cclock ck2in ck2ip ck2 ib10 vcc vdd 0 cml2cmos
+* The inputs are crossed, so CMOS CK2 rises on the falling CK2Q edge, a UI after the odd
+* streams change and two before the even streams change again.
+Xc2cclock ck2qn ck2qp ck2 ib10 vcc vdd 0 cml2cmos
 
 * Word clocks
 Xdivcmos ck2 rate1 rate0 wclk rclk divclk vdd 0 div_cmos

@@ -8,6 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
+from lanelib import align  # noqa: E402
 from lanelib.align import alignment_delay, circular_mean, whole_bit_delay  # noqa: E402
 from lanelib.waveform import MeasurementError  # noqa: E402
 
@@ -85,3 +86,84 @@ def test_whole_bit_delay():
     assert whole_bit_delay(t, data, UI, 0.2e-9 - 0.3 * UI) == pytest.approx(7 * UI, rel=1e-6)
     with pytest.raises(MeasurementError):
         whole_bit_delay(t, -np.ones_like(t), UI, 0.2e-9)
+
+
+def test_arrival_of_data_after_a_quiet_start():
+    print("align: data leaves 2 mV of noise at 1.5 ns and reaches 0.4 V")
+    t = np.arange(0, 4e-9, 1e-12)
+    quiet = 0.002 * np.sin(2 * np.pi * t / 37e-12)
+    ramp = np.clip((t - 1.5e-9) / 100e-12, 0, 1) * 0.4
+    arrival = align.data_arrival(t, quiet + ramp, 0.3e-9)
+    assert arrival == pytest.approx(1.55e-9, abs=2e-12)
+    assert align.data_arrival(t, -(quiet + ramp), 0.3e-9) == pytest.approx(arrival, abs=2e-12)
+
+
+def test_arrival_needs_data():
+    t = np.arange(0, 4e-9, 1e-12)
+    with pytest.raises(MeasurementError, match="never leaves"):
+        align.data_arrival(t, 0.002 * np.sin(2 * np.pi * t / 37e-12), 0.3e-9)
+    with pytest.raises(MeasurementError, match="outside the trace"):
+        align.data_arrival(t, np.ones_like(t), 5e-9)
+    with pytest.raises(MeasurementError, match="not finite"):
+        align.data_arrival(t, np.full_like(t, np.nan), 0.3e-9)
+
+
+BITS = [1, 0, 1, 1, 0, 0, 1, 0, 1, 0, 0, 1, 1, 0, 1, 0, 1, 1, 1, 0, 0, 1, 0, 1, 1, 0, 1, 0, 0, 1]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_clock_to_crossing_known_answer(sign):
+    print("align: clock edges 0.3 UI after each data boundary")
+    t = np.arange(0, 6e-9, 0.5e-12)
+    clock = sign * square(t, 2 * UI, 100e-12 + 0.3 * UI)
+    data = sign * data_wave(t, BITS, UI, 100e-12)
+    assert align.clock_to_crossing_min_ui(t, clock, data, UI, 1e-9, 5e-9) == pytest.approx(0.3, abs=0.01)
+    assert align.clock_to_crossing_min_ui(t, clock, -data, UI, 1e-9, 5e-9) == pytest.approx(0.3, abs=0.01)
+
+
+def wave_from_crossings(t, times):
+    """Alternating +-1 with 10 ps linear edges centred on the given crossing times."""
+    v = np.full_like(t, -1.0)
+    for index, time in enumerate(times):
+        v += 2 * (-1) ** index * np.clip((t - time) / 10e-12 + 0.5, 0, 1)
+    return v
+
+
+@pytest.mark.parametrize("late_first", [True, False])
+def test_clock_to_crossing_takes_the_closest_edge(late_first):
+    # Data crossings midway between clock edges, one moved 0.4 UI and another 0.2 UI towards an edge
+    t = np.arange(0, 6e-9, 0.5e-12)
+    clock = square(t, 2 * UI, 100e-12)
+    times = 100e-12 + (np.arange(30) + 0.5) * UI
+    times[8 if late_first else 20] += 0.4 * UI
+    times[20 if late_first else 8] -= 0.2 * UI
+    distances = align.clock_to_crossing_ui(t, clock, wave_from_crossings(t, times), UI, 1e-9, 5e-9)
+    print(f"align: closest distances {np.sort(distances)[:3]} UI")
+    assert np.sort(distances)[:3] == pytest.approx([0.1, 0.3, 0.5], abs=0.01)
+    assert align.clock_to_crossing_min_ui(t, clock, wave_from_crossings(t, times), UI, 1e-9, 5e-9) == \
+        pytest.approx(0.1, abs=0.01)
+
+
+def test_clock_to_crossing_rejects_garbled_input():
+    t = np.arange(0, 6e-9, 0.5e-12)
+    clock = square(t, 2 * UI, 100e-12)
+    data = data_wave(t, BITS, UI, 100e-12)
+    with pytest.raises(MeasurementError, match="no data crossing"):
+        align.clock_to_crossing_min_ui(t, clock, np.ones_like(t), UI, 1e-9, 5e-9)
+    with pytest.raises(MeasurementError, match="clock edges"):
+        align.clock_to_crossing_min_ui(t, np.ones_like(t), data, UI, 1e-9, 5e-9)
+    with pytest.raises(MeasurementError, match="not finite"):
+        align.clock_to_crossing_min_ui(t, np.where(t > 2e-9, np.nan, clock), data, UI, 1e-9, 5e-9)
+    with pytest.raises(MeasurementError, match="outside the trace"):
+        align.clock_to_crossing_min_ui(t, clock, data, UI, 1e-9, 7e-9)
+
+
+def test_alignment_of_a_fast_clock_at_its_corrected_rate():
+    print("align: a clock 2% fast from t = 0, data crossings 0.3 UI into each UI")
+    t = np.arange(0, 6e-9, 0.5e-12)
+    clock = np.clip(3 * np.sin(np.pi * t * 1.02 / UI), -1, 1)
+    data = data_wave(t, BITS, UI, 0.3 * UI)
+    delay = alignment_delay(t, clock, data, UI, 0.5e-9, 5.5e-9, clock_ppm=20000)
+    assert delay == pytest.approx(0.2 * UI, abs=0.5e-12)
+    with pytest.raises(MeasurementError, match="bad clock frequency"):
+        alignment_delay(t, clock, data, UI, 0.5e-9, 5.5e-9, clock_ppm=float("nan"))

@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from lanelib.eye import eye_height_mv, eye_width_ui, sampling_margin_mv  # noqa: E402
+from lanelib.eye import clock_sampling_margin_mv, eye_height_mv, eye_width_ui, sampling_margin_mv  # noqa: E402
 from lanelib.waveform import MeasurementError  # noqa: E402
 from lanelib.prbs import prbs7  # noqa: E402
 
@@ -126,3 +126,48 @@ def test_sampling_margin_rejects_bad_instants():
         sampling_margin_mv(t, v, [0.5, np.nan])
     with pytest.raises(MeasurementError, match="no sampling instants"):
         sampling_margin_mv(t, v, [])
+
+
+def half_rate_clock(t, first_edge):
+    """Clipped sine clock of two UI period with edges at first_edge + k * UI."""
+    return np.clip(3 * np.sin(np.pi * (t - first_edge) / UI), -1, 1)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_clock_sampling_margin_known_answer(sign):
+    print("eye: data of +-0.3 V with one 0.1 V bit, sampled by both clock edges")
+    t = np.arange(0.0, 9e-9, 0.5e-12)
+    levels = np.array([0.3 if bit else -0.3 for bit in prbs7(40)])
+    levels[17] = 0.1 if levels[17] > 0 else -0.1
+    slot = np.clip(np.floor((t - T_REF) / UI).astype(int), 0, len(levels) - 1)
+    data = sign * levels[slot]
+    clock = sign * half_rate_clock(t, T_REF + 0.5 * UI)
+    margin = clock_sampling_margin_mv(t, data, clock, T_REF + 2 * UI, T_REF + 38 * UI)
+    assert margin == pytest.approx(100.0, abs=0.5)
+    # The same data sampled half a UI away sits on the bit boundaries
+    late = clock_sampling_margin_mv(t, data, sign * half_rate_clock(t, T_REF), T_REF + 2 * UI, T_REF + 38 * UI)
+    assert late < 50.0
+
+
+@pytest.mark.parametrize("first", [5, 30])
+def test_clock_sampling_margin_takes_the_smallest_in_either_order(first):
+    t = np.arange(0.0, 9e-9, 0.5e-12)
+    levels = np.array([0.3 if bit else -0.3 for bit in prbs7(40)])
+    levels[first] = 0.12 * np.sign(levels[first])
+    levels[35 - first] = 0.08 * np.sign(levels[35 - first])
+    slot = np.clip(np.floor((t - T_REF) / UI).astype(int), 0, len(levels) - 1)
+    margin = clock_sampling_margin_mv(t, levels[slot], half_rate_clock(t, T_REF + 0.5 * UI), T_REF + 2 * UI,
+                                      T_REF + 38 * UI)
+    assert margin == pytest.approx(80.0, abs=0.5)
+
+
+def test_clock_sampling_margin_rejects_garbled_input():
+    t = np.arange(0.0, 9e-9, 0.5e-12)
+    data = np.full_like(t, 0.3)
+    clock = half_rate_clock(t, T_REF + 0.5 * UI)
+    with pytest.raises(MeasurementError, match="clock edges"):
+        clock_sampling_margin_mv(t, data, np.ones_like(t), T_REF, T_REF + 30 * UI)
+    with pytest.raises(MeasurementError, match="not finite"):
+        clock_sampling_margin_mv(t, np.where(t > 3e-9, np.nan, data), clock, T_REF, T_REF + 30 * UI)
+    with pytest.raises(MeasurementError, match="outside the trace"):
+        clock_sampling_margin_mv(t, data, clock, T_REF, 10e-9)

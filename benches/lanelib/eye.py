@@ -102,3 +102,12 @@ def eye_height_mv(t, v, ui, t_ref, bits_expected, t_start, t_stop,
 def sampling_margin_mv(t, v, sample_times):
     """Smallest |v| at the given instants, in mV."""
     return 1e3 * float(np.min(np.abs(sample(t, v, sample_times))))
+
+
+def clock_sampling_margin_mv(t, data, clock, t_start, t_stop, min_edges=8):
+    """Smallest |data| at the clock's edges (both directions) inside the window, in mV."""
+    t, data, clock = check_trace(t, data, clock)
+    edges = crossings(t, clock, 0.0, "both", t_start, t_stop)
+    if edges.size < min_edges:
+        raise MeasurementError(f"{edges.size} clock edges in the window, at least {min_edges} needed")
+    return sampling_margin_mv(t, data, edges)

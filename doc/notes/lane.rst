@@ -3,12 +3,101 @@ Lane assembly
 
 The lane bench (``benches/lane.py``) writes ngspice decks from ``benches/lane_netlist.sp`` (pads,
 equaliser, detector, pumps, filter, ring, clock path, clock crossing and word clocks) and
-``benches/lane_words.sp`` (data crossings and deserializer). It first runs the clock path alone, with
-the phase pump off and VCTL held by ``.ic`` on the loop filter, and searches VCTL by the secant
-method until the ring runs within 100 ppm of half the bit rate. From the last of these runs it takes
-the phase of the clock edges and of the data crossings at the detector input, and delays the
-transmitter so that the data crossings fall midway between clock edges. The whole lane then runs with
-the phase pump on, from the same VCTL and the same ring start.
+``benches/lane_words.sp`` (data crossings and deserializer). It sends 159 bits of PRBS7 (32 settling
+bits and 127 counted bits) through the channel and counts the wrong bits in the 20-bit words. The phase
+pump is enabled through the operating point, as a plain DC level through the logic's 1 kOhm output
+resistance, and the frequency loop is held off.
+
+Before the whole lane runs, the bench finds the point at which the phase loop is at rest, so that the
+counted bits see the loop as it settles in the product and not a start-up transient of the bench.
+
+Clock phases and bit order
+--------------------------
+
+The detector's even stream Q0 (from its L3 latch, transparent while CK is low) changes just after the
+falling CK edge, and the odd stream Q1 just after the rising edge. ``div_cml2`` gives CK2I from its slave
+latch, which also changes after the falling CK edge, and CK2Q from its master, after the rising edge, so
+CK2Q leads CK2I by one UI. Each demultiplexer must therefore run on the phase of the other edge:
+
+============================= ============ ========================================================
+Block                         Clock        Edge that moves its outputs
+============================= ============ ========================================================
+Even demultiplexer (Q0)       CK2Q         CK2Q rising, one UI after Q0 changed
+Odd demultiplexer (Q1)        CK2I         CK2I rising, one UI after Q1 changed
+Clock ``cml2cmos``            CK2Q crossed CMOS CK2 rises on the falling CK2Q edge
+Shift registers               CMOS CK2     CK2 rising, a UI after the odd streams change
+============================= ============ ========================================================
+
+The even streams change on CK2Q rising and the odd streams one UI later, so all four hold together for
+three UI. The shift edge comes two UI after the even launch plus the extra delay of the CK2 net and the
+buffer inside ``des_1to5`` (109 ps from CMOS CK2 to the flops' clock at tt), which puts it 32 ps ahead of
+the middle of that window. At tt the flops see 245 ps of setup after the odd streams change and 286 ps
+of hold before the even streams change again.
+
+At the shift edge each stage holds, oldest first, even B, odd B, even A and odd A, and Q4 is the oldest
+stage. In serial order a word therefore reads DES[14], DES[19], DES[4], DES[9], then DES[13], DES[18],
+DES[3], DES[8] and so on to DES[10], DES[15], DES[0], DES[5]. Of the 24 orders of the four streams only
+this one gives no wrong bit in the tt run, and every other order gives 18 or more of 127.
+
+Rest point of the loop
+----------------------
+
+The preset runs are the lane without the data crossings and the deserializer, which do not load the
+clock path. Each holds the filter's two nodes at one voltage by ``.ic`` and sends the same bits. It is
+measured over a 3 ns span that starts at 6 ns, or 8 UI after the data reaches the detector if that is
+later, and the run is repeated longer when the data comes too late for the span. From each run the bench
+takes:
+
+- the ring's frequency,
+- the phase of the data crossings against the clock edges at the detector input, with the clock's edge
+  times stretched to the nominal rate,
+- the pump's mean current, as the mean drop across the filter's R1 plus R1 C2 times the slope of VCTL.
+
+The search starts from a guess of the filter voltage and the transmitter delay for each corner. A corner
+without a guessed delay first puts the data midway between the clock edges. Each run then moves the
+filter voltage by the ring's gain (a secant once two phased runs differ by 0.5 mV) and the delay by the
+pump's offset over its slope against phase (a secant between runs, kept within a factor of three of
+6.8 mV per UI), never more than 0.3 UI from midway. The search stops once the ring is within 300 ppm and
+the next phase step is below 0.03 UI, and fails after six runs.
+
+The main run starts from the last preset. Its transmitter is delayed by that preset's delay, and its
+filter starts at that voltage.
+
+Measurements
+------------
+
+All of these are taken over the counted bits, moved to the detector input by the whole bits that the
+data takes to arrive there.
+
+======================== ========================================================================
+Figure                   Definition
+======================== ========================================================================
+errors, bits             wrong and counted bits in the words, at the latency that best matches the
+                         first 32 counted bits
+eye_width_ui             widest gap of the data's 0 V crossings at the detector, folded on the UI
+eye_height_mv            vertical opening at the eye's best phase
+sampling_margin_mv       smallest \|DP - DN\| at any edge of the recovered clock
+clock_to_crossing_min_ui smallest distance of a recovered clock edge from a data crossing
+duty_pct                 clock cycle at the detector farthest from 50%
+energy_pj_per_bit        mean power of VCC and VDD over the bit rate
+vctl_drift_mv            largest \|VCTL - preset\|
+filter_drift_mv          largest \|C1 - preset\|
+preset_error_ppm         ring frequency error of the last preset run
+lane_cpu_s, total_cpu_s  CPU time of the main run, and of it and every preset run
+======================== ========================================================================
+
+The run writes ``lane_summary.json`` in the run folder with the counted window, the preset, the
+transmitter's start, the UI, the settings, the short hash of every file the decks read, and the figures.
+``eye_width``, ``sampling_margin`` and ``clock_to_crossing`` in ``benches/lane.py`` take the waveform and
+a window, so other benches measure the same way.
+
+Run time
+--------
+
+The choice of step, solver and bit count is measured in the run-time note (``lane_runtime.rst``). Set
+``LANE_STEP_PS``, ``LANE_SOLVER``, ``LANE_RELTOL``, ``LANE_TRTOL``, ``LANE_METHOD`` or
+``LANE_TAIL_BITS`` to override a setting, ``LANE_PRESET`` to a summary file to reuse its preset, and
+``LANE_SAVE`` to add vectors for a diagnostic run. None of them is set in CI.
 
 Failures met while assembling
 -----------------------------
@@ -25,30 +114,60 @@ Net name shared by the data and the frequency pump
    output sat 190 mV off balance with no data. The frequency loop's nets are now ``pfd_up`` and
    ``pfd_dn``.
 
-Too few data crossings to align
-   The first bits of the seeded PRBS7 hold runs of six equal bits, so a 3.5 ns window at the detector
-   held only five crossings. The alignment now reads from 2.0 ns and needs four crossings, which the
-   circular mean of the crossing phases serves.
+Demultiplexers sampling their own stream's transitions
+   With the even demultiplexer on CK2I and the odd one on CK2Q, each demultiplexer's first latch
+   closed 3 to 4 ps after its stream changed, so small edits elsewhere turned 0 wrong bits of 153 into
+   64. The demultiplexers now run on the opposite phases, and the clock ``cml2cmos`` takes CK2Q crossed,
+   so the shift edge stays inside the new common window. The bit order was found again from the run.
+
+Pump enable as a step
+   PD_EN rose at 0.3 ns, and the pump's cascode bias took over 25 ns to settle, which kicked VCTL by
+   -62 mV. The pump now only steers its current while EN is low, and PD_EN is a DC level through the
+   operating point. The bench fails any run whose filter nodes do not start at the preset, and prints
+   the largest VCTL excursion over the counted bits.
+
+Phase loop not at rest
+   The counted bits saw the recovered clock drift from mid-eye to within 0.04 UI of the crossings. Three
+   causes were found. The ring's tail gates (SIGG and CCG in ``vco_ring``) are pushed 3 to 4 mV up as the
+   ring starts and settle back over about 5 ns, so the free-running ring's frequency rises by about
+   2700 ppm during the first 10 ns, while the old presets measured it from 2.5 ns. Before the data
+   arrives the detector's inputs are balanced and the pump pumps up, which leaves about 0.7 mV on C2
+   (1.8 mV at ff_cold) that drains over the first counted bits. And the pump's zero does not lie midway
+   between the clock edges: the pump's mean current is zero with the data later than midway by 0.04 UI
+   at tt, 0.16 UI at ss_hot, 0.02 UI at ss_cold and 0.06 UI at ff_cold. The pump gives 5 to 7 mV on R1
+   per UI of phase, which at the ring's gain (about 2000 ppm per mV) pulls the phase back with a time
+   constant of about 15 ns, close to the 23.5 ns of counted bits, so a frequency error of 1000 ppm holds
+   the clock 0.07 UI off. The preset now measures the ring and the pump from 6 ns, and it sets the data
+   at the pump's zero rather than midway. Over the counted bits the clock now moves by about 0.09 UI at
+   tt, ss_hot and ss_cold (0.3 UI or more before), and by 0.25 UI at ff_cold, where the ring's start
+   settles more slowly than the 9 ns preset run.
+
+Sparse start of the bit sequence
+   The seed used first (0x55) starts PRBS7 with runs of six equal bits, so the first 4 ns at the
+   detector held five crossings, too few to align on. The seed is now 0x76, whose first 30 bits hold 19
+   transitions and no run longer than three. The 127 counted bits still cover the whole sequence.
 
 Operating point at ss_cold and ff_cold
    The whole lane's operating point failed at ff_cold, and at ss_cold ngspice fell back to a transient
    operating point that ignored the ``.ic`` on VCTL, so the ring ran 39% fast and every bit was wrong.
-   The lane decks now carry ``.option rshunt=1e8``, PD_EN rises at 0.3 ns as the logic raises it at
-   handover (with the pump on, the operating point fails at ss_cold), and the lane bench fails any run
-   whose VCTL does not start at its preset.
+   The lane decks carry ``.option rshunt=1e8``, and the bench fails any run whose filter nodes do not
+   start at the preset. With the pump on through the operating point every corner now converges, but
+   ff_cold still needs ngspice's dynamic gmin stepping. A ``.nodeset`` on every node of the lane
+   (2072 values from its own operating point) lets Newton converge directly, and one on the bias core,
+   the CML blocks or the CMOS blocks alone does not, so only the bias core's nodes are set, which keeps
+   it off its zero-current solution.
+
+Time step too small at ff_cold
+   At a 5 ps maximum step the ff_cold transient stopped with a time step too small in an equaliser
+   input pair, at 2.3 ns with the nodeset and at 0.1 ns without it, and gear stopped at 0.46 ns. The
+   ff_cold corner runs at 3 ps, where all its runs finished.
 
 Deserializer supply ramped after the operating point
    A 1.2 ns ramp of the deserializer's VDD after the operating point was tried to help convergence. With
-   it every corner gave 59 to 64 wrong bits of 153 while the eye at the detector stayed open (0.74 to
-   0.77 UI). The ramp was taken out, and tt still gave 64 wrong bits of 153 (commit 434fdb2). Commit e17ff98 gave
-   none at tt and ss_hot, so the cause lies in the later changes to the lane decks and is not found yet.
+   it every corner gave 59 to 64 wrong bits of 153 while the eye at the detector stayed open. The ramp
+   was taken out. The wrong bits came from the demultiplexer phases above.
 
 Bit order
    The first run at tt counted 40 wrong bits of 153 with a clean eye. Each stream alone matched the
-   PRBS7 with no error, so the four streams' serial order was wrong in the bench. Within each shift
-   stage the order is odd B, even B, odd A, even A, and the lane bench and the datasheet use it.
-
-Run time
-   A lane run cost about 25 CPU seconds per nanosecond, four times the plan's estimate of one CPU second
-   a bit. About 60% of the matrix load time is the PSP models of the CMOS deserializer. The VCTL search
-   therefore runs without the data crossings and the deserializer, which do not load the ring.
+   PRBS7 with no error, so the four streams' serial order was wrong in the bench. The order is now
+   taken from the clock edges and checked against every other order, as above.
