@@ -1,0 +1,333 @@
+Lane model
+==========
+
+The lane model in ``model/`` is one C++17 library of the channel, the equaliser and the clock and data
+recovery. Every number in it comes from block simulations at one corner, which the blocks bench
+(``benches/blocks.py``) runs and writes into a parameter file. The model gives the eye and sampling margin
+at the detector input, jitter transfer, jitter tolerance and, through ``LaneLoop``, the frequency
+acquisition that the logic bench closes ``rx_logic`` around.
+
+Build it with ``make model``, which leaves ``build/model/bierate_model`` (the command line),
+``build/model/libbierate_model.a`` and ``build/model/model_tests``. ``make test`` runs the unit tests
+through ``tests/test_model.py``. Run the command line as::
+
+    build/model/bierate_model PARAMS eye|jtran|jtol|all|codes
+
+It prints figures as ``name = number`` on standard output and its progress on standard error.
+
+Equations
+---------
+
+Pads
+   The bench transmitter's open-circuit differential voltage (+-0.8 V a bit, 50 ps linear edges) drives the
+   pad response, which is linear. The model samples the AC table on a 1 ps grid over 131 ns, tapers it
+   with a raised cosine over the top fifth of the table, and takes the inverse FFT of the response to a
+   unit ramp. The pad voltage is the sum of that ramp response over the transmitter's edges.
+
+Equaliser stages
+   Each stage is an emitter-degenerated pair in large signal, stepped at 1 ps. With the bridge current u as
+   a fraction of the tail current,
+
+   .. math::
+
+      u = \tanh\frac{v_{in} - v_e}{V_s}, \qquad
+      \tau_z \frac{dv_e}{dt} = x V_s u - v_e, \qquad
+      \tau_l \frac{dv_{out}}{dt} = L u - v_{out}
+
+   where :math:`x = \tau_z/\tau_p - 1`, :math:`V_s = L / (G (1 + x))` and L is the stage's swing limit. In
+   small signal this is :math:`G (1 + s\tau_z) / ((1 + s\tau_p)(1 + s\tau_l))`, whose four values are fitted
+   to the stage's AC response below 20 GHz. The second stage's output is the detector input. A stage that
+   has been switched through a long run holds its emitter capacitor at :math:`x V_s`, not at the larger
+   value that a linear stage would reach, so its next crossing comes later. That is what narrows the eye.
+
+Detector and pump
+   Each data transition delivers the charge :math:`q = 2 I k\,d(e - e_0)` into VCTL at the next clock edge,
+   where e is the clock edge's time after the transition less half a UI, wrapped into +-UI/2, I is the pump's
+   reference current at the code used, :math:`e_0` the detector offset and k the measured detector gain over
+   an ideal Hogge detector. The shape d is the detector bench's net current against clock phase, divided by
+   its slope at its own zero, so d(e) = e near lock.
+
+Filter
+   R in series with C1, with C2 across them. The model keeps the total charge and the voltage across R,
+   which gives exact steps for a constant current or a charge packet.
+
+Ring
+   The CK frequency is the ring bench's curve of the selected band, interpolated in VCTL and held at its
+   end values outside the table, where the steering in ``vco_bias`` saturates. CK is high for ``duty_pct``
+   of each period, and each CK edge samples one bit.
+
+The linear loop that the time-domain runs are checked against is
+
+.. math::
+
+   H(s) = \frac{G(s)}{1 + G(s)}, \qquad G(s) = \frac{4 I k \rho K_{vco} Z(s)}{s}
+
+with :math:`\rho` the transitions per bit (64/127 for PRBS7), :math:`K_{vco}` the ring's gain in CK hertz
+per volt at the band's target, and Z the filter's impedance.
+
+Figures
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 72
+
+   * - Figure
+     - Definition in the model
+   * - ``model_eye_width_ui``
+     - widest gap between the 0 V crossings of the detector input over the 127 counted bits (PRBS7, seed 0x55,
+       after 32 settling bits at 5.4 Gb/s), folded on the transmitter's bit clock
+   * - ``model_margin_mv``
+     - smallest magnitude of the detector input at the recovered clock's edges in the same window. The clock
+       starts as the lane bench aligns it (data crossings midway between edges, from 2.0 to 6.5 ns) and
+       the phase loop runs from there, with the corner's offset and duty
+   * - ``jtran_bw_RATE_mhz``, ``jtran_peak_RATE_db``
+     - -3 dB frequency and peak of the clock's timing over the data's, from time-domain runs with 0.02 UIpp of
+       sinusoidal jitter on PRBS7 at the detector, less a run without jitter. Ten frequencies a decade from
+       0.3 to 300 MHz, then seven bisections of the -3 dB point. ``jtran_linear_*`` gives the linear
+       model beside it
+   * - ``jtol_20m_RATE_ui``, ``jtol_100m_RATE_ui``
+     - largest sinusoidal jitter (UIpp, searched to 2 UIpp) at which the estimated error rate stays at or below
+       1e-9, worst of the four sign combinations of offset and duty error
+
+The error rate is an estimate. Each bit of a 2 us window (after 3 us of settling) adds
+:math:`Q(d_l/\sigma) + Q(d_r/\sigma)`, where :math:`d_l` and :math:`d_r` are the times from the transitions
+either side of the bit to its sampling clock edge, and :math:`\sigma` = 0.02 UI rms of Gaussian random
+jitter. The rate is the mean over the window. The offset is the larger of 10 ps and the measured offset, the
+duty error the larger of 3% and the measured error. The crossings come from the PRBS7 eye of the channel and
+equaliser at that rate. Amplitude noise is not modelled, because ngspice's devices are silent in transient.
+
+Parameters
+----------
+
+The blocks bench writes ``$SIGNOFF_DIR/model_params.txt``, one ``key = value [value ...]`` a line. Tables
+that go together have the same length.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 64
+
+   * - Key
+     - Unit
+     - Meaning and source
+   * - ``corner``
+     -
+     - corner name
+   * - ``ac_freq_hz``
+     - Hz
+     - frequencies of the front end's AC run, 10 MHz to 40 GHz in 4000 steps
+   * - ``pad_re``, ``pad_im``
+     -
+     - differential pad voltage over the transmitter's open-circuit differential source, with channel, pads,
+       equaliser and detector loaded as in the lane
+   * - ``ctle1_re``, ``ctle1_im``
+     -
+     - first equaliser output over pad voltage
+   * - ``ctle2_re``, ``ctle2_im``
+     -
+     - detector input over first equaliser output
+   * - ``ctle1_limit_mv``, ``ctle_limit_mv``
+     - mV
+     - half the swing of the first equaliser's output and of the detector input between the ends of a DC
+       sweep to 1.5 times the transmitter's level
+   * - ``ctleN_gain``, ``ctleN_zero_hz``, ``ctleN_pole_hz``, ``ctleN_load_hz``
+     - , Hz
+     - each stage's DC gain, degeneration zero and pole and load pole, fitted to ``ctleN_re`` and
+       ``ctleN_im`` below 20 GHz (the fit must hold within 8%)
+   * - ``pd_phase_ps``, ``pd_current_ua``
+     - ps, uA
+     - detector and pump net current into VCTL against clock phase from the eye centre (``benches/pdcp.sp``)
+   * - ``pd_offset_ps``
+     - ps
+     - the detector bench's phase offset, clock late when positive
+   * - ``pd_gain``
+     -
+     - the detector bench's slope over the ideal 2I times its transitions per bit, at its pump code and
+       pattern (both read from ``benches/pdcp.sp``)
+   * - ``icp_ua``
+     - uA
+     - the phase pump's reference current I for codes 0 to 7, from operating points with the pump's output
+       held at 0.6 V
+   * - ``icp_code``
+     -
+     - the code at 1.62, 2.7 and 5.4 Gb/s with which the logic locked on the model (its reset values in
+       ``rtl/rx_regs.sv`` when the lock runner is not built). One value serves every rate
+   * - ``ifreq_ua``
+     - uA
+     - frequency pump current, the mean of up and down at VCTL = 0.6 V
+   * - ``filter_r_ohm``, ``filter_c1_f``, ``filter_c2_f``
+     - ohm, F
+     - ``loop_filter`` fitted to its admittance from 10 kHz to 1 GHz
+   * - ``ring_rNNN_vctl_v``, ``ring_rNNN_hz``
+     - V, Hz
+     - ring frequency (CK) against VCTL for each band (``benches/ring.sp``)
+   * - ``duty_pct``
+     - %
+     - CK duty cycle at the detector (``benches/ring.sp``)
+
+The reader fails with the file and key on a missing key, a value that is not a finite number, a table
+shorter than its partners, a falling ring or detector curve, or a code past the table.
+
+Frequency acquisition
+---------------------
+
+``LaneLoop`` (``model/loop.h``) runs ring, dividers, phase-frequency detector, both pumps, filter and data in
+continuous time, with an event at each CK edge, data boundary, REFCLK edge and detector reset, and steps of at
+most 100 ps between them. A 60 us lock run costs about 0.1 CPU s. Two values are assumed, not simulated: the
+detector's reset delay of 0.6 ns (the shortest UP and DN pulse of the ``pfd`` runs) and the reset switch's
+7.5 kOhm (from the filter's 1.44 us reset at tt). The dividers count CK rising edges from the divider start
+state, so WCLK is CK/10, RCLK CK/20 and DIVCLK CK/20, CK/10 or CK/6 by rate. Each CK edge samples the bit
+in flight, and every 20 samples are loaded into DES on WCLK's rising edge in the lane's bit order, so a slip
+or a wrong sample shows in the words.
+
+The IBIS-AMI library will wrap the same source through ``Receiver`` (``model/receiver.h``). Its constructor
+is the initialisation step: it takes the channel's impulse response at the pads, the sample interval, the bit
+time and the parameters, and gives the impulse response through both equaliser stages in small signal. Its
+``get_wave`` is the waveform step: it passes each block through both stages in large signal and recovers
+the clock on the output's crossings with the same detector, pump, filter and ring as the phase loop. Its
+destructor is the close step.
+
+Results
+-------
+
+Each corner was run with ``signoff sim signoff/bierate.toml blocks --corner CORNER -j 1``, every parameter
+from that run's own block simulations and the pump codes with which the logic locked (2, 3 and 1 at 1.62,
+2.7 and 5.4 Gb/s, its reset values). The figures are from the model. The error rates behind the tolerance are
+estimates over 0.42 to 1.4 million simulated bits a figure, with the assumptions above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Eye width (UI)
+     - 0.756
+     - 0.717
+     - 0.727
+     - 0.759
+   * - Sampling margin (mV)
+     - 233
+     - 210
+     - 239
+     - 254
+   * - Jitter transfer bandwidth, 5.4 / 2.7 / 1.62 Gb/s (MHz)
+     - 13.15 / 13.10 / 7.38
+     - 6.86 / 5.95 / 3.73
+     - 14.78 / 13.95 / 7.68
+     - 14.70 / 15.02 / 9.29
+   * - Peaking, 5.4 / 2.7 / 1.62 Gb/s (dB)
+     - 1.38 / 1.39 / 2.09
+     - 1.89 / 2.11 / 3.05
+     - 1.14 / 1.17 / 1.78
+     - 1.48 / 1.47 / 2.06
+   * - Tolerance at 20 MHz, 5.4 / 2.7 / 1.62 Gb/s (UIpp)
+     - 0.282 / 0.417 / 0.506
+     - 0.265 / 0.485 / 0.573
+     - 0.249 / 0.393 / 0.482
+     - 0.281 / 0.353 / 0.549
+   * - Tolerance at 100 MHz, 5.4 / 2.7 / 1.62 Gb/s (UIpp)
+     - 0.324 / 0.476 / 0.510
+     - 0.296 / 0.553 / 0.573
+     - 0.294 / 0.449 / 0.480
+     - 0.312 / 0.393 / 0.562
+   * - Lock from reset, every rate (us)
+     - 43.67
+     - 43.67
+     - 43.67
+     - 43.67
+   * - Codes nearest the bandwidth targets
+     - 0 2 0
+     - 5 7 3
+     - 0 1 0
+     - 0 1 0
+   * - CPU time of the blocks bench (s)
+     - 260
+     - 298
+     - 291
+     - 319
+
+The ring bench takes about 200 to 250 CPU seconds of each run and the detector bench about 55.
+
+The lane bench at tt (``signoff sim signoff/bierate.toml lane --corner tt -j 1``) measured 0.731 UI and
+244.7 mV on the transistors over the counted bits, against the model's 0.756 UI and 233.0 mV, so
+``model_eye_width_error_pct`` is +3.3 and ``model_margin_error_pct`` -4.8. The lane has not been run with
+the comparison at the other corners.
+Every tolerance row holds at every corner, and the 0.3 UIpp stretch row at 100 MHz holds at tt and ff_cold
+only. The lock time is the same at every corner because lock is declared at the end of a counting window.
+
+The lane now sends PRBS7 from seed 0x76 (0x55 starts with runs of six equal bits, which left too few
+crossings for the lane's phase alignment), and the model follows it. On the same corner parameters the
+model's eye with seed 0x76 is 0.752, 0.713, 0.723 and 0.755 UI and its sampling margin 233.1, 208.6, 238.7
+and 253.6 mV at tt, ss_hot, ss_cold and ff_cold (``bierate_model PARAMS eye`` on each run's
+``model_params.txt``).
+
+Jitter transfer attempts
+------------------------
+
+The jitter transfer rows are missed, and each attempt is kept here with its figures. Both attempts use the
+parameters that the blocks bench wrote at each corner (runs above) and differ only in ``icp_code``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Codes at 1.62 / 2.7 / 5.4 Gb/s
+     - tt (MHz)
+     - ss_hot (MHz)
+     - ss_cold (MHz)
+     - ff_cold (MHz)
+   * - 1, the logic's reset codes
+     - 2 / 3 / 1
+     - 7.38 / 13.10 / 13.15
+     - 3.73 / 5.95 / 6.86
+     - 7.68 / 13.95 / 14.78
+     - 9.29 / 15.02 / 14.70
+   * - 2, codes centred on tt, ss_cold and ff_cold
+     - 0 / 2 / 0
+     - 4.94 / 10.63 / 9.97
+     - 2.65 / 5.14 / 5.39
+     - 5.00 / 10.63 / 11.06
+     - 6.37 / 12.64 / 11.22
+
+The windows are 3.78 to 7.02 MHz at 1.62 Gb/s and 7 to 13 MHz at the other rates. Attempt 2 meets every
+rate at tt, ss_cold and ff_cold and none at ss_hot, which needs about codes 5 / 7 / 3. It was run on the model
+alone (``bierate_model PARAMS jtran``), and the logic still resets to attempt 1's codes, because the
+transistor lane has been run only at code 1. A third attempt needs the code to follow the corner: a pump
+current that tracks the ring's gain, or a code that the logic sets from a gain measured during acquisition.
+
+Failures met
+------------
+
+Jitter transfer outside its window at every corner
+   With one pump code a band, the bandwidth at 5.4 Gb/s runs from 6.86 MHz (ss_hot) to 14.78 MHz (ss_cold).
+   The ring's gain at its preset falls from 5.9 GHz/V when cold to 3.2 GHz/V at ss_hot, the detector's gain
+   from 0.91 to 0.77 of an ideal Hogge detector, and the pump current times the filter's R stays within 4%.
+   The 2.1 times spread is wider than the 1.86 times that the 7 to 13 MHz window allows, so no fixed code
+   can meet it. The logic has to set the code at each corner (the codes nearest the target are in the table
+   above), or the pump current has to track the ring's gain. This is not fixed yet.
+
+Eye 22% wider than the transistors'
+   With the equaliser taken as its small-signal response and a limiter at the detector, the model's eye at
+   tt was 0.90 UI, against 0.73 UI from a transient of the same front end in transistors. Its crossings
+   came 7 to 48 ps early, most after long runs. A memoryless limiter keeps every zero crossing, so it
+   cannot show that a switched stage leaves its emitter capacitor short of the linear value. Each stage is
+   now the large-signal degenerated pair above, which gives 0.756 UI on the same parameters, and 0.717
+   UI at ss_hot against 0.709 UI from the transistors.
+
+Edge at a rounded threshold
+   The first ``LaneLoop`` computed each CK edge's phase from ``floor(phase) + duty``. After snapping to an
+   edge at 1.505 cycles, the rounded sum lay one ulp above the phase, so the loop found the same edge again
+   with a zero step and never advanced. The next edge's phase and direction are now state, set when an edge
+   is taken.
+
+Precursor wrapped to the record's end
+   A band-limited response rings before its edge, and the inverse FFT put that ringing at the record's end.
+   The flat-channel test settled 2% low. The record now starts 200 ps before the edge.
+
+Pattern start taken as the channel delay
+   The first crossing of the detector input came from the first 1 to 0 transition, not from the first bit,
+   so crossings were given to the wrong boundaries and the 1.62 Gb/s eye was reported shut. The delay is now
+   the time at which the ramp response reaches half its settled value.

@@ -1,0 +1,215 @@
+# Lane model and blocks bench tests
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import blocks  # noqa: E402
+
+MODEL = ROOT / "build" / "model" / "bierate_model"
+TESTS = ROOT / "build" / "model" / "model_tests"
+HAND = ROOT / "tests" / "cases" / "model_params_hand.txt"
+
+
+@pytest.fixture(scope="module", autouse=True)
+def built():
+    print("building the lane model", flush=True)
+    subprocess.run(["make", "-s", "-C", str(ROOT / "model")], check=True)
+
+
+def test_model_unit_tests():
+    result = subprocess.run([str(TESTS)], capture_output=True, text=True)
+    print(result.stdout)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "0 of " in result.stdout
+
+
+def run_model(path, command):
+    return subprocess.run([str(MODEL), str(path), command], capture_output=True, text=True)
+
+
+def figures(text):
+    return blocks.printed_figures(text)
+
+
+def test_hand_file_gives_every_figure():
+    result = run_model(HAND, "all")
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    for rate in blocks.RATES:
+        assert 1 < found[f"jtran_bw_{rate}_mhz"] < 50
+        assert abs(found[f"jtran_bw_{rate}_mhz"] / found[f"jtran_linear_bw_{rate}_mhz"] - 1) < 0.1
+        for frequency in ("20m", "100m"):
+            assert 0 < found[f"jtol_{frequency}_{rate}_ui"] <= 2
+    assert 0.3 < found["model_eye_width_ui"] <= 1
+    assert 0 < found["model_margin_mv"] < 245
+    assert "estimate" in result.stdout
+
+
+def test_codes_follow_the_bandwidth_targets():
+    result = run_model(HAND, "codes")
+    assert result.returncode == 0, result.stderr
+    codes = [int(code) for code in result.stdout.split("=")[1].split()]
+    assert len(codes) == 3 and all(0 <= code <= 7 for code in codes)
+
+
+@pytest.mark.parametrize("edit", [
+    ("filter_c1_f", None),
+    ("ctle2_im", "ctle2_im = 0 0 0"),
+    ("ring_r270_hz", "ring_r270_hz = 1e9 nan 1.3e9 1.57e9 1.75e9 1.8e9"),
+    ("pd_current_ua", "pd_current_ua = 1 0.5 0.2 0.1 0 -0.1 -0.2 -0.5 -1"),
+    ("duty_pct", "duty_pct = fifty"),
+])
+def test_broken_parameter_files_fail(tmp_path, edit):
+    key, line = edit
+    lines = [text for text in HAND.read_text().splitlines() if not text.startswith(f"{key} =")]
+    if line:
+        lines.append(line)
+    path = tmp_path / "params.txt"
+    path.write_text("\n".join(lines) + "\n")
+    result = run_model(path, "all")
+    assert result.returncode != 0
+    assert "failed" in result.stderr
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    result = run_model(tmp_path / "none.txt", "eye")
+    assert result.returncode != 0
+    assert "cannot open" in result.stderr
+
+
+def test_filter_fit_known_answer():
+    frequency = np.geomspace(1e4, 1e9, 101)
+    s = 2j * np.pi * frequency
+    r, c1, c2 = 2490.0, 32e-12, 1.6e-12
+    admittance = s * c2 + s * c1 / (1 + s * r * c1)
+    fitted = blocks.fit_filter(frequency, admittance)
+    assert fitted[0] == pytest.approx(r, rel=1e-3)
+    assert fitted[1] == pytest.approx(c1, rel=1e-3)
+    assert fitted[2] == pytest.approx(c2, rel=1e-3)
+
+    # Doubling R must show, both ways round
+    assert blocks.fit_filter(frequency, s * c2 + s * c1 / (1 + 2 * s * r * c1))[0] == pytest.approx(2 * r, rel=1e-3)
+    assert blocks.fit_filter(frequency, s * c1 + s * c2 / (1 + s * r * c2))[1] == pytest.approx(c2, rel=1e-2)
+
+
+def test_filter_fit_refuses_a_plain_capacitor():
+    frequency = np.geomspace(1e4, 1e9, 51)
+    with pytest.raises(blocks.BlocksError):
+        blocks.fit_filter(frequency, 2j * np.pi * frequency * 30e-12)
+
+
+def test_read_table_refuses_garbled_files(tmp_path):
+    good = tmp_path / "good.txt"
+    good.write_text(" x y\n 1 2\n 3 4\n")
+    assert blocks.read_table(good, 2).shape == (2, 2)
+    for name, text in {"short": " x y\n 1 2\n 3\n", "nan": " x y\n 1 2\n 3 nan\n", "empty": "",
+                       "words": " x y\n 1 2\n 3 four\n"}.items():
+        path = tmp_path / f"{name}.txt"
+        path.write_text(text)
+        with pytest.raises(blocks.BlocksError):
+            blocks.read_table(path, 2)
+    with pytest.raises(blocks.BlocksError):
+        blocks.read_table(tmp_path / "absent.txt", 2)
+
+
+def test_printed_figures():
+    found = figures("blocks: note\noffset_ps = -1.5\nicp_ua_code3 = 3.75e0\nnot = a number\n")
+    assert found == {"offset_ps": -1.5, "icp_ua_code3": 3.75}
+
+
+def test_bench_deck_keeps_parents_and_drops_leaf_cells(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt cp_hogge A B\n.ends\n.subckt loop_filter A\n.ends\n")
+    env = {"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(netlist)}
+    deck = tmp_path / "benches" / "deck.sp"
+    deck.parent.mkdir()
+    (tmp_path / "circuits").mkdir()
+    (tmp_path / "circuits" / "pd_hogge.sp").write_text("* detector\n")
+    deck.write_text("Title line\n.include circuits/loop_filter.sp\n.include ../circuits/pd_hogge.sp\n"
+                    "R1 a 0 1\n.end\n")
+    saved = blocks.ROOT
+    try:
+        blocks.ROOT = tmp_path
+        text = blocks.bench_deck(env, "benches/deck.sp")
+    finally:
+        blocks.ROOT = saved
+    lines = text.splitlines()
+    assert lines[0] == "Title line"
+    assert lines[1] == f".include {tmp_path / 'header.spice'}"
+    assert not any("loop_filter.sp" in line for line in lines)
+    assert f".include {(tmp_path / 'circuits/pd_hogge.sp').resolve()}" in lines
+    with pytest.raises(blocks.BlocksError):
+        blocks.bench_deck(env, "absent.sp")
+    deck.write_text("Title line\n.include ../circuits/absent.sp\n.end\n")
+    blocks.ROOT = tmp_path
+    try:
+        with pytest.raises(blocks.BlocksError):
+            blocks.bench_deck(env, "benches/deck.sp")
+    finally:
+        blocks.ROOT = saved
+
+
+def test_comparison_sign_and_scale():
+    assert blocks.error_pct(0.8, 1.0) == pytest.approx(-20.0)
+    assert blocks.error_pct(1.0, 0.8) == pytest.approx(25.0)
+    with pytest.raises(blocks.BlocksError):
+        blocks.error_pct(1.0, 0.0)
+    with pytest.raises(blocks.BlocksError):
+        blocks.error_pct(float("nan"), 1.0)
+
+
+def test_logic_codes(tmp_path):
+    registers = tmp_path / "regs.sv"
+    registers.write_text("parameter logic [2:0] ICP_BAND2 = 3'd1,\n ICP_BAND1 = 3'd3,\n ICP_BAND0 = 3'd2\n")
+    assert blocks.logic_codes(registers) == [2, 3, 1]
+    registers.write_text("parameter logic [2:0] ICP_BAND2 = 3'd1,\n ICP_BAND0 = 3'd2\n")
+    with pytest.raises(blocks.BlocksError):
+        blocks.logic_codes(registers)
+    with pytest.raises(blocks.BlocksError):
+        blocks.logic_codes(tmp_path / "absent.sv")
+
+
+def test_pdcp_conditions_read_from_the_deck():
+    code, density = blocks.pdcp_conditions(blocks.PDCP_DECK)
+    assert 0 <= code <= 7
+    assert 0 < density <= 1
+
+
+def test_stage_fit_known_answer():
+    frequency = np.geomspace(10e6, 40e9, 400)
+    s = 1j * frequency
+    for zero, pole in ((0.7e9, 2e9), (1.1e9, 3.5e9)):
+        response = 1.3 * (1 + s / zero) / ((1 + s / pole) * (1 + s / 15e9))
+        gain, found_zero, found_pole, load, error = blocks.fit_stage(frequency, response)
+        assert gain == pytest.approx(1.3, rel=1e-3)
+        assert found_zero == pytest.approx(zero, rel=1e-3)
+        assert found_pole == pytest.approx(pole, rel=1e-3)
+        assert load == pytest.approx(15e9, rel=1e-2)
+
+
+def test_stage_fit_refuses_a_response_of_another_form():
+    frequency = np.geomspace(10e6, 40e9, 400)
+    s = 1j * frequency
+    with pytest.raises(blocks.BlocksError):
+        blocks.fit_stage(frequency, 1.3 * (1 + s / 0.7e9) / ((1 + s / 2e9) * (1 + s / 3e9) ** 3))
+
+
+def test_compare_reads_the_lane_summary(tmp_path):
+    model = {"model_eye_width_ui": 0.75, "model_margin_mv": 180.0}
+    (tmp_path / "lane_summary.json").write_text('{"figures": {"eye_width_ui": 0.8, "sampling_margin_mv": 200.0}}')
+    found = blocks.compare(model, tmp_path)
+    assert found["model_eye_width_error_pct"] == pytest.approx(-6.25)
+    assert found["model_margin_error_pct"] == pytest.approx(-10.0)
+    (tmp_path / "lane_summary.json").write_text('{"figures": {"eye_width_ui": 0.8}}')
+    with pytest.raises(blocks.BlocksError):
+        blocks.compare(model, tmp_path)
+    (tmp_path / "lane_summary.json").write_text("{not json")
+    with pytest.raises(blocks.BlocksError):
+        blocks.compare(model, tmp_path)
