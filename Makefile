@@ -4,9 +4,16 @@ PYTHON ?= python3
 CORNER ?= tt
 SPICEINIT := build/spiceinit/.spiceinit
 
-.PHONY: all channel plots spiceinit test lane signoff clean
+.PHONY: all channel plots spiceinit model test lane signoff crossed clean
 
-all: channel spiceinit
+all: channel spiceinit model logic
+
+# Logic benches
+include tb/logic.mk
+
+# Lane model, its command line and unit tests
+model:
+	$(MAKE) -C model
 
 # Regenerate the channel netlist
 channel:
@@ -32,6 +39,11 @@ lane:
 
 signoff: all
 	signoff run signoff/bierate.toml
+
+# Each block's shortest bench at the crossed corners, outside CI
+CROSSED_JOBS ?= 4
+crossed: all
+	signoff sim corners/crossed.toml pad ctle crossing demux pump ring divpfd des -j $(CROSSED_JOBS) --out build/crossed
 
 clean:
 	rm -rf build

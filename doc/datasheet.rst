@@ -8,9 +8,10 @@ and dividers are 1.2 V CMOS. One four-stage differential ring covers all three r
 rate, because each delay cell connects one of three rppd loads to its output nodes through an lv PMOS
 switch. A half-rate linear (Hogge) detector retimes the data and drives the phase loop's charge pump.
 
-This revision is a first cut on schematics. Every figure below comes from a schematic simulation in
-ngspice with the kit's models, junction areas computed by the kit and estimated wire loads. No block
-is drawn yet, and the C++ lane model, the IBIS files and the control logic are not built yet.
+This revision runs on schematics. Every transistor figure below comes from a schematic simulation in
+ngspice with the kit's models, junction areas computed by the kit and estimated wire loads. The jitter
+and lock figures come from the C++ lane model, whose parameters are block simulations at the same corner.
+No block is drawn yet, and the IBIS files and the logic's OpenROAD flow are not built yet.
 
 Operating conditions
 --------------------
@@ -39,6 +40,7 @@ PADP, PADN                in        line input, 50 ohm to VTERM a side
 REFCLK                    in        135 MHz reference for the frequency loop
 RATE[1:0]                 in        00 = 1.62, 01 = 2.7, 10 = 5.4 Gb/s divide ratio
 BAND[2:0]                 in        one-hot ring band, BAND2 for 5.4 Gb/s
+ICP[2:0]                  in        phase pump current, I = 0.625 uA x (3 + code) at tt
 PD_EN, PFD_EN             in        phase and frequency pump enables
 FILTER_RST                in        holds VCTL at VSS
 DES[19:0]                 out       20-bit word, changes on the rising edge of WCLK
@@ -49,42 +51,108 @@ VCC, VDD, VSS             supply
 Bit order
 ---------
 
-Each des_1to5 shifts on the CMOS CK2 edge that follows the falling edge of CK2I, and the word loads on
-the rising edge of WCLK. DES[4:0] carry the even detector stream's A output, DES[9:5] the odd stream's A
-output, DES[14:10] the even B output and DES[19:15] the odd B output, with bit 4 of each group the
-oldest. In serial order, the oldest bits of a word are DES[19], DES[14], DES[9], DES[4], then DES[18],
-DES[13], DES[8], DES[3], and so on to DES[15], DES[10], DES[5], DES[0]. The word boundary within the
-serial stream depends on the state in which the dividers start, so the logic finds the alignment.
+The even detector stream (Q0) is demultiplexed on CK2Q and the odd stream (Q1) on CK2I, so each
+demultiplexer samples its stream in the middle of its two-UI valid window. The clock's cml2cmos takes
+CK2Q crossed, so the CMOS CK2 rises on the falling edge of CK2Q, in the four streams' common window.
+DES[4:0] carry the even stream's A output, DES[9:5] the odd A output, DES[14:10] the even B output and
+DES[19:15] the odd B output, with bit 4 of each group the oldest. Each shift stage holds, oldest first,
+even B, odd B, even A and odd A, so in serial order a word reads DES[14], DES[19], DES[4], DES[9], then
+DES[13], DES[18], DES[3], DES[8], and so on to DES[10], DES[15], DES[0], DES[5]. The lane bench found this
+order from its tt run, on which only this one of the 24 stream orders gives no error. The word boundary
+depends on the state in which the dividers start, so the logic finds the alignment.
 
 Results
 -------
 
-Every figure in this section comes from schematics. The lane figures come from
-``signoff sim signoff/bierate.toml lane --corner CORNER`` on commit 434fdb2, one run a corner, which
-counts 153 bits and so proves no low error rate. The block figures come from the whole
-``signoff run signoff/bierate.toml`` on commit 001ba07, whose circuits and block benches are the same.
-".." marks a corner at which the bench is not run.
+The lane figures come from one lane run a corner on this revision's circuits: ``signoff sim
+signoff/bierate.toml lane --corner CORNER`` at tt and ff_cold, and the same lane script with signoff's
+header and netlist at ss_hot and ss_cold. Each run counts 127 PRBS7 bits after 32 settling bits, which
+proves no low error rate. The lane starts from the loop's own rest point with the phase pump on at code
+1 (see ``doc/notes/lane.rst``).
 
-The lane runs on commit 434fdb2 had not finished when this revision was written, so no lane
-figure is given here. `signoff/pending` lists the lane rows as unmet.
+============================================= ======= ======= ======= ======= ====================
+Lane at 5.4 Gb/s (schematic)                  tt      ss_hot  ss_cold ff_cold Limit
+============================================= ======= ======= ======= ======= ====================
+Wrong bits of counted bits                    0/127   0/127   0/127   0/127   0
+Eye width at the detector input (UI)          0.732   0.708   0.696   0.729   at least 0.6
+Eye height (mVppd)                            490     447     493     519     at least 60
+Sampling margin (mV)                          245     179     246     258     no row
+Clock edge to nearest data crossing (UI)      0.28    0.16    0.28    0.23    no row
+Half-rate clock duty (%)                      50.02   49.99   49.98   49.98   47 to 53
+Energy (pJ/bit)                               14.6    12.2    12.2    17.6    at most 20 at tt
+VCTL drift over the counted bits (mV)         0.57    1.50    0.81    1.62    no row
+CPU time of the run (s)                       588     501     680     1020    no row
+============================================= ======= ======= ======= ======= ====================
 
-============================================= ===== ====== ======= ======= ==================
-Block figure                                  tt    ss_hot ss_cold ff_cold Limit
-============================================= ===== ====== ======= ======= ==================
-Ring margin at 0.81 GHz (%)                   30.7  15.3   36.4    16.4    at least 10
-Ring margin at 1.35 GHz (%)                   31.0  15.9   36.2    18.7    at least 10
-Ring margin at 2.7 GHz (%)                    26.9  18.2   34.7    18.4    at least 10
-Ring smallest swing, VCTL 0 to 1.2 V (mV)     211   194    193     226     oscillates
-Equaliser peaking at 2.7 GHz, two stages (dB) 14.2  12.5   15.9    15.4    no row
-Equaliser largest Vce (V)                     1.34  1.27   1.40    1.46    at most 1.6
-Equaliser largest forward Vbc (V)             0.26  0.24   0.27    0.28    at most 0.3
-Pad and ESD capacitance at 2.7 GHz (fF)       209   227    223     191     at least 200 at tt
-Termination (ohm)                             50.1  54.6   54.4    45.9    42.5 to 57.5
-Crossing errors after 31 equal bits           0     0      0       0       0
-Deserializer wrong bits                       ..    0      ..      0       0
-Parallel-load hold at the flop pins (ps)      ..    113    ..      235     at least 50
-Channel loss at 2.7 GHz (dB)                  14.00 ..     ..      ..      13.5 to 14.5
-============================================= ===== ====== ======= ======= ==================
+The block figures come from ``signoff sim signoff/bierate.toml BENCH --corner CORNER`` on this
+revision's circuits, one run a corner. ".." marks a corner at which the bench's rows are not judged.
+
+============================================= ============= ============= ============= ============= ==================
+Block figure (schematic)                      tt            ss_hot        ss_cold       ff_cold       Limit
+============================================= ============= ============= ============= ============= ==================
+Ring margin at 0.81 GHz (%)                   30.3          15.3          35.3          15.8          at least 10
+Ring margin at 1.35 GHz (%)                   30.7          15.6          35.2          18.1          at least 10
+Ring margin at 2.7 GHz (%)                    26.6          16.8          36.7          16.3          at least 10
+Ring duty at the detector clock (%)           50.00         50.00         49.99         50.04         47 to 53
+Ring gain near the 2.7 GHz preset (GHz/V)     5.4           3.2           5.9           5.4           no row
+Ring pushing by VDD / VCC (MHz/V)             0.3 / 175     0.2 / 224     0.2 / 200     0.5 / 95      no row
+Pump current I at code 1 (uA)                 2.54          2.20          2.30          2.92          no row
+VCTL step at pump enable (mV)                 0.017         0.045         0.021         0.006         at most 1
+Detector and pump offset, VCTL 0.35 V (ps)    +0.39         +0.64         -0.45         +0.04         within 10
+Detector and pump offset, VCTL 0.85 V (ps)    +0.38         +0.71         +0.12         -0.34         within 10
+Demultiplexer setup, worst sampler (ps)       191.1         193.3         191.3         189.4         at least 46
+Demultiplexer hold, worst sampler (ps)        178.8         176.4         178.6         180.5         at least 46
+Shift setup / hold at the flop pins (ps)      244 / 287     280 / 248     291 / 221     215 / 317     at least 50
+Parallel-load setup / hold (ps)               522 / 177     584 / 99      539 / 143     480 / 230     at least 50
+Divide ratios at 1.62 / 2.7 / 5.4 Gb/s        6 / 10 / 20   6 / 10 / 20   6 / 10 / 20   6 / 10 / 20   6 / 10 / 20
+Equaliser largest Vce (V)                     1.34          1.27          1.40          1.46          at most 1.6
+Equaliser largest forward Vbc (V)             0.26          0.24          0.27          0.28          at most 0.3
+Pad and ESD capacitance at 2.7 GHz (fF)       209           227           223           191           at least 200 at tt
+Termination (ohm)                             50.1          54.6          54.4          45.9          42.5 to 57.5
+Crossing errors after 31 equal bits           0             0             0             0             0
+Largest thin-oxide terminal voltage (V)       ..            1.261         ..            1.267         at most 1.32
+Channel loss at 2.7 GHz (dB)                  14.00         ..            ..            ..            13.5 to 14.5
+============================================= ============= ============= ============= ============= ==================
+
+The deserializer's shift and load figures were run at every corner and are judged at ss_hot and ff_cold.
+The detector and pump offset with mismatch (20 samples at tt) lies within -5.4 to +6.1 ps in the 34 runs
+whose operating point converged. The clock duty with mismatch is not measured, because the ring bench's
+operating point fails in most mismatch samples (``signoff/pending``).
+
+Lane model
+----------
+
+The model's figures come from ``signoff sim signoff/bierate.toml blocks --corner CORNER``, which
+simulates the blocks at the corner, writes the model's parameters and runs the model and the logic
+around it. The tolerance is an estimate at an error rate of 1e-9 over 0.42 to 1.4 million simulated bits
+a figure, assuming 0.02 UI rms random jitter on each eye edge, 10 ps of detector offset and 3% of duty
+error in the worst of their four sign combinations, and no amplitude noise.
+
+============================================= ===================== ===================== ===================== ===================== ====================
+Lane model                                    tt                    ss_hot                ss_cold               ff_cold               Limit
+============================================= ===================== ===================== ===================== ===================== ====================
+Jitter transfer, 5.4 / 2.7 / 1.62 Gb/s (MHz)  13.15 / 13.10 / 7.38  6.86 / 5.95 / 3.73    14.78 / 13.95 / 7.68  14.70 / 15.02 / 9.29  7-13, 7-13, 3.78-7.02
+Peaking, 5.4 / 2.7 / 1.62 Gb/s (dB)           1.4 / 1.4 / 2.1       1.9 / 2.1 / 3.1       1.1 / 1.2 / 1.8       1.5 / 1.5 / 2.1       no row
+Tolerance at 20 MHz (UIpp)                    0.28 / 0.42 / 0.51    0.27 / 0.49 / 0.57    0.25 / 0.39 / 0.48    0.28 / 0.35 / 0.55    at least 0.2
+Tolerance at 100 MHz (UIpp)                   0.32 / 0.48 / 0.51    0.30 / 0.55 / 0.57    0.29 / 0.45 / 0.48    0.31 / 0.39 / 0.56    at least 0.2
+Lock from reset, every rate (us)              43.7                  43.7                  43.7                  43.7                  at most 60
+Eye width at the detector input (UI)          0.752                 0.713                 0.723                 0.755                 no row
+Sampling margin (mV)                          233                   209                   239                   254                   no row
+============================================= ===================== ===================== ===================== ===================== ====================
+
+The jitter transfer rows are missed. With one pump code for each band (2, 3 and 1 at 1.62, 2.7 and
+5.4 Gb/s, the logic's reset values) the loop gain spreads 2.1 times over the corners, against the 1.86
+times that the window allows. ``doc/notes/model.rst`` keeps the attempts. The eye and margin rows above
+come from the model alone with the lane's PRBS7 pattern. Against the transistor lane they differ by +2.7%
+and -4.7% at tt and by +3.6% and -1.6% at ff_cold, within the 20% of the agreement rows.
+
+Crossed corners
+---------------
+
+``make crossed`` runs each block's shortest bench at four corners that cross the signed-off ones: slow
+transistors cold at the high supplies (ss_cold_high), fast transistors hot at the low supplies
+(ff_hot_low), slow transistors with fast passives (ss_hot_fastrc) and fast transistors with slow passives
+(ff_cold_slowrc). These runs are not part of CI.
 
 Power
 -----
@@ -97,6 +165,9 @@ Limitations of this revision
 ----------------------------
 
 - The transistor lane runs 5.4 Gb/s only. The other rates are covered by the ring's band margins.
-- The lane run counts a few hundred bits, which proves no low error rate.
-- The phase offset, the divider and frequency detector, jitter transfer, jitter tolerance and lock time
-  are not measured yet. ``signoff/pending`` lists every open row with its reason.
+- The lane run counts 127 bits at each corner, which proves no low error rate.
+- The jitter transfer bandwidth misses its window at ss_hot at every rate, and at the other corners with
+  the logic's reset codes, because the pump code does not follow the corner.
+- The detector offset with mismatch and the clock duty with mismatch are not measured in every sample,
+  because the operating point fails in some mismatch samples.
+- ``signoff/pending`` lists every open row with its reason.

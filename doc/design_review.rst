@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and were given only the
 requirements and the plan. They worked cases by hand from the kit's model cards, with no simulation.
-A second reading of the plan added five cases (R1 to R5 below). The table keeps each failing case, its
-severity, the fix taken and the run that covers it. "Open" means that the part that will cover the case
+A second reading of the plan added five cases (R1 to R5 below), and a review of the first transistor
+lane as built, with three short simulations at tt, added six more (L1 to L6). The table keeps each
+failing case, its severity, the fix taken and the run that covers it. "Open" means that the part that will cover the case
 is not built yet, and the case stands in ``signoff/pending``.
 
 .. list-table::
@@ -19,8 +20,10 @@ is not built yet, and the case stands in ``signoff/pending``.
    * - 1
      - One CK/2 clocked both demultiplexers, so the odd one sampled inside a latch's setup and hold window.
      - Serious
-     - ``div_cml2`` gives CK2I (slave) and CK2Q (master). The even demultiplexer takes CK2I and the odd
-       one CK2Q. The CMOS shift edge lies in the common valid window of the four streams.
+     - ``div_cml2`` gives CK2I (slave) and CK2Q (master), and each demultiplexer takes one. The phases
+       were first given the wrong way round for this detector, which L1 below corrects (the even
+       demultiplexer takes CK2Q and the odd one CK2I). The CMOS shift edge lies in the common valid window
+       of the four streams.
      - ``des`` bench (setup and hold at the shift and parallel-load edges), PRBS rows of the ``lane`` bench.
    * - 2
      - The bench's coupling capacitors stored the first bit, which offset the pads for the whole run.
@@ -38,7 +41,8 @@ is not built yet, and the case stands in ``signoff/pending``.
      - Serious
      - ``cp_hogge`` steers with npn pairs at full CML swing through emitter followers. ``cml2cmos`` takes the
        full swing.
-     - Open: the ``pdcp`` bench (``phase_offset``, ``phase_offset_corners``).
+     - ``pdcp`` bench (``phase_offset_corners``, met at every corner; ``phase_offset`` with mismatch is
+       open in ``signoff/pending``).
    * - 5
      - The NMOS steering pair in ``vco_bias`` had no headroom with its gates at 0.35 to 0.85 V.
      - Serious
@@ -59,7 +63,7 @@ is not built yet, and the case stands in ``signoff/pending``.
      - The CI time left out the phase-offset searches.
      - Minor
      - One transient with a slow phase ramp for each phase-offset run.
-     - Open: the ``pdcp`` bench.
+     - ``pdcp`` bench, and the CI wall and CPU time of each whole run.
    * - 9
      - The first CTLE stage exceeded the HBT model's Vce limit at ff_cold.
      - Minor
@@ -69,12 +73,13 @@ is not built yet, and the case stands in ``signoff/pending``.
      - One filter zero served both loop bandwidths, so the 1.62 Gb/s loop peaks by about 2 dB.
      - Minor
      - Stated in the datasheet. No row limits peaking.
-     - Open: the lane model, which will print peaking beside each jitter transfer bandwidth.
+     - The lane model prints peaking beside each jitter transfer bandwidth (``jtran_peak_RATE_db``,
+       about 2 dB at 1.62 Gb/s at tt).
    * - 11
      - The PRBS error count could tear across clock domains.
      - Minor
      - A snapshot under a request and acknowledge handshake.
-     - Open: the logic bench.
+     - ``logic_bench`` (the checker's count read through the handshake while errors arrive).
    * - R1
      - A capacitor-coupled data crossing sized for 8 equal bits loses a run of PRBS31, whose streams hold
        runs of up to 31 equal bits.
@@ -84,24 +89,63 @@ is not built yet, and the case stands in ``signoff/pending``.
    * - R2
      - The jitter tolerance rows leave out duty error and mismatch offset, so they pass when the lane misses.
      - Serious
-     - The model will carry clock duty, and the tolerance runs will apply 10 ps of offset and 3% of duty
-       error in the worst combination of signs.
-     - Open: the lane model.
+     - The model carries clock duty, and the tolerance runs apply 10 ps of offset and 3% of duty error in
+       the worst of the four sign combinations, or the measured values where they are larger.
+     - ``blocks`` bench (``jtol_*`` rows).
    * - R3
      - Thin-oxide NMOS sinks in single-level stages and emitter followers see 1.5 to 1.75 V.
      - Serious
      - hv NMOS sinks wherever the drain can exceed 1.26 V (equaliser, clock buffer, ring). The latch,
        exclusive-or and detector follower sinks are lv NMOS below an rppd that drops 0.8 V, which holds
        their drains at or below about 1.1 V.
-     - Operating points read at each corner while designing. Open: a bench that prints the largest lv
-       terminal voltage at 2.625 V and 105 C.
+     - ``lv_stress`` bench (``lv_terminal_max``, the largest voltage across two terminals of any thin-oxide
+       device at 2.625 V and 105 C).
    * - R4
      - DES and RCLK timing against wclk at the logic boundary was undefined.
      - Serious
-     - The logic will capture DES on the falling edge of wclk and give the wclk to rclk transfer half a cycle.
-     - Open: the logic and its flow constraints.
+     - The logic captures DES on the falling edge of wclk and gives the wclk to rclk transfer half a cycle.
+     - ``logic_bench`` (gearbox cases). The flow's constraints are open with the flow.
    * - R5
      - No restart was defined after a rate or band write, and the reset that leaves FAIL cleared them.
      - Serious
      - Any write to rate or band override restarts the sequence at reset with the registers kept.
-     - Open: the logic bench, with cases from Track and from FAIL.
+     - ``logic_bench``, with a rate write in Track and a band override write in FAIL.
+   * - L1
+     - Each demultiplexer sampled its own stream's transitions: the even stream and CK2I both change just
+       after the falling edge of CK, and the odd stream and CK2Q after the rising edge, so each first latch
+       decided old or new bit on a 3 to 4 ps race.
+     - Serious
+     - The even demultiplexer takes CK2Q and the odd one CK2I. The CMOS shift edge lies in the four streams'
+       new common window, and the bit order was found again from the edges.
+     - ``demux`` bench (setup and hold of each sampler to its own stream, every corner), PRBS rows of the
+       ``lane`` bench.
+   * - L2
+     - The deserializer bench placed ideal streams at phases that the lane does not make.
+     - Serious
+     - ``des`` and ``demux`` share one front end (second equaliser stage, detector, pump, clock buffer,
+       divider and both demultiplexers), so the shift and load margins are taken against the lane's streams.
+     - ``des`` bench (``des_shift_*``, ``des_load_*``, ``des_bits``).
+   * - L3
+     - Raising PD_EN kicked VCTL by about -62 mV and left a -4 mV step, more than a UI of phase slip.
+     - Serious
+     - ``cp_hogge`` keeps its bias, tails and cascodes running while EN is low and steers its output current
+       into a dummy node held at VCTL by a follower, so EN only chooses where the current goes.
+     - ``pump`` bench (``pump_enable_step``, every corner), the lane's ``vctl_drift_mv``.
+   * - L4
+     - The lane run cost about eight times its budget, and a whole CI run took 80 minutes on 8 cores.
+     - Serious
+     - Step, solver, simulated bits and preset runs were chosen from measurements over the whole run
+       (``doc/notes/lane_runtime.rst``), and the ring bench was shortened.
+     - CPU time that the lane bench prints (``lane_cpu_s``, ``total_cpu_s``), the CI wall and CPU time.
+   * - L5
+     - The ring's control reference followed VDD, and the ring bench's VCCL and bias were ideal.
+     - Minor
+     - The reference comes from ``bias_gen`` through a filter, and the ring bench is fed by ``bias_gen``.
+     - ``ring`` bench (``df_dvdd_mhz_per_v``, ``df_dvcc_mhz_per_v`` beside the VCTL gain).
+   * - L6
+     - The phase loop was not at rest when the lane started, and the clock's edges wandered to 0.04 UI from
+       the data crossings during the counted bits.
+     - Serious
+     - The lane starts from the loop's own equilibrium, with the pump's static current at the aligned phase
+       taken into the preset.
+     - ``lane`` bench (``clock_to_crossing_min_ui``, ``sampling_margin_mv``, ``vctl_drift_mv``).

@@ -5,35 +5,72 @@ pair of pads to a 40-bit word. The data path is HBT current-mode logic at 2.5 V,
 pumps, the deserializer and the word clocks are 1.2 V CMOS. One four-stage differential HBT ring
 covers all three rates at half rate, because each delay cell switches one of three rppd loads onto its
 output nodes. A half-rate linear (Hogge) detector retimes the data and steers the phase loop.
+SystemVerilog control logic trains the lane, and a C++ lane model carries the jitter and lock figures.
+
+## Results
+
+The lane figures come from the transistor lane in ngspice (schematics, with the kit's models, junction
+areas and estimated wire loads). Each corner was run once on this revision's circuits, tt and ff_cold
+by `signoff sim signoff/bierate.toml lane --corner CORNER`, ss_hot and ss_cold by the same lane script
+with signoff's header and netlist of the same circuits. A run counts 127 PRBS7 bits at 5.4 Gb/s after 32
+bits of settling, which proves no low error rate.
+
+| Lane at 5.4 Gb/s (schematic) | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| Wrong bits of counted bits | 0 of 127 | 0 of 127 | 0 of 127 | 0 of 127 | 0 of at least 127 |
+| Eye width at the detector input (UI) | 0.732 | 0.708 | 0.696 | 0.729 | at least 0.6 |
+| Eye height (mVppd) | 490 | 447 | 493 | 519 | at least 60 |
+| Sampling margin (mV) | 245 | 179 | 246 | 258 | no row |
+| Clock edge to nearest data crossing, least (UI) | 0.28 | 0.16 | 0.28 | 0.23 | no row |
+| Half-rate clock duty (%) | 50.02 | 49.99 | 49.98 | 49.98 | 47 to 53 |
+| Energy (pJ/bit) | 14.6 | 12.2 | 12.2 | 17.6 | at most 20 at tt (stretch) |
+
+The block figures come from the block benches on schematics, `signoff sim signoff/bierate.toml BENCH
+--corner CORNER`, one run a corner on this revision's circuits.
+
+| Block figure (schematic) | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| Ring margin at 0.81 / 1.35 / 2.7 GHz (%) | 30.3 / 30.7 / 26.6 | 15.3 / 15.6 / 16.8 | 35.3 / 35.2 / 36.7 | 15.8 / 18.1 / 16.3 | at least 10 |
+| Detector and pump offset at VCTL 0.35 / 0.85 V (ps) | +0.4 / +0.4 | +0.6 / +0.7 | -0.5 / +0.1 | +0.0 / -0.3 | within 10 |
+| Divide ratios at 1.62 / 2.7 / 5.4 Gb/s | 6 / 10 / 20 | 6 / 10 / 20 | 6 / 10 / 20 | 6 / 10 / 20 | 6 / 10 / 20 |
+| Termination (ohm) | 50.1 | 54.6 | 54.4 | 45.9 | 42.5 to 57.5 |
+| Pad and ESD capacitance (fF) | 209 | 227 | 223 | 191 | at least 200 at tt |
+| Channel loss at 2.7 GHz (dB) | 14.00 | | | | 13.5 to 14.5 |
+
+The jitter and lock figures come from the C++ lane model, fed by the block simulations of the same corner
+(`signoff sim signoff/bierate.toml blocks --corner CORNER`). The tolerance is an estimate at an error rate of
+1e-9, assuming 0.02 UI rms random jitter, 10 ps of detector offset and 3% of duty error in their worst signs.
+
+| Lane model | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|
+| Jitter transfer at 5.4 / 2.7 / 1.62 Gb/s (MHz) | 13.15 / 13.10 / 7.38 | 6.86 / 5.95 / 3.73 | 14.78 / 13.95 / 7.68 | 14.70 / 15.02 / 9.29 | 7 to 13, 7 to 13, 3.78 to 7.02 |
+| Tolerance at 20 MHz, 5.4 Gb/s (UIpp) | 0.28 | 0.27 | 0.25 | 0.28 | at least 0.2 |
+| Tolerance at 100 MHz, 5.4 Gb/s (UIpp) | 0.32 | 0.30 | 0.29 | 0.31 | at least 0.2 (0.3 stretch) |
+| Lock from reset, every rate (us) | 43.7 | 43.7 | 43.7 | 43.7 | at most 60 |
+
+The model and the transistor lane agree within 5% on eye width and sampling margin at tt and ff_cold
+(`signoff sim signoff/bierate.toml lane`), against a limit of 20%. The jitter transfer rows are missed,
+because the loop gain spreads 2.1 times over the corners and the pump current code is fixed for each band.
+`signoff/pending` lists every row that is not met, with its figure and reason. The datasheet
+(`doc/datasheet.rst`) has the tables in full, and the design notes are in `doc/notes/`.
+
+The IBIS file, the IBIS-AMI library, the logic's OpenROAD flow and the drawn ring are not built yet.
+
+## Signal path
 
 ```
-PADP/PADN -> rx_pad -> ctle -> ctle -> pd_hogge -> demux_cml x2 -> cml2cmos x4 -> des_1to5 x4 -> DES[19:0]
-                                          |  ^ CK                ^ CK2I, CK2Q       ^ CK2 (CMOS), WCLK
+PADP/PADN -> rx_pad -> ctle -> ctle -> pd_hogge -> demux_cml x2 -> cml2cmos x4 -> des_1to5 x4 -> DES[19:0] -> rx_logic -> WORD[39:0]
+                                          |  ^ CK                ^ CK2Q, CK2I       ^ CK2 (CMOS), WCLK
                                        X,Y v  |                   |
                                      cp_hogge -> loop_filter -> vco_bias -> vco_ring -> clk_buf -> div_cml2 -> cml2cmos -> div_cmos
 REFCLK -> pfd -> cp_pfd ------------------^           bias_gen and band_drv feed the CML blocks      DIVCLK, WCLK, RCLK <-'
 ```
 
-## Results
-
-Every figure here comes from a schematic simulation in ngspice with the kit's models (no block is
-drawn yet). The lane figures come from `signoff sim signoff/bierate.toml lane --corner CORNER` on
-commit 434fdb2, one run a corner. A lane run counts 153 bits after 32 bits of settling, which proves
-no low error rate.
-
-The lane runs on commit 434fdb2 had not finished when this revision was written, so no lane
-figure is given here. `signoff/pending` lists the lane rows as unmet.
-
-The datasheet (`doc/datasheet.rst`) has the block figures at every corner, and the design notes are in `doc/notes/`.
-
-The model, the IBIS-AMI library, the IBIS file, the logic, the phase-offset, divider and
-frequency-detector benches and the drawn ring are not built yet. `signoff/pending` lists every row that is not met, with its reason.
-
 ## Quick start
 
-You need the machine's own tools: ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`,
-the project's sign-off command. Only a last line of `SIGNOFF PASS` from `signoff` means signed off.
-`SIGNOFF OPEN` means that every miss is listed in `signoff/pending`.
+You need the machine's own tools: ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Verilator, Icarus
+Verilog, g++, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from
+`signoff` means signed off. `SIGNOFF OPEN` means that every miss is listed in `signoff/pending`.
 
 Run the lane at the typical corner, which prints the error count and the eye:
 
@@ -47,17 +84,22 @@ Run the tests:
 python3 -m pip install -r requirements.txt && make test
 ```
 
-`make signoff` runs every bench at every corner, as CI does.
+`make signoff` runs every bench at every corner, as CI does. `make crossed` runs each block's shortest
+bench at the crossed corners of `corners/crossed.toml`, outside CI.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block |
-| `benches/` | ngspice testbenches, the lane script and its measurement library (`lanelib`) |
+| `benches/` | ngspice testbenches, the lane and blocks script and its measurement library (`lanelib`) |
 | `channel/` | the channel model and its generator |
+| `model/` | the C++ lane model, its command line and unit tests |
+| `rtl/` | the control logic in SystemVerilog |
+| `tb/` | the logic's Verilator bench around the model, its lock runner and its Icarus reset test |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the list of open items |
-| `tests/` | tests of the measurement code, the channel and the transmitter |
+| `corners/` | the crossed-corner configuration for `make crossed` |
+| `tests/` | tests of the measurement code, the channel and the model, and the planted faults |
 | `doc/` | datasheet, design review, design notes and plots |
 
 ## Packages
