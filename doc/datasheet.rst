@@ -152,7 +152,31 @@ Crossed corners
 ``make crossed`` runs each block's shortest bench at four corners that cross the signed-off ones: slow
 transistors cold at the high supplies (ss_cold_high), fast transistors hot at the low supplies
 (ff_hot_low), slow transistors with fast passives (ss_hot_fastrc) and fast transistors with slow passives
-(ff_cold_slowrc). These runs are not part of CI.
+(ff_cold_slowrc). These runs are not part of CI. The figures below come from one ``make crossed`` run on
+this revision's circuits (schematics).
+
+============================================= ================ ================ ================ ================
+Block figure (schematic)                      ss_cold_high     ff_hot_low       ss_hot_fastrc    ff_cold_slowrc
+============================================= ================ ================ ================ ================
+Ring margin at 0.81 / 1.35 / 2.7 GHz (%)      38.9/38.4/36.6   20.8/21.1/15.1   32.7/31.7/25.5   30.5/32.3/30.9
+Ring duty at the detector clock (%)           50.02            50.01            50.01            50.01
+VCTL step at pump enable (mV)                 0.020            0.067            0.033            0.001
+Demultiplexer setup / hold, worst (ps)        191.2 / 178.7    191.3 / 178.6    192.5 / 177.1    190.5 / 179.5
+Shift setup / hold (ps)                       261 / 271        223 / 297        258 / 270        223 / 312
+Parallel-load setup / hold (ps)               517 / 179        526 / 177        593 / 90         482 / 228
+Deserializer wrong bits                       0                0                0                0
+Divide ratios at 1.62 / 2.7 / 5.4 Gb/s        6 / 10 / 20      6 / .. / ..      6 / 10 / 20      6 / 10 / 20
+Equaliser largest Vce / forward Vbc (V)       1.41 / 0.28      1.25 / 0.25      1.28 / 0.24      1.50 / 0.28
+Termination (ohm)                             54.4             45.9             45.9             54.4
+Pad and ESD capacitance (fF)                  223              195              195              223
+Crossing errors after 31 equal bits           0                0                0                0
+============================================= ================ ================ ================ ================
+
+Every block works at the crossed corners except that the divider bench's operating point fails at
+ff_hot_low for the 2.7 and 5.4 Gb/s runs (transient operating point, time step too small), so those two
+ratios are not counted there. This is listed in ``signoff/pending`` and not mended yet. The pad
+capacitance falls below 200 fF wherever the capacitors are at their best case, as it does at ff_cold.
+The specification holds it at tt only.
 
 Power
 -----
