@@ -301,9 +301,8 @@ Lane model stuck on a clock edge
    With the model's hand-written parameters (duty cycle 50.5%), ``LaneLoop::advance`` never returned.
    After a falling CK edge the ring phase sat exactly on the edge's threshold, which rounding put below
    the duty cycle, so the model took the same edge again with a step of zero. Parameter files with a
-   duty cycle of exactly 50% do not meet it. The fault lies in the model's edge search and is open
-   there. The benches now stop at their time limit, and with the threshold test moved by 1e-9 in a
-   copy of the model the bench passes on those parameters too.
+   duty cycle of exactly 50% do not meet it. The model's edge search now keeps the next edge's phase and
+   direction as state (see the model notes), and the benches still stop at their time limit.
 
 C library header hidden by the model
    ``model/signal.h`` hides the C library's ``signal.h`` from any file compiled with ``-Imodel``, which
@@ -311,3 +310,8 @@ C library header hidden by the model
 
 BAND read back 4 after reset
    The override value was reset to the 2.7 GHz band while its enable was off. It now resets to 0.
+
+Detector gain missing from the typical parameters
+   The lane model gained the key ``pd_gain`` (the detector's gain against an ideal Hogge detector) after
+   ``tests/cases/lane_params_typical.txt`` was written, so the logic bench stopped with exit 2 in the
+   first whole CI run. The file now carries the blocks bench's tt value, 0.85.
