@@ -64,10 +64,9 @@ depends on the state in which the dividers start, so the logic finds the alignme
 Results
 -------
 
-The lane figures come from one lane run a corner on this revision's circuits: ``signoff sim
-signoff/bierate.toml lane --corner CORNER`` at tt and ff_cold, and the same lane script with signoff's
-header and netlist at ss_hot and ss_cold. Each run counts 127 PRBS7 bits after 32 settling bits, which
-proves no low error rate. The lane starts from the loop's own rest point with the phase pump on at code
+The lane, block and model figures come from one whole ``signoff run signoff/bierate.toml`` (the CI run)
+on commit 25870a8, whose circuits, benches and model are this revision's, one run a corner. Each lane run
+counts 127 PRBS7 bits after 32 settling bits, which proves no low error rate. The lane starts from the loop's own rest point with the phase pump on at code
 1 (see ``doc/notes/lane.rst``).
 
 ============================================= ======= ======= ======= ======= ====================
@@ -81,11 +80,10 @@ Clock edge to nearest data crossing (UI)      0.28    0.16    0.28    0.23    no
 Half-rate clock duty (%)                      50.02   49.99   49.98   49.98   47 to 53
 Energy (pJ/bit)                               14.6    12.2    12.2    17.6    at most 20 at tt
 VCTL drift over the counted bits (mV)         0.57    1.50    0.81    1.62    no row
-CPU time of the run (s)                       588     501     680     1020    no row
+Lane CPU time, presets included (s)           634     585     739     1000    no row
 ============================================= ======= ======= ======= ======= ====================
 
-The block figures come from ``signoff sim signoff/bierate.toml BENCH --corner CORNER`` on this
-revision's circuits, one run a corner. ".." marks a corner at which the bench's rows are not judged.
+The block figures come from the same run. ".." marks a corner at which the bench's rows are not judged.
 
 ============================================= ============= ============= ============= ============= ==================
 Block figure (schematic)                      tt            ss_hot        ss_cold       ff_cold       Limit
@@ -122,19 +120,18 @@ operating point fails in most mismatch samples (``signoff/pending``).
 Lane model
 ----------
 
-The model's figures come from ``signoff sim signoff/bierate.toml blocks --corner CORNER``, which
-simulates the blocks at the corner, writes the model's parameters and runs the model and the logic
-around it. The tolerance is an estimate at an error rate of 1e-9 over 0.42 to 1.4 million simulated bits
+The model's figures come from the ``blocks`` bench of the same run, which simulates the blocks at the
+corner, writes the model's parameters and runs the model and the logic around it. The tolerance is an estimate at an error rate of 1e-9 over 0.42 to 1.4 million simulated bits
 a figure, assuming 0.02 UI rms random jitter on each eye edge, 10 ps of detector offset and 3% of duty
 error in the worst of their four sign combinations, and no amplitude noise.
 
 ============================================= ===================== ===================== ===================== ===================== ====================
 Lane model                                    tt                    ss_hot                ss_cold               ff_cold               Limit
 ============================================= ===================== ===================== ===================== ===================== ====================
-Jitter transfer, 5.4 / 2.7 / 1.62 Gb/s (MHz)  13.15 / 13.10 / 7.38  6.86 / 5.95 / 3.73    14.78 / 13.95 / 7.68  14.70 / 15.02 / 9.29  7-13, 7-13, 3.78-7.02
+Jitter transfer, 5.4 / 2.7 / 1.62 Gb/s (MHz)  13.06 / 12.82 / 7.46  6.80 / 5.92 / 3.69    14.83 / 14.05 / 7.78  14.70 / 15.05 / 9.29  7-13, 7-13, 3.78-7.02
 Peaking, 5.4 / 2.7 / 1.62 Gb/s (dB)           1.4 / 1.4 / 2.1       1.9 / 2.1 / 3.1       1.1 / 1.2 / 1.8       1.5 / 1.5 / 2.1       no row
-Tolerance at 20 MHz (UIpp)                    0.28 / 0.42 / 0.51    0.27 / 0.49 / 0.57    0.25 / 0.39 / 0.48    0.28 / 0.35 / 0.55    at least 0.2
-Tolerance at 100 MHz (UIpp)                   0.32 / 0.48 / 0.51    0.30 / 0.55 / 0.57    0.29 / 0.45 / 0.48    0.31 / 0.39 / 0.56    at least 0.2
+Tolerance at 20 MHz (UIpp)                    0.28 / 0.42 / 0.51    0.27 / 0.49 / 0.58    0.25 / 0.39 / 0.48    0.28 / 0.36 / 0.54    at least 0.2
+Tolerance at 100 MHz (UIpp)                   0.33 / 0.47 / 0.51    0.30 / 0.55 / 0.57    0.30 / 0.45 / 0.48    0.31 / 0.39 / 0.55    at least 0.2
 Lock from reset, every rate (us)              43.7                  43.7                  43.7                  43.7                  at most 60
 Eye width at the detector input (UI)          0.752                 0.713                 0.723                 0.755                 no row
 Sampling margin (mV)                          233                   209                   239                   254                   no row
@@ -143,8 +140,9 @@ Sampling margin (mV)                          233                   209         
 The jitter transfer rows are missed. With one pump code for each band (2, 3 and 1 at 1.62, 2.7 and
 5.4 Gb/s, the logic's reset values) the loop gain spreads 2.1 times over the corners, against the 1.86
 times that the window allows. ``doc/notes/model.rst`` keeps the attempts. The eye and margin rows above
-come from the model alone with the lane's PRBS7 pattern. Against the transistor lane they differ by +2.7%
-and -4.7% at tt and by +3.6% and -1.6% at ff_cold, within the 20% of the agreement rows.
+come from the model alone with the lane's PRBS7 pattern. Against the transistor lane the eye width differs
+by +2.7, +0.8, +3.9 and +3.7% and the sampling margin by -4.7, +16.1, -3.0 and -1.6% at tt, ss_hot, ss_cold
+and ff_cold, within the 20% of the agreement rows.
 
 Crossed corners
 ---------------

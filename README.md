@@ -9,11 +9,10 @@ SystemVerilog control logic trains the lane, and a C++ lane model carries the ji
 
 ## Results
 
-The lane figures come from the transistor lane in ngspice (schematics, with the kit's models, junction
-areas and estimated wire loads). Each corner was run once on this revision's circuits, tt and ff_cold
-by `signoff sim signoff/bierate.toml lane --corner CORNER`, ss_hot and ss_cold by the same lane script
-with signoff's header and netlist of the same circuits. A run counts 127 PRBS7 bits at 5.4 Gb/s after 32
-bits of settling, which proves no low error rate.
+Every figure here comes from one whole `signoff run signoff/bierate.toml` (the CI run) on commit 25870a8,
+whose circuits, benches and model are this revision's. The lane figures come from the transistor lane in
+ngspice (schematics, with the kit's models, junction areas and estimated wire loads), one run a corner. A
+run counts 127 PRBS7 bits at 5.4 Gb/s after 32 bits of settling, which proves no low error rate.
 
 | Lane at 5.4 Gb/s (schematic) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
@@ -25,8 +24,7 @@ bits of settling, which proves no low error rate.
 | Half-rate clock duty (%) | 50.02 | 49.99 | 49.98 | 49.98 | 47 to 53 |
 | Energy (pJ/bit) | 14.6 | 12.2 | 12.2 | 17.6 | at most 20 at tt (stretch) |
 
-The block figures come from the block benches on schematics, `signoff sim signoff/bierate.toml BENCH
---corner CORNER`, one run a corner on this revision's circuits.
+The block figures come from the block benches of the same run, on schematics.
 
 | Block figure (schematic) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
@@ -37,19 +35,19 @@ The block figures come from the block benches on schematics, `signoff sim signof
 | Pad and ESD capacitance (fF) | 209 | 227 | 223 | 191 | at least 200 at tt |
 | Channel loss at 2.7 GHz (dB) | 14.00 | | | | 13.5 to 14.5 |
 
-The jitter and lock figures come from the C++ lane model, fed by the block simulations of the same corner
-(`signoff sim signoff/bierate.toml blocks --corner CORNER`). The tolerance is an estimate at an error rate of
+The jitter and lock figures come from the C++ lane model of the same run (bench `blocks`), fed by the
+block simulations of each corner. The tolerance is an estimate at an error rate of
 1e-9, assuming 0.02 UI rms random jitter, 10 ps of detector offset and 3% of duty error in their worst signs.
 
 | Lane model | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Jitter transfer at 5.4 / 2.7 / 1.62 Gb/s (MHz) | 13.15 / 13.10 / 7.38 | 6.86 / 5.95 / 3.73 | 14.78 / 13.95 / 7.68 | 14.70 / 15.02 / 9.29 | 7 to 13, 7 to 13, 3.78 to 7.02 |
+| Jitter transfer at 5.4 / 2.7 / 1.62 Gb/s (MHz) | 13.06 / 12.82 / 7.46 | 6.80 / 5.92 / 3.69 | 14.83 / 14.05 / 7.78 | 14.70 / 15.05 / 9.29 | 7 to 13, 7 to 13, 3.78 to 7.02 |
 | Tolerance at 20 MHz, 5.4 Gb/s (UIpp) | 0.28 | 0.27 | 0.25 | 0.28 | at least 0.2 |
-| Tolerance at 100 MHz, 5.4 Gb/s (UIpp) | 0.32 | 0.30 | 0.29 | 0.31 | at least 0.2 (0.3 stretch) |
+| Tolerance at 100 MHz, 5.4 Gb/s (UIpp) | 0.33 | 0.30 | 0.30 | 0.31 | at least 0.2 (0.3 stretch) |
 | Lock from reset, every rate (us) | 43.7 | 43.7 | 43.7 | 43.7 | at most 60 |
 
-The model and the transistor lane agree within 5% on eye width and sampling margin at tt and ff_cold
-(`signoff sim signoff/bierate.toml lane`), against a limit of 20%. The jitter transfer rows are missed,
+The model and the transistor lane agree within 4% on eye width and within 17% on sampling margin (the
+largest difference at ss_hot) at every corner, against a limit of 20%. The jitter transfer rows are missed,
 because the loop gain spreads 2.1 times over the corners and the pump current code is fixed for each band.
 `signoff/pending` lists every row that is not met, with its figure and reason. The datasheet
 (`doc/datasheet.rst`) has the tables in full, and the design notes are in `doc/notes/`.
