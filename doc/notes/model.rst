@@ -331,3 +331,11 @@ Pattern start taken as the channel delay
    The first crossing of the detector input came from the first 1 to 0 transition, not from the first bit,
    so crossings were given to the wrong boundaries and the 1.62 Gb/s eye was reported shut. The delay is now
    the time at which the ramp response reaches half its settled value.
+
+Planted pump fault stopped the blocks bench
+   With the phase pump's error tail drawn with 12 units instead of 16 (``tests/faults/pump_tail_ratio.patch``),
+   the model's tolerance at 100 MHz and 5.4 Gb/s fell to 0.09, 0.02 and 0.09 UIpp at tt, ss_hot and ss_cold
+   in the first whole CI run, against 0.2. At ff_cold the logic's lock run at 2.7 Gb/s did not lock and the
+   blocks bench stopped, so signoff counted the run as an error and the fault as no catch. The fault now
+   guards ``phase_offset_corners`` on the pdcp bench, and a fault on a model row stays open until a lock run
+   that fails is reported without stopping the bench.
