@@ -437,36 +437,31 @@ void test_lane_loop() {
     check(std::fabs(loop.phase_error_ui()) < 0.1, "phase error under 0.1 UI");
     near(loop.ring_hz() / target - 1, 300e-6, 100e-6, "ring follows the data's 300 ppm");
 
-    // Words carry PRBS7 in the lane's bit order
-    std::vector<int> stream;
+    // Collect words on wclk's falling edge and count PRBS7 recursion breaks
     bool word_clock = loop.wclk();
-    for (int words = 0; words < 40;) {
-      loop.advance(0.1e-9);
-      if (!loop.wclk() && word_clock) {
-        const auto bits = serial(loop.des());
-        stream.insert(stream.end(), bits.begin(), bits.end());
-        ++words;
+    const auto breaks = [&](int count) {
+      std::vector<int> stream;
+      for (int words = 0; words < count;) {
+        loop.advance(0.1e-9);
+        if (!loop.wclk() && word_clock) {
+          const auto bits = serial(loop.des());
+          stream.insert(stream.end(), bits.begin(), bits.end());
+          ++words;
+        }
+        word_clock = loop.wclk();
       }
-      word_clock = loop.wclk();
-    }
-    int broken = 0;
-    for (std::size_t n = 7; n < stream.size(); ++n) broken += stream[n] != (stream[n - 6] ^ stream[n - 7]);
+      int broken = 0;
+      for (std::size_t n = 7; n < stream.size(); ++n) broken += stream[n] != (stream[n - 6] ^ stream[n - 7]);
+      return broken;
+    };
+
+    // Words carry PRBS7 in the lane's bit order
+    int broken = breaks(40);
     check(broken == 0, "received words follow PRBS7 (" + std::to_string(broken) + " breaks)");
 
     // An injected error breaks the recursion three times
     loop.inject_errors(1);
-    stream.clear();
-    for (int words = 0; words < 10;) {
-      loop.advance(0.1e-9);
-      if (!loop.wclk() && word_clock) {
-        const auto bits = serial(loop.des());
-        stream.insert(stream.end(), bits.begin(), bits.end());
-        ++words;
-      }
-      word_clock = loop.wclk();
-    }
-    broken = 0;
-    for (std::size_t n = 7; n < stream.size(); ++n) broken += stream[n] != (stream[n - 6] ^ stream[n - 7]);
+    broken = breaks(10);
     check(broken == 3, "one injected error breaks the recursion 3 times, found " + std::to_string(broken));
   }
 
