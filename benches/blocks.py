@@ -30,8 +30,11 @@ DC_DRIVE = 1.2
 # Hierarchy above the listed leaf cells, and the channel
 PARENTS = ["circuits/pd_hogge.sp", "channel/channel.sp"]
 
-# Block decks of the other benches, each run here with the corner's header and cells
-RING_DECK = "benches/ring.sp"
+# Block decks, each run here with the corner's header and cells
+# The ring's curves come from a deck of their own, which runs only the points the model reads and
+# leaves out the demultiplexers, so it costs about a third of the ring bench.
+RING_DECK = "benches/ring_curve.sp"
+RING_MAY_FAIL = ("ta", "tb", "r1", "r2", "f1")
 PDCP_DECK = "benches/pdcp.sp"
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$")
@@ -445,7 +448,7 @@ quit
 
 def ring(env, folder):
     """Ring frequency against VCTL in each band, the top band's preset and the clock's duty at the detector."""
-    output = run_ngspice(folder, "ring", bench_deck(env, RING_DECK), may_fail(RING_DECK))
+    output = run_ngspice(folder, "ring", bench_deck(env, RING_DECK), RING_MAY_FAIL)
     values = {}
     for rate in RATES:
         path = folder / f"ring_curve_{rate}.txt"
@@ -529,8 +532,28 @@ def run_model(parameters, command):
     return result.stdout
 
 
+def lock_result(rate, returncode, output):
+    """Lock time and pump code from one lock run; a run without lock gives its span, a lower bound."""
+    if returncode != 0:
+        raise BlocksError(f"lock run at {rate} exited with {returncode}")
+    found = printed_figures(output)
+    locked, unlocked = found.get(f"lock_{rate}_us"), found.get(f"unlocked_{rate}_us")
+    if (locked is None) == (unlocked is None):
+        raise BlocksError(f"lock run at {rate} printed neither or both of lock_{rate}_us and unlocked_{rate}_us")
+    lock_us = locked if unlocked is None else unlocked
+    if not (math.isfinite(lock_us) and lock_us > 0):
+        raise BlocksError(f"lock run at {rate} printed a lock time of {lock_us}")
+    if unlocked is None:
+        code = re.search(r"^lock_run: band \d+, pump code ([0-7]), .* at lock$", output, flags=re.MULTILINE)
+    else:
+        code = re.search(r"^lock_run: ended in state \w+, .*, pump code ([0-7]), ", output, flags=re.MULTILINE)
+    if not code:
+        raise BlocksError(f"lock run at {rate} printed no pump code")
+    return lock_us, int(code.group(1)), unlocked is None
+
+
 def lock_times(parameters):
-    """Lock time of the logic closed around the model at each rate, and the pump code it locked with."""
+    """Lock time of the logic closed around the model at each rate, and the pump code it ended with."""
     if not LOCK_RUN.exists():
         print(f"blocks: {LOCK_RUN} is not built, so lock_r540_us, lock_r270_us and lock_r162_us are not measured",
               file=sys.stderr, flush=True)
@@ -541,14 +564,12 @@ def lock_times(parameters):
         for line in (result.stdout + result.stderr).splitlines():
             if not FIGURE.match(line):
                 log(line)
-        if result.returncode != 0:
-            raise BlocksError(f"lock run at {rate} exited with {result.returncode}")
-        found = printed_figures(result.stdout)
-        code = re.search(r"pump code ([0-7])\b", result.stdout)
-        if f"lock_{rate}_us" not in found or not code:
-            raise BlocksError(f"lock run at {rate} printed no lock_{rate}_us or no pump code")
-        figures[f"lock_{rate}_us"] = found[f"lock_{rate}_us"]
-        codes[rate] = int(code.group(1))
+        lock_us, code, locked = lock_result(rate, result.returncode, result.stdout)
+        if not locked:
+            log(f"lock run at {rate}: no lock, so lock_{rate}_us is the simulated span of {lock_us:.3f} us, "
+                "a lower bound of the lock time")
+        figures[f"lock_{rate}_us"] = lock_us
+        codes[rate] = code
     return figures, codes
 
 
@@ -577,7 +598,7 @@ def blocks():
         raise BlocksError("the model found no pump code for each rate")
     locks, locked_codes = lock_times(parameters)
 
-    # Take the pump codes the logic locked with, or its reset codes without a lock run
+    # Take the pump codes the logic ended its lock runs with, or its reset codes without a lock run
     if locked_codes:
         values["icp_code"] = [locked_codes[rate] for rate in RATES]
         source = "the logic's lock runs"

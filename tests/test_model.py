@@ -1,5 +1,6 @@
 # Lane model and blocks bench tests
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -213,3 +214,40 @@ def test_compare_reads_the_lane_summary(tmp_path):
     (tmp_path / "lane_summary.json").write_text("{not json")
     with pytest.raises(blocks.BlocksError):
         blocks.compare(model, tmp_path)
+
+
+def test_ring_curve_deck_starts_the_ring_as_the_ring_bench():
+    def lines(path, pattern):
+        return [line for line in (ROOT / path).read_text().splitlines() if re.match(pattern, line)]
+
+    for pattern in (r"^Ikick ", r"^\.option ", r"^Xvcobias ", r"^Xbanddrv ", r"^Xvco ", r"^Xclkbuf ", r"^Xdiv ",
+                    r"^Xpd ", r"^VCTL ", r"^RCTL ", r"^set (targets|steps|plan) = "):
+        ring, curve = lines("benches/ring.sp", pattern), lines(blocks.RING_DECK, pattern)
+        assert ring and ring == curve, pattern
+
+
+def test_ring_reads_the_curve_deck(tmp_path, monkeypatch):
+    curve = "* vctl_v frequency_hz\n0.35 2.0e9\n0.53 2.64e9\n0.55 2.75e9\n0.85 4.0e9\n"
+    printed = "ring_curve: band 2, VCTL 0.35 V, kind 1, f 2e9 Hz\nvctl_preset_r540_v = 0.5385\nduty_pct = 50.01\n"
+
+    def fake_run(folder, name, text, allowed=()):
+        folder.mkdir(parents=True, exist_ok=True)
+        for rate in blocks.RATES:
+            (folder / f"ring_curve_{rate}.txt").write_text(curve)
+        return printed
+
+    monkeypatch.setattr(blocks, "run_ngspice", fake_run)
+    monkeypatch.setattr(blocks, "bench_deck", lambda env, path, params=None: "")
+    values, preset = blocks.ring({}, tmp_path / "good")
+    assert preset == pytest.approx(0.5385)
+    assert values["duty_pct"] == [pytest.approx(50.01)]
+    assert list(values["ring_r540_hz"]) == [2.0e9, 2.64e9, 2.75e9, 4.0e9]
+
+    # A missing figure or a garbled curve must fail
+    printed = "vctl_preset_r540_v = 0.5385\n"
+    with pytest.raises(blocks.BlocksError):
+        blocks.ring({}, tmp_path / "no_duty")
+    printed = "vctl_preset_r540_v = 0.5385\nduty_pct = 50.01\n"
+    curve = "* vctl_v frequency_hz\n0.35 2.0e9\n0.53\n"
+    with pytest.raises(blocks.BlocksError):
+        blocks.ring({}, tmp_path / "garbled")

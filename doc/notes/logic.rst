@@ -264,8 +264,10 @@ parameter file for each corner, it reads ``tests/cases/lane_params_typical.txt``
      - reset values, fields, overrides, read-only registers
 
 ``tb/lock_run.sh PARAMETERS RATE`` prints ``lock_RATE_us`` (RATE is r540, r270 or r162), the time from
-reset to ``lock`` with data 300 ppm off. It exits non-zero if the lane does not lock within 200 us or if
-``lock`` rises while the model's phase loop is not tracking. With the typical parameters each rate locks
+reset to ``lock`` with data 300 ppm off. Lock counts only while the model's phase loop tracks the data. If
+the lane does not lock within 200 us, the runner prints ``unlocked_RATE_us`` (the span) and the state in which
+the logic ended, and exits 0, so the blocks bench can report the miss (see Lock runs in the lane model
+notes). It exits non-zero on a bad parameter file or rate. With the typical parameters each rate locks
 in 43.7 us: one window while the ring settles, four good windows, and the 3.8 us settling time.
 
 Both programs stop with a non-zero exit if they run longer than their time limit (300 s for the bench,

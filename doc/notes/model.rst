@@ -150,8 +150,8 @@ that go together have the same length.
        held at 0.6 V
    * - ``icp_code``
      -
-     - the code at 1.62, 2.7 and 5.4 Gb/s with which the logic locked on the model (its reset values in
-       ``rtl/rx_regs.sv`` when the lock runner is not built). One value serves every rate
+     - the code at 1.62, 2.7 and 5.4 Gb/s with which the logic ended its lock run on the model (its reset
+       values in ``rtl/rx_regs.sv`` when the lock runner is not built). One value serves every rate
    * - ``ifreq_ua``
      - uA
      - frequency pump current, the mean of up and down at VCTL = 0.6 V
@@ -160,10 +160,10 @@ that go together have the same length.
      - ``loop_filter`` fitted to its admittance from 10 kHz to 1 GHz
    * - ``ring_rNNN_vctl_v``, ``ring_rNNN_hz``
      - V, Hz
-     - ring frequency (CK) against VCTL for each band (``benches/ring.sp``)
+     - ring frequency (CK) against VCTL for each band (``benches/ring_curve.sp``)
    * - ``duty_pct``
      - %
-     - CK duty cycle at the detector (``benches/ring.sp``)
+     - CK duty cycle at the detector (``benches/ring_curve.sp``)
 
 The reader fails with the file and key on a missing key, a value that is not a finite number, a table
 shorter than its partners, a falling ring or detector curve, or a code past the table.
@@ -179,6 +179,47 @@ detector's reset delay of 0.6 ns (the shortest UP and DN pulse of the ``pfd`` ru
 state, so WCLK is CK/10, RCLK CK/20 and DIVCLK CK/20, CK/10 or CK/6 by rate. Each CK edge samples the bit
 in flight, and every 20 samples are loaded into DES on WCLK's rising edge in the lane's bit order, so a slip
 or a wrong sample shows in the words.
+
+Lock runs
+---------
+
+The blocks bench closes ``rx_logic`` around ``LaneLoop`` at each rate with the lock runner
+(``tb/lock_run.sh PARAMS RATE`` builds and runs ``build/logic/lock_run``). The runner releases reset, writes the rate and runs up to 200 us
+of simulated time with the data 300 ppm off. Lock counts only while the model's phase loop tracks the data
+(256 transitions in a row within 0.25 UI of the detector offset). A lock flag without it is reported with its
+time, and the run goes on. A run that ends without lock is a measured miss, not an error, so the bench still
+prints every model figure at that corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 8 30
+
+   * - Outcome
+     - The runner prints
+     - Exit
+     - The blocks bench
+   * - Lock
+     - ``lock_RATE_us``, and the band, pump code, VCTL and ring frequency at lock
+     - 0
+     - prints ``lock_RATE_us``
+   * - No lock within the span
+     - ``unlocked_RATE_us`` (the span from reset release), and the state it ended in: RESET, ACQUIRE, TRACK or
+       FAIL, the lock, fail and retry flags, band, pump code, VCTL, ring frequency and whether the phase loop
+       tracks
+     - 0
+     - prints the span as ``lock_RATE_us`` with a log line saying it is a lower bound, which fails the 60 us
+       rows
+   * - Bad parameter file or rate
+     - a message
+     - 2
+     - stops with exit 1
+   * - 60 s of wall time
+     - a message
+     - 3
+     - stops with exit 1
+
+The bench also stops on output that holds neither or both of the two figures, a value that is not a positive
+number, or no pump code. In either outcome the model runs at the pump code with which the logic ended.
 
 The IBIS-AMI library will wrap the same source through ``Receiver`` (``model/receiver.h``). Its constructor
 is the initialisation step: it takes the channel's impulse response at the pads, the sample interval, the bit
@@ -249,7 +290,13 @@ estimates over 0.42 to 1.4 million simulated bits a figure, with the assumptions
      - 291
      - 319
 
-The ring bench takes about 200 to 250 CPU seconds of each run and the detector bench about 55.
+The ring's curves take about 55 to 100 CPU seconds of each run and the detector bench about 40 to 70. With
+the whole ring bench in its place the blocks bench took 245 CPU s at tt and 324 s at ff_cold, and with the
+curve deck it takes 142 s and 186 s (154 s at ss_cold and 182 s at ss_hot), all on a machine loaded with other
+runs. The curves come from ``benches/ring_curve.sp``, which runs only the points that the model reads
+(both ends, the preset estimate and the secant steps of each band) and stands capacitors for the
+demultiplexers and the clock crossing on the divider's outputs. Its frequencies agree with
+``benches/ring.sp`` within 20 ppm, and every model figure within 0.01%, at tt and ff_cold.
 
 The lane bench at tt (``signoff sim signoff/bierate.toml lane --corner tt -j 1``) measured 0.731 UI and
 244.7 mV on the transistors over the counted bits, against the model's 0.756 UI and 233.0 mV, so
@@ -334,8 +381,34 @@ Pattern start taken as the channel delay
 
 Planted pump fault stopped the blocks bench
    With the phase pump's error tail drawn with 12 units instead of 16 (``tests/faults/pump_tail_ratio.patch``),
-   the model's tolerance at 100 MHz and 5.4 Gb/s fell to 0.09, 0.02 and 0.09 UIpp at tt, ss_hot and ss_cold
-   in the first whole CI run, against 0.2. At ff_cold the logic's lock run at 2.7 Gb/s did not lock and the
-   blocks bench stopped, so signoff counted the run as an error and the fault as no catch. The fault now
-   guards ``phase_offset_corners`` on the pdcp bench, and a fault on a model row stays open until a lock run
-   that fails is reported without stopping the bench.
+   the model's tolerance at 100 MHz and 5.4 Gb/s fell below 0.2 UIpp at tt, ss_hot and ss_cold. At ff_cold
+   the logic set lock at 2.7 Gb/s after 43.67 us while the model's phase loop did not track the data, the
+   lock runner stopped with an error, and so did the blocks bench, so signoff counted no catch. The lock
+   runner now counts lock only while the phase loop tracks, and reports a run that ends without lock with
+   its span and the state it ended in. The bench prints the span as a lower bound and goes on, and the
+   fault guards ``jtol_r540_100m``. The figures below are from the blocks bench on the clean and the
+   patched circuits.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ss_hot
+        - ss_cold
+        - ff_cold
+      * - Detector offset, clean / patched (ps)
+        - 0.44 / 33.93
+        - 0.69 / 37.26
+        - 0.16 / 30.67
+        - 0.06 / 33.15
+      * - ``jtol_100m_r540_ui``, clean / patched (UIpp)
+        - 0.325 / 0.089
+        - 0.297 / 0.024
+        - 0.296 / 0.088
+        - 0.312 / 0.085
+      * - ``lock_r270_us``, patched
+        - 43.67
+        - 43.67
+        - 43.67
+        - 200.04 (no lock)
