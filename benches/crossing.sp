@@ -22,7 +22,8 @@ XF out ck q vdd 0 tspc_dff
 VCK ck 0 0
 
 .control
-tran 5p 240n
+* The PWL sources put a breakpoint at every edge, so a 25 ps step still resolves the crossing.
+tran 25p 240n
 * Sample a bit 0.7 UI after it starts, past the crossing's delay
 meas tran last_one find v(out) at=75.80n
 meas tran lone_zero find v(out) at=78.27n

@@ -27,13 +27,13 @@ XCLck2 ck2 0 cparasitic c=40f
 
 .control
 set noaskquit
-echo "demux: transient to 12 ns"
-tran 5p 12n
+echo "demux: transient to 9.5 ns"
+tran 5p 9.5n
 rusage time
 let ui = 1/5.4e9
 let tck2 = 4*ui
 let t0 = 2e-9
-let t1 = 12e-9 - tck2
+let t1 = 9.5e-9 - tck2
 let failures = 0
 
 * differential signals

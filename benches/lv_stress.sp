@@ -38,10 +38,16 @@ reset
 set filetype = ascii
 tran 0.1p 0.1p
 write lv_op_corner.raw
-destroy all
-option temp = 105
-tran 0.1p 0.1p
-write lv_op_hot.raw
+
+* reuse the corner's operating point when the corner is already at 105 C
+if $temp = 105
+  write lv_op_hot.raw
+else
+  destroy all
+  option temp = 105
+  tran 0.1p 0.1p
+  write lv_op_hot.raw
+end
 destroy all
 .endc
 

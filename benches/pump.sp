@@ -116,7 +116,7 @@ while code < 8
 end
 
 * enable at the default code
-tran 2p 40n 0 2p
+tran 4p 40n 0 4p
 let pre = -1
 let post = -1
 let low = -1

@@ -119,3 +119,241 @@ The first lane took 49 to 54 CPU minutes for its main transient and about 4 CPU 
 or five preset runs. The main transient now takes 7 to 10 CPU minutes at 5 ps and 14 to 15 at ff_cold,
 and the whole run stays under 11 CPU minutes at tt. The ff_cold run that needed four preset runs
 started from an older guess of the transmitter delay.
+
+Cost of a CI run by bench
+-------------------------
+
+``signoff run`` runs a bench once at every corner that one of its rows names (all four corners when a
+row names none), for every sample and ``at`` point of the row, and a planted fault reruns its row's
+bench at every corner. The table gives the runs that this makes in a CI run and the CPU time of one
+run before the cuts below. The CPU time is the user and system time of ``signoff sim`` and its
+children, taken with ``/usr/bin/time -v`` at ``-j 1``. CPU per CI is the number of runs times the mean
+of the measured runs. The machine was shared with three other sets of simulations, and the same deck
+took up to twice as long on a full machine as on a quiet one (``demux`` took 49 s at tt on a full
+machine and 24 s on a quiet one), so you should compare decks only in paired runs or by their time
+points and Newton iterations.
+
+.. list-table:: CPU time of a CI run before the cuts
+   :header-rows: 1
+
+   * - Bench
+     - Runs per CI
+     - CPU per run at tt (s)
+     - CPU per run at the costliest corner (s)
+     - CPU per CI (min)
+   * - ``lane``
+     - 4
+     - 828
+     - ff_cold, see the table above
+     - about 65
+   * - ``blocks``
+     - 8 (4 corners, 4 under ``pump_tail_ratio``)
+     - 252 (the lane run's own block part)
+     -
+     -
+   * - ``ring``
+     - 14 (4 corners, 10 samples at tt)
+     -
+     -
+     -
+   * - ``pdcp``
+     - 48 (8 at the corners, 40 samples)
+     -
+     -
+     -
+   * - ``divpfd``
+     - 4
+     - 103
+     - 172 (ff_cold)
+     - 9.2
+   * - ``des``
+     - 2 (ss_hot, ff_cold)
+     - not run at tt
+     - 206 (ff_cold), 150 at ss_hot
+     - 5.9
+   * - ``pump``
+     - 4
+     - 56
+     - 93 (ff_cold)
+     - 5.0
+   * - ``demux``
+     - 4
+     - 49
+     - 41 (ff_cold)
+     - 3.0
+   * - ``lv_stress``
+     - 2 (ss_hot, ff_cold)
+     - not run at tt
+     - 75 (ss_hot), 69 at ff_cold
+     - 2.4
+   * - ``crossing``
+     - 4
+     - 34
+     - 30 (ff_cold)
+     - 2.1
+   * - ``ctle``
+     - 4
+     - 23
+     - 20 (ff_cold)
+     - 1.5
+   * - ``pad``
+     - 8 (4 corners, 4 under ``termination_swapped``)
+     - 1.2
+     - 1.4 (ff_cold)
+     - 0.2
+   * - ``channel``
+     - 1
+     - 1.4
+     -
+     - 0.0
+   * - ``logic_bench``
+     - 2 (1, and 1 under ``logic_retry_cleared``)
+     - 5.3
+     -
+     - 0.2
+   * - ``logic_reset``
+     - 1
+     - 3.3
+     -
+     - 0.1
+
+The lane's other corners cost the ``total_cpu_s`` of the table above plus about 250 s for the block
+part, which makes ss_hot a little cheaper than tt and puts the four runs at 63 to 67 CPU minutes. The benches from
+``divpfd`` down add up to about 30 CPU minutes before the cuts. The ring, ``pdcp`` and ``blocks``
+benches are not measured here.
+
+Cuts to the block benches
+-------------------------
+
+Every figure that a changed bench prints was compared with the old deck at tt and at the corner where
+its row has the least margin, and every row of the bench was run at all four corners. The tolerance is
+1 ps or 2% for a time and 2% for a voltage. ``vctl_step_mv`` and ``vctl_kick_mv`` are differences of
+VCTL near 0.6 V, where the solver's own tolerance is about 0.6 mV, so they are held to 0.02 mV (2% of
+the row's 1 mV).
+
+.. list-table:: Changes and their cost
+   :header-rows: 1
+
+   * - Bench
+     - Change
+     - Time points and iterations
+     - CPU per run, old and new (s)
+   * - ``crossing``
+     - maximum step 5 ps to 25 ps, because the PWL edges are breakpoints
+     - 48038 to 9640 time points
+     - 33.8 and 8.8 at tt, 30.4 and 7.2 at ff_cold
+   * - ``pump``
+     - maximum step 2 ps to 4 ps
+     - 48522 to 26873 iterations at tt
+     - 71.5 and 49.3 at tt, paired; 92.9 and 63.1 at ff_cold
+   * - ``demux``
+     - stop at 9.5 ns instead of 12 ns
+     - 9463 to 7541 iterations at tt
+     - 23.9 and 19.9 at tt, paired
+   * - ``lv_stress``
+     - at a corner that is already at 105 C, the corner's operating point is written for 105 C too
+     - one whole-lane operating point instead of two at ss_hot
+     - 74.9 and 30.5 at ss_hot
+
+``demux`` still times at least five setups and five holds at every sampling latch at every corner.
+In the old 12 ns runs at tt and ff_cold every setup and hold lay within 0.1 ps of those at the first
+edges, so the shorter run finds the same worst edge. The crossing's samples sit 1.7 ns after its input edges, far from any
+step. At tt the 4 ps step left ``vctl_step_mv`` as it was and moved the kick by 0.4%. A 6 ps step moved
+``vctl_step_mv`` by 10% (0.0017 mV) for 13% less CPU, so the pump stays at 4 ps.
+
+.. list-table:: Figures before and after
+   :header-rows: 1
+
+   * - Figure
+     - tt, old
+     - tt, new
+     - Worst corner, old
+     - Worst corner, new
+   * - ``crossing_lone_zero_v`` (V)
+     - 0.0000
+     - -0.0000
+     - 0.0000 (ff_cold)
+     - 0.0000
+   * - ``crossing_lone_one_v`` (V)
+     - 1.2000
+     - 1.2000
+     - 1.2600 (ff_cold)
+     - 1.2600
+   * - ``vctl_step_mv``
+     - 0.0172
+     - 0.0172
+     - 0.0448 (ss_hot)
+     - 0.0455
+   * - ``vctl_kick_mv``
+     - 0.2494
+     - 0.2484
+     - 0.2149 (ss_hot)
+     - 0.2144
+   * - ``vctl_v`` (V)
+     - 0.599981
+     - 0.599981
+     - 0.599954 (ss_hot)
+     - 0.599953
+   * - ``even_setup_ps``
+     - 191.11
+     - 191.11
+     - 193.30 (ss_hot)
+     - 193.30
+   * - ``even_hold_ps``
+     - 179.08
+     - 179.08
+     - 176.83 (ss_hot)
+     - 176.83
+   * - ``odd_setup_ps``
+     - 191.50
+     - 191.50
+     - 193.84 (ss_hot)
+     - 193.84
+   * - ``odd_hold_ps``
+     - 178.82
+     - 178.82
+     - 176.42 (ss_hot)
+     - 176.42
+   * - ``clock_to_data_ui``
+     - 0.4600
+     - 0.4610
+     - 0.4719 (ss_hot)
+     - 0.4724
+   * - ``lv_vmax_v`` (V)
+     -
+     -
+     - 1.2608 (ss_hot)
+     - 1.2608
+
+The pump's code currents come from operating points and did not change. ``lv_vmax_v`` is 1.2669 V at
+ff_cold before and after. After the cuts the same benches cost 27 s (``crossing``), 228 s (``pump``),
+127 s (``demux``) and 79 s (``lv_stress``) over their CI runs, which brings the benches from
+``divpfd`` down to about 25 CPU minutes.
+
+Benches left as they are
+------------------------
+
+``divpfd`` and ``des`` cost the most of the block benches, and both are set by the HBT model. A
+maximum step of 7 ps stops ``demux`` at 0.8 ns and 8 ps stops it at 0.4 ns and ``divpfd`` at 0.8 ns,
+each with a time step too small in an HBT of ``clk_buf`` or the second equaliser stage, and the gear method at 12 ps stops in the same
+way, so the CML benches keep 5 or 6 ps and pay for their simulated time. ``divpfd`` runs three bands
+of about 14 ns each (2 ns of start, then one DIVCLK period and the edges that close its count), and
+cutting them to what the count needs saves about 5%. Writing only the vectors that it reads saved 3%
+in a paired run. ``des`` must reach the third word after 4.5 ns (sampled at 15.7 to 16.0 ns), so its
+17.5 ns can shrink by about 6% at most. ``ctle`` stays under 25 s a run.
+
+Divider bench at ff_hot_low
+---------------------------
+
+At the crossed corner ff_hot_low (ff, VDD 1.14 V, VCC 2.375 V, 105 C) the operating point of
+``divpfd`` fails in the 2.7 and 5.4 Gb/s runs. ngspice reports that the HBT self-heating's
+temperature limiting received a NaN in the first Newton iterations, and dynamic gmin, true gmin and
+source stepping then all fail, the last with trouble in ``bias_gen``'s Q1. The 1.62 Gb/s run
+converges. Which runs survive follows no single setting: the 1.62 Gb/s run fails as soon as either
+its rate pins or its band's source resistance take another band's value, whatever its ring
+frequency, and it still converges when run last. The operating point also failed with nodesets on
+every node of the bias core and its VTERM and VCCL drivers, with ``.ic`` on the divider's outputs,
+with ``rshunt=1e8`` and with ``noopiter``. With ``cml2cmos``, ``div_cmos`` and ``pfd`` taken out, the
+2.7 Gb/s run converged, but taking out any one of them was not enough. Note that at ff_cold the 2.7
+Gb/s run already needs source stepping after both gmin methods fail, so the CI corners sit close to
+the same edge.
