@@ -281,16 +281,86 @@ proportional gain, does not follow the sheet resistance.
      - 1.05
    * - ff_cold
      - 0.85
-     - -0.34
-     - 7.33
+     - 0.04
+     - 7.06
      - 1.05
 
-With the kit's mismatch models at tt (seeds 1 to 20, both VCTL), 34 of 40 runs
-gave offsets from -5.4 to 6.1 ps (mean -0.1 ps, sigma 2.8 ps), within the
+Every run starts from the same decided latch states (see the design notes). The
+ff_cold run at 0.85 V used to start with every latch balanced and read -0.34 ps
+and 7.33 uA/UI. From the decided start it agrees with 0.35 V, and the other rows
+of the table are unchanged within 0.01 ps.
+
+With the kit's mismatch models at tt (seeds 1 to 20, both VCTL), all 40 runs
+give offsets from -5.47 to 6.08 ps (mean -0.42 ps, sigma 2.74 ps), within the
 specification's 10 ps but above the 5 ps design target at its ends. Each sample
-gives the same offset at both VCTL within 0.1 ps except one (1.4 and -0.8 ps).
-The other 6 runs (5 at 0.85 V, 1 at 0.35 V) stop at the operating point (see the
-design notes), so the mismatch row stays open.
+gives the same offset at both VCTL within 0.04 ps.
+
+.. list-table:: pdcp offset with mismatch, tt (ps)
+   :header-rows: 1
+
+   * - Sample
+     - VCTL 0.35 V
+     - VCTL 0.85 V
+   * - 1
+     - 3.53
+     - 3.49
+   * - 2
+     - -2.91
+     - -2.92
+   * - 3
+     - -4.37
+     - -4.34
+   * - 4
+     - -1.03
+     - -1.02
+   * - 5
+     - 0.16
+     - 0.14
+   * - 6
+     - 6.06
+     - 6.08
+   * - 7
+     - 0.52
+     - 0.53
+   * - 8
+     - -0.60
+     - -0.63
+   * - 9
+     - -0.18
+     - -0.21
+   * - 10
+     - -2.35
+     - -2.38
+   * - 11
+     - -4.00
+     - -3.97
+   * - 12
+     - 0.71
+     - 0.70
+   * - 13
+     - 0.72
+     - 0.72
+   * - 14
+     - -5.47
+     - -5.44
+   * - 15
+     - -3.08
+     - -3.05
+   * - 16
+     - 1.87
+     - 1.85
+   * - 17
+     - -0.77
+     - -0.77
+   * - 18
+     - 2.93
+     - 2.92
+   * - 19
+     - 0.81
+     - 0.81
+   * - 20
+     - -0.93
+     - -0.95
 
 At zero phase error the pump's net current is the offset times the gain:
 about -13 nA at tt, -16 to -18 nA at ss_hot, -4 to +14 nA at ss_cold and -2 to
@@ -387,7 +457,11 @@ it is small. The 6 ps step cuts 16% of the iterations and moves the offsets
 by at most 0.11 ps and the gain by at most 2% (ff_cold at 0.85 V), but it
 aborted mismatch sample 1. Looser tolerances save only 4% of the iterations.
 One run therefore still takes about nine tenths of its former CPU time (6% fewer
-iterations), well above 30 CPU seconds.
+iterations). The start from nodesets (see the design notes) cuts the operating
+point from about 3.5 s to below 1 s. On the shared machine a run takes 34 to 49
+CPU seconds at tt and 46 to 59 at ff_cold, depending on the load (40 mismatch
+runs and the two nominal ones took 1582 s), so a run is still above 30 CPU
+seconds. The 6 ps step still aborts mismatch sample 1 with that start.
 
 .. list-table:: loop_filter
    :header-rows: 1
@@ -590,6 +664,23 @@ the fix.
   the step disturbed the pump for longer than the ramp allows at ss_hot (gain
   1.8 instead of 4.6 uA/UI at 0.35 V), so it was dropped. The failures start in
   ``bias_gen``, whose HBT self-heating nodes go to NaN.
+- The failing runs were sample 14 at VCTL 0.35 V and samples 2, 7, 10, 16 and
+  20 at 0.85 V. The clock source is decided at t = 0 (CKP low), so the
+  divider's master holds. Without mismatch, gmin stepping leaves that holding
+  latch exactly balanced (CK2QP = CK2QN), which is its unstable equilibrium,
+  and at ff_cold and 0.85 V it left every latch of the detector balanced too.
+  With mismatch the symmetric solution no longer exists, and the stepping fails
+  where it has to leave it. Nodesets on a few latches do not help, because the
+  plain Newton attempt fails and gmin stepping drops them. The deck now gives
+  a nodeset to every node, taken from the tt solution at 0.35 V with the
+  divider decided: nodes above 1.3 V are written relative to VCC, and the
+  pump's output nodes (PARK, the follower tail, the switch nodes and the sink
+  cascode gate) as straight lines in VCTL fitted at 0.35 and 0.85 V. Plain
+  Newton steps then converge every corner and all 40 mismatch runs in under
+  a second, and every run starts from the same decided latch states. If a
+  block's nodes are renamed, ngspice warns of a nodeset on a missing node, and
+  the operating point falls back to gmin stepping, so regenerate the list from
+  an operating point of the new deck.
 - The first ramped runs at code 1 showed the two passes 1.4 uA apart at the
   same phase, and the mean of a pair was still about 5 ps off the static zero
   6 ns after the turning point. The pump's output pole was 4.5 ns at code 1,
@@ -633,7 +724,6 @@ Open items
 - The offset sigma with mismatch is 2.8 ps. By their sizes the up mirror and
   the sink account for about 1 ps of it, so most of it is expected from the
   detector, whose HBTs each get a 10% area spread in the kit's mismatch model.
-  Six of the 40 mismatch runs fail the operating point (see the design notes).
 - The worst base-collector forward bias of the steering pairs at code 7 and
   ss_cold, where the collector diode's Vsg is largest, is not measured yet.
 - The power of the redesigned ``cp_hogge`` (code reference, tails at eight

@@ -164,7 +164,9 @@ and skipping the plain Newton attempt before gmin stepping saves about 0.8 s of 
 about 15 s a run, with every figure unchanged at the four corners. Whole runs on the shared machine vary by
 more than that (tt 197 and 154 s, ff_cold 317 and 329 s, without and with it). Settling for half a period
 instead of one brought the tt run to 133 s, but it read the ss_cold BAND0 top 0.23% low (margin 0.32 point
-low), so the settling stays at one period.
+low), so the settling stays at one period. A run solves 16 operating points at 4.7 to 5.8 s each at tt,
+about 80 s of the 185 s that a whole tt run took on the shared machine, so a run near 90 s needs a cheaper
+start as well as a shorter transient.
 
 Results
 -------
@@ -329,6 +331,35 @@ mismatch in BAND2 at 0.6 V, converge all ten samples at that run by plain Newton
 driver and steering nodes move with the band and VCTL, though, and with those left out BAND0 at 0.35 V
 converged in samples 1 and 3 only after true gmin stepping and not in sample 6. A fixed set of nodesets
 therefore does not serve every run of the deck, and clock_duty_mismatch stays open.
+
+Splitting the bench narrows the cause to the clock loads. In sample 6 at BAND0 and 0.35 V, ``bias_gen``,
+``vco_bias``, ``band_drv``, the ring and ``clk_buf`` alone converge in 2.5 s by dynamic gmin stepping, and
+adding ``div_cml2``, ``pd_hogge`` and both ``demux_cml`` still converges by true gmin stepping. Adding the
+clock crossing's ``cml2cmos`` makes it fail. In that sample the ring's DC offset of 2.6 mV becomes 80 mV at
+the ``clk_buf`` output, and the divider settles latched at 245 mV, while without mismatch every latch and the
+divider sit balanced and ``cml2cmos`` holds CK2 high. Sample 6 drives CK2 low, so nodesets from the nominal
+operating point contradict its own state. Sample 1 at the same run fails even without ``cml2cmos``, so the
+crossing is not the only fold. Every node goes to NaN at once, those driven through a resistor from an ideal
+source included, which points to a broken linear solve rather than to one device at a bad bias.
+
+None of these converged sample 6 at BAND0 and 0.35 V: nodesets on the ``bias_gen`` core alone, with and
+without the plain Newton attempt; nodesets on every node from the nominal operating point of that same run;
+an rshunt of 1e8 or 1e7; the default gmin; source stepping alone; pivrel 0.1; and 100 true gmin steps with
+itl1 500. The KLU solver converged that run, but 7 of the 16 runs of sample 6 still failed, and at tt without
+mismatch it prints a singular matrix warning in every operating point, which ``benches/blocks.py`` counts
+as a failed run. With KLU the nominal tt run gave the same figures in 154 s of CPU against 185 s with Sparse.
+
+In sample 1 at the same run the detector alone is enough. ``bias_gen``, the ring, ``clk_buf`` and
+``pd_hogge`` fail together, and so do they with ``div_cml2`` added and start currents that hold the clock,
+the divider and the detector's holding latches decided at t = 0 (1.5 mA out of CKP, 200 uA out of CK2QN, of
+L1's and of L4's low output). The same start currents converge sample 6 once ``cml2cmos`` is in, and without
+the detector they converge sample 1. Under KLU the singular nodes are the bias lines into the diode-connected
+mirror inputs (IB2, IB7), the latches' follower sinks and the PSP noise node of a ring tail, not an HBT.
+Switching off the self-heating of ``bias_gen``'s Q1 alone does not converge sample 1 either, so the Q1
+named in the time step messages is where the solve gives up, not the cause. The approach that converges the
+pump bench (plain Newton steps from nodesets on every node, see the pump notes) needs nodesets on the ring,
+``vco_bias`` and ``band_drv`` nodes in every band, which the ring's redesign would move, so it is not used
+here.
 
 *A kick held through the operating point broke it at -40 C.* The held kick tilted the ring, and at ff_cold
 and ss_cold the operating point then failed where the balanced one converged. It also disturbed the
