@@ -215,7 +215,7 @@ blocks in front:
 Bias currents are 100 uA sources into each block, the pump is enabled at code 1 with VCTL held at
 0.6 V, and the operating point is solved with ``rshunt=1e8`` as in the lane.
 
-``demux.sp`` loads the crossings' outputs with estimated pin and wire capacitance and runs 12 ns at
+``demux.sp`` loads the crossings' outputs with estimated pin and wire capacitance and runs 9.5 ns at
 a 5 ps maximum step. For each sampling latch (A1 and B1 of each demultiplexer) it takes every close
 after 2 ns, where the latch's own clock after its emitter followers falls through zero, and prints
 the setup (last change of the stream at the latch's data pins within one CK2 period before the
@@ -306,7 +306,8 @@ The ``des_*`` rows hold at ss_hot and ff_cold, and the table below adds tt and s
      - 0
 
 The four streams land in the same serial order at every corner run. A run of ``demux.sp`` costs
-44 to 62 CPU seconds and a run of ``des.sp`` 164 to 208, almost all of it in the transient.
+about 20 to 40 CPU seconds and a run of ``des.sp`` 150 to 206, almost all of it in the transient (see the
+cost table in the runtime note).
 
 Power at tt, per instance, from ``des.sp`` (IBIAS current not included):
 
