@@ -43,8 +43,8 @@ RING_SETTLED = 6e-9
 
 # Starting guesses: the filter voltage and transmitter delay at each corner, the ring's gain, and
 # the pump's mean drop on R1 per UI of phase
-START = {"tt": (0.5369, 111e-12), "ss_hot": (0.6755, 120e-12), "ss_cold": (0.5900, 102e-12),
-         "ff_cold": (0.4569, 120e-12)}
+START = {"tt": (0.5703, 111e-12), "ss_hot": (0.6761, 120e-12), "ss_cold": (0.6295, 102e-12),
+         "ff_cold": (0.5052, 120e-12)}
 RING_GAIN_PPM_PER_V = 2.0e6
 PUMP_SLOPE_MV_PER_UI = -6.8
 

@@ -3,17 +3,28 @@
 
 .subckt cp_hogge XP XN YP YN EN ICP2 ICP1 ICP0 IBIAS VCTL VCC VDD VSS
 
-* reference diode for the code
-XMR IBIAS IBIAS VSS VSS sg13_lv_nmos w=4u l=4u m=8
+* Reference that rises with temperature, about as T^0.8, to make up for the ring's
+* gain falling when hot. Q2 (16 times Q1's area at an eighth of IBIAS) puts the Vbe
+* difference across RPT for 12.5 uA at 27 C, so I R on the filter's rppd stays free
+* of the sheet resistance.
+XQP1 IBIAS IBIAS VSS VSS npn13G2 Nx=1
+XQP2A PTC IBIAS PTE VSS npn13G2 Nx=8
+XQP2B PTC IBIAS PTE VSS npn13G2 Nx=8
+XRPT PTE VSS VSS rppd w=1u l=39u b=0
+XMPT1 PTC PTC VCC VCC sg13_hv_pmos w=4u l=1u ng=1 m=1
+XMPT2 IREF PTC VCC VCC sg13_hv_pmos w=4u l=1u ng=1 m=4
 
-* code segments, 12.5 uA each
+* reference diode for the code, 50 uA at 27 C
+XMR IREF IREF VSS VSS sg13_lv_nmos w=4u l=4u m=8
+
+* code segments, 6.25 uA each at 27 C
 * The reference into the pump core is (3 + code) segments, so the pump current is
-* I = 0.625 uA x (3 + code) at the 100 uA bias. Every tail, the sink and the
-* cascode bias follow that one reference, which keeps the 16:8:1 ratio by geometry.
-XMSF DACF IBIAS VSS VSS sg13_lv_nmos w=4u l=4u m=3
-XMS0 DAC0 IBIAS VSS VSS sg13_lv_nmos w=4u l=4u m=1
-XMS1 DAC1 IBIAS VSS VSS sg13_lv_nmos w=4u l=4u m=2
-XMS2 DAC2 IBIAS VSS VSS sg13_lv_nmos w=4u l=4u m=4
+* I = 0.3125 uA x (3 + code) at 27 C. Every tail, the sink and the cascode bias
+* follow that one reference, which keeps the 16:8:1 ratio by geometry.
+XMSF DACF IREF VSS VSS sg13_lv_nmos w=4u l=4u m=3
+XMS0 DAC0 IREF VSS VSS sg13_lv_nmos w=4u l=4u m=1
+XMS1 DAC1 IREF VSS VSS sg13_lv_nmos w=4u l=4u m=2
+XMS2 DAC2 IREF VSS VSS sg13_lv_nmos w=4u l=4u m=4
 XMWF DACO VDD DACF VSS sg13_lv_nmos w=2u l=0.13u m=3
 XMW0 DACO ICP0 DAC0 VSS sg13_lv_nmos w=2u l=0.13u m=1
 XMW1 DACO ICP1 DAC1 VSS sg13_lv_nmos w=2u l=0.13u m=2

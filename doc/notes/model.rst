@@ -190,10 +190,12 @@ destructor is the close step.
 Results
 -------
 
-Each corner was run with ``signoff sim signoff/bierate.toml blocks --corner CORNER -j 1``, every parameter
-from that run's own block simulations and the pump codes with which the logic locked (2, 3 and 1 at 1.62,
-2.7 and 5.4 Gb/s, its reset values). The figures are from the model. The error rates behind the tolerance are
-estimates over 0.42 to 1.4 million simulated bits a figure, with the assumptions above.
+Each corner was run with ``signoff sim signoff/bierate.toml blocks --corner CORNER -j 1 --samples 0``, every
+parameter from that run's own block simulations and the pump codes with which the logic locked (4, 7 and 4
+at 1.62, 2.7 and 5.4 Gb/s, its reset values). The ring has the subtracting steering of ``vco_bias`` and the
+phase pump the reference current that rises with temperature (attempt 3 below). The figures are from the
+model. The error rates behind the tolerance are estimates over 0.42 to 1.4 million simulated bits a figure,
+with the assumptions above.
 
 .. list-table::
    :header-rows: 1
@@ -204,57 +206,62 @@ estimates over 0.42 to 1.4 million simulated bits a figure, with the assumptions
      - ss_cold
      - ff_cold
    * - Eye width (UI)
-     - 0.756
-     - 0.717
-     - 0.727
-     - 0.759
+     - 0.752
+     - 0.713
+     - 0.723
+     - 0.755
    * - Sampling margin (mV)
      - 233
-     - 210
+     - 208
      - 239
      - 254
    * - Jitter transfer bandwidth, 5.4 / 2.7 / 1.62 Gb/s (MHz)
-     - 13.15 / 13.10 / 7.38
-     - 6.86 / 5.95 / 3.73
-     - 14.78 / 13.95 / 7.68
-     - 14.70 / 15.02 / 9.29
+     - 11.06 / 9.97 / 4.78
+     - 8.85 / 8.80 / 5.04
+     - 11.22 / 10.48 / 5.55
+     - 9.86 / 10.48 / 4.91
    * - Peaking, 5.4 / 2.7 / 1.62 Gb/s (dB)
-     - 1.38 / 1.39 / 2.09
-     - 1.89 / 2.11 / 3.05
-     - 1.14 / 1.17 / 1.78
-     - 1.48 / 1.47 / 2.06
+     - 1.55 / 1.68 / 2.94
+     - 1.56 / 1.59 / 2.40
+     - 1.35 / 1.43 / 2.26
+     - 1.98 / 1.86 / 3.54
    * - Tolerance at 20 MHz, 5.4 / 2.7 / 1.62 Gb/s (UIpp)
-     - 0.282 / 0.417 / 0.506
-     - 0.265 / 0.485 / 0.573
-     - 0.249 / 0.393 / 0.482
-     - 0.281 / 0.353 / 0.549
+     - 0.283 / 0.447 / 0.575
+     - 0.258 / 0.475 / 0.543
+     - 0.247 / 0.396 / 0.500
+     - 0.278 / 0.332 / 0.458
    * - Tolerance at 100 MHz, 5.4 / 2.7 / 1.62 Gb/s (UIpp)
-     - 0.324 / 0.476 / 0.510
-     - 0.296 / 0.553 / 0.573
-     - 0.294 / 0.449 / 0.480
-     - 0.312 / 0.393 / 0.562
+     - 0.323 / 0.513 / 0.556
+     - 0.295 / 0.540 / 0.553
+     - 0.283 / 0.466 / 0.502
+     - 0.308 / 0.373 / 0.471
    * - Lock from reset, every rate (us)
      - 43.67
      - 43.67
      - 43.67
      - 43.67
+   * - Detector gain over an ideal Hogge detector
+     - 0.720
+     - 0.674
+     - 0.794
+     - 0.675
    * - Codes nearest the bandwidth targets
-     - 0 2 0
      - 5 7 3
-     - 0 1 0
-     - 0 1 0
+     - 4 7 5
+     - 4 6 3
+     - 5 6 4
    * - CPU time of the blocks bench (s)
-     - 260
-     - 298
-     - 291
+     - 283
+     - 326
+     - 293
      - 319
 
 The ring bench takes about 200 to 250 CPU seconds of each run and the detector bench about 55.
 
 The lane bench at tt (``signoff sim signoff/bierate.toml lane --corner tt -j 1``) measured 0.731 UI and
 244.7 mV on the transistors over the counted bits, against the model's 0.756 UI and 233.0 mV, so
-``model_eye_width_error_pct`` is +3.3 and ``model_margin_error_pct`` -4.8. The lane has not been run with
-the comparison at the other corners.
+``model_eye_width_error_pct`` is +3.3 and ``model_margin_error_pct`` -4.8. That run used the plain steering
+pair and pump code 1, and the lane has not been run with the comparison at the other corners.
 Every tolerance row holds at every corner, and the 0.3 UIpp stretch row at 100 MHz holds at tt and ff_cold
 only. The lock time is the same at every corner because lock is declared at the end of a counting window.
 
@@ -267,8 +274,10 @@ and 253.6 mV at tt, ss_hot, ss_cold and ff_cold (``bierate_model PARAMS eye`` on
 Jitter transfer attempts
 ------------------------
 
-The jitter transfer rows are missed, and each attempt is kept here with its figures. Both attempts use the
-parameters that the blocks bench wrote at each corner (runs above) and differ only in ``icp_code``.
+The first two attempts missed the jitter transfer rows, and every attempt is kept here with its figures.
+Attempts 1 and 2 use the parameters that the blocks bench wrote at each corner with the plain steering pair
+and the pump's V/R reference, and differ only in ``icp_code``. Attempt 3 changes the circuits and is the
+blocks bench's own run at each corner (results above).
 
 .. list-table::
    :header-rows: 1
@@ -291,23 +300,50 @@ parameters that the blocks bench wrote at each corner (runs above) and differ on
      - 2.65 / 5.14 / 5.39
      - 5.00 / 10.63 / 11.06
      - 6.37 / 12.64 / 11.22
+   * - 3, subtracting steering and a pump current rising with temperature
+     - 4 / 7 / 4
+     - 4.78 / 9.97 / 11.06
+     - 5.04 / 8.80 / 8.85
+     - 5.55 / 10.48 / 11.22
+     - 4.91 / 10.48 / 9.86
 
-The windows are 3.78 to 7.02 MHz at 1.62 Gb/s and 7 to 13 MHz at the other rates. Attempt 2 meets every
-rate at tt, ss_cold and ff_cold and none at ss_hot, which needs about codes 5 / 7 / 3. It was run on the model
-alone (``bierate_model PARAMS jtran``), and the logic still resets to attempt 1's codes, because the
-transistor lane has been run only at code 1. A third attempt needs the code to follow the corner: a pump
-current that tracks the ring's gain, or a code that the logic sets from a gain measured during acquisition.
+The windows are 3.78 to 7.02 MHz at 1.62 Gb/s and 7 to 13 MHz at the other rates. Attempt 2 met every
+rate at tt, ss_cold and ff_cold and none at ss_hot, which needed about codes 5 / 7 / 3, because the loop
+gain spread 2.1 times over the corners.
+
+Attempt 3 meets every rate at every corner with one code a band. Two changes bring the spread to 1.16,
+1.19 and 1.27 times in bandwidth at 1.62, 2.7 and 5.4 Gb/s:
+
+- ``vco_bias`` steers 13 twentieths of the tail and takes four off the cross-coupled side, so the slow
+  ring at ss_hot, which needs only a small cross-coupled share, finds its preset where the steering is
+  steepest, and the fast ring at ff_cold finds it where the steering flattens. The top band's gain at the
+  preset is 4.41, 5.74, 6.74 and 6.48 GHz/V at ss_hot, tt, ss_cold and ff_cold, against 3.21 to 5.90 GHz/V
+  before, and every band margin grew (Ring oscillator, Results).
+- ``cp_hogge`` makes its reference from the Vbe difference of Q1 and Q2 (Q2 with 16 times the area at an
+  eighth of the current) across an rppd, instead of taking IBIAS directly. The current rises with
+  temperature about as T^0.8 (1.20 times tt's at ss_hot and 0.81 to 0.83 times at -40 C, against the
+  V/R reference), which takes out the part of the ring's gain that falls when hot. Its product with the
+  filter's rppd R is still free of the sheet resistance. The pump current is now
+  I = 0.3125 uA x (3 + code) at 27 C (1.03 to 3.36 uA at tt, ``icp_ua``).
+
+The loop gain (the top band's gain times the detector's gain times I R at code 4) is 24.4, 20.2, 25.3 and
+21.9 mV GHz/V at tt, ss_hot, ss_cold and ff_cold, a spread of 1.25, against about 2.1 with one code before.
+At the lower pump current the detector's gain over an ideal Hogge detector fell from between 0.77 and 0.91
+to between 0.67 and 0.79, and its offset at ss_hot rose from 0.7 to 2.3 ps (``phase_offset_corners`` holds at -0.94 to
+2.28 ps over the four corners). The band codes are the ones that centre each rate's four bandwidths in
+its window on the model: codes 3 / 5 / 3 gave 4.28 to 4.87, 7.21 to 8.96 and 7.69 to 9.65 MHz in a
+first run of the blocks bench, all inside but near the lower edges.
 
 Failures met
 ------------
 
 Jitter transfer outside its window at every corner
-   With one pump code a band, the bandwidth at 5.4 Gb/s runs from 6.86 MHz (ss_hot) to 14.78 MHz (ss_cold).
-   The ring's gain at its preset falls from 5.9 GHz/V when cold to 3.2 GHz/V at ss_hot, the detector's gain
-   from 0.91 to 0.77 of an ideal Hogge detector, and the pump current times the filter's R stays within 4%.
-   The 2.1 times spread is wider than the 1.86 times that the 7 to 13 MHz window allows, so no fixed code
-   can meet it. The logic has to set the code at each corner (the codes nearest the target are in the table
-   above), or the pump current has to track the ring's gain. This is not fixed yet.
+   With one pump code a band, the bandwidth at 5.4 Gb/s ran from 6.86 MHz (ss_hot) to 14.78 MHz (ss_cold).
+   The ring's gain at its preset fell from 5.9 GHz/V when cold to 3.2 GHz/V at ss_hot, the detector's gain
+   from 0.91 to 0.77 of an ideal Hogge detector, and the pump current times the filter's R stayed within 4%.
+   The 2.1 times spread was wider than the 1.86 times that the 7 to 13 MHz window allows, so no fixed code
+   could meet it. The steering in ``vco_bias`` now takes four twentieths off the cross-coupled side, and the
+   phase pump's reference rises with temperature, which brings the spread to 1.3 times (attempt 3).
 
 Eye 22% wider than the transistors'
    With the equaliser taken as its small-signal response and a limiter at the detector, the model's eye at

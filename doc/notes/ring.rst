@@ -44,16 +44,34 @@ a reference 0.124 VCC below VCC, taken from an rppd divider. The replica then ca
 tail, and I (R + Ron) stays at the reference in every band and at every corner, whatever the switch does.
 A copy of the replica sink (``ITAIL``) feeds ``vco_bias``.
 
-``vco_bias`` splits ``ITAIL`` in twentieths. Eleven always go to the signal pairs (``ISIG``). Nine go to a
-degenerated hv PMOS pair on VCC, whose gates are VCTL and the 0.6 V reference ``VREF`` from ``bias_gen``.
+``vco_bias`` splits ``ITAIL`` in twentieths. Eleven always go to the signal pairs (``ISIG``). Thirteen go
+to a degenerated hv PMOS pair on VCC, whose gates are VCTL and the reference ``VREF`` from ``bias_gen``. The
+reference side feeds the signal pairs. The VCTL side feeds the cross-coupled pairs (``ICC``) through a
+subtractor that takes four twentieths off its current (an hv NMOS mirror of the VCTL side against a PMOS
+copy of four units, with the difference turned round by a PMOS mirror). The cross-coupled share therefore
+runs from about 0.46 of the tail at low VCTL down to the always-on leg (about 1 %), which keeps the
+cross-coupled emitters from floating. The cross-coupled pairs never get more than 0.88 of the signal pairs'
+current, so the ring can't latch at any VCTL from 0 to VDD. The frequency rises with VCTL, so VCTL = 0
+(filter reset) is the slowest end of every band.
+
 ``bias_gen`` makes VREF with one more copy of its V/R current into an rppd of 0.58 times R4, so VREF is
-0.58 VBG and follows neither supply (0.604 to 0.609 V over the corners). ``vco_bias`` filters it at its own
-end with about 27 kOhm of rppd and 2.4 pF of cap_cmim (corner near 2.5 MHz). VDD is no longer used in
-``vco_bias``. Each PMOS has its well tied to its source, so the pair is fully steered just outside 0.35 to 0.85 V. The
-VCTL side feeds the cross-coupled pairs (``ICC``), the reference side the signal pairs. A small always-on
-leg (about 1 %) keeps the cross-coupled emitters from floating at high VCTL. The cross-coupled pairs never
-get more than 9/11 of the signal pairs' current, so the ring can't latch at any VCTL from 0 to VDD. The
-frequency rises with VCTL, so VCTL = 0 (filter reset) is the slowest end of every band.
+0.58 VBG and follows neither supply. ``vco_bias`` filters it at its own end with about 27 kOhm of rppd and
+2.4 pF of cap_cmim (corner near 2.5 MHz), and lifts it by pushing a small copy of its own V/R bias
+current (about 3 uA) through that rppd and ``bias_gen``'s, so the pair sees about 0.70 V (``VREFF``).
+VDD is not used in ``vco_bias``. Each PMOS has its well tied to its source.
+
+The subtraction sets the shape of the tuning curve, and through it the spread of the ring's gain over the
+corners. The gain at the preset is the ring's frequency change per unit of cross-coupled share times the
+share's slope against VCTL. A fast ring (ff_cold) changes more per unit share and needs a large share at
+its preset, and a slow one (ss_hot) changes less and needs a small share. With the four units taken off,
+the small shares lie near the middle of the pair's swing, where its slope is steepest, and the large shares
+lie where the VCTL side saturates. The gain at the top band's preset then spreads 1.5 times over the
+corners (4.41 to 6.74 GHz/V), against 1.8 times with a plain pair (3.21 to 5.90 GHz/V), and both band
+edges gain margin. Above the presets the VCTL side carries less than four units, the cross-coupled pairs
+keep only the always-on leg, and the four units are no longer taken off. The tail current there rises by
+up to 20 % at VCTL = VDD (6 to 18 % at 0.85 V), which raises the swing but leaves the ring oscillating.
+The remaining spread, which follows temperature, is taken out by the phase pump, whose current rises
+with temperature (see Lane model, Jitter transfer attempts).
 
 Band driver
 -----------
@@ -78,8 +96,8 @@ vco_bias    ISIG, ICC    currents pushed into the ring's signal and cross-couple
 vco_bias    IREF         50 uA pushed into the ring's replica amplifier
 vco_bias    ITAIL        replica current, sunk by the ring from the bias block's PMOS diode
 vco_bias    IBIAS        100 uA from bias_gen into an hv NMOS diode
-vco_bias    VREF         0.6 V steering reference from bias_gen, gate input behind the local filter
-bias_gen    VREF         0.58 VBG on about 6 kOhm, for vco_bias only
+vco_bias    VREF         0.6 V steering reference from bias_gen, behind the local filter, which lifts it by 0.1 V
+bias_gen    VREF         0.58 VBG on about 6 kOhm, for vco_bias only (about 0.62 V with vco_bias's lift)
 vco_ring    BANDG2..0    switch gates, VCC off and VCCL on
 vco_ring    VCCL         not used inside (kept for the port order)
 vco_ring    CKP, CKN     clock at top level, into clk_buf
@@ -174,10 +192,10 @@ Band edges f(0.35 V) / f(0.85 V) in GHz and margins in %:
 ========= ================== ================== ================== =====================================
 Corner    BAND0 (0.81 GHz)   BAND1 (1.35 GHz)   BAND2 (2.7 GHz)    Margins r162 / r270 / r540
 ========= ================== ================== ================== =====================================
-tt        0.565 / 1.222      0.936 / 2.016      1.983 / 4.007      30.3 / 30.7 / 26.6
-ss_hot    0.458 / 0.934      0.774 / 1.561      1.692 / 3.153      15.2 / 15.6 / 16.8
-ss_cold   0.492 / 1.096      0.820 / 1.826      1.708 / 3.701      35.3 / 35.2 / 36.7
-ff_cold   0.682 / 1.571      1.105 / 2.555      2.261 / 4.989      15.8 / 18.1 / 16.3
+tt        0.545 / 1.256      0.907 / 2.076      1.907 / 4.179      32.8 / 32.8 / 29.4
+ss_hot    0.444 / 0.973      0.751 / 1.629      1.630 / 3.341      20.1 / 20.7 / 23.7
+ss_cold   0.477 / 1.114      0.802 / 1.858      1.679 / 3.784      37.5 / 37.6 / 37.8
+ff_cold   0.648 / 1.598      1.061 / 2.603      2.167 / 5.133      20.0 / 21.4 / 19.8
 ========= ================== ================== ================== =====================================
 
 The lowest end at ff_cold and the highest end at ss_hot limit every band. Gain near the preset in GHz/V,
@@ -186,15 +204,16 @@ with the preset VCTL:
 ========= ================== ================== ==================
 Corner    BAND0              BAND1              BAND2
 ========= ================== ================== ==================
-tt        2.42 at 0.572 V    3.58 at 0.566 V    5.37 at 0.538 V
-ss_hot    1.23 at 0.687 V    1.87 at 0.689 V    3.21 at 0.676 V
-ss_cold   2.49 at 0.614 V    3.74 at 0.611 V    5.90 at 0.592 V
-ff_cold   2.97 at 0.504 V    4.17 at 0.503 V    5.43 at 0.460 V
+tt        2.18 at 0.634 V    3.61 at 0.619 V    5.74 at 0.570 V
+ss_hot    2.34 at 0.708 V    3.09 at 0.705 V    4.41 at 0.676 V
+ss_cold   3.17 at 0.675 V    4.47 at 0.667 V    6.74 at 0.630 V
+ff_cold   2.37 at 0.567 V    5.15 at 0.555 V    6.48 at 0.505 V
 ========= ================== ================== ==================
 
-At ff_cold in BAND0 the first two runs near the preset (0.422 and 0.479 V) sat on the flat bottom of the
-curve, 9% below the target, and the third run (0.572 V) came out 25% above it. That gain is the slope
-across the preset, not at it.
+The gain is the slope between the last two runs near the preset, which can lie up to 0.1 V apart where the
+first estimate fell on the flat bottom of the curve (BAND0 at tt, 0.537 and 0.637 V). The slope at the
+preset itself is then steeper, 2.9 GHz/V between runs at 0.62 and 0.64 V in that case. The lane model
+takes the curve as the bench writes it, so its loop gain in BAND0 at tt is low by that ratio.
 
 Supply pushing in BAND2 near the preset, duty cycle at the clk_buf output, smallest amplitude, the
 frequencies at VCTL 0 and VDD in BAND2, and the CPU time of one run:
@@ -203,25 +222,15 @@ frequencies at VCTL 0 and VDD in BAND2, and the CPU time of one run:
 Corner    df/dVDD     df/dVCC     Duty     Amplitude   f(0) / f(VDD)     CPU
           (MHz/V)     (MHz/V)     (%)      (mV)        (GHz)             (s)
 ========= =========== =========== ======== =========== ================= =======
-tt        0.3         175         50.00    208         1.893 / 4.131     154
-ss_hot    0.2         224         50.00    196         1.590 / 3.301     269
-ss_cold   0.2         200         49.99    182         1.683 / 3.744     234
-ff_cold   0.5         95          50.04    220         2.185 / 5.088     329
+tt        0.5         172         50.00    229         1.865 / 4.242     215
+ss_hot    0.2         224         50.00    209         1.563 / 3.413     233
+ss_cold   0.2         208         50.01    214         1.667 / 3.810     148
+ff_cold   0.6         28          50.00    248         2.139 / 5.181     170
 ========= =========== =========== ======== =========== ================= =======
 
-The ring oscillates at every run from VCTL 0 to VDD at every corner, ss_cold included. The VCTL gain near
-the preset is 5.4 GHz/V at tt, so VDD now pushes the ring by less than 1 MHz/V, where the divider reference
-gave about half the VCTL gain (review finding L5). The VCC pushing comes from the swing reference,
-0.124 VCC below VCC.
-
-The top band's gain spread (3.21 to 5.90 GHz/V, 1.8 times) follows from where the preset lands on the
-steering curve. At ss_hot the slow ring needs most of the steered share and sits near the upper end, where
-the curve flattens. Moving VREF does not change this, because the gain at the preset depends only on the
-share the preset needs. The usual remedies all act the wrong way here: rppd degeneration rises at wcs, and
-an npn or PMOS pair loses gain hot, while the slow corner is the hot one. A swing reference that falls with
-temperature (a fraction of a Vbe instead of 0.124 VCC) would speed the ring up hot and slow it down cold,
-moving both presets towards mid-curve and widening the ss_hot upper and ff_cold lower margins. It is not
-built, so the spread is left to the pump's current code.
+The ring oscillates at every run from VCTL 0 to VDD at every corner, ss_cold included. VDD pushes the ring
+by less than 1 MHz/V against a VCTL gain of 4.4 to 6.7 GHz/V in BAND2 (review finding L5). The VCC pushing
+comes from the swing reference, 0.124 VCC below VCC.
 
 Divider bench
 -------------
@@ -356,3 +365,31 @@ window now starts half a CK period before a CK edge.
 50 ohm, the pulse check read 2.17 V and passed, and the operating point failed at ss_cold. The outputs are
 now PFD_UP and PFD_DN. With that fixed the deck's operating point converges at ss_cold in every band.
 
+*The ring's gain at the preset spread 1.8 times over the corners.* With nine twentieths on a plain pair, the
+top band's gain at the preset was 3.21 GHz/V at ss_hot and 5.90 GHz/V at ss_cold, and the jitter transfer
+bandwidth spread 2.1 times, wider than its window. The slow ring at ss_hot needed only a small cross-coupled
+share and sat on the flat upper end of the steering curve. The pair now steers 13 twentieths and four are
+taken off the cross-coupled side (see above), and the phase pump's current rises with temperature.
+
+*A swing that rose with temperature did not speed up the hot ring.* The hot ring is slow mainly because
+of its HBTs: at ss_hot with only the ring's HBTs held at -40 C, BAND2 ran at 3.49 GHz at 0.85 V against
+3.15 GHz. A swing reference proportional to absolute temperature (0.39 V at 105 C, 0.24 V at -40 C, forced
+in a trial deck) moved that point only to 3.21 GHz and ff_cold's to 4.86 GHz, and left the tuning span's
+ratio unchanged. The swing reference stays at 0.124 VCC.
+
+*An unequal steering pair only moved the curve.* A VCTL side of 4 or 10 um against 40 um on the reference
+side moved the presets by 0.2 to 0.4 V but left the gain's spread over the corners where it was, because
+in weak inversion the width ratio acts as an offset. The shape now comes from the subtraction.
+
+*A pass PMOS leaked the always-on leg.* The first subtractor sank four units at the VCTL side's drain and
+passed the rest to ``ICC`` through an hv PMOS with its gate at VSS. Above the presets the sink pulled the
+drain below ``ICC``, which then carried only the always-on leg, and the PMOS conducted backwards, so the
+leg went into the sink and the cross-coupled share fell to zero. The subtraction is now done in
+mirrors, and the always-on leg feeds ``ICC`` on its own.
+
+*The subtractor raised the cross-coupled share to 0.48.* With 8 um / 1 um NMOS and 1 um / 1 um PMOS mirrors,
+each mirror's output sat about 1 V from its diode, and their channel-length modulation gave the VCTL side
+4 to 6 % more than its own current, so the cross-coupled pairs took up to 0.48 of the tail (0.93 of the
+signal pairs). Mirrors of 4 um length bring it to 0.46 to 0.47. A diode of 8 um / 4 um instead lifted the
+VCTL side's drain until that PMOS left saturation, and the top band's largest share fell to 0.28, so the
+NMOS pair is 160 um wide.
