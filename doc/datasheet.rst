@@ -40,7 +40,7 @@ PADP, PADN                in        line input, 50 ohm to VTERM a side
 REFCLK                    in        135 MHz reference for the frequency loop
 RATE[1:0]                 in        00 = 1.62, 01 = 2.7, 10 = 5.4 Gb/s divide ratio
 BAND[2:0]                 in        one-hot ring band, BAND2 for 5.4 Gb/s
-ICP[2:0]                  in        phase pump current, I = 0.625 uA x (3 + code) at tt
+ICP[2:0]                  in        phase pump current, I = 0.3125 uA x (3 + code) at 27 C
 PD_EN, PFD_EN             in        phase and frequency pump enables
 FILTER_RST                in        holds VCTL at VSS
 DES[19:0]                 out       20-bit word, changes on the rising edge of WCLK

@@ -31,19 +31,23 @@ Sign convention. Current flows into VCTL while XP is above XN. A wide X pulse
 pulse (YP above YN) pulls VCTL down. If the detector's X polarity is the other
 way round, swap XP and XN at the instance, never inside the pump.
 
-The current code ICP[2:0] sets I. IBIAS feeds a diode of eight 12.5 uA
-segments, and (3 + code) segments are switched by the code into a PMOS mirror
-that feeds the core's reference diode. Every tail, the sink and the cascode
-biases mirror that one diode, so the code scales the error current 2I and the
-reference current I together, and their ratio is set by device count alone::
+The current code ICP[2:0] sets I. The pump's reference comes from the Vbe
+difference of two HBTs (16:1 in area, fed from IBIAS) across an rppd, so it
+rises with temperature about as T^0.8 and its product with the filter's rppd
+resistor carries no sheet-resistance spread. It feeds a diode of eight 6.25 uA
+segments at 27 C, and (3 + code) segments are switched by the code into a PMOS
+mirror that feeds the core's reference diode. Every tail, the sink and the
+cascode biases mirror that one diode, so the code scales the error current 2I
+and the reference current I together, and their ratio is set by device count
+alone::
 
-    I = 0.625 uA x (3 + code)      at 100 uA into IBIAS
+    I = 0.3125 uA x (3 + code)      at 27 C, about 1.2 times that at 105 C
 
-The code's step is 33% at code 0 and 11% at code 7, so the loop bandwidth can be
-set within about 17% of its target. With the filter's 2.5 kOhm and a ring gain
-of 5.4 GHz/V at tt, 3.5 GHz/V at ss_hot and 6.1 GHz/V at ff_cold near the top
-band's preset, 10 MHz (bandwidth about I R Kvco / pi) needs code 1 at tt, code 3
-at ss_hot and code 0 at ff_cold. The lane's deck uses code 1.
+The ring's gain at its preset falls when hot, and the rising reference holds
+the loop gain (ring gain x detector gain x I R) within 1.5 times over the four
+corners. The code's step is 33% at code 0 and 11% at code 7. The logic's codes
+are 4, 7 and 4 at 5.4, 2.7 and 1.62 Gb/s, and the lane's deck takes the code that
+the logic's lock run ends with (see the ring and model notes for the figures).
 
 The collectors sit on thin-oxide PMOS diodes in an n-well at VCC. At code 7 and
 tt their gate and drain sit 0.98 V below VCC, which keeps every thin-oxide
