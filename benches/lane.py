@@ -43,10 +43,10 @@ RING_SETTLED = 6e-9
 
 # Starting guesses: the filter voltage and transmitter delay at each corner, the ring's gain, and
 # the pump's mean drop on R1 per UI of phase
-START = {"tt": (0.5703, 111e-12), "ss_hot": (0.6761, 120e-12), "ss_cold": (0.6295, 102e-12),
-         "ff_cold": (0.5052, 120e-12)}
+START = {"tt": (0.5697, 109.5e-12), "ss_hot": (0.6762, 111.5e-12), "ss_cold": (0.6282, 106.3e-12),
+         "ff_cold": (0.5036, 116.1e-12)}
 RING_GAIN_PPM_PER_V = 2.0e6
-PUMP_SLOPE_MV_PER_UI = -6.8
+PUMP_SLOPE_MV_PER_UI = -5.4
 
 # Bias core operating point at ff_cold, from the lane's own operating point
 # The core has a second, zero-current solution. The lane's operating point at ff_cold still needs
@@ -54,7 +54,7 @@ PUMP_SLOPE_MV_PER_UI = -6.8
 # block does not, so check_start stays the guard against a wrong solution.
 NODESETS = {
     "ff_cold": {"xbias.vbg": 1.0349, "xbias.pg": 1.4985, "xbias.og": 1.5980, "xbias.vfb": 1.0383,
-                "xbias.vb1": 0.8116, "xbias.nt": 0.9848, "vccl": 1.3800, "vterm": 2.0590, "vref": 0.6024},
+                "xbias.vb1": 0.8116, "xbias.nt": 0.9848, "vccl": 1.3800, "vterm": 2.0590, "vref": 0.6180},
 }
 
 # R1 C2 of loop_filter (2.49 kOhm, 1.59 pF at tt)
