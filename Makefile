@@ -45,5 +45,10 @@ CROSSED_JOBS ?= 4
 crossed: all
 	signoff sim corners/crossed.toml pad ctle crossing demux pump ring divpfd des -j $(CROSSED_JOBS) --out build/crossed
 
+# Operating point starts of the clock path benches, after a change to their circuits
+.PHONY: start-points
+start-points:
+	$(PYTHON) benches/start_points.py pdcp ring ring_curve
+
 clean:
 	rm -rf build

@@ -44,9 +44,17 @@ Xvco isig icc iref itail bandg2 bandg1 bandg0 vccl ringp ringn vcc 0 vco_ring
 Ikick ringp 0 pulse(0 300u 0 10p 10p 40p 1)
 
 * A gmin of 1e-9 S lets the operating point converge at ss_cold. A reltol of 3e-3 saves a fifth of
-* the time and moves the crossings by less than 1 fs. The operating point always needs gmin stepping,
-* so noopiter skips the plain Newton attempt before it.
-.option gmin=1e-9 reltol=3e-3 noopiter
+* the time and moves the crossings by less than 1 fs.
+.option gmin=1e-9 reltol=3e-3
+
+* Hold the clock decided through the operating point, so each latch of the clock path has one
+* state, and start plain Newton steps from that state's tt solution. The ring's balanced state
+* leaves the clock to mismatch, and gmin stepping fails where it must leave the balanced latches.
+* The .ic is released at t = 0, before the kick starts the ring. Its split is 0.1 V, not the full
+* swing, because the split heats one output transistor of clk_buf more than the other, which
+* moved the duty cycle by 0.045 point at 0.24 V and by 0.02 point at 0.1 V.
+.ic v(ckp)={vcc-0.17} v(ckn)={vcc-0.07}
+.include start/ring_nodesets.sp
 
 * clock path
 Xclkbuf ringp ringn ckp ckn ib6 vcc 0 clk_buf
@@ -134,6 +142,12 @@ while run < nrun
   end
   let settle = 0.15e-9 + 1 / fexp
   let tstop = settle + (count + 1.1) / fexp
+
+  * The duty cycle needs the clock edge after its last period, and in a mismatch sample the ring can
+  * run 7% below the target, so that run goes on for one more expected period.
+  if $kind = 2 and $band = 2
+    let tstop = tstop + 1 / fexp
+  end
 
   * select the band, the control voltage and the supplies
   alterparam band2 = 0

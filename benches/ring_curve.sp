@@ -47,9 +47,13 @@ Xvco isig icc iref itail bandg2 bandg1 bandg0 vccl ringp ringn vcc 0 vco_ring
 * the lane's start kick
 Ikick ringp 0 pulse(0 300u 0 10p 10p 40p 1)
 
-* A gmin of 1e-9 S lets the operating point converge at ss_cold. The operating point always needs
-* gmin stepping, so noopiter skips the plain Newton attempt before it.
-.option gmin=1e-9 reltol=3e-3 noopiter
+* A gmin of 1e-9 S lets the operating point converge at ss_cold.
+.option gmin=1e-9 reltol=3e-3
+
+* Start as the ring bench does, with the clock held decided through the operating point and plain
+* Newton steps from this deck's own tt solution.
+.ic v(ckp)={vcc-0.17} v(ckn)={vcc-0.07}
+.include start/ring_curve_nodesets.sp
 
 * clock path
 Xclkbuf ringp ringn ckp ckn ib6 vcc 0 clk_buf

@@ -683,8 +683,9 @@ the fix.
   Newton steps then converge every corner and all 40 mismatch runs in under
   a second, and every run starts from the same decided latch states. If a
   block's nodes are renamed, ngspice warns of a nodeset on a missing node, and
-  the operating point falls back to gmin stepping, so regenerate the list from
-  an operating point of the new deck.
+  the operating point falls back to gmin stepping, so the list is generated
+  into ``benches/start/pdcp_nodesets.sp`` by ``make start-points``, which must
+  be rerun after every change to a block of the deck.
 - The first ramped runs at code 1 showed the two passes 1.4 uA apart at the
   same phase, and the mean of a pair was still about 5 ps off the static zero
   6 ns after the turning point. The pump's output pole was 4.5 ns at code 1,

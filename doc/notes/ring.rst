@@ -123,8 +123,7 @@ comes through 1 kOhm and VCTL through 2.5 kOhm.
 
 Each run is one transient at one band and VCTL, and the ring is started as in the lane, by a 300 uA pulse of
 40 ps into RINGP at t = 0. The deck sets gmin to 1e-9 S, which the operating point needs at ss_cold, and
-reltol to 3e-3. Every operating point of the deck goes on to gmin stepping, so the deck sets noopiter,
-which skips the plain Newton attempt before it. The runs are:
+reltol to 3e-3. The operating point is started as described under Operating point start below. The runs are:
 
 ========================= =====================================================================================
 Runs                      Purpose
@@ -139,7 +138,9 @@ VCTL 0 and VDD            BAND2, oscillation at both ends of the control range
 
 A run settles for one expected period (0.55, 1 or 1.15 times the target at 0.35 V, near the preset and at
 0.85 V) and counts one period, or two for the duty cycle and the supply pushing, and is repeated once 1.6
-times longer if too few crossings came. The maximum step is 6 ps in BAND0 and BAND1 and 5 ps in BAND2.
+times longer if too few crossings came. The duty cycle run goes on for one more expected period, because
+it needs the clock edge after its second period. The maximum step is 6 ps in BAND0 and BAND1 and 5 ps in
+BAND2.
 
 It prints:
 
@@ -164,6 +165,51 @@ The deck uses only ``{vdd}``, ``{vcc}`` and its own parameters, and its title li
 script can put ``.include $SIGNOFF_HEADER`` and ``.include $SIGNOFF_NETLIST`` in front of it and include it
 by its path (its parents are included relative to ``benches/``).
 
+Operating point start
+---------------------
+
+The ring's balanced state is its only DC solution, so at the operating point the ring itself sets no clock
+state. The deck holds the ``clk_buf`` output decided by ``.ic`` (CKP at VCC - 0.17 V, CKN at VCC - 0.07 V),
+which ngspice applies during the transient's operating point only and releases at t = 0. The ring stays at
+its balanced point, and the kick starts it as in the lane. The split is 0.1 V rather than the full swing,
+because it heats one output transistor of ``clk_buf`` more than the other for some 5 ns after t = 0. The
+duty cycle at tt moved by 0.045 point with a split of 0.24 V and by 0.02 point with 0.1 V. With CKP low,
+every holding latch of the clock path is then set to one state by the nodesets:
+
+================================= ================================ =====================
+Block                             Holding latch                    State
+================================= ================================ =====================
+``div_cml2``                      master                           CK2QP high
+``pd_hogge``                      L1 and L4                        L1P and Q1P high
+``demux_cml`` (even and odd)      A1 and B2                        A1P and B2P high
+================================= ================================ =====================
+
+The other latches track one of these, and ``cml2cmos`` follows CK2Q (CK2 low). ``benches/start/ring_nodesets.sp``
+holds a nodeset on every node, and the operating point converges from it by plain Newton steps in about 1 s,
+against about 5 s by gmin stepping. Nodes that follow VCC or VDD are written relative to the supply, and
+nodes that move with the band or VCTL are expressions of ``band0`` to ``band2`` and ``vctl_set``, piecewise
+linear between VCTL 0, 0.35, 0.5, 0.6, 0.7, 0.85 and 1.2 V. The same nodesets start every corner and every
+mismatch sample. They are a tt solution, so at the other corners plain Newton steps fail in some runs and
+the operating point falls back to gmin stepping, as the old start did. In 13 runs without mismatch this
+happened in 3 at ff_cold, 6 at ss_cold and every run at ss_hot (some through source stepping), and every
+run converged. Points at 0.8, 0.9 and 1.0 V did not change that at ff_cold. The failed Newton attempts
+and the stepping after them are costly at ss_hot, where a whole run took 629 s of CPU against 233 s with
+the old start (same margins, duty 0.03 point apart). Nodesets for the hot corner would remove that cost.
+
+The file is generated, and so are ``benches/start/ring_curve_nodesets.sp`` for ``benches/ring_curve.sp``
+and ``benches/start/pdcp_nodesets.sp`` for the pump bench. After any change to a circuit of these benches
+(``vco_bias``, ``vco_ring``, ``cp_hogge``, the clock path or ``bias_gen``), regenerate them with::
+
+    make start-points
+
+which runs ``python3 benches/start_points.py pdcp ring ring_curve`` (see its ``--help``). The script takes
+the corner's header and cells from a ``signoff sim`` run of the bench at tt and solves three passes: gmin
+stepping, which leaves the latches balanced, then the same runs with each holding latch held in the state
+above by ``.ic``, then plain Newton steps from nodesets on every node with nothing held. It fails unless
+the last pass converges without gmin stepping and every latch keeps its state. It takes two to ten minutes
+a deck after the ``signoff sim`` run. Nodesets left over from an older circuit still start most runs, but
+a mismatch sample can then fall back to gmin stepping, where it may fail as before.
+
 Accuracy and cost
 -----------------
 
@@ -177,14 +223,13 @@ by 0.15% against the held kick. A reltol of 3e-3 cuts the time by a fifth and mo
 about 25 ms of CPU a time step and a BAND0 run about 10 ms, so the simulated time sets the cost. The first
 bench (nine runs, about 80 ns at 1 ps) ran past 20 minutes. Counting two or three periods in each of 16 runs
 took 417 s at ss_hot, one period 285 s at tt, and reltol at 3e-3 with the lane's start 192 to 301 s. The rest
-of the cost is the clock path's latches, which the bench keeps. Each operating point takes about 5 s at tt,
-and skipping the plain Newton attempt before gmin stepping saves about 0.8 s of it (5.3 to 4.4 s), or
-about 15 s a run, with every figure unchanged at the four corners. Whole runs on the shared machine vary by
-more than that (tt 197 and 154 s, ff_cold 317 and 329 s, without and with it). Settling for half a period
+of the cost is the clock path's latches, which the bench keeps. Settling for half a period
 instead of one brought the tt run to 133 s, but it read the ss_cold BAND0 top 0.23% low (margin 0.32 point
-low), so the settling stays at one period. A run solves 16 operating points at 4.7 to 5.8 s each at tt,
-about 80 s of the 185 s that a whole tt run took on the shared machine, so a run near 90 s needs a cheaper
-start as well as a shorter transient.
+low), so the settling stays at one period. A run solves 16 operating points. By gmin stepping each took
+4.7 to 5.8 s at tt, and by plain Newton steps from the generated nodesets each takes about 1.4 s. With the
+circuits of the same day, a whole run took 192 s of CPU at tt and 244 s at ff_cold by gmin stepping, and
+147 s and 184 s with the generated start, on the shared machine. The band edges moved by less than
+0.001 point of margin, and the duty cycle moved by 0.020 point at tt and 0.016 point at ff_cold.
 
 Results
 -------
@@ -322,53 +367,33 @@ resistors. The delivered blocks drive these nets themselves.
 about half its VCTL gain. The reference now comes from ``bias_gen`` (VREF, 0.58 VBG) through an rppd and
 cap_cmim filter. At tt the bench measures 0.3 MHz/V from VDD against 5.4 GHz/V from VCTL.
 
-*The operating point fails in the mismatch samples (open).* The ring's balanced state is its only DC
-solution, so at the operating point the clock at ``clk_buf``'s output is balanced and every CML latch of
-``pd_hogge``, ``div_cml2`` and ``demux_cml`` sits at its metastable point. With mismatch that point folds,
-and gmin stepping, source stepping and the transient operating point all fail at tt. With ideal bias
-currents the ring and ``clk_buf`` alone converged, so did the clock path driven by a decided clock, and a
-kick of about twice a cell's tail held through the operating point (ringp - ringn = -0.7 V, ckp - ckn =
--0.24 V in BAND2) made a failing sample converge. With ``bias_gen`` feeding the bench, sample 1 fails with
-the held kick (0.6 and 1.2 mA in BAND2), with the lane's start, with a gmin of 1e-8 S, with more iterations
-and steps and with nodesets on ``bias_gen``'s core, and every failure names ``bias_gen``'s Q1, whose
-self-heating returns NaN at the first iteration. With the final deck sample 2 converges and samples 1 and
-3 fail. ``bias_gen`` alone converges in every sample (VREF 0.593 to 0.611 V). Nodesets on every
-latch output did not help either. The pump bench converges in its mismatch samples because its clock
-source is decided at t = 0 and nodesets hold the pump's own loops, and a gmin of 1e-10 S alone does not
-converge sample 1 here. Nodesets on every node of the bench, taken from the operating point without
-mismatch in BAND2 at 0.6 V, converge all ten samples at that run by plain Newton steps. The replica, band
-driver and steering nodes move with the band and VCTL, though, and with those left out BAND0 at 0.35 V
-converged in samples 1 and 3 only after true gmin stepping and not in sample 6. A fixed set of nodesets
-therefore does not serve every run of the deck, and clock_duty_mismatch stays open.
+*The operating point failed in every mismatch sample.* The ring's balanced state is its only DC solution,
+so the clock at the ``clk_buf`` output was left to mismatch (about 80 mV in sample 6 at BAND0 and 0.35 V,
+from 2.6 mV at the ring), and with it the state of every latch of the divider, the detector and the
+demultiplexers and of the clock crossing's ``cml2cmos``. Without mismatch these sat balanced. Gmin stepping
+failed wherever it had to leave the balanced latches, with every node at NaN at once and ``bias_gen``'s Q1
+named only because the solve gave up there. Bias-core nodesets, nodesets from the nominal operating point,
+rshunt, other gmin and source stepping settings, a held kick and start currents each converged some runs
+and not others, and KLU warned of a singular matrix at tt without mismatch. A decided clock alone (``.ic``
+on CKP and CKN) converged sample 6 but not sample 1, and nodesets on the holding latches under gmin
+stepping failed even without mismatch. The fix is the start described under Operating point start: the
+clock held decided by ``.ic``, every holding latch set to one state and plain Newton steps from generated
+nodesets on every node, which follow the band, VCTL and the supplies. Every operating point of the ten
+samples then converges without gmin stepping. With breakpoints only at VCTL 0, 0.35, 0.85 and 1.2 V,
+sample 1 still fell back to gmin and source stepping at BAND0 and 0.62 V, and so did a sample with
+nodesets from the ``vco_bias`` before its last change, so the nodesets must be regenerated after every
+circuit change.
 
-Splitting the bench narrows the cause to the clock loads. In sample 6 at BAND0 and 0.35 V, ``bias_gen``,
-``vco_bias``, ``band_drv``, the ring and ``clk_buf`` alone converge in 2.5 s by dynamic gmin stepping, and
-adding ``div_cml2``, ``pd_hogge`` and both ``demux_cml`` still converges by true gmin stepping. Adding the
-clock crossing's ``cml2cmos`` makes it fail. In that sample the ring's DC offset of 2.6 mV becomes 80 mV at
-the ``clk_buf`` output, and the divider settles latched at 245 mV, while without mismatch every latch and the
-divider sit balanced and ``cml2cmos`` holds CK2 high. Sample 6 drives CK2 low, so nodesets from the nominal
-operating point contradict its own state. Sample 1 at the same run fails even without ``cml2cmos``, so the
-crossing is not the only fold. Every node goes to NaN at once, those driven through a resistor from an ideal
-source included, which points to a broken linear solve rather than to one device at a bad bias.
+*Sample 7 stops in BAND1 (open).* With the new start, mismatch sample 7 stops at about 1.06 ns in BAND1 at
+VCTL 0.85 V and 0.62 V with a time step too small in the common-mode follower of the clock crossing's
+``cml2cmos`` (``xc2cclock.xq5``). Its operating point converged by plain Newton steps with the ring balanced
+and every latch in its state, and the same run without the ``.ic`` oscillates to the end. The run therefore
+has no BAND1 margin, and clock_duty_mismatch stays open although its duty figure (51.51%) was printed.
 
-None of these converged sample 6 at BAND0 and 0.35 V: nodesets on the ``bias_gen`` core alone, with and
-without the plain Newton attempt; nodesets on every node from the nominal operating point of that same run;
-an rshunt of 1e8 or 1e7; the default gmin; source stepping alone; pivrel 0.1; and 100 true gmin steps with
-itl1 500. The KLU solver converged that run, but 7 of the 16 runs of sample 6 still failed, and at tt without
-mismatch it prints a singular matrix warning in every operating point, which ``benches/blocks.py`` counts
-as a failed run. With KLU the nominal tt run gave the same figures in 154 s of CPU against 185 s with Sparse.
-
-In sample 1 at the same run the detector alone is enough. ``bias_gen``, the ring, ``clk_buf`` and
-``pd_hogge`` fail together, and so do they with ``div_cml2`` added and start currents that hold the clock,
-the divider and the detector's holding latches decided at t = 0 (1.5 mA out of CKP, 200 uA out of CK2QN, of
-L1's and of L4's low output). The same start currents converge sample 6 once ``cml2cmos`` is in, and without
-the detector they converge sample 1. Under KLU the singular nodes are the bias lines into the diode-connected
-mirror inputs (IB2, IB7), the latches' follower sinks and the PSP noise node of a ring tail, not an HBT.
-Switching off the self-heating of ``bias_gen``'s Q1 alone does not converge sample 1 either, so the Q1
-named in the time step messages is where the solve gives up, not the cause. The approach that converges the
-pump bench (plain Newton steps from nodesets on every node, see the pump notes) needs nodesets on the ring,
-``vco_bias`` and ``band_drv`` nodes in every band, which the ring's redesign would move, so it is not used
-here.
+*The duty cycle was not measured in two mismatch samples.* In samples 3 and 8 the ring ran 6 to 7% below the
+top band's target near the preset, and the clock edge after the second period came after the end of the
+run, so the deck printed no duty_pct. The retry only looks at the ring's own crossings. That run now goes
+on for one more expected period.
 
 *A kick held through the operating point broke it at -40 C.* The held kick tilted the ring, and at ff_cold
 and ss_cold the operating point then failed where the balanced one converged. It also disturbed the
