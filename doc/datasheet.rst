@@ -65,22 +65,22 @@ Results
 -------
 
 The lane, block and model figures come from one whole ``signoff run signoff/bierate.toml`` (the CI run)
-on commit 25870a8, whose circuits, benches and model are this revision's, one run a corner. Each lane run
-counts 127 PRBS7 bits after 32 settling bits, which proves no low error rate. The lane starts from the loop's own rest point with the phase pump on at code
-1 (see ``doc/notes/lane.rst``).
+on commit 7565fb9, whose circuits, benches and model are this revision's, one run a corner. Each lane run
+counts 127 PRBS7 bits after 32 settling bits, which proves no low error rate. The lane starts from the loop's own rest point with the phase pump on at
+the code that the logic's lock run ends with (code 4 at 5.4 Gb/s at every corner; see ``doc/notes/lane.rst``).
 
 ============================================= ======= ======= ======= ======= ====================
 Lane at 5.4 Gb/s (schematic)                  tt      ss_hot  ss_cold ff_cold Limit
 ============================================= ======= ======= ======= ======= ====================
 Wrong bits of counted bits                    0/127   0/127   0/127   0/127   0
 Eye width at the detector input (UI)          0.732   0.708   0.696   0.729   at least 0.6
-Eye height (mVppd)                            490     447     493     519     at least 60
-Sampling margin (mV)                          245     179     246     258     no row
-Clock edge to nearest data crossing (UI)      0.28    0.16    0.28    0.23    no row
-Half-rate clock duty (%)                      50.02   49.99   49.98   49.98   47 to 53
-Energy (pJ/bit)                               14.6    12.2    12.2    17.6    at most 20 at tt
-VCTL drift over the counted bits (mV)         0.57    1.50    0.81    1.62    no row
-Lane CPU time, presets included (s)           634     585     739     1000    no row
+Eye height (mVppd)                            490     445     492     521     at least 60
+Sampling margin (mV)                          245     197     246     261     no row
+Clock edge to nearest data crossing (UI)      0.26    0.19    0.23    0.29    no row
+Half-rate clock duty (%)                      50.02   49.99   50.03   49.98   47 to 53
+Energy (pJ/bit)                               14.7    12.2    12.3    17.7    at most 20 at tt
+VCTL drift over the counted bits (mV)         0.67    1.64    0.84    0.86    no row
+Lane CPU time, presets included (s)           579     568     729     1004    no row
 ============================================= ======= ======= ======= ======= ====================
 
 The block figures come from the same run. ".." marks a corner at which the bench's rows are not judged.
@@ -88,16 +88,16 @@ The block figures come from the same run. ".." marks a corner at which the bench
 ============================================= ============= ============= ============= ============= ==================
 Block figure (schematic)                      tt            ss_hot        ss_cold       ff_cold       Limit
 ============================================= ============= ============= ============= ============= ==================
-Ring margin at 0.81 GHz (%)                   30.3          15.3          35.3          15.8          at least 10
-Ring margin at 1.35 GHz (%)                   30.7          15.6          35.2          18.1          at least 10
-Ring margin at 2.7 GHz (%)                    26.6          16.8          36.7          16.3          at least 10
-Ring duty at the detector clock (%)           50.00         50.00         49.99         50.04         47 to 53
-Ring gain near the 2.7 GHz preset (GHz/V)     5.4           3.2           5.9           5.4           no row
-Ring pushing by VDD / VCC (MHz/V)             0.3 / 175     0.2 / 224     0.2 / 200     0.5 / 95      no row
-Pump current I at code 1 (uA)                 2.54          2.20          2.30          2.92          no row
-VCTL step at pump enable (mV)                 0.017         0.045         0.021         0.006         at most 1
-Detector and pump offset, VCTL 0.35 V (ps)    +0.39         +0.64         -0.45         +0.04         within 10
-Detector and pump offset, VCTL 0.85 V (ps)    +0.38         +0.71         +0.12         -0.34         within 10
+Ring margin at 0.81 GHz (%)                   32.8          20.1          37.5          20.0          at least 10
+Ring margin at 1.35 GHz (%)                   32.8          20.7          37.6          21.4          at least 10
+Ring margin at 2.7 GHz (%)                    29.4          23.7          37.8          19.8          at least 10
+Ring duty at the detector clock (%)           50.02         50.03         50.03         50.02         47 to 53
+Ring gain at presets 0/1/2 (GHz/V)            2.2/3.6/5.7   2.3/3.1/4.4   3.2/4.5/6.7   2.4/5.1/6.5   no row
+Ring pushing by VDD / VCC (MHz/V)             0.5 / 172     0.2 / 224     0.2 / 208     0.8 / 28      no row
+Pump current I at code 4 (uA)                 2.37          2.45          1.74          2.25          no row
+VCTL step at pump enable (mV)                 0.018         0.046         0.020         0.002         at most 1
+Detector and pump offset, VCTL 0.35 V (ps)    +0.84         +2.17         +0.76         -0.94         within 10
+Detector and pump offset, VCTL 0.85 V (ps)    +0.82         +2.28         +0.80         -0.91         within 10
 Demultiplexer setup, worst sampler (ps)       191.1         193.3         191.3         189.4         at least 46
 Demultiplexer hold, worst sampler (ps)        178.8         176.4         178.6         180.5         at least 46
 Shift setup / hold at the flop pins (ps)      244 / 287     280 / 248     291 / 221     215 / 317     at least 50
@@ -113,9 +113,11 @@ Channel loss at 2.7 GHz (dB)                  14.00         ..            ..    
 ============================================= ============= ============= ============= ============= ==================
 
 The deserializer's shift and load figures were run at every corner and are judged at ss_hot and ff_cold.
-The detector and pump offset with mismatch (20 samples at tt) lies within -5.4 to +6.1 ps in the 34 runs
-whose operating point converged. The clock duty with mismatch is not measured, because the ring bench's
-operating point fails in most mismatch samples (``signoff/pending``).
+The detector and pump offset with mismatch (20 samples at tt, both ends of VCTL) lies within -6.2 to
++7.4 ps in all 40 runs. The clock duty with mismatch (10 samples at tt) is 49.68 to 52.18% in the eight
+samples whose runs finished. Samples 5 and 7 printed 49.78 and 51.51% in their first band, and then
+stopped in a later band with a time step too small in the clock crossing's cml2cmos, so the row has no
+value and stays open in ``signoff/pending``.
 
 Lane model
 ----------
@@ -128,21 +130,22 @@ error in the worst of their four sign combinations, and no amplitude noise.
 ============================================= ===================== ===================== ===================== ===================== ====================
 Lane model                                    tt                    ss_hot                ss_cold               ff_cold               Limit
 ============================================= ===================== ===================== ===================== ===================== ====================
-Jitter transfer, 5.4 / 2.7 / 1.62 Gb/s (MHz)  13.06 / 12.82 / 7.46  6.80 / 5.92 / 3.69    14.83 / 14.05 / 7.78  14.70 / 15.05 / 9.29  7-13, 7-13, 3.78-7.02
-Peaking, 5.4 / 2.7 / 1.62 Gb/s (dB)           1.4 / 1.4 / 2.1       1.9 / 2.1 / 3.1       1.1 / 1.2 / 1.8       1.5 / 1.5 / 2.1       no row
-Tolerance at 20 MHz (UIpp)                    0.28 / 0.42 / 0.51    0.27 / 0.49 / 0.58    0.25 / 0.39 / 0.48    0.28 / 0.36 / 0.54    at least 0.2
-Tolerance at 100 MHz (UIpp)                   0.33 / 0.47 / 0.51    0.30 / 0.55 / 0.57    0.30 / 0.45 / 0.48    0.31 / 0.39 / 0.55    at least 0.2
+Jitter transfer, 5.4 / 2.7 / 1.62 Gb/s (MHz)  11.06 / 9.97 / 4.78   8.85 / 8.80 / 5.04    10.31 / 9.97 / 5.13   9.86 / 10.48 / 4.91   7-13, 7-13, 3.78-7.02
+Peaking, 5.4 / 2.7 / 1.62 Gb/s (dB)           1.5 / 1.7 / 2.9       1.6 / 1.6 / 2.4       1.5 / 1.5 / 2.4       2.0 / 1.9 / 3.5       no row
+Tolerance at 20 MHz (UIpp)                    0.28 / 0.45 / 0.58    0.26 / 0.47 / 0.54    0.25 / 0.45 / 0.57    0.28 / 0.33 / 0.46    at least 0.2
+Tolerance at 100 MHz (UIpp)                   0.32 / 0.51 / 0.56    0.29 / 0.54 / 0.55    0.29 / 0.53 / 0.56    0.31 / 0.37 / 0.47    at least 0.2
 Lock from reset, every rate (us)              43.7                  43.7                  43.7                  43.7                  at most 60
 Eye width at the detector input (UI)          0.752                 0.713                 0.723                 0.755                 no row
-Sampling margin (mV)                          233                   209                   239                   254                   no row
+Sampling margin (mV)                          233                   208                   239                   254                   no row
 ============================================= ===================== ===================== ===================== ===================== ====================
 
-The jitter transfer rows are missed. With one pump code for each band (2, 3 and 1 at 1.62, 2.7 and
-5.4 Gb/s, the logic's reset values) the loop gain spreads 2.1 times over the corners, against the 1.86
-times that the window allows. ``doc/notes/model.rst`` keeps the attempts. The eye and margin rows above
-come from the model alone with the lane's PRBS7 pattern. Against the transistor lane the eye width differs
-by +2.7, +0.8, +3.9 and +3.7% and the sampling margin by -4.7, +16.1, -3.0 and -1.6% at tt, ss_hot, ss_cold
-and ff_cold, within the 20% of the agreement rows.
+The jitter transfer rows are met at every corner with one pump code for each band (4, 7 and 4 at 5.4,
+2.7 and 1.62 Gb/s, the logic's reset values). The pump's reference rises with temperature, and the ring's
+steering flattens on its fast side, which holds the loop gain within 1.5 times over the corners (third
+attempt in ``doc/notes/model.rst``). The eye and margin rows above come from the model alone with the
+lane's PRBS7 pattern. Against the transistor lane the eye width differs by +2.6, +0.8, +3.9 and +3.7% and
+the sampling margin by -4.7, +6.0, -3.1 and -2.8% at tt, ss_hot, ss_cold and ff_cold, within the 20% of
+the agreement rows.
 
 Crossed corners
 ---------------
@@ -151,7 +154,8 @@ Crossed corners
 transistors cold at the high supplies (ss_cold_high), fast transistors hot at the low supplies
 (ff_hot_low), slow transistors with fast passives (ss_hot_fastrc) and fast transistors with slow passives
 (ff_cold_slowrc). These runs are not part of CI. The figures below come from one ``make crossed`` run on
-this revision's circuits (schematics).
+the circuits of commit 9a8016c (schematics), before the ring's steering and the pump's reference were
+changed. They have not been rerun on this revision.
 
 ============================================= ================ ================ ================ ================
 Block figure (schematic)                      ss_cold_high     ff_hot_low       ss_hot_fastrc    ff_cold_slowrc
@@ -188,8 +192,7 @@ Limitations of this revision
 
 - The transistor lane runs 5.4 Gb/s only. The other rates are covered by the ring's band margins.
 - The lane run counts 127 bits at each corner, which proves no low error rate.
-- The jitter transfer bandwidth misses its window at ss_hot at every rate, and at the other corners with
-  the logic's reset codes, because the pump code does not follow the corner.
-- The detector offset with mismatch and the clock duty with mismatch are not measured in every sample,
-  because the operating point fails in some mismatch samples.
+- The clock duty with mismatch has no value, because two of its ten samples stop in the clock crossing
+  with a time step too small.
+- The crossed-corner table predates the change of the ring's steering and the pump's reference.
 - ``signoff/pending`` lists every open row with its reason.

@@ -358,8 +358,9 @@ The windows are 3.78 to 7.02 MHz at 1.62 Gb/s and 7 to 13 MHz at the other rates
 rate at tt, ss_cold and ff_cold and none at ss_hot, which needed about codes 5 / 7 / 3, because the loop
 gain spread 2.1 times over the corners.
 
-Attempt 3 meets every rate at every corner with one code a band. Two changes bring the spread to 1.16,
-1.19 and 1.27 times in bandwidth at 1.62, 2.7 and 5.4 Gb/s:
+Attempt 3 meets every rate at every corner with one code a band. The CI run on commit 7565fb9 gave the
+same figures except 5.13 / 9.97 / 10.31 MHz at ss_cold, all inside their windows. Two changes bring the
+spread to 1.16, 1.19 and 1.27 times in bandwidth at 1.62, 2.7 and 5.4 Gb/s:
 
 - ``vco_bias`` steers 13 twentieths of the tail and takes four off the cross-coupled side, so the slow
   ring at ss_hot, which needs only a small cross-coupled share, finds its preset where the steering is

@@ -388,7 +388,14 @@ circuit change.
 VCTL 0.85 V and 0.62 V with a time step too small in the common-mode follower of the clock crossing's
 ``cml2cmos`` (``xc2cclock.xq5``). Its operating point converged by plain Newton steps with the ring balanced
 and every latch in its state, and the same run without the ``.ic`` oscillates to the end. The run therefore
-has no BAND1 margin, and clock_duty_mismatch stays open although its duty figure (51.51%) was printed.
+has no BAND1 margin, and clock_duty_mismatch stays open although its duty figure (51.51%) was printed. In
+the CI run on commit 7565fb9 sample 5 stopped the same way at 2.54 ns, after printing 49.78%. The eight
+other samples gave 49.68 to 52.18%.
+
+Three attempts at the mismatch start are recorded above: nodesets on every node from the nominal operating
+point (every sample in BAND2, not BAND0 in sample 6), bias-core nodesets with stepping options, start
+currents and KLU (some runs each), and the decided clock with generated nodesets (every operating point,
+then samples 5 and 7 stop in the clock crossing's transient).
 
 *The duty cycle was not measured in two mismatch samples.* In samples 3 and 8 the ring ran 6 to 7% below the
 top band's target near the preset, and the clock edge after the second period came after the end of the

@@ -9,7 +9,7 @@ SystemVerilog control logic trains the lane, and a C++ lane model carries the ji
 
 ## Results
 
-Every figure here comes from one whole `signoff run signoff/bierate.toml` (the CI run) on commit 25870a8,
+Every figure here comes from one whole `signoff run signoff/bierate.toml` (the CI run) on commit 7565fb9,
 whose circuits, benches and model are this revision's. The lane figures come from the transistor lane in
 ngspice (schematics, with the kit's models, junction areas and estimated wire loads), one run a corner. A
 run counts 127 PRBS7 bits at 5.4 Gb/s after 32 bits of settling, which proves no low error rate.
@@ -18,18 +18,18 @@ run counts 127 PRBS7 bits at 5.4 Gb/s after 32 bits of settling, which proves no
 |---|---|---|---|---|---|
 | Wrong bits of counted bits | 0 of 127 | 0 of 127 | 0 of 127 | 0 of 127 | 0 of at least 127 |
 | Eye width at the detector input (UI) | 0.732 | 0.708 | 0.696 | 0.729 | at least 0.6 |
-| Eye height (mVppd) | 490 | 447 | 493 | 519 | at least 60 |
-| Sampling margin (mV) | 245 | 179 | 246 | 258 | no row |
-| Clock edge to nearest data crossing, least (UI) | 0.28 | 0.16 | 0.28 | 0.23 | no row |
-| Half-rate clock duty (%) | 50.02 | 49.99 | 49.98 | 49.98 | 47 to 53 |
-| Energy (pJ/bit) | 14.6 | 12.2 | 12.2 | 17.6 | at most 20 at tt (stretch) |
+| Eye height (mVppd) | 490 | 445 | 492 | 521 | at least 60 |
+| Sampling margin (mV) | 245 | 197 | 246 | 261 | no row |
+| Clock edge to nearest data crossing, least (UI) | 0.26 | 0.19 | 0.23 | 0.29 | no row |
+| Half-rate clock duty (%) | 50.02 | 49.99 | 50.03 | 49.98 | 47 to 53 |
+| Energy (pJ/bit) | 14.7 | 12.2 | 12.3 | 17.7 | at most 20 at tt (stretch) |
 
 The block figures come from the block benches of the same run, on schematics.
 
 | Block figure (schematic) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Ring margin at 0.81 / 1.35 / 2.7 GHz (%) | 30.3 / 30.7 / 26.6 | 15.3 / 15.6 / 16.8 | 35.3 / 35.2 / 36.7 | 15.8 / 18.1 / 16.3 | at least 10 |
-| Detector and pump offset at VCTL 0.35 / 0.85 V (ps) | +0.4 / +0.4 | +0.6 / +0.7 | -0.5 / +0.1 | +0.0 / -0.3 | within 10 |
+| Ring margin at 0.81 / 1.35 / 2.7 GHz (%) | 32.8 / 32.8 / 29.4 | 20.1 / 20.7 / 23.7 | 37.5 / 37.6 / 37.8 | 20.0 / 21.4 / 19.8 | at least 10 |
+| Detector and pump offset at VCTL 0.35 / 0.85 V (ps) | +0.8 / +0.8 | +2.2 / +2.3 | +0.8 / +0.8 | -0.9 / -0.9 | within 10 |
 | Divide ratios at 1.62 / 2.7 / 5.4 Gb/s | 6 / 10 / 20 | 6 / 10 / 20 | 6 / 10 / 20 | 6 / 10 / 20 | 6 / 10 / 20 |
 | Termination (ohm) | 50.1 | 54.6 | 54.4 | 45.9 | 42.5 to 57.5 |
 | Pad and ESD capacitance (fF) | 209 | 227 | 223 | 191 | at least 200 at tt |
@@ -41,14 +41,16 @@ block simulations of each corner. The tolerance is an estimate at an error rate 
 
 | Lane model | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Jitter transfer at 5.4 / 2.7 / 1.62 Gb/s (MHz) | 13.06 / 12.82 / 7.46 | 6.80 / 5.92 / 3.69 | 14.83 / 14.05 / 7.78 | 14.70 / 15.05 / 9.29 | 7 to 13, 7 to 13, 3.78 to 7.02 |
-| Tolerance at 20 MHz, 5.4 Gb/s (UIpp) | 0.28 | 0.27 | 0.25 | 0.28 | at least 0.2 |
-| Tolerance at 100 MHz, 5.4 Gb/s (UIpp) | 0.33 | 0.30 | 0.30 | 0.31 | at least 0.2 (0.3 stretch) |
+| Jitter transfer at 5.4 / 2.7 / 1.62 Gb/s (MHz) | 11.06 / 9.97 / 4.78 | 8.85 / 8.80 / 5.04 | 10.31 / 9.97 / 5.13 | 9.86 / 10.48 / 4.91 | 7 to 13, 7 to 13, 3.78 to 7.02 |
+| Tolerance at 20 MHz, 5.4 Gb/s (UIpp) | 0.28 | 0.26 | 0.25 | 0.28 | at least 0.2 |
+| Tolerance at 100 MHz, 5.4 Gb/s (UIpp) | 0.32 | 0.29 | 0.29 | 0.31 | at least 0.2 (0.3 stretch) |
 | Lock from reset, every rate (us) | 43.7 | 43.7 | 43.7 | 43.7 | at most 60 |
 
-The model and the transistor lane agree within 4% on eye width and within 17% on sampling margin (the
-largest difference at ss_hot) at every corner, against a limit of 20%. The jitter transfer rows are missed,
-because the loop gain spreads 2.1 times over the corners and the pump current code is fixed for each band.
+The model and the transistor lane agree within 4% on eye width and within 7% on sampling margin at every
+corner, against a limit of 20%. The jitter transfer rows are met at every corner with one pump code a band
+(4, 7 and 4 at 5.4, 2.7 and 1.62 Gb/s), because the pump's reference rises with temperature and the ring's
+steering flattens on its fast side. The clock duty with mismatch is still open: eight of its ten samples
+give 49.68 to 52.18%, and two stop in the clock crossing with a time step too small.
 `signoff/pending` lists every row that is not met, with its figure and reason. The datasheet
 (`doc/datasheet.rst`) has the tables in full, and the design notes are in `doc/notes/`.
 
