@@ -222,6 +222,15 @@ part, which makes ss_hot a little cheaper than tt and puts the four runs at 63 t
 ``divpfd`` down add up to about 30 CPU minutes before the cuts. The ring, ``pdcp`` and ``blocks``
 benches are not measured here.
 
+The whole CI run (``.ci/run`` on a clean clone of commit 7565fb9, 8 cores, with every cut above, the
+generated starts of the ring and ``pdcp`` benches and the lighter ring deck of the blocks part) took
+34.3 minutes of wall time and 209 CPU minutes (user 208.3, system 1.1). That is still above the 150 CPU
+minutes that a 2-core machine needs to stay well inside its 120 minutes. The four lane runs took 579 to
+1004 CPU s each plus 127 to 298 s for their block part, and the ring bench at ss_hot is the slowest
+ring run, because its operating points fall back to gmin stepping from the tt nodesets. Note that CPU
+times on this machine grow by up to two times when all cores are busy, so the figures of a quiet run are
+lower.
+
 Cuts to the block benches
 -------------------------
 
