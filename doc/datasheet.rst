@@ -153,16 +153,17 @@ Crossed corners
 ``make crossed`` runs each block's shortest bench at four corners that cross the signed-off ones: slow
 transistors cold at the high supplies (ss_cold_high), fast transistors hot at the low supplies
 (ff_hot_low), slow transistors with fast passives (ss_hot_fastrc) and fast transistors with slow passives
-(ff_cold_slowrc). These runs are not part of CI. The figures below come from one ``make crossed`` run on
-the circuits of commit 9a8016c (schematics), before the ring's steering and the pump's reference were
-changed. They have not been rerun on this revision.
+(ff_cold_slowrc). These runs are not part of CI. The ring, pump and divider rows below come from one run
+of those three benches on commit 21526f3 (``signoff sim corners/crossed.toml ring pump divpfd``), and the
+other rows from the ``make crossed`` run on commit 9a8016c, before the ring's steering and the pump's
+reference were changed. All are schematics.
 
 ============================================= ================ ================ ================ ================
 Block figure (schematic)                      ss_cold_high     ff_hot_low       ss_hot_fastrc    ff_cold_slowrc
 ============================================= ================ ================ ================ ================
-Ring margin at 0.81 / 1.35 / 2.7 GHz (%)      38.9/38.4/36.6   20.8/21.1/15.1   32.7/31.7/25.5   30.5/32.3/30.9
-Ring duty at the detector clock (%)           50.02            50.01            50.01            50.01
-VCTL step at pump enable (mV)                 0.020            0.067            0.033            0.001
+Ring margin at 0.81 / 1.35 / 2.7 GHz (%)      ../40.2/38.4     23.7/24.0/..     34.7/33.6/28.1   34.2/35.2/33.7
+Ring duty at the detector clock (%)           50.03            ..               50.03            50.02
+VCTL step at pump enable (mV)                 0.018            0.063            0.032            0.004
 Demultiplexer setup / hold, worst (ps)        191.2 / 178.7    191.3 / 178.6    192.5 / 177.1    190.5 / 179.5
 Shift setup / hold (ps)                       261 / 271        223 / 297        258 / 270        223 / 312
 Parallel-load setup / hold (ps)               517 / 179        526 / 177        593 / 90         482 / 228
@@ -174,9 +175,11 @@ Pad and ESD capacitance (fF)                  223              195              
 Crossing errors after 31 equal bits           0                0                0                0
 ============================================= ================ ================ ================ ================
 
-Every block works at the crossed corners except that the divider bench's operating point fails at
-ff_hot_low for the 2.7 and 5.4 Gb/s runs (transient operating point, time step too small), so those two
-ratios are not counted there. This is listed in ``signoff/pending`` and not mended yet. The pad
+Every block works at the crossed corners except in three places, where an operating point fails
+(transient operating point, time step too small) and the figure is not counted (".."): the divider
+bench at ff_hot_low in its 2.7 and 5.4 Gb/s runs, and the ring bench at ss_cold_high in BAND0 at 0.35 V
+and at ff_hot_low in BAND2 and in the duty run, where its start from the tt nodesets fails in
+``bias_gen``'s Q1. These are listed in ``signoff/pending`` and not mended yet. The pad
 capacitance falls below 200 fF wherever the capacitors are at their best case, as it does at ff_cold.
 The specification holds it at tt only.
 
@@ -194,5 +197,6 @@ Limitations of this revision
 - The lane run counts 127 bits at each corner, which proves no low error rate.
 - The clock duty with mismatch has no value, because two of its ten samples stop in the clock crossing
   with a time step too small.
-- The crossed-corner table predates the change of the ring's steering and the pump's reference.
+- At two crossed corners the ring bench's start fails in some runs, and the crossed-corner rows other
+  than ring, pump and divider predate the change of the ring's steering and the pump's reference.
 - ``signoff/pending`` lists every open row with its reason.
