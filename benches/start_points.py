@@ -60,22 +60,23 @@ class Recipe:
 
 
 # Each decide pair is a holding latch's outputs, the first held high, with CKP low at the operating point.
+RING_BANDS = ("band0", "band1", "band2")
+RING_VCTL_POINTS = (0, 0.35, 0.5, 0.6, 0.7, 0.85, 1.2)
+CLOCK_LATCHES = (("ck2qp", "ck2qn"), ("xpd.l1p", "xpd.l1n"), ("q1p", "q1n"))
+
 RECIPES = {
     "ring": Recipe(
         deck="benches/ring.sp", bench="ring", output="benches/start/ring_nodesets.sp", vctl="vctl_set",
-        bands=("band0", "band1", "band2"), vctl_points=(0, 0.35, 0.5, 0.6, 0.7, 0.85, 1.2),
-        decide=(("ck2qp", "ck2qn"), ("xpd.l1p", "xpd.l1n"), ("q1p", "q1n"),
-                ("xdemuxeven.a1p", "xdemuxeven.a1n"), ("xdemuxeven.b2p", "xdemuxeven.b2n"),
-                ("xdemuxodd.a1p", "xdemuxodd.a1n"), ("xdemuxodd.b2p", "xdemuxodd.b2n"))),
+        bands=RING_BANDS, vctl_points=RING_VCTL_POINTS,
+        decide=CLOCK_LATCHES + (("xdemuxeven.a1p", "xdemuxeven.a1n"), ("xdemuxeven.b2p", "xdemuxeven.b2n"),
+                                ("xdemuxodd.a1p", "xdemuxodd.a1n"), ("xdemuxodd.b2p", "xdemuxodd.b2n"))),
     "ring_curve": Recipe(
         deck="benches/ring_curve.sp", bench="ring", output="benches/start/ring_curve_nodesets.sp",
-        vctl="vctl_set", bands=("band0", "band1", "band2"), vctl_points=(0, 0.35, 0.5, 0.6, 0.7, 0.85, 1.2),
-        decide=(("ck2qp", "ck2qn"), ("xpd.l1p", "xpd.l1n"), ("q1p", "q1n"))),
+        vctl="vctl_set", bands=RING_BANDS, vctl_points=RING_VCTL_POINTS, decide=CLOCK_LATCHES),
     "pdcp": Recipe(
         deck="benches/pdcp.sp", bench="pdcp", output="benches/start/pdcp_nodesets.sp", vctl="vctl",
         bands=(),
-        decide=(("ck2qp", "ck2qn"), ("xpd.l1p", "xpd.l1n"), ("q1p", "q1n"), ("dea_p", "dea_n"), ("deb_p", "deb_n"),
-                ("doa_p", "doa_n"), ("dob_p", "dob_n"))),
+        decide=CLOCK_LATCHES + (("dea_p", "dea_n"), ("deb_p", "deb_n"), ("doa_p", "doa_n"), ("dob_p", "dob_n"))),
 }
 
 
