@@ -48,7 +48,7 @@ crossed: all
 # Operating point starts of the clock path benches, after a change to their circuits
 .PHONY: start-points
 start-points:
-	$(PYTHON) benches/start_points.py pdcp ring ring_curve
+	$(PYTHON) benches/start_points.py pdcp ring ring_curve ring_alone
 
 clean:
 	rm -rf build

@@ -36,11 +36,11 @@ piecewise linear in the control voltage between the points that the runs solve.
 
 Run it again after any change to the circuits of the benches:
 
-    python3 benches/start_points.py pdcp ring ring_curve    (or make start-points)
+    python3 benches/start_points.py pdcp ring ring_curve ring_alone    (or make start-points)
 
-The header and cells come from a signoff sim run of the bench at the corner, which the script
-starts in build/start_points/ (a few minutes), unless --from names the --out folder of such a
-run. The passes take two to ten minutes a deck, the longer without old nodesets.
+The header and cells come from a signoff sim run of the bench at the corner, through the
+configuration of its recipe, which the script starts in build/start_points/ (a few minutes),
+unless --from names the --out folder of such a run. The passes take two to ten minutes a deck, the longer without old nodesets.
 """
 
 
@@ -57,6 +57,7 @@ class Recipe:
     bands: tuple
     decide: tuple
     vctl_points: tuple = (0.35, 0.85)
+    config: str = CONFIG
 
 
 # Each decide pair is a holding latch's outputs, the first held high, with CKP low at the operating point.
@@ -73,6 +74,9 @@ RECIPES = {
     "ring_curve": Recipe(
         deck="benches/ring_curve.sp", bench="ring", output="benches/start/ring_curve_nodesets.sp",
         vctl="vctl_set", bands=RING_BANDS, vctl_points=RING_VCTL_POINTS, decide=CLOCK_LATCHES),
+    "ring_alone": Recipe(
+        deck="benches/ring_alone.sp", bench="ring_alone", output="benches/start/ring_alone_nodesets.sp",
+        vctl="vctl_set", bands=RING_BANDS, vctl_points=RING_VCTL_POINTS, decide=(), config="signoff/ring.toml"),
     "pdcp": Recipe(
         deck="benches/pdcp.sp", bench="pdcp", output="benches/start/pdcp_nodesets.sp", vctl="vctl",
         bands=(),
@@ -260,7 +264,7 @@ def signoff_run(recipe, corner, folder):
     if folder is None:
         folder = ROOT / "build" / "start_points" / f"signoff-{recipe.bench}-{corner}"
         log(f"running signoff sim {recipe.bench} at {corner} for its header and cells (a few minutes)")
-        command = ["signoff", "sim", CONFIG, recipe.bench, "--corner", corner, "--samples", "0", "-j", "1",
+        command = ["signoff", "sim", recipe.config, recipe.bench, "--corner", corner, "--samples", "0", "-j", "1",
                    "--out", str(folder)]
         subprocess.run(command, cwd=ROOT, stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL)
     folder = Path(folder).resolve()
@@ -360,7 +364,7 @@ def write_start(key, corner, header, startup):
     # second pass, each holding latch held in one state
     pairs = {node for pair in recipe.decide for node in pair}
     lines = nodeset_lines(first, recipe, vcc, vdd, skip | pairs)
-    held = nodeset_lines(first, recipe, vcc, vdd, skip, keyword=".ic", only=pairs)
+    held = nodeset_lines(first, recipe, vcc, vdd, skip, keyword=".ic", only=pairs) if pairs else []
     log(f"{name}: second pass with {len(recipe.decide)} latches held")
     start = include_file(key, recipe, corner, lines).splitlines() + held
     solve("second", header + body + start + control(settings, folder), folder, startup)
@@ -396,7 +400,7 @@ def main(argv=None):
         # reuse one signoff run for every deck that takes its header from the same bench
         runs_by_bench = {}
         for key in arguments.benches:
-            bench = RECIPES[key].bench
+            bench = (RECIPES[key].config, RECIPES[key].bench)
             if bench not in runs_by_bench:
                 runs_by_bench[bench] = signoff_run(RECIPES[key], arguments.corner, arguments.source)
             write_start(key, arguments.corner, *runs_by_bench[bench])
