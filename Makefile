@@ -4,9 +4,12 @@ PYTHON ?= python3
 CORNER ?= tt
 SPICEINIT := build/spiceinit/.spiceinit
 
-.PHONY: all channel plots spiceinit model test lane signoff crossed clean
+PYTHON_EXE ?= /opt/eda/bin/python
+RING_GDS := build/gds/vco_ring.gds
 
-all: channel spiceinit model logic
+.PHONY: all channel plots spiceinit model test lane signoff crossed clean layout
+
+all: channel spiceinit model logic layout
 
 # Logic benches
 include tb/logic.mk
@@ -14,6 +17,13 @@ include tb/logic.mk
 # Lane model, its command line and unit tests
 model:
 	$(MAKE) -C model
+
+# Ring layout from its KLayout script, with the kit's PCells
+layout: $(RING_GDS)
+
+$(RING_GDS): layout/vco_ring.py
+	mkdir -p $(dir $@)
+	$(PYTHON_EXE) layout/vco_ring.py $@
 
 # Regenerate the channel netlist
 channel:
@@ -27,7 +37,8 @@ $(SPICEINIT):
 	printf 'set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\n' > $@
 	for f in $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi/*.osdi; do echo "osdi $$f" >> $@; done
 
-plots: spiceinit
+plots: spiceinit layout
+	$(PYTHON_EXE) layout/plot_layout.py $(RING_GDS) doc/vco_ring_layout.png
 	SPICE_USERINIT_DIR=$(abspath $(dir $(SPICEINIT))) $(PYTHON) channel/plot_loss.py --output doc/channel_loss.png
 
 test: all

@@ -58,7 +58,13 @@ class Recipe:
     decide: tuple
     vctl_points: tuple = (0.35, 0.85)
     config: str = CONFIG
+    drawn: tuple = ()
 
+
+# Instances of drawn cells, whose extracted netlists are flat. signoff turns a probe's dots inside such an
+# instance into underscores, which names no node for a device's own inner node (xvco.x117.1), and the
+# extractor names unlabelled nets by their place (xvco.net_32_9_n43), so only named nets get nodesets.
+DRAWN = ("xvco",)
 
 # Each decide pair is a holding latch's outputs, the first held high, with CKP low at the operating point.
 RING_BANDS = ("band0", "band1", "band2")
@@ -70,13 +76,15 @@ RECIPES = {
         deck="benches/ring.sp", bench="ring", output="benches/start/ring_nodesets.sp", vctl="vctl_set",
         bands=RING_BANDS, vctl_points=RING_VCTL_POINTS,
         decide=CLOCK_LATCHES + (("xdemuxeven.a1p", "xdemuxeven.a1n"), ("xdemuxeven.b2p", "xdemuxeven.b2n"),
-                                ("xdemuxodd.a1p", "xdemuxodd.a1n"), ("xdemuxodd.b2p", "xdemuxodd.b2n"))),
+                                ("xdemuxodd.a1p", "xdemuxodd.a1n"), ("xdemuxodd.b2p", "xdemuxodd.b2n")),
+        drawn=DRAWN),
     "ring_curve": Recipe(
         deck="benches/ring_curve.sp", bench="ring", output="benches/start/ring_curve_nodesets.sp",
-        vctl="vctl_set", bands=RING_BANDS, vctl_points=RING_VCTL_POINTS, decide=CLOCK_LATCHES),
+        vctl="vctl_set", bands=RING_BANDS, vctl_points=RING_VCTL_POINTS, decide=CLOCK_LATCHES, drawn=DRAWN),
     "ring_alone": Recipe(
         deck="benches/ring_alone.sp", bench="ring_alone", output="benches/start/ring_alone_nodesets.sp",
-        vctl="vctl_set", bands=RING_BANDS, vctl_points=RING_VCTL_POINTS, decide=(), config="signoff/ring.toml"),
+        vctl="vctl_set", bands=RING_BANDS, vctl_points=RING_VCTL_POINTS, decide=(), config="signoff/ring.toml",
+        drawn=DRAWN),
     "pdcp": Recipe(
         deck="benches/pdcp.sp", bench="pdcp", output="benches/start/pdcp_nodesets.sp", vctl="vctl",
         bands=(),
@@ -225,7 +233,8 @@ def expression(node, points, recipe, vcc, vdd):
 def nodeset_lines(listings, recipe, vcc, vdd, skip, per_line=5, keyword=".nodeset", only=None):
     """.nodeset lines from the listings of every run."""
     names = sorted(set.intersection(*(set(listing) for listing in listings)))
-    names = [name for name in names if "#" not in name and name not in skip and (only is None or name in only)]
+    names = [name for name in names if "#" not in name and name not in skip and (only is None or name in only)
+             and not device_node(name, recipe)]
     if not names:
         raise StartError("the listings share no node")
     entries = [f"v({name})={expression(name, [listing[name] for listing in listings], recipe, vcc, vdd)}"
@@ -235,6 +244,12 @@ def nodeset_lines(listings, recipe, vcc, vdd, skip, per_line=5, keyword=".nodese
         lead = keyword if index == 0 else "+"
         lines.append(" ".join([lead] + entries[index:index + per_line]))
     return lines
+
+
+def device_node(name, recipe):
+    """A device's inner node or an unlabelled net of a drawn cell's flat netlist."""
+    return any(name.startswith(instance + ".") and (name.count(".") > 1 or name.startswith(instance + ".net_"))
+               for instance in recipe.drawn)
 
 
 def decided(listing, pairs):
@@ -354,7 +369,11 @@ def write_start(key, corner, header, startup):
         starts.insert(0, target.read_text().splitlines())
     for start in starts:
         log(f"{name}: first pass, {len(settings)} operating points{'' if len(start) > 1 else ' by gmin stepping'}")
-        solve("first", header + body + start + control(settings, folder), folder, startup)
+        try:
+            solve("first", header + body + start + control(settings, folder), folder, startup)
+        except StartError as error:
+            log(f"{name}: first pass failed: {error}")
+            continue
         missing = [index for index in range(len(settings)) if not (folder / f"op_{index}.raw").exists()]
         if not missing:
             break

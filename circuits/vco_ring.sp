@@ -19,17 +19,17 @@ XMC EC CCG VSS VSS sg13_hv_nmos w=8u l=1u ng=1 m=4
 * Band loads. Each switch sits at the output node, so an unused load adds
 * only the drain of an off switch.
 XSP2 OUTP BANDG2 LP2 VCC sg13_lv_pmos w=24u l=0.13u ng=4
-XRP2 VCC LP2 VSS rppd w=2u l=3.7u b=0
+XRP2 VCC LP2 VSS rppd w=2u l=3.15u b=0
 XSN2 OUTN BANDG2 LN2 VCC sg13_lv_pmos w=24u l=0.13u ng=4
-XRN2 VCC LN2 VSS rppd w=2u l=3.7u b=0
+XRN2 VCC LN2 VSS rppd w=2u l=3.15u b=0
 XSP1 OUTP BANDG1 LP1 VCC sg13_lv_pmos w=10u l=0.13u ng=2
-XRP1 VCC LP1 VSS rppd w=1u l=5.35u b=0
+XRP1 VCC LP1 VSS rppd w=1u l=3.8u b=0
 XSN1 OUTN BANDG1 LN1 VCC sg13_lv_pmos w=10u l=0.13u ng=2
-XRN1 VCC LN1 VSS rppd w=1u l=5.35u b=0
+XRN1 VCC LN1 VSS rppd w=1u l=3.8u b=0
 XSP0 OUTP BANDG0 LP0 VCC sg13_lv_pmos w=5u l=0.13u ng=1
-XRP0 VCC LP0 VSS rppd w=1u l=10.3u b=0
+XRP0 VCC LP0 VSS rppd w=1u l=6.7u b=0
 XSN0 OUTN BANDG0 LN0 VCC sg13_lv_pmos w=5u l=0.13u ng=1
-XRN0 VCC LN0 VSS rppd w=1u l=10.3u b=0
+XRN0 VCC LN0 VSS rppd w=1u l=6.7u b=0
 .ends
 
 .subckt vco_ring ISIG ICC IREF ITAIL BANDG2 BANDG1 BANDG0 VCCL CKP CKN VCC VSS
@@ -58,20 +58,20 @@ XRB SWREF VSS VSS rppd w=1u l=60u b=0
 * Replica load. Four cell loads in series with a quarter-width switch carry
 * a quarter of one cell tail at the cell swing, in whichever band is on.
 XQSP2 REP BANDG2 QL2 VCC sg13_lv_pmos w=6u l=0.13u ng=1
-XQRP2 VCC QA2 VSS rppd w=2u l=3.7u b=0
-XQRQ2 QA2 QB2 VSS rppd w=2u l=3.7u b=0
-XQRR2 QB2 QC2 VSS rppd w=2u l=3.7u b=0
-XQRS2 QC2 QL2 VSS rppd w=2u l=3.7u b=0
+XQRP2 VCC QA2 VSS rppd w=2u l=3.15u b=0
+XQRQ2 QA2 QB2 VSS rppd w=2u l=3.15u b=0
+XQRR2 QB2 QC2 VSS rppd w=2u l=3.15u b=0
+XQRS2 QC2 QL2 VSS rppd w=2u l=3.15u b=0
 XQSP1 REP BANDG1 QL1 VCC sg13_lv_pmos w=2.5u l=0.13u ng=1
-XQRP1 VCC QA1 VSS rppd w=1u l=5.35u b=0
-XQRQ1 QA1 QB1 VSS rppd w=1u l=5.35u b=0
-XQRR1 QB1 QC1 VSS rppd w=1u l=5.35u b=0
-XQRS1 QC1 QL1 VSS rppd w=1u l=5.35u b=0
+XQRP1 VCC QA1 VSS rppd w=1u l=3.8u b=0
+XQRQ1 QA1 QB1 VSS rppd w=1u l=3.8u b=0
+XQRR1 QB1 QC1 VSS rppd w=1u l=3.8u b=0
+XQRS1 QC1 QL1 VSS rppd w=1u l=3.8u b=0
 XQSP0 REP BANDG0 QL0 VCC sg13_lv_pmos w=1.25u l=0.13u ng=1
-XQRP0 VCC QA0 VSS rppd w=1u l=10.3u b=0
-XQRQ0 QA0 QB0 VSS rppd w=1u l=10.3u b=0
-XQRR0 QB0 QC0 VSS rppd w=1u l=10.3u b=0
-XQRS0 QC0 QL0 VSS rppd w=1u l=10.3u b=0
+XQRP0 VCC QA0 VSS rppd w=1u l=6.7u b=0
+XQRQ0 QA0 QB0 VSS rppd w=1u l=6.7u b=0
+XQRR0 QB0 QC0 VSS rppd w=1u l=6.7u b=0
+XQRS0 QC0 QL0 VSS rppd w=1u l=6.7u b=0
 
 * level shift into the amplifier
 XQFA VCC SWREF FA VSS npn13G2 Nx=1
@@ -94,7 +94,4 @@ XRQ DQ VSS VSS rppd w=1u l=7.5u b=0
 XMI ITAIL OUT DI VSS sg13_hv_nmos w=4u l=1u ng=1 m=1
 XRI DI VSS VSS rppd w=1u l=7.5u b=0
 
-* estimated wire load
-XCWP CKP VSS cparasitic c=15f
-XCWN CKN VSS cparasitic c=15f
 .ends
