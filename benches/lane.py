@@ -43,8 +43,8 @@ RING_SETTLED = 6e-9
 
 # Starting guesses: the filter voltage and transmitter delay at each corner, the ring's gain, and
 # the pump's mean drop on R1 per UI of phase
-START = {"tt": (0.5697, 109.5e-12), "ss_hot": (0.6762, 111.5e-12), "ss_cold": (0.6282, 106.3e-12),
-         "ff_cold": (0.5036, 116.1e-12)}
+START = {"tt": (0.5719, 101.3e-12), "ss_hot": (0.6967, 112.2e-12), "ss_cold": (0.6333, 95.5e-12),
+         "ff_cold": (0.4925, 101.3e-12)}
 RING_GAIN_PPM_PER_V = 2.0e6
 PUMP_SLOPE_MV_PER_UI = -5.4
 

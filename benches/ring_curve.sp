@@ -128,6 +128,11 @@ while run < nrun
   let settle = 0.15e-9 + 1 / fexp
   let tstop = settle + (count + 1.1) / fexp
 
+  * Run the duty run one period longer, because the clock buffer's output lags the ring.
+  if $kind = 2 and $band = 2
+    let tstop = tstop + 1 / fexp
+  end
+
   * select the band and the control voltage
   alterparam band2 = 0
   alterparam band1 = 0

@@ -1,0 +1,102 @@
+Ring layout
+===========
+
+``vco_ring`` is the one drawn block. ``layout/vco_ring.py`` places the kit's KLayout PCells (npn13G2,
+nmosHV, pmos, rppd, cmim, ptap1 and ntap1) and draws their wires, and ``make layout`` runs it with
+``$PYTHON_EXE`` into ``build/gds/vco_ring.gds``. ``make plots`` renders ``doc/vco_ring_layout.png`` from
+that file. The block is 123.3 um wide and 121.8 um high (15 018 um2) and holds 111 devices.
+
+Floorplan
+---------
+
+The four delay cells are one cell, 29.2 um by 56.8 um, placed four times in a row at its own width, so
+neighbouring cells join their rails and each cell's outputs meet the next cell's inputs at the shared edge.
+Each cell mirrors about its vertical axis: Q1, Q3 and the OUTN loads lie on one side, Q2, Q4 and the OUTP
+loads on the other, and each tail (two 8 um fingers, merged by LVS with the other side's two into the
+schematic's m=4) sits either side of the axis. From the bottom, a cell holds the VSS rail, the tail gate
+rails SIGG and CCG, the tails, the npn row with the stage tracks, the output buses, the band switches in
+one n-well at VCC, the three BANDG rails, the rppd loads and the VCC rail.
+
+The bias and replica section (78 um by 62 um) sits under the row. Its VSS strap joins the row's VSS rail
+on Metal3. SIGG and CCG rise on Metal4, and BANDG2..0 and VCC rise on Metal5 over the return wire, to the
+rails of the row.
+
+The return wire takes X4's outputs back to X1's inputs, crossed. CKP and CKN run on two Metal4 tracks over
+gaps in the cells' Metal3, with Metal5 steps at both ends of the row, and cross once at the left end. Each
+is 128.1 um long with the same metals and the same number of vias.
+
+Wires that carry a cell's current are sized for 2.5 mA a cell at 1 um of metal width per mA: emitter,
+collector, tail and output buses are at least 2.5 um wide, and the VCC and VSS rails are 3 um on each of
+Metal1 to Metal3, 9 um in all, which carries the whole row's 10 mA from either end.
+
+========= ======== ============================================
+Port      Metal    Place
+========= ======== ============================================
+CKP, CKN  Metal4   return wire tracks
+VCC       Metal3   top rail of the row
+VSS       Metal3   bottom rail of the row
+BANDG2..0 Metal3   band rails of the row
+ISIG, ICC Metal3   bottom edge of the bias section
+IREF      Metal3   bottom edge of the bias section
+ITAIL     Metal3   bottom edge of the bias section
+VCCL      Metal3   bottom edge, a labelled stub (no device uses it)
+========= ======== ============================================
+
+Checks and extraction
+---------------------
+
+``signoff/ring.toml`` runs the kit's KLayout DRC deck, Magic's extraction with netgen's match against
+``circuits/vco_ring.sp``, and the bench ``ring_alone`` on the extracted netlist at the four corners. The
+extraction is capacitance only and gives 677.7 fF of wiring (``vco_ring.wiring_fF``). Each stage node
+carries 19 to 23 fF of it, CKP and CKN about 35 fF each, and the filtered tail gates 61 to 69 fF. The
+schematic's estimated wire loads on CKP and CKN (15 fF each) were taken out when the extraction replaced
+them. Every bench of ``signoff/bierate.toml`` now simulates the extracted ring.
+
+``ring_alone`` carries the ring with ``vco_bias``, ``band_drv`` and ``bias_gen`` from their schematics and
+the clock buffer as its load, and prints the smallest of the six tuning margins, either side of 0.81, 1.35
+and 2.7 GHz over VCTL 0.35 to 0.85 V. The planted fault ``ring_switch_drain_open`` leaves the BAND1
+switch's drain off OUTP in the delay cell, and LVS catches it.
+
+Design failures
+---------------
+
+**Latch-up distance (LU.b).** In the bias section the sink pair sat in the middle of a 65 um row of NMOS
+whose only substrate ties were at its ends, more than 20 um from its N+ diffusion. A third ptap1 above the
+pair, tied to the VSS track, mended it.
+
+**Via arrays (V1.b1, V2.b1).** Arrays of more than three by three vias need 0.29 um between vias, not
+0.22 um. Every array is now drawn at 0.29 um.
+
+**Overlapping via stacks (V1.a, V1.b, V2.a, V2.b, M2.c1, M3.c1).** Where a collector's via stack met a
+switch's drain plate, two arrays overlapped off grid. All arrays now sit on one grid centred on the cell's
+axis, so arrays that overlap share their vias.
+
+**LVS.** The cell, the row and the whole block matched at their first runs. Two trial errors on a scratch
+copy (an uncrossed return wire and an rppd 5 % long) were refused by the match, as expected.
+
+**Bands too slow after extraction.** With the loads sized on schematics, the extracted ring ran 14 to 31 %
+slower at tt (most in BAND0), and at ss_hot the top of BAND0 and BAND1 missed their targets (margins of
+-13.9 % and -8.6 %, BAND2 +6.0 %). Each stage node gained about 20 fF of wiring against about 45 fF of
+device capacitance, and the low bands, whose delay is mostly load RC, lost the most. The loads and the
+replica loads were shortened, which keeps the swing and raises each band's tail current by the same
+factor. The runs below are ``signoff sim signoff/ring.toml ring_alone`` on the extracted ring.
+
+=============================== ================== ============================ ====================
+rppd length BAND2/1/0 (um)      tt margin (%)      ss_hot upper margins (%)     ff_cold lower (%)
+=============================== ================== ============================ ====================
+3.7 / 5.35 / 10.3 (schematic)   8.7                -13.9 / -8.6 / +6.0          not run
+3.2 / 4.0 / 7.1                 30.7               14.1 / 13.8 / 17.4           not run
+3.05 / 3.8 / 6.7                27.9               19.0 / 18.1 / 21.4           23.0 / 23.2 / 16.5
+3.15 / 3.8 / 6.7 (drawn)        29.8               19.0 / 18.1 / 18.7           23.0 / 23.2 / 18.8
+=============================== ================== ============================ ====================
+
+**Operating point starts of the extracted ring.** signoff turns the dots of a probe inside a drawn cell's
+instance into underscores (``xvco.x1.es`` becomes ``xvco.x1_es``), which also renames a device's own inner
+node (``xvco.x117.1``) to one that does not exist, and ngspice stops with a syntax error on a ``.nodeset``
+whose value is an expression on a missing node. ``benches/start_points.py`` now writes no nodeset for a
+device's inner node or an unlabelled extracted net of a drawn cell, and its first pass falls back to gmin
+stepping when the old start fails. The start files were written again from the extracted ring.
+
+**Clock duty window.** With the extracted ring, the top band's run near the preset in
+``benches/ring_curve.sp`` came out 7 % below the target at tt, and the duty cycle, read at the clock
+buffer's output, which lags the ring, ran out of the transient. That run is now one period longer.
