@@ -8,10 +8,14 @@ and dividers are 1.2 V CMOS. One four-stage differential ring covers all three r
 rate, because each delay cell connects one of three rppd loads to its output nodes through an lv PMOS
 switch. A half-rate linear (Hogge) detector retimes the data and drives the phase loop's charge pump.
 
-This revision runs on schematics. Every transistor figure below comes from a schematic simulation in
-ngspice with the kit's models, junction areas computed by the kit and estimated wire loads. The jitter
-and lock figures come from the C++ lane model, whose parameters are block simulations at the same corner.
-No block is drawn yet, and the IBIS files and the logic's OpenROAD flow are not built yet.
+The ring (``vco_ring``) is drawn in KLayout from the kit's PCells, checked by DRC and LVS and extracted
+for wiring capacitance, and every transistor bench simulates the extracted ring. The other blocks are
+schematics, simulated in ngspice with the kit's models, junction areas computed by the kit and estimated
+wire loads. The ring's rows below therefore come from the extracted layout, the lane's rows from the lane
+with the extracted ring and the other blocks' schematics, and the other block rows from schematics. The
+jitter and lock figures come from the C++ lane model, whose parameters are block simulations at the same
+corner with the extracted ring. The IBIS file, the IBIS-AMI library and the logic's OpenROAD flow are not
+built yet.
 
 Operating conditions
 --------------------
@@ -64,88 +68,174 @@ depends on the state in which the dividers start, so the logic finds the alignme
 Results
 -------
 
-The lane, block and model figures come from one whole ``signoff run signoff/bierate.toml`` (the CI run)
-on commit 7565fb9, whose circuits, benches and model are this revision's, one run a corner. Each lane run
-counts 127 PRBS7 bits after 32 settling bits, which proves no low error rate. The lane starts from the loop's own rest point with the phase pump on at
-the code that the logic's lock run ends with (code 4 at 5.4 Gb/s at every corner; see ``doc/notes/lane.rst``).
+The lane, block and model figures come from one whole CI run (``.ci/run`` on a clean clone of commit
+dc6b694), whose circuits, layout, benches and model are this revision's, one run a corner. Each lane run
+counts 127 PRBS7 bits after 32 settling bits, which proves no low error rate. The lane starts from the
+loop's own rest point with the phase pump on at the code that the logic's lock run ends with (code 4 at
+5.4 Gb/s at every corner; see ``doc/notes/lane.rst``).
 
 ============================================= ======= ======= ======= ======= ====================
-Lane at 5.4 Gb/s (schematic)                  tt      ss_hot  ss_cold ff_cold Limit
+Lane at 5.4 Gb/s (extracted ring)             tt      ss_hot  ss_cold ff_cold Limit
 ============================================= ======= ======= ======= ======= ====================
 Wrong bits of counted bits                    0/127   0/127   0/127   0/127   0
 Eye width at the detector input (UI)          0.732   0.708   0.696   0.729   at least 0.6
-Eye height (mVppd)                            490     445     492     521     at least 60
-Sampling margin (mV)                          245     197     246     261     no row
-Clock edge to nearest data crossing (UI)      0.26    0.19    0.23    0.29    no row
-Half-rate clock duty (%)                      50.02   49.99   50.03   49.98   47 to 53
-Energy (pJ/bit)                               14.7    12.2    12.3    17.7    at most 20 at tt
-VCTL drift over the counted bits (mV)         0.67    1.64    0.84    0.86    no row
-Lane CPU time, presets included (s)           579     568     729     1004    no row
+Eye height (mVppd)                            491     444     493     522     at least 60
+Sampling margin (mV)                          245     200     246     261     no row
+Clock edge to nearest data crossing (UI)      0.26    0.19    0.25    0.25    no row
+Half-rate clock duty (%)                      49.66   49.82   49.68   49.55   47 to 53
+Energy (pJ/bit)                               14.8    12.3    12.4    17.9    at most 20 at tt
+VCTL drift over the counted bits (mV)         0.53    1.41    0.61    0.86    no row
+Lane CPU time, presets included (s)           614     647     735     975     no row
 ============================================= ======= ======= ======= ======= ====================
 
-The block figures come from the same run. ".." marks a corner at which the bench's rows are not judged.
+The block figures come from the same run. The six ring rows come from the extracted layout and the other
+rows from schematics. ".." marks a corner at which the bench does not run or its rows are not judged.
 
 ============================================= ============= ============= ============= ============= ==================
-Block figure (schematic)                      tt            ss_hot        ss_cold       ff_cold       Limit
+Block figure                                  tt            ss_hot        ss_cold       ff_cold       Limit
 ============================================= ============= ============= ============= ============= ==================
-Ring margin at 0.81 GHz (%)                   32.8          20.1          37.5          20.0          at least 10
-Ring margin at 1.35 GHz (%)                   32.8          20.7          37.6          21.4          at least 10
-Ring margin at 2.7 GHz (%)                    29.4          23.7          37.8          19.8          at least 10
-Ring duty at the detector clock (%)           50.02         50.03         50.03         50.02         47 to 53
-Ring gain at presets 0/1/2 (GHz/V)            2.2/3.6/5.7   2.3/3.1/4.4   3.2/4.5/6.7   2.4/5.1/6.5   no row
-Ring pushing by VDD / VCC (MHz/V)             0.5 / 172     0.2 / 224     0.2 / 208     0.8 / 28      no row
+Ring margin at 0.81 GHz (%)                   34.7          19.0          34.3          23.2          at least 10
+Ring margin at 1.35 GHz (%)                   34.3          18.1          33.5          23.3          at least 10
+Ring margin at 2.7 GHz (%)                    29.8          18.7          34.7          18.9          at least 10
+Ring duty at the detector clock (%)           49.69         49.85         49.69         49.59         47 to 53
+Ring gain at presets 0/1/2 (GHz/V)            2.5/3.7/5.5   2.1/2.8/3.8   3.0/4.1/6.1   3.6/4.6/5.1   no row
+Ring pushing by VDD / VCC (MHz/V)             0.5 / 218     0.2 / 236     0.2 / 258     1.1 / 90      no row
 Pump current I at code 4 (uA)                 2.37          2.45          1.74          2.25          no row
 VCTL step at pump enable (mV)                 0.018         0.046         0.020         0.002         at most 1
 Detector and pump offset, VCTL 0.35 V (ps)    +0.84         +2.17         +0.76         -0.94         within 10
 Detector and pump offset, VCTL 0.85 V (ps)    +0.82         +2.28         +0.80         -0.91         within 10
 Demultiplexer setup, worst sampler (ps)       191.1         193.3         191.3         189.4         at least 46
 Demultiplexer hold, worst sampler (ps)        178.8         176.4         178.6         180.5         at least 46
-Shift setup / hold at the flop pins (ps)      244 / 287     280 / 248     291 / 221     215 / 317     at least 50
-Parallel-load setup / hold (ps)               522 / 177     584 / 99      539 / 143     480 / 230     at least 50
+Shift setup / hold at the flop pins (ps)      ..            280 / 248     ..            215 / 317     at least 50
+Parallel-load setup / hold (ps)               ..            584 / 99      ..            480 / 230     at least 50
 Divide ratios at 1.62 / 2.7 / 5.4 Gb/s        6 / 10 / 20   6 / 10 / 20   6 / 10 / 20   6 / 10 / 20   6 / 10 / 20
 Equaliser largest Vce (V)                     1.34          1.27          1.40          1.46          at most 1.6
 Equaliser largest forward Vbc (V)             0.26          0.24          0.27          0.28          at most 0.3
 Pad and ESD capacitance at 2.7 GHz (fF)       209           227           223           191           at least 200 at tt
 Termination (ohm)                             50.1          54.6          54.4          45.9          42.5 to 57.5
 Crossing errors after 31 equal bits           0             0             0             0             0
-Largest thin-oxide terminal voltage (V)       ..            1.261         ..            1.267         at most 1.32
+Largest thin-oxide terminal voltage (V)       ..            1.262         ..            1.268         at most 1.32
 Channel loss at 2.7 GHz (dB)                  14.00         ..            ..            ..            13.5 to 14.5
 ============================================= ============= ============= ============= ============= ==================
 
-The deserializer's shift and load figures were run at every corner and are judged at ss_hot and ff_cold.
-The detector and pump offset with mismatch (20 samples at tt, both ends of VCTL) lies within -6.2 to
-+7.4 ps in all 40 runs. The clock duty with mismatch (10 samples at tt) is 49.68 to 52.18% in the eight
-samples whose runs finished. Samples 5 and 7 printed 49.78 and 51.51% in their first band, and then
-stopped in a later band with a time step too small in the clock crossing's cml2cmos, so the row has no
-value and stays open in ``signoff/pending``.
+The deserializer bench runs at ss_hot and ff_cold only, where its rows are judged. The detector and pump
+offset with mismatch (20 samples at tt, both ends of VCTL) lies within -6.2 to +7.4 ps in all 40 runs.
+
+The clock duty with mismatch (10 samples at tt, on the extracted ring) gives a value in every sample, 46.19
+to 50.90%. Sample 6 lies below the specification's 47%, so the row stays open in ``signoff/pending``.
+Without mismatch the ring bench gives 49.59 to 49.85% over the corners. On the schematic ring with the old
+band loads (CI run on commit 7565fb9) the eight samples that finished gave 49.68 to 52.18%, and samples 5
+and 7 stopped in the clock crossing's ``cml2cmos`` with a time step too small.
+
+======== ======= ======= ======= ======= ======= ======= ======= ======= ======= =======
+Sample   1       2       3       4       5       6       7       8       9       10
+======== ======= ======= ======= ======= ======= ======= ======= ======= ======= =======
+Duty (%) 50.21   50.55   50.90   50.51   48.39   46.19   48.00   49.56   50.67   48.72
+======== ======= ======= ======= ======= ======= ======= ======= ======= ======= =======
 
 Lane model
 ----------
 
-The model's figures come from the ``blocks`` bench of the same run, which simulates the blocks at the
-corner, writes the model's parameters and runs the model and the logic around it. The tolerance is an estimate at an error rate of 1e-9 over 0.42 to 1.4 million simulated bits
-a figure, assuming 0.02 UI rms random jitter on each eye edge, 10 ps of detector offset and 3% of duty
-error in the worst of their four sign combinations, and no amplitude noise.
+The model's figures come from the ``blocks`` bench of the same CI run, which simulates the blocks at the
+corner with the extracted ring, writes the model's parameters and runs the model and the logic around it.
+The tolerance is an estimate at an error rate of 1e-9 over 0.42 to 1.4 million simulated bits a figure,
+assuming 0.02 UI rms random jitter on each eye edge, 10 ps of detector offset and 3% of duty error in the
+worst of their four sign combinations, and no amplitude noise.
 
 ============================================= ===================== ===================== ===================== ===================== ====================
 Lane model                                    tt                    ss_hot                ss_cold               ff_cold               Limit
 ============================================= ===================== ===================== ===================== ===================== ====================
-Jitter transfer, 5.4 / 2.7 / 1.62 Gb/s (MHz)  11.06 / 9.97 / 4.78   8.85 / 8.80 / 5.04    10.31 / 9.97 / 5.13   9.86 / 10.48 / 4.91   7-13, 7-13, 3.78-7.02
-Peaking, 5.4 / 2.7 / 1.62 Gb/s (dB)           1.5 / 1.7 / 2.9       1.6 / 1.6 / 2.4       1.5 / 1.5 / 2.4       2.0 / 1.9 / 3.5       no row
-Tolerance at 20 MHz (UIpp)                    0.28 / 0.45 / 0.58    0.26 / 0.47 / 0.54    0.25 / 0.45 / 0.57    0.28 / 0.33 / 0.46    at least 0.2
-Tolerance at 100 MHz (UIpp)                   0.32 / 0.51 / 0.56    0.29 / 0.54 / 0.55    0.29 / 0.53 / 0.56    0.31 / 0.37 / 0.47    at least 0.2
+Jitter transfer, 5.4 / 2.7 / 1.62 Gb/s (MHz)  10.65 / 10.11 / 5.24  7.75 / 8.09 / 4.61    9.34 / 9.28 / 4.96    9.81 / 9.79 / 6.03    7-13, 7-13, 3.78-7.02
+Peaking, 5.4 / 2.7 / 1.62 Gb/s (dB)           1.6 / 1.7 / 2.8       1.7 / 1.7 / 2.6       1.5 / 1.5 / 2.5       2.0 / 2.0 / 2.9       no row
+Tolerance at 20 MHz (UIpp)                    0.28 / 0.45 / 0.57    0.26 / 0.48 / 0.55    0.26 / 0.46 / 0.57    0.28 / 0.33 / 0.45    at least 0.2
+Tolerance at 100 MHz (UIpp)                   0.32 / 0.51 / 0.55    0.29 / 0.54 / 0.55    0.29 / 0.53 / 0.56    0.31 / 0.37 / 0.46    at least 0.2
+Tolerance at 100 MHz, 5.4 Gb/s (UIpp)         0.324                 0.295                 0.294                 0.308                 at least 0.3 (stretch)
 Lock from reset, every rate (us)              43.7                  43.7                  43.7                  43.7                  at most 60
 Eye width at the detector input (UI)          0.752                 0.713                 0.723                 0.755                 no row
-Sampling margin (mV)                          233                   208                   239                   254                   no row
+Sampling margin (mV)                          233                   209                   239                   254                   no row
 ============================================= ===================== ===================== ===================== ===================== ====================
 
 The jitter transfer rows are met at every corner with one pump code for each band (4, 7 and 4 at 5.4,
 2.7 and 1.62 Gb/s, the logic's reset values). The pump's reference rises with temperature, and the ring's
-steering flattens on its fast side, which holds the loop gain within 1.5 times over the corners (third
-attempt in ``doc/notes/model.rst``). The eye and margin rows above come from the model alone with the
-lane's PRBS7 pattern. Against the transistor lane the eye width differs by +2.6, +0.8, +3.9 and +3.7% and
-the sampling margin by -4.7, +6.0, -3.1 and -2.8% at tt, ss_hot, ss_cold and ff_cold, within the 20% of
-the agreement rows.
+steering flattens on its fast side. With the extracted ring this holds the loop gain (pump current times
+the ring's gain at the preset, as the model takes them) within 1.6 times over the corners in each band
+(third attempt in ``doc/notes/model.rst``). The stretch tolerance of 0.3 UIpp at 100 MHz and 5.4 Gb/s is
+met at tt and ff_cold and missed at ss_hot and ss_cold. The eye and margin rows above come from the model
+alone with the lane's PRBS7 pattern. Against the transistor lane the eye width differs by +2.6, +0.8,
++3.9 and +3.7% and the sampling margin by -4.7, +4.0, -3.1 and -2.8% at tt, ss_hot, ss_cold and ff_cold,
+within the 20% of the agreement rows.
+
+Drawn ring
+----------
+
+``vco_ring`` is drawn in KLayout from the kit's PCells by ``layout/vco_ring.py`` (``make layout``). It is
+123.3 um by 121.8 um (15 018 um2) and holds 111 devices. The four delay cells sit in a row over the bias
+and replica section, and the return wire takes the last cell's outputs back to the first, crossed. Its
+floorplan, checks and design failures are described in ``doc/notes/layout.rst``.
+
+.. image:: vco_ring_layout.png
+   :alt: Layout of vco_ring, the four delay cells in a row above the bias and replica section
+
+``signoff/ring.toml`` checks the block. In the CI run on commit dc6b694 the kit's DRC deck found no
+violation, LVS matched 111 devices and 12 ports against the schematic, and the extraction, which is
+capacitance only, gave 677.7 fF of wiring. Each stage node carries 19 to 23 fF of it, CKP and CKN about
+35 fF each and the tail gate rails 61 to 69 fF. The planted fault (one band switch's drain left off its
+output) was caught by LVS, and the configuration ended with ``SIGNOFF PASS``.
+
+The extraction slowed the bands by 14 to 31% at tt, so the band loads and the replica loads were
+shortened (rppd length BAND2 / BAND1 / BAND0 from 3.7 / 5.35 / 10.3 um to 3.15 / 3.8 / 6.7 um), which
+raises each band's tail current by the same factor and keeps the swing. The schematic's estimated 15 fF
+on each of CKP and CKN were removed, as the extraction replaces them. The tables compare three sets of
+ring bench runs (``benches/ring.sp`` with the lane's clock path as its load):
+
+- Schematic, old loads: the CI run on commit 7565fb9, before the ring was drawn.
+- Schematic, new loads: ``signoff sim signoff/bierate.toml ring --corner C --samples 0`` outside CI on
+  the circuits of commit dc6b694 with the ring's layout left out, so the ring has the shortened loads and
+  no wiring. At tt one transient (BAND1 at 0.35 V) stopped with a time step too small in the clock
+  crossing's ``cml2cmos`` and signoff voided the run, so the tt figures are the values the deck printed.
+- Extracted, new loads: the CI run on commit dc6b694.
+
+========= ====================== ====================== ======================
+Corner    Schematic, old loads   Schematic, new loads   Extracted, new loads
+========= ====================== ====================== ======================
+tt        32.8 / 32.8 / 29.4     -5.9 / 2.6 / 13.4      34.7 / 34.3 / 29.8
+ss_hot    20.1 / 20.7 / 23.7     15.4 / 20.2 / 26.4     19.0 / 18.1 / 18.7
+ss_cold   37.5 / 37.6 / 37.8     6.3 / 13.3 / 23.5      34.3 / 33.5 / 34.7
+ff_cold   20.0 / 21.4 / 19.8     -28.7 / -15.4 / 1.3    23.2 / 23.3 / 18.9
+========= ====================== ====================== ======================
+
+The table gives the tuning margin (%) at 0.81 / 1.35 / 2.7 GHz. Without the wiring the shortened loads
+run fast, and the bottom of each band (VCTL 0.35 V) sets every margin of the middle column. The gain
+near the preset (GHz/V) is:
+
+========= ====================== ====================== ======================
+Corner    Schematic, old loads   Schematic, new loads   Extracted, new loads
+========= ====================== ====================== ======================
+tt        2.2 / 3.6 / 5.7        .. / .. / 4.7          2.5 / 3.7 / 5.5
+ss_hot    2.3 / 3.1 / 4.4        1.7 / 2.8 / 4.6        2.1 / 2.8 / 3.8
+ss_cold   3.2 / 4.5 / 6.7        1.9 / 3.2 / 5.5        3.0 / 4.1 / 6.1
+ff_cold   2.4 / 5.1 / 6.5        .. / .. / 2.4          3.6 / 4.6 / 5.1
+========= ====================== ====================== ======================
+
+".." marks a band whose bottom lies above or just below its target, where the preset search ran below
+0 V or its two runs both lay on the flat bottom of the curve, so the slope is not the ring's gain. The top
+band's gain at ff_cold on the new-load schematic is taken at a preset of 0.371 V, just above the bottom.
+
+The bench ``ring_alone`` of ``signoff/ring.toml`` carries the extracted ring with ``vco_bias``,
+``band_drv``, ``bias_gen`` and the clock buffer as its load, and its row is the smallest of the six tuning
+margins (either side of each band). In the CI run on commit dc6b694 it gave:
+
+========= ======================= ==========================================
+Corner    Smallest margin (%)     Where
+========= ======================= ==========================================
+tt        29.8                    bottom of BAND2
+ss_hot    18.1                    top of BAND1
+ss_cold   33.5                    top of BAND1
+ff_cold   18.8                    bottom of BAND2
+========= ======================= ==========================================
+
+The same bench on the new-load schematic, outside CI, gave -5.96, 15.35, 6.18 and -28.86% at tt, ss_hot,
+ss_cold and ff_cold.
 
 Crossed corners
 ---------------
@@ -154,9 +244,11 @@ Crossed corners
 transistors cold at the high supplies (ss_cold_high), fast transistors hot at the low supplies
 (ff_hot_low), slow transistors with fast passives (ss_hot_fastrc) and fast transistors with slow passives
 (ff_cold_slowrc). These runs are not part of CI. The ring, pump and divider rows below come from one run
-of those three benches on commit 21526f3 (``signoff sim corners/crossed.toml ring pump divpfd``), and the
-other rows from the ``make crossed`` run on commit 9a8016c, before the ring's steering and the pump's
-reference were changed. All are schematics.
+of those three benches on commit 21526f3 (``signoff sim corners/crossed.toml ring pump divpfd``), on the
+schematic ring with the old band loads and its estimated wire loads, and the other rows from the ``make
+crossed`` run on commit 9a8016c, before the ring's steering and the pump's reference were changed. All are
+schematics. The crossed corners were not rerun on the drawn ring, although ``corners/crossed.toml`` now
+simulates the extracted ring.
 
 ============================================= ================ ================ ================ ================
 Block figure (schematic)                      ss_cold_high     ff_hot_low       ss_hot_fastrc    ff_cold_slowrc
@@ -195,8 +287,10 @@ Limitations of this revision
 
 - The transistor lane runs 5.4 Gb/s only. The other rates are covered by the ring's band margins.
 - The lane run counts 127 bits at each corner, which proves no low error rate.
-- The clock duty with mismatch has no value, because two of its ten samples stop in the clock crossing
-  with a time step too small.
-- At two crossed corners the ring bench's start fails in some runs, and the crossed-corner rows other
-  than ring, pump and divider predate the change of the ring's steering and the pump's reference.
+- Only the ring is drawn and extracted. The other blocks are schematics with estimated wire loads.
+- The clock duty with mismatch misses its lower limit in one of its ten samples (46.19% in sample 6).
+- The stretch tolerance of 0.3 UIpp at 100 MHz and 5.4 Gb/s is missed at ss_hot and ss_cold.
+- The crossed corners were run on the schematic ring with the old band loads and not on the drawn ring.
+  At two of them the ring bench's start fails in some runs, and the rows other than ring, pump and
+  divider predate the change of the ring's steering and the pump's reference.
 - ``signoff/pending`` lists every open row with its reason.

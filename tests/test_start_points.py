@@ -104,3 +104,17 @@ def test_recipes_run_through_their_own_configuration():
     for key, recipe in start_points.RECIPES.items():
         assert (ROOT / recipe.config).is_file(), key
         assert (ROOT / recipe.deck).is_file(), key
+
+
+def test_drawn_cell_gets_nodesets_on_its_named_nets_only():
+    recipe = start_points.RECIPES["ring_alone"]
+    assert recipe.drawn == ("xvco",)
+    for name in ("xvco.x117.1", "xvco.x1_xq1.t", "xvco.net_32_9_n43"):
+        assert start_points.device_node(name, recipe), name
+    for name in ("xvco.x1_es", "xvco.sigg", "xbias.xq1.t", "xvconet.a.b", "ringp"):
+        assert not start_points.device_node(name, recipe), name
+
+
+def test_schematic_recipe_keeps_inner_nodes():
+    recipe = start_points.RECIPES["pdcp"]
+    assert not start_points.device_node("xvco.x117.1", recipe)

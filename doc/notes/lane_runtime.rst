@@ -231,6 +231,39 @@ ring run, because its operating points fall back to gmin stepping from the tt no
 times on this machine grow by up to two times when all cores are busy, so the figures of a quiet run are
 lower.
 
+CI run with the drawn ring
+--------------------------
+
+The CI run on commit dc6b694 (``.ci/run`` on a clean clone, empty home folder, 8 cores) simulates the
+extracted ring in every bench and adds the ring's own configuration, ``signoff/ring.toml``. It took 45.7
+minutes of wall time (2742 s) and 221.7 CPU minutes (user 13230.7 s, system 69.5 s), against 34.3 and 209
+on commit 7565fb9. ``signoff/ring.toml`` costs about 3 CPU minutes, most of it the four ``ring_alone``
+runs (89 s of wall time for its spec step, about 18 s for DRC, LVS, extraction and the planted fault).
+
+The lane and ``blocks`` commands print the CPU time of each part (``took N CPU s``) in their
+``command.log``. In seconds:
+
+========= ============== ========= =========== ========== ========== ========== ========== ===========
+Corner    Lane presets   Lane      total_cpu_s Lane's     of which   blocks     of which   of which
+          (runs, CPU)    main                  block part ring       bench      ring       pdcp
+========= ============== ========= =========== ========== ========== ========== ========== ===========
+tt        1, 80          533       614         135        74         141        71         56
+ss_hot    2, 160         487       647         342        248        345        258        72
+ss_cold   1, 98          637       735         175        99         189        108        65
+ff_cold   1, 143         833       975         187        105        206        118        67
+========= ============== ========= =========== ========== ========== ========== ========== ===========
+
+The four lane runs and their block parts add up to about 64 CPU minutes and the four ``blocks`` runs to
+about 15. The ``blocks`` reruns under the planted fault ``pump_tail_ratio`` took 126, 289, 136 and 153 s.
+The ring part is the largest block part at every corner and costs most at ss_hot, where the operating
+points fall back to gmin stepping from the tt nodesets.
+
+``lv_stress`` at ff_cold took about 15 CPU minutes in this run, against about 1 before (69 s in the table above). Its second
+operating point, written by a 0.1 ps transient at 105 C, needed 1455 time points (59 at -40 C), because
+the solver crawled at steps near 1e-17 s from the initial time point, and the raw file grew to 250 MB. A
+trial with a shorter transient stopped with a time step too small in ``bias_gen``'s Q1 (``xbias.xq1``).
+This is not mended yet.
+
 Cuts to the block benches
 -------------------------
 

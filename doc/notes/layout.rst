@@ -57,6 +57,24 @@ the clock buffer as its load, and prints the smallest of the six tuning margins,
 and 2.7 GHz over VCTL 0.35 to 0.85 V. The planted fault ``ring_switch_drain_open`` leaves the BAND1
 switch's drain off OUTP in the delay cell, and LVS catches it.
 
+Results of the CI run
+---------------------
+
+In the CI run on commit dc6b694, ``signoff run signoff/ring.toml`` ended with ``SIGNOFF PASS``. DRC found
+no violation (density and antenna rules are not run), LVS matched 111 devices and 12 ports, the extraction
+gave 677.7 fF of wiring and no resistors, and LVS caught ``ring_switch_drain_open``. ``ring_alone`` on the
+extracted ring gave the margins below (%), low side 1 - f(0.35 V) / target and high side
+f(0.85 V) / target - 1. The smallest is the row's figure, against the specification's 10%.
+
+========= ================= ================= ================= ==========
+Corner    BAND0 low / high  BAND1 low / high  BAND2 low / high  Smallest
+========= ================= ================= ================= ==========
+tt        34.6 / 51.2       34.3 / 49.0       29.8 / 49.0       29.8
+ss_hot    45.8 / 19.0       45.0 / 18.1       40.7 / 18.7       18.1
+ss_cold   42.8 / 34.4       42.1 / 33.5       38.6 / 34.7       33.5
+ff_cold   23.0 / 90.3       23.2 / 86.0       18.8 / 84.9       18.8
+========= ================= ================= ================= ==========
+
 Design failures
 ---------------
 

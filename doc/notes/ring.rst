@@ -23,16 +23,29 @@ The cells are direct-coupled, so CKP and CKN and every inner node sit at top lev
 and cross-coupled pairs are npn13G2 with Nx=1, and their tails are hv NMOS mirrors, because the emitters sit
 near 1.55 V at ff_cold. The ring is inverted by crossing CKP and CKN into the first cell.
 
-========== ======================= ====================== ==================== ====================
-Band       Load (rppd)             Switch (lv PMOS)       Ron / load           Tail per cell at tt
-========== ======================= ====================== ==================== ====================
-BAND2      2 um x 3.7 um, 513 ohm  24 um / 0.13 um, ng=4  17 to 22 %           0.48 mA
-BAND1      1 um x 5.35 um, 1.44 k  10 um / 0.13 um, ng=2  15 to 19 %           0.18 mA
-BAND0      1 um x 10.3 um, 2.72 k  5 um / 0.13 um         16 to 20 %           0.10 mA
-========== ======================= ====================== ==================== ====================
+========== ======================== ====================== ============== ====================
+Band       Load (rppd)              Switch (lv PMOS)       Ron / load     Tail per cell at tt
+========== ======================== ====================== ============== ====================
+BAND2      2 um x 3.15 um, 436 ohm  24 um / 0.13 um, ng=4  not measured   not measured
+BAND1      1 um x 3.8 um, 1.04 k    10 um / 0.13 um, ng=2  not measured   not measured
+BAND0      1 um x 6.7 um, 1.8 k     5 um / 0.13 um         not measured   not measured
+========== ======================== ====================== ============== ====================
 
 The switch has its source at the rppd and its drain at the output node, and its n-well at VCC. Its gate is
 at VCCL (on) or VCC (off), so no terminal pair sees more than VCC - VCCL = 1.2 V.
+
+The resistances are estimates from the kit's rppd sheet resistance of about 260 ohm a square plus its
+heads. The loads were shortened from 3.7, 5.35 and 10.3 um (513 ohm, 1.44 k and 2.72 k) when the drawn
+ring's wiring slowed the bands (see ``doc/notes/layout.rst``). The replica loads follow the cell loads, so
+the tail current of each band rose roughly by the ratio of the load resistances and the swing stayed the same.
+Ron / load and the tail per cell were not measured in this revision. With the old loads, on the schematic,
+Ron was 15 to 22 % of the load and the tail per cell at tt was 0.48, 0.18 and 0.10 mA in BAND2, BAND1 and
+BAND0.
+
+The wiring of the ring comes from the extraction of its layout, which every bench simulates. It adds 19
+to 23 fF to each stage node and about 35 fF to each of CKP and CKN. The schematic's estimated wire loads
+of 15 fF on CKP and CKN were taken out when the extraction replaced them, so a simulation of the bare
+schematic (``circuits/vco_ring.sp`` without the layout) has no wiring on the ring and runs fast.
 
 Tail current and swing
 ----------------------
@@ -65,9 +78,10 @@ corners. The gain at the preset is the ring's frequency change per unit of cross
 share's slope against VCTL. A fast ring (ff_cold) changes more per unit share and needs a large share at
 its preset, and a slow one (ss_hot) changes less and needs a small share. With the four units taken off,
 the small shares lie near the middle of the pair's swing, where its slope is steepest, and the large shares
-lie where the VCTL side saturates. The gain at the top band's preset then spreads 1.5 times over the
-corners (4.41 to 6.74 GHz/V), against 1.8 times with a plain pair (3.21 to 5.90 GHz/V), and both band
-edges gain margin. Above the presets the VCTL side carries less than four units, the cross-coupled pairs
+lie where the VCTL side saturates. On the schematic with the old loads the gain at the top band's preset
+then spread 1.5 times over the corners (4.41 to 6.74 GHz/V), against 1.8 times with a plain pair (3.21 to
+5.90 GHz/V), and both band edges gained margin. On the extracted ring (CI run on commit dc6b694) it spreads
+1.6 times (3.82 to 6.10 GHz/V). Above the presets the VCTL side carries less than four units, the cross-coupled pairs
 keep only the always-on leg, and the four units are no longer taken off. The tail current there rises by
 up to 20 % at VCTL = VDD (6 to 18 % at 0.85 V), which raises the swing but leaves the ring oscillating.
 The remaining spread, which follows temperature, is taken out by the phase pump, whose current rises
@@ -234,50 +248,54 @@ circuits of the same day, a whole run took 192 s of CPU at tt and 244 s at ff_co
 Results
 -------
 
-Band edges f(0.35 V) / f(0.85 V) in GHz and margins in %:
+The figures below come from the ring bench of the CI run on commit dc6b694, on the extracted ring. The
+same figures on the schematic, with the old and the new loads, are compared in the datasheet's section
+Drawn ring. Band edges f(0.35 V) / f(0.85 V) in GHz and margins in %:
 
 ========= ================== ================== ================== =====================================
 Corner    BAND0 (0.81 GHz)   BAND1 (1.35 GHz)   BAND2 (2.7 GHz)    Margins r162 / r270 / r540
 ========= ================== ================== ================== =====================================
-tt        0.545 / 1.256      0.907 / 2.076      1.907 / 4.179      32.8 / 32.8 / 29.4
-ss_hot    0.444 / 0.973      0.751 / 1.629      1.630 / 3.341      20.1 / 20.7 / 23.7
-ss_cold   0.477 / 1.114      0.802 / 1.858      1.679 / 3.784      37.5 / 37.6 / 37.8
-ff_cold   0.648 / 1.598      1.061 / 2.603      2.167 / 5.133      20.0 / 21.4 / 19.8
+tt        0.529 / 1.224      0.887 / 2.012      1.895 / 4.023      34.7 / 34.3 / 29.8
+ss_hot    0.439 / 0.964      0.742 / 1.594      1.602 / 3.204      19.0 / 18.1 / 18.7
+ss_cold   0.462 / 1.088      0.781 / 1.802      1.656 / 3.636      34.3 / 33.5 / 34.7
+ff_cold   0.622 / 1.541      1.035 / 2.511      2.190 / 4.994      23.2 / 23.3 / 18.9
 ========= ================== ================== ================== =====================================
 
-The lowest end at ff_cold and the highest end at ss_hot limit every band. Gain near the preset in GHz/V,
+The highest end at ss_hot and the lowest end at ff_cold limit every band. Gain near the preset in GHz/V,
 with the preset VCTL:
 
 ========= ================== ================== ==================
 Corner    BAND0              BAND1              BAND2
 ========= ================== ================== ==================
-tt        2.18 at 0.634 V    3.61 at 0.619 V    5.74 at 0.570 V
-ss_hot    2.34 at 0.708 V    3.09 at 0.705 V    4.41 at 0.676 V
-ss_cold   3.17 at 0.675 V    4.47 at 0.667 V    6.74 at 0.630 V
-ff_cold   2.37 at 0.567 V    5.15 at 0.555 V    6.48 at 0.505 V
+tt        2.47 at 0.628 V    3.68 at 0.617 V    5.48 at 0.573 V
+ss_hot    2.10 at 0.707 V    2.81 at 0.709 V    3.82 at 0.697 V
+ss_cold   3.05 at 0.674 V    4.15 at 0.666 V    6.10 at 0.635 V
+ff_cold   3.61 at 0.569 V    4.59 at 0.561 V    5.14 at 0.495 V
 ========= ================== ================== ==================
 
 The gain is the slope between the last two runs near the preset, which can lie up to 0.1 V apart where the
-first estimate fell on the flat bottom of the curve (BAND0 at tt, 0.537 and 0.637 V). The slope at the
-preset itself is then steeper, 2.9 GHz/V between runs at 0.62 and 0.64 V in that case. The lane model
-takes the curve as the bench writes it, so its loop gain in BAND0 at tt is low by that ratio.
+first estimate fell on the flat bottom of the curve. The slope at the preset itself is then steeper. On
+the schematic with the old loads, BAND0 at tt gave 2.18 GHz/V between runs at 0.537 and 0.637 V and
+2.9 GHz/V between runs at 0.62 and 0.64 V. The lane model takes the curve as the bench writes it, so its
+loop gain is low by that ratio in such a case.
 
-Supply pushing in BAND2 near the preset, duty cycle at the clk_buf output, smallest amplitude, the
-frequencies at VCTL 0 and VDD in BAND2, and the CPU time of one run:
+Supply pushing in BAND2 near the preset, duty cycle at the clk_buf output, smallest amplitude and the
+frequencies at VCTL 0 and VDD in BAND2, from the same run:
 
-========= =========== =========== ======== =========== ================= =======
-Corner    df/dVDD     df/dVCC     Duty     Amplitude   f(0) / f(VDD)     CPU
-          (MHz/V)     (MHz/V)     (%)      (mV)        (GHz)             (s)
-========= =========== =========== ======== =========== ================= =======
-tt        0.5         172         50.00    229         1.865 / 4.242     215
-ss_hot    0.2         224         50.00    209         1.563 / 3.413     233
-ss_cold   0.2         208         50.01    214         1.667 / 3.810     148
-ff_cold   0.6         28          50.00    248         2.139 / 5.181     170
-========= =========== =========== ======== =========== ================= =======
+========= =========== =========== ======== =========== =================
+Corner    df/dVDD     df/dVCC     Duty     Amplitude   f(0) / f(VDD)
+          (MHz/V)     (MHz/V)     (%)      (mV)        (GHz)
+========= =========== =========== ======== =========== =================
+tt        0.5         218         49.69    220         1.841 / 4.078
+ss_hot    0.2         236         49.85    202         1.522 / 3.268
+ss_cold   0.2         258         49.69    207         1.642 / 3.652
+ff_cold   1.1         90          49.59    234         2.151 / 5.033
+========= =========== =========== ======== =========== =================
 
 The ring oscillates at every run from VCTL 0 to VDD at every corner, ss_cold included. VDD pushes the ring
-by less than 1 MHz/V against a VCTL gain of 4.4 to 6.7 GHz/V in BAND2 (review finding L5). The VCC pushing
-comes from the swing reference, 0.124 VCC below VCC.
+by at most 1.1 MHz/V against a VCTL gain of 3.8 to 6.1 GHz/V in BAND2 (review finding L5). The VCC pushing
+comes from the swing reference, 0.124 VCC below VCC. The CPU time of a ring run was not recorded in the CI
+run. On the schematic with the old loads a run took 148 to 233 s.
 
 Divider bench
 -------------
@@ -328,18 +346,19 @@ temperature itself and the corners differ only in process.
 ========= ============ ======================================================
 Corner    lv_vmax_v    Worst device
 ========= ============ ======================================================
-ss_hot    1.261 V      ``xbanddrv.x2.xmop`` drain to source (BANDG2 at VCCL)
-ff_cold   1.267 V      the same at 105 C; 1.260 V gate to bulk in ``cp_hogge`` at -40 C
+ss_hot    1.262 V      ``xbanddrv.x2.xmop`` drain to source (BANDG2 at VCCL)
+ff_cold   1.268 V      the same at 105 C; 1.260 V gate to bulk in ``cp_hogge`` at -40 C
 ========= ============ ======================================================
 
-948 thin-oxide devices are checked. The band driver's output PMOS sees VCC - VCCL, which ``bias_gen`` holds
+The figures are from the CI run on commit dc6b694, which checks 988 thin-oxide devices, the extracted
+ring's band switches among them. The band driver's output PMOS sees VCC - VCCL, which ``bias_gen`` holds
 at about 1.26 V at the highest VCC.
 
 Failures met during design
 --------------------------
 
 *The band driver latched the wrong way.* The first ``band_drv`` was a latch (lv PMOS to VCC, hv NMOS to
-VCCL) written through hv PMOS cascodes with their gates at VCCL. A cascode stops its node at VCCL + |Vth|,
+VCCL) written through hv PMOS cascodes with their gates at VCCL. A cascode stops its node at VCCL + \|Vth\|,
 about 0.8 V above VCCL, where the other side's hv NMOS still conducts, so BANDG2 stayed at VCC with BAND2
 high. The cascode gates now sit one threshold below VCCL, from a diode-connected hv PMOS, and the latch was
 replaced by a weak pull-up, so the operating point is unique.
@@ -384,13 +403,16 @@ sample 1 still fell back to gmin and source stepping at BAND0 and 0.62 V, and so
 nodesets from the ``vco_bias`` before its last change, so the nodesets must be regenerated after every
 circuit change.
 
-*Sample 7 stops in BAND1 (open).* With the new start, mismatch sample 7 stops at about 1.06 ns in BAND1 at
-VCTL 0.85 V and 0.62 V with a time step too small in the common-mode follower of the clock crossing's
-``cml2cmos`` (``xc2cclock.xq5``). Its operating point converged by plain Newton steps with the ring balanced
-and every latch in its state, and the same run without the ``.ic`` oscillates to the end. The run therefore
-has no BAND1 margin, and clock_duty_mismatch stays open although its duty figure (51.51%) was printed. In
-the CI run on commit 7565fb9 sample 5 stopped the same way at 2.54 ns, after printing 49.78%. The eight
-other samples gave 49.68 to 52.18%.
+*Sample 7 stopped in BAND1 on the schematic ring.* With the new start, mismatch sample 7 stopped at about
+1.06 ns in BAND1 at VCTL 0.85 V and 0.62 V with a time step too small in the common-mode follower of the
+clock crossing's ``cml2cmos`` (``xc2cclock.xq5``). Its operating point converged by plain Newton steps with
+the ring balanced and every latch in its state, and the same run without the ``.ic`` oscillated to the end.
+The run therefore had no BAND1 margin, and clock_duty_mismatch stayed open although its duty figure
+(51.51%) was printed. In the CI run on commit 7565fb9 sample 5 stopped the same way at 2.54 ns, after
+printing 49.78%. The eight other samples gave 49.68 to 52.18%. On the extracted ring with the new loads
+(CI run on commit dc6b694) every sample ran to the end, and the ten duty values are 46.19 to 50.90%.
+Sample 6 (46.19%) is below the 47% limit, so clock_duty_mismatch is now open on its value. The duty
+spread itself has not been worked on yet.
 
 Three attempts at the mismatch start are recorded above: nodesets on every node from the nominal operating
 point (every sample in BAND2, not BAND0 in sample 6), bias-core nodesets with stepping options, start

@@ -9,26 +9,29 @@ SystemVerilog control logic trains the lane, and a C++ lane model carries the ji
 
 ## Results
 
-Every figure here comes from one whole `signoff run signoff/bierate.toml` (the CI run) on commit 7565fb9,
-whose circuits, benches and model are this revision's. The lane figures come from the transistor lane in
-ngspice (schematics, with the kit's models, junction areas and estimated wire loads), one run a corner. A
-run counts 127 PRBS7 bits at 5.4 Gb/s after 32 bits of settling, which proves no low error rate.
+Every figure here comes from one whole CI run (`.ci/run` on a clean clone of commit dc6b694), whose
+circuits, layout, benches and model are this revision's. The ring (`vco_ring`) is drawn, and every
+bench simulates its extracted netlist. The other blocks are schematics with the kit's models, junction
+areas and estimated wire loads. The lane figures come from the transistor lane in ngspice, one run a
+corner. A run counts 127 PRBS7 bits at 5.4 Gb/s after 32 bits of settling, which proves no low error rate.
 
-| Lane at 5.4 Gb/s (schematic) | tt | ss_hot | ss_cold | ff_cold | Limit |
+| Lane at 5.4 Gb/s (extracted ring, other blocks schematic) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
 | Wrong bits of counted bits | 0 of 127 | 0 of 127 | 0 of 127 | 0 of 127 | 0 of at least 127 |
 | Eye width at the detector input (UI) | 0.732 | 0.708 | 0.696 | 0.729 | at least 0.6 |
-| Eye height (mVppd) | 490 | 445 | 492 | 521 | at least 60 |
-| Sampling margin (mV) | 245 | 197 | 246 | 261 | no row |
-| Clock edge to nearest data crossing, least (UI) | 0.26 | 0.19 | 0.23 | 0.29 | no row |
-| Half-rate clock duty (%) | 50.02 | 49.99 | 50.03 | 49.98 | 47 to 53 |
-| Energy (pJ/bit) | 14.7 | 12.2 | 12.3 | 17.7 | at most 20 at tt (stretch) |
+| Eye height (mVppd) | 491 | 444 | 493 | 522 | at least 60 |
+| Sampling margin (mV) | 245 | 200 | 246 | 261 | no row |
+| Clock edge to nearest data crossing, least (UI) | 0.26 | 0.19 | 0.25 | 0.25 | no row |
+| Half-rate clock duty (%) | 49.66 | 49.82 | 49.68 | 49.55 | 47 to 53 |
+| Energy (pJ/bit) | 14.8 | 12.3 | 12.4 | 17.9 | at most 20 at tt (stretch) |
 
-The block figures come from the block benches of the same run, on schematics.
+The block figures come from the block benches of the same run. The ring rows are after extraction, and
+the other rows are schematics.
 
-| Block figure (schematic) | tt | ss_hot | ss_cold | ff_cold | Limit |
+| Block figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Ring margin at 0.81 / 1.35 / 2.7 GHz (%) | 32.8 / 32.8 / 29.4 | 20.1 / 20.7 / 23.7 | 37.5 / 37.6 / 37.8 | 20.0 / 21.4 / 19.8 | at least 10 |
+| Ring margin at 0.81 / 1.35 / 2.7 GHz (%), extracted | 34.7 / 34.3 / 29.8 | 19.0 / 18.1 / 18.7 | 34.3 / 33.5 / 34.7 | 23.2 / 23.3 / 18.9 | at least 10 |
+| Ring gain at the presets, 0.81 / 1.35 / 2.7 GHz (GHz/V), extracted | 2.47 / 3.68 / 5.48 | 2.10 / 2.81 / 3.82 | 3.05 / 4.15 / 6.10 | 3.61 / 4.59 / 5.14 | no row |
 | Detector and pump offset at VCTL 0.35 / 0.85 V (ps) | +0.8 / +0.8 | +2.2 / +2.3 | +0.8 / +0.8 | -0.9 / -0.9 | within 10 |
 | Divide ratios at 1.62 / 2.7 / 5.4 Gb/s | 6 / 10 / 20 | 6 / 10 / 20 | 6 / 10 / 20 | 6 / 10 / 20 | 6 / 10 / 20 |
 | Termination (ohm) | 50.1 | 54.6 | 54.4 | 45.9 | 42.5 to 57.5 |
@@ -36,25 +39,30 @@ The block figures come from the block benches of the same run, on schematics.
 | Channel loss at 2.7 GHz (dB) | 14.00 | | | | 13.5 to 14.5 |
 
 The jitter and lock figures come from the C++ lane model of the same run (bench `blocks`), fed by the
-block simulations of each corner. The tolerance is an estimate at an error rate of
-1e-9, assuming 0.02 UI rms random jitter, 10 ps of detector offset and 3% of duty error in their worst signs.
+block simulations of each corner, with the extracted ring. The tolerance is an estimate at an error rate
+of 1e-9, assuming 0.02 UI rms random jitter, 10 ps of detector offset and 3% of duty error in their worst signs.
 
 | Lane model | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Jitter transfer at 5.4 / 2.7 / 1.62 Gb/s (MHz) | 11.06 / 9.97 / 4.78 | 8.85 / 8.80 / 5.04 | 10.31 / 9.97 / 5.13 | 9.86 / 10.48 / 4.91 | 7 to 13, 7 to 13, 3.78 to 7.02 |
-| Tolerance at 20 MHz, 5.4 Gb/s (UIpp) | 0.28 | 0.26 | 0.25 | 0.28 | at least 0.2 |
-| Tolerance at 100 MHz, 5.4 Gb/s (UIpp) | 0.32 | 0.29 | 0.29 | 0.31 | at least 0.2 (0.3 stretch) |
+| Jitter transfer at 5.4 / 2.7 / 1.62 Gb/s (MHz) | 10.65 / 10.11 / 5.24 | 7.75 / 8.09 / 4.61 | 9.34 / 9.28 / 4.96 | 9.81 / 9.79 / 6.03 | 7 to 13, 7 to 13, 3.78 to 7.02 |
+| Tolerance at 20 MHz, 5.4 Gb/s (UIpp) | 0.28 | 0.26 | 0.26 | 0.28 | at least 0.2 |
+| Tolerance at 100 MHz, 5.4 Gb/s (UIpp) | 0.324 | 0.295 | 0.294 | 0.308 | at least 0.2 (0.3 stretch) |
 | Lock from reset, every rate (us) | 43.7 | 43.7 | 43.7 | 43.7 | at most 60 |
 
-The model and the transistor lane agree within 4% on eye width and within 7% on sampling margin at every
+The model and the transistor lane agree within 4% on eye width and within 5% on sampling margin at every
 corner, against a limit of 20%. The jitter transfer rows are met at every corner with one pump code a band
-(4, 7 and 4 at 5.4, 2.7 and 1.62 Gb/s), because the pump's reference rises with temperature and the ring's
-steering flattens on its fast side. The clock duty with mismatch is still open: eight of its ten samples
-give 49.68 to 52.18%, and two stop in the clock crossing with a time step too small.
-`signoff/pending` lists every row that is not met, with its figure and reason. The datasheet
-(`doc/datasheet.rst`) has the tables in full, and the design notes are in `doc/notes/`.
+(4, 7 and 4 at 5.4, 2.7 and 1.62 Gb/s). The stretch tolerance of 0.3 UIpp at 100 MHz is missed at ss_hot
+and ss_cold. The clock duty with mismatch is still open. Its ten samples give 46.19 to 50.90%, and
+sample 6 lies below the 47% limit. `signoff/pending` lists every row that is not met, with its figure and
+reason. The datasheet (`doc/datasheet.rst`) has the tables in full, and the design notes are in `doc/notes/`.
 
-The IBIS file, the IBIS-AMI library, the logic's OpenROAD flow and the drawn ring are not built yet.
+The drawn ring has its own sign-off configuration, `signoff/ring.toml`, which runs the kit's DRC, LVS
+and a capacitance extraction and simulates the extracted ring with its bias in the bench `ring_alone`.
+The block is 15 018 um2 and carries 677.7 fF of extracted wiring. Its smallest tuning margin is 29.8,
+18.1, 33.5 and 18.8% at tt, ss_hot, ss_cold and ff_cold (limit 10%), and the configuration ends with
+`SIGNOFF PASS`.
+
+The IBIS file, the IBIS-AMI library and the logic's OpenROAD flow are not built yet.
 
 ## Signal path
 
@@ -69,7 +77,9 @@ REFCLK -> pfd -> cp_pfd ------------------^           bias_gen and band_drv feed
 ## Quick start
 
 You need the machine's own tools: ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Verilator, Icarus
-Verilog, g++, and `signoff`, the project's sign-off command. Only a last line of `SIGNOFF PASS` from
+Verilog, g++, and `signoff`, the project's sign-off command. The ring's layout script needs a Python with
+KLayout's module and the kit's KLayout PCells. `make` takes that Python from `$PYTHON_EXE` (by default
+`/opt/eda/bin/python`), and `.ci/run` checks both before it builds. Only a last line of `SIGNOFF PASS` from
 `signoff` means signed off. `SIGNOFF OPEN` means that every miss is listed in `signoff/pending`.
 
 Run the lane at the typical corner, which prints the error count and the eye:
@@ -84,7 +94,8 @@ Run the tests:
 python3 -m pip install -r requirements.txt && make test
 ```
 
-`make signoff` runs every bench at every corner, as CI does. `make crossed` runs each block's shortest
+`make signoff` runs every bench of `signoff/bierate.toml` at every corner, and `signoff run
+signoff/ring.toml` checks the drawn ring. CI runs both. `make crossed` runs each block's shortest
 bench at the crossed corners of `corners/crossed.toml`, outside CI.
 
 ## Layout of the repository
@@ -92,12 +103,13 @@ bench at the crossed corners of `corners/crossed.toml`, outside CI.
 | Folder | Contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block |
+| `layout/` | the ring's KLayout script and its plotting script |
 | `benches/` | ngspice testbenches, the lane and blocks script and its measurement library (`lanelib`) |
 | `channel/` | the channel model and its generator |
 | `model/` | the C++ lane model, its command line and unit tests |
 | `rtl/` | the control logic in SystemVerilog |
 | `tb/` | the logic's Verilator bench around the model, its lock runner and its Icarus reset test |
-| `signoff/` | the sign-off configuration, the copy of the locked limits and the list of open items |
+| `signoff/` | the sign-off configurations of the lane and the ring, the copies of the locked limits and the list of open items |
 | `corners/` | the crossed-corner configuration for `make crossed` |
 | `tests/` | tests of the measurement code, the channel and the model, and the planted faults |
 | `doc/` | datasheet, design review, design notes and plots |
