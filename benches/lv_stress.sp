@@ -24,8 +24,10 @@ CTXN txn_out txn 100n
 .include lane_netlist.sp
 .include lane_words.sp
 
-* Hold VCTL mid-range, as the filter carries it after acquisition.
-.ic v(vctl)=0.6 v(xfilter.zero)=0.6
+* Hold VCTL mid-range, as the filter carries it after acquisition. A source behind 1 Ohm holds it
+* against the pumps, so both temperatures are plain operating points.
+VHOLD vctl_hold 0 0.6
+RHOLD vctl_hold vctl 1
 
 .control
 * VCC 2.625 V and VDD 1.26 V at 105 C and at the corner's own temperature
@@ -36,7 +38,7 @@ alterparam vcc = $&vhigh
 alterparam vdd = $&dhigh
 reset
 set filetype = ascii
-tran 0.1p 0.1p
+op
 write lv_op_corner.raw
 
 * reuse the corner's operating point when the corner is already at 105 C
@@ -45,7 +47,7 @@ if $temp = 105
 else
   destroy all
   option temp = 105
-  tran 0.1p 0.1p
+  op
   write lv_op_hot.raw
 end
 destroy all

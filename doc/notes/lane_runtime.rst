@@ -262,7 +262,10 @@ points fall back to gmin stepping from the tt nodesets.
 operating point, written by a 0.1 ps transient at 105 C, needed 1455 time points (59 at -40 C), because
 the solver crawled at steps near 1e-17 s from the initial time point, and the raw file grew to 250 MB. A
 trial with a shorter transient stopped with a time step too small in ``bias_gen``'s Q1 (``xbias.xq1``).
-This is not mended yet.
+The bench now holds VCTL at 0.6 V with a source behind 1 Ohm instead of ``.ic``, so both temperatures are
+plain operating points. On commit 5b00070 with that change, ``signoff sim signoff/bierate.toml lv_stress``
+took 45 CPU s at ff_cold and 32 CPU s at ss_hot and printed the same figures as the CI run (1.268 and
+1.262 V). The whole CI run was not repeated after the change.
 
 Cuts to the block benches
 -------------------------

@@ -336,7 +336,7 @@ Thin-oxide stress bench
 
 ``benches/lv_stress.sp`` includes the lane's own netlists (``benches/lane_netlist.sp`` and
 ``benches/lane_words.sp``, with the channel) and sets VCC to 2.625 V and VDD to 1.26 V. It solves the
-operating point with VCTL held at 0.6 V at the corner's temperature and at 105 C and writes both as ASCII raw
+operating point with VCTL held at 0.6 V (a source behind 1 Ohm) at the corner's temperature and at 105 C and writes both as ASCII raw
 files. ``benches/lv_stress.py`` reads the deck and everything it includes, finds every sg13_lv_nmos and
 sg13_lv_pmos with its four terminals named as ngspice names them, and prints the largest voltage between any
 two terminals as ``lv_vmax_v``. The limit, 1.32 V, is the kit's 1.2 V rating of the thin-oxide devices plus
