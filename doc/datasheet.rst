@@ -244,17 +244,15 @@ Crossed corners
 transistors cold at the high supplies (ss_cold_high), fast transistors hot at the low supplies
 (ff_hot_low), slow transistors with fast passives (ss_hot_fastrc) and fast transistors with slow passives
 (ff_cold_slowrc). These runs are not part of CI. The ring, pump and divider rows below come from one run
-of those three benches on commit 21526f3 (``signoff sim corners/crossed.toml ring pump divpfd``), on the
-schematic ring with the old band loads and its estimated wire loads, and the other rows from the ``make
-crossed`` run on commit 9a8016c, before the ring's steering and the pump's reference were changed. All are
-schematics. The crossed corners were not rerun on the drawn ring, although ``corners/crossed.toml`` now
-simulates the extracted ring.
+of those three benches on the drawn ring on commit dc6b694 (``signoff sim corners/crossed.toml ring divpfd
+pump``, extracted ring, other blocks schematic), and the other rows from the ``make crossed`` run on commit
+9a8016c, on schematics before the ring's steering and the pump's reference were changed.
 
 ============================================= ================ ================ ================ ================
-Block figure (schematic)                      ss_cold_high     ff_hot_low       ss_hot_fastrc    ff_cold_slowrc
+Block figure                                  ss_cold_high     ff_hot_low       ss_hot_fastrc    ff_cold_slowrc
 ============================================= ================ ================ ================ ================
-Ring margin at 0.81 / 1.35 / 2.7 GHz (%)      ../40.2/38.4     23.7/24.0/..     34.7/33.6/28.1   34.2/35.2/33.7
-Ring duty at the detector clock (%)           50.03            ..               50.03            50.02
+Ring margin at 0.81 / 1.35 / 2.7 GHz (%)      ..               25.4/../..       36.4/35.5/30.9   34.5/34.8/31.5
+Ring duty at the detector clock (%)           ..               ..               49.79            49.60
 VCTL step at pump enable (mV)                 0.018            0.063            0.032            0.004
 Demultiplexer setup / hold, worst (ps)        191.2 / 178.7    191.3 / 178.6    192.5 / 177.1    190.5 / 179.5
 Shift setup / hold (ps)                       261 / 271        223 / 297        258 / 270        223 / 312
@@ -267,12 +265,14 @@ Pad and ESD capacitance (fF)                  223              195              
 Crossing errors after 31 equal bits           0                0                0                0
 ============================================= ================ ================ ================ ================
 
-Every block works at the crossed corners except in three places, where an operating point fails
-(transient operating point, time step too small) and the figure is not counted (".."): the divider
-bench at ff_hot_low in its 2.7 and 5.4 Gb/s runs, and the ring bench at ss_cold_high in BAND0 at 0.35 V
-and at ff_hot_low in BAND2 and in the duty run, where its start from the tt nodesets fails in
-``bias_gen``'s Q1. These are listed in ``signoff/pending`` and not mended yet. The pad
-capacitance falls below 200 fF wherever the capacitors are at their best case, as it does at ff_cold.
+Every block works at the crossed corners except where an operating point fails (transient operating
+point, time step too small at ``bias_gen``'s Q1) and the figure is not counted (".."). The divider bench
+fails at ff_hot_low in its 2.7 and 5.4 Gb/s runs. The ring bench at ss_cold_high stops in one
+near-preset run of BAND1 and in the VCTL = VDD run, after printing margins of 37.0, 36.2 and 37.3%, which
+signoff does not count. At ff_hot_low BAND1 and BAND2 give no oscillation from the same start, and the
+run times out. Its BAND0 margin, 25.4%, is worked out from the band edges that the deck printed (0.604
+and 1.339 GHz), as signoff gives the run no figure. These are listed in ``signoff/pending`` and not
+mended yet. The pad capacitance falls below 200 fF wherever the capacitors are at their best case, as it does at ff_cold.
 The specification holds it at tt only.
 
 Power
@@ -290,7 +290,7 @@ Limitations of this revision
 - Only the ring is drawn and extracted. The other blocks are schematics with estimated wire loads.
 - The clock duty with mismatch misses its lower limit in one of its ten samples (46.19% in sample 6).
 - The stretch tolerance of 0.3 UIpp at 100 MHz and 5.4 Gb/s is missed at ss_hot and ss_cold.
-- The crossed corners were run on the schematic ring with the old band loads and not on the drawn ring.
-  At two of them the ring bench's start fails in some runs, and the rows other than ring, pump and
-  divider predate the change of the ring's steering and the pump's reference.
+- At two crossed corners (ss_cold_high and ff_hot_low) the ring bench's operating point fails in some
+  runs on the drawn ring, and the crossed rows other than ring, pump and divider predate the change of
+  the ring's steering and the pump's reference.
 - ``signoff/pending`` lists every open row with its reason.
