@@ -135,7 +135,7 @@ XC_U = (0.3, 0.7)
 JOG_U = (7.0, 7.4)
 
 # Band loads (switch w and ng, origin and gate riser u, rppd w and l, load wire width).
-# A load wire carries at most the 2.5 mA tail, or 2.625 V / R on BAND1 and BAND0.
+# A load wire carries at most its band's tail current (I R = 0.124 VCC, under 1 mA), so 1 um per mA holds.
 BANDS = {
     2: dict(w="24u", ng=4, u=1.0, gate=3.9, rw=2.0, rl=3.15, wire=2.54),
     1: dict(w="10u", ng=2, u=5.0, gate=6.9, rw=1.0, rl=3.8, wire=1.9),
