@@ -265,7 +265,15 @@ trial with a shorter transient stopped with a time step too small in ``bias_gen`
 The bench now holds VCTL at 0.6 V with a source behind 1 Ohm instead of ``.ic``, so both temperatures are
 plain operating points. On commit 5b00070 with that change, ``signoff sim signoff/bierate.toml lv_stress``
 took 45 CPU s at ff_cold and 32 CPU s at ss_hot and printed the same figures as the CI run (1.268 and
-1.262 V). The whole CI run was not repeated after the change.
+1.262 V). The whole CI run was repeated after the change, on commit cf4d13c (same conditions). It took 44.5
+minutes of wall time (2672 s) and 263.0 CPU minutes (user 15702.1 s, system 76.7 s), and every figure in
+its report equals the first run's. Its runs cost about 20% more CPU each than the same runs in the first
+(the tt lane's main transient 653 against 533 CPU s, the lane and ``blocks`` parts 5850 against 4688 s),
+because other simulations ran on the machine beside it. Both runs miss the aim of 30 minutes and about 150
+CPU minutes. On a machine with two cores they imply 110 to 130 minutes of wall time, at or above the
+120-minute limit, so the CI run's cost stays open. The largest parts are the four lane runs, the ring
+bench at ss_hot (gmin stepping from the tt nodesets) and its ten mismatch samples at tt, and the 48 pdcp
+runs.
 
 Cuts to the block benches
 -------------------------
