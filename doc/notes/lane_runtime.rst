@@ -269,7 +269,7 @@ took 45 CPU s at ff_cold and 32 CPU s at ss_hot and printed the same figures as 
 minutes of wall time (2672 s) and 263.0 CPU minutes (user 15702.1 s, system 76.7 s), and every figure in
 its report equals the first run's. Its runs cost about 20% more CPU each than the same runs in the first
 (the tt lane's main transient 653 against 533 CPU s, the lane and ``blocks`` parts 5850 against 4688 s),
-because other simulations ran on the machine beside it. Both runs miss the aim of 30 minutes and about 150
+because other simulations ran on the machine beside it. A third whole run, ``time bash .ci/run`` on a fresh clone of commit b75c951 with no lock folder beside it (so signoff's lock check had nothing to compare), took 43.9 minutes of wall time and 256.2 CPU minutes (user 254.9, system 1.3) with the same verdicts and failing rows. All three runs miss the aim of 30 minutes and about 150
 CPU minutes. On a machine with two cores they imply 110 to 130 minutes of wall time, at or above the
 120-minute limit, so the CI run's cost stays open. The largest parts are the four lane runs, the ring
 bench at ss_hot (gmin stepping from the tt nodesets) and its ten mismatch samples at tt, and the 48 pdcp
