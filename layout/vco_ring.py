@@ -115,24 +115,25 @@ SIGG_Y = (3.5, 4.1)
 CCG_Y = (4.5, 5.1)
 ES_Y = (15.2, 17.7)
 EC_Y = (18.0, 20.5)
-TRACK_C = (21.0, 21.5)
-TRACK_B = (22.4, 22.9)
-TRACK_A = (23.2, 23.7)
-OUT_Y = (29.0, 31.5)
-BANDG_Y = {2: (39.5, 40.0), 1: (40.3, 40.8), 0: (41.1, 41.6)}
-VCC_Y = (53.8, 56.8)
+TRACK_B = (22.3, 22.8)
+TRACK_C = (23.3, 23.8)
+TRACK_D = (24.3, 24.8)
+TRACK_A = (25.3, 25.8)
+OUT_Y = (31.1, 33.6)
+BANDG_Y = {2: (41.6, 42.1), 1: (42.4, 42.9), 0: (43.2, 43.7)}
+VCC_Y = (55.9, 58.9)
 
 # Device rows
 TAIL_Y = 5.9
 TAIL_H = 8.0
-NPN_Y = 24.9
-SWITCH_Y = 32.3
-RES_Y = 42.6
+NPN_Y = 27.0
+SWITCH_Y = 34.4
+RES_Y = 44.7
 
 # Columns (u of the device centre)
 NPN_U = {"outer": 10.8, "inner": 3.6}
 XC_U = (0.3, 0.7)
-JOG_U = (7.0, 7.4)
+JOG_U = {"INN": (7.0, 7.4), "INP": (7.8, 8.2)}
 
 # Band loads (switch w and ng, origin and gate riser u, rppd w and l, load wire width).
 # A load wire carries at most its band's tail current (I R = 0.124 VCC, under 1 mA), so 1 um per mA holds.
@@ -141,7 +142,7 @@ BANDS = {
     1: dict(w="10u", ng=2, u=5.0, gate=6.9, rw=1.0, rl=3.8, wire=1.9),
     0: dict(w="5u", ng=1, u=8.2, gate=9.45, rw=1.0, rl=6.7, wire=1.0),
 }
-NTAP_U, NTAP_Y = 11.0, 33.0
+NTAP_U, NTAP_Y = 11.0, 35.1
 
 PORTS = {
     "INP": (0.25, sum(TRACK_A) / 2, "Metal3"),
@@ -204,7 +205,7 @@ def draw_tail(half, device, centre, gate_y):
     half.stack("Metal1", "Metal3", centre - 0.3, gate_y[0], centre + 0.3, gate_y[1])
 
 
-def draw_npn(half, device, centre, base_track, emitter_bus):
+def draw_npn(half, device, centre, base_track, emitter_bus, reach):
     half.place(device, centre, NPN_Y)
 
     # take the emitter down to its tail
@@ -218,7 +219,7 @@ def draw_npn(half, device, centre, base_track, emitter_bus):
 
     # bring the base out beside the emitter wire
     half.rect("Metal1", centre - 2.2, NPN_Y - 1.26, centre, NPN_Y - 1.02)
-    half.rect("Metal1", centre - 2.2, base_track[0], centre - 1.8, NPN_Y - 1.02)
+    half.rect("Metal1", centre - 2.2, reach, centre - 1.8, NPN_Y - 1.02)
     half.stack("Metal1", "Metal3", centre - 2.25, base_track[0], centre - 1.75, base_track[1])
 
 
@@ -292,7 +293,7 @@ def draw_cell(layout):
     rect(cell, "Metal3", AXIS - inner - 1.3, EC_Y[0], AXIS + inner + 1.3, EC_Y[1])
 
     # draw one n-well for the switches of both halves
-    rect(cell, "NWell", AXIS - 12.3, 31.9, AXIS + 12.3, 39.0)
+    rect(cell, "NWell", AXIS - 12.3, 34.0, AXIS + 12.3, 41.1)
 
     for side in (-1, 1):
         half = Half(cell, side)
@@ -304,18 +305,20 @@ def draw_cell(layout):
         draw_tail(half, tail, outer, SIGG_Y)
         draw_tail(half, tail, inner, CCG_Y)
 
-        # place Q1/Q2 on the inputs and Q3/Q4 on the opposite outputs
+        # Place Q1/Q2 on the inputs and Q3/Q4 on the opposite outputs. The P side's
+        # base and output wires reach as deep as the N side's, which must go past
+        # the other tracks, so both cross the same tracks.
         input_track = TRACK_A if side < 0 else TRACK_C
         cross_track = TRACK_A if side < 0 else TRACK_B
-        draw_npn(half, npn, outer, input_track, ES_Y)
-        draw_npn(half, npn, inner, cross_track, EC_Y)
+        draw_npn(half, npn, outer, input_track, ES_Y, TRACK_C[0])
+        draw_npn(half, npn, inner, cross_track, EC_Y, TRACK_B[0])
 
         # draw the output bus
         half.rect("Metal3", XC_U[0], OUT_Y[0], outer + 1.5, OUT_Y[1])
 
         # take the output down to the opposite cross-coupled base
         down_to = TRACK_B if side < 0 else TRACK_A
-        half.rect("Metal2", XC_U[0], down_to[0], XC_U[1], OUT_Y[1])
+        half.rect("Metal2", XC_U[0], TRACK_B[0], XC_U[1], OUT_Y[1])
         half.via_array("Via2", XC_U[0], OUT_Y[0], XC_U[1], OUT_Y[1])
         half.via_array("Via2", XC_U[0], down_to[0], XC_U[1], down_to[1])
 
@@ -327,30 +330,35 @@ def draw_cell(layout):
         half.via_array("Via1", NTAP_U + 0.08, NTAP_Y + 0.03, NTAP_U + 0.92, NTAP_Y + 0.97)
         half.rect("Metal2", NTAP_U, NTAP_Y, NTAP_U + 1.0, VCC_Y[1])
 
-    # draw the input and output tracks
-    rect(cell, "Metal3", 0, TRACK_A[0], AXIS - outer + 2.25, TRACK_A[1])
+    # draw the output tracks and the short ends of the input tracks
     rect(cell, "Metal3", AXIS - inner + 1.75, TRACK_A[0], CELL_W, TRACK_A[1])
-    rect(cell, "Metal3", 0, TRACK_B[0], AXIS - JOG_U[0], TRACK_B[1])
     rect(cell, "Metal3", AXIS - XC_U[1], TRACK_B[0], CELL_W, TRACK_B[1])
-    rect(cell, "Metal3", AXIS - JOG_U[1], TRACK_C[0], AXIS + outer - 1.75, TRACK_C[1])
+    rect(cell, "Metal3", 0, TRACK_A[0], AXIS - JOG_U["INP"][0], TRACK_A[1])
+    rect(cell, "Metal3", 0, TRACK_B[0], AXIS - JOG_U["INN"][0], TRACK_B[1])
 
-    # step INN down to track C past the cross-coupled bases
-    rect(cell, "Metal2", AXIS - JOG_U[1], TRACK_C[0], AXIS - JOG_U[0], TRACK_B[1])
-    via_array(cell, "Via2", AXIS - JOG_U[1], TRACK_C[0], AXIS - JOG_U[0], TRACK_C[1])
-    via_array(cell, "Via2", AXIS - JOG_U[1], TRACK_B[0], AXIS - JOG_U[0], TRACK_B[1])
+    # Step both inputs down to tracks of equal length that end at Q2's base. Only INN
+    # needs to go that far. INP's track is the same length, so that P and N stage nodes
+    # carry the same wiring capacitance.
+    far = AXIS + outer - 1.75
+    for name, track, edge in (("INN", TRACK_C, TRACK_B), ("INP", TRACK_D, TRACK_A)):
+        u1, u2 = JOG_U[name]
+        rect(cell, "Metal3", AXIS - u2, track[0], far, track[1])
+        rect(cell, "Metal2", AXIS - u2, min(track[0], edge[0]), AXIS - u1, max(track[1], edge[1]))
+        via_array(cell, "Via2", AXIS - u2, track[0], AXIS - u1, track[1])
+        via_array(cell, "Via2", AXIS - u2, edge[0], AXIS - u1, edge[1])
 
     for name, (x, y, metal) in PORTS.items():
         label(cell, metal, name, x, y)
     return cell
 
 
-# Return wire. CKP and CKN run on Metal4 tracks set the same distance above
-# and below the middle of tracks A and B, with Metal5 steps at both ends, so
-# each has the same length, metals and vias and they cross once. Both tracks
-# lie over gaps in the cell's Metal3, so neither couples to a ring node more.
+# Return wire. CKP runs on Metal4 above track A and CKN below track C, so each
+# couples to the P and N stage nodes as the other does to the N and P nodes, and
+# the two stay 4 um apart. Metal5 steps join them to the row's ends, where they
+# cross once. CKN's steps are 3.5 um longer, so CKP's stubs are 1.75 um longer
+# and both wires have the same length, metals and vias.
 RETURN_W = 0.5
-RETURN_MID = (sum(TRACK_A) + sum(TRACK_B)) / 4
-RETURN_Y = {"CKP": snap(RETURN_MID + 1.15), "CKN": snap(RETURN_MID - 1.15)}
+RETURN_Y = {"CKP": snap(TRACK_A[1] + 0.5), "CKN": snap(TRACK_B[0] - 0.5)}
 RETURN_X = {"CKP": (-3.0, 1.5), "CKN": (-1.5, 3.0)}
 
 
