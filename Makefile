@@ -51,15 +51,16 @@ lane:
 signoff: all
 	signoff run signoff/bierate.toml
 
-# Each block's shortest bench at the crossed corners, outside CI
+# Each block's shortest bench and the lane at the crossed corners, outside CI
 CROSSED_JOBS ?= 4
 crossed: all
-	signoff sim corners/crossed.toml pad ctle crossing demux pump ring divpfd des -j $(CROSSED_JOBS) --out build/crossed
+	signoff sim corners/crossed.toml pad ctle crossing demux pump ring divpfd des lane -j $(CROSSED_JOBS) --out build/crossed
 
-# Operating point starts of the clock path benches, after a change to their circuits
+# Operating point starts of the clock path benches at every corner, after a change to their circuits
+START_JOBS ?= 2
 .PHONY: start-points
-start-points:
-	$(PYTHON) benches/start_points.py pdcp ring ring_curve ring_alone
+start-points: layout
+	$(PYTHON) benches/start_points.py pdcp ring ring_curve ring_alone divpfd -j $(START_JOBS)
 
 clean:
 	rm -rf build

@@ -52,6 +52,10 @@ XL15 ib15 0 divpfd_bias_load
 * A gmin of 1e-9 S and a reltol of 3e-3, as in the ring bench.
 .option gmin=1e-9 reltol=3e-3
 
+* Start by plain Newton steps from this deck's own solution at the corner. From gmin stepping the
+* operating point fails at ff_hot_low.
+.include start/divpfd_nodesets.sp
+
 * clock path with the lane's loads, held data at the detector
 Xclkbuf ringp ringn ckp ckn ib6 vcc 0 clk_buf
 Xdiv ckp ckn ck2ip ck2in ck2qp ck2qn ib7 vcc 0 div_cml2
@@ -89,6 +93,9 @@ XCRCLK rclk 0 cparasitic c=10f
 XCDIV divclk 0 cparasitic c=5f
 
 .control
+* pick this corner's operating point start, which takes effect at the next reset
+alterparam start_temp = $temp
+
 * per rate: RATE1 RATE0, divide ratio, target clock and the band's source resistance
 set names = ( r162 r270 r540 )
 set rate1s = ( 0 0 1 )

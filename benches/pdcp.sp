@@ -83,6 +83,10 @@ CK2QN ck2qn 0 15f
 .control
 set noaskquit
 
+* pick this corner's operating point start
+alterparam start_temp = $temp
+reset
+
 * keep only the vectors the measurements read
 * The run stops once the last window's clock edges are in, before the ramp ends. Keep the
 * largest step at 5 ps, because 6 ps aborted a mismatch sample with a time step too small.

@@ -88,6 +88,9 @@ XCOBN obn 0 cparasitic c=10f
 XCCK2 ck2 0 cparasitic c=100f
 
 .control
+* pick this corner's operating point start, which takes effect at the next reset
+alterparam start_temp = $temp
+
 set names = ( r162 r270 r540 )
 set targets = ( 0.81e9 1.35e9 2.7e9 )
 

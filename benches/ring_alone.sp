@@ -62,6 +62,9 @@ Ikick ringp 0 pulse(0 300u 0 10p 10p 40p 1)
 Xclkbuf ringp ringn ckp ckn ib6 vcc 0 clk_buf
 
 .control
+* pick this corner's operating point start, which takes effect at the next reset
+alterparam start_temp = $temp
+
 set names = ( b0 b1 b2 )
 set targets = ( 0.81e9 1.35e9 2.7e9 )
 

@@ -84,6 +84,9 @@ XCK2QP ck2qp 0 cparasitic c=40f
 XCK2QN ck2qn 0 cparasitic c=40f
 
 .control
+* pick this corner's operating point start, which takes effect at the next reset
+alterparam start_temp = $temp
+
 set names = ( r162 r270 r540 )
 set targets = ( 0.81e9 1.35e9 2.7e9 )
 

@@ -7,11 +7,14 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "signoff/bierate.toml"
+CROSSED = "corners/crossed.toml"
 
 # Each holding latch is set to this swing a side about its balanced level for the second pass.
 LATCH_SWING = 0.25
@@ -22,25 +25,39 @@ STEADY_V = 1e-3
 # The supply runs raise VCC and VDD by this fraction.
 SUPPLY_STEP = 0.05
 
-DESCRIPTION = """\
-Write the nodesets that start a bench's operating point.
+# One kit parameter from each corner library tells that library's sections apart, so these, the
+# temperature and the supplies pick a corner's start in the deck.
+SIGNATURE = (("cornerMOSlv.lib", "mos", "sg13g2_lv_nmos_ctl"), ("cornerRES.lib", "res", "rsh_rppd"),
+             ("cornerCAP.lib", "cap", "cap_cpara"), ("cornerHBT.lib", "hbt", "vbic_is"))
 
-The first pass solves the deck's operating points at the corner from the nodesets that the deck
-has, or by gmin stepping where there are none yet. The second pass starts from those solutions
-with each holding latch held in one state by .ic. The third pass starts plain Newton steps from
-nodesets on every node of the second, with nothing held, and must converge without gmin stepping
-and keep every latch in its state. Its solution is written as .nodeset lines into the bench's
-include file. Nodes that follow VCC or VDD are written relative to that supply, and nodes that
-move with the band or the control voltage are written as expressions of the deck's parameters,
-piecewise linear in the control voltage between the points that the runs solve.
+DESCRIPTION = """\
+Write the nodesets that start a bench's operating point at each corner.
+
+For each corner of the bench's configuration (and of corners/crossed.toml where the bench runs
+there), the first pass solves the deck's operating points from that corner's nodesets. A corner
+without its own starts from the nearest corner's nodesets, moved node by node to one operating
+point solved at this corner with the holding latches held. Where every run converges and every
+holding latch keeps its state, that solution is the corner's start. Otherwise a second pass
+holds each latch that came out balanced in one state by .ic, and the third starts from nodesets
+on every node, with nothing held, and must keep every latch in its state. At the hot corners
+ngspice falls back to dynamic gmin stepping even from a run's own solution, which the log notes.
+
+Each corner's solution is written as .nodeset lines into one block of the bench's include
+file, under .if conditions on the temperature, the supplies and the kit's corner parameters,
+so the deck picks its corner's block. The deck must set start_temp from the temperature
+(alterparam start_temp = $temp) before its first reset. Nodes that follow VCC or VDD are
+written relative to that supply, and nodes that move with the band or the control voltage are
+written as expressions of the deck's parameters, piecewise linear in the control voltage
+between the points that the runs solve.
 
 Run it again after any change to the circuits of the benches:
 
-    python3 benches/start_points.py pdcp ring ring_curve ring_alone    (or make start-points)
+    python3 benches/start_points.py pdcp ring ring_curve ring_alone divpfd -j 2    (or make start-points)
 
-The header and cells come from a signoff sim run of the bench at the corner, through the
-configuration of its recipe, which the script starts in build/start_points/ (a few minutes),
-unless --from names the --out folder of such a run. The passes take two to ten minutes a deck, the longer without old nodesets.
+The header and cells come from a signoff sim run of the bench at tt, through the configuration
+of its recipe, which the script starts in build/start_points/ (a few minutes), unless --from
+names the --out folder of such a run. The other corners' headers differ from it in their kit
+sections, temperature and supplies only.
 """
 
 
@@ -59,6 +76,28 @@ class Recipe:
     vctl_points: tuple = (0.35, 0.85)
     config: str = CONFIG
     drawn: tuple = ()
+    crossed: bool = False
+    cases: tuple = ()
+
+
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    res: str = "typ"
+    cap: str = "typ"
+    hbt: str = "typ"
+    params: tuple = ()
+
+    @property
+    def vcc(self):
+        return dict(self.params)["vcc"]
+
+    def section(self, kind):
+        return {"mos": f"mos_{self.process}", "res": f"res_{self.res}", "cap": f"cap_{self.cap}",
+                "hbt": f"hbt_{self.hbt}", "dio": f"dio_{self.process}"}[kind]
 
 
 # Instances of drawn cells, whose extracted netlists are flat. signoff turns a probe's dots inside such an
@@ -71,16 +110,24 @@ RING_BANDS = ("band0", "band1", "band2")
 RING_VCTL_POINTS = (0, 0.35, 0.5, 0.6, 0.7, 0.85, 1.2)
 CLOCK_LATCHES = (("ck2qp", "ck2qn"), ("xpd.l1p", "xpd.l1n"), ("q1p", "q1n"))
 
+# The divider bench's rates, each with an expression of its rate bits that is 1 at that rate and 0 at the others
+DIVPFD_RATES = (
+    ("(1-rate1-rate0)", (("rate1", 0), ("rate0", 0), ("fring", 0.972e9), ("rring", 3210))),
+    ("rate0", (("rate1", 0), ("rate0", 1), ("fring", 1.62e9), ("rring", 1690))),
+    ("rate1", (("rate1", 1), ("rate0", 0), ("fring", 3.24e9), ("rring", 610))),
+)
+
 RECIPES = {
     "ring": Recipe(
         deck="benches/ring.sp", bench="ring", output="benches/start/ring_nodesets.sp", vctl="vctl_set",
         bands=RING_BANDS, vctl_points=RING_VCTL_POINTS,
         decide=CLOCK_LATCHES + (("xdemuxeven.a1p", "xdemuxeven.a1n"), ("xdemuxeven.b2p", "xdemuxeven.b2n"),
                                 ("xdemuxodd.a1p", "xdemuxodd.a1n"), ("xdemuxodd.b2p", "xdemuxodd.b2n")),
-        drawn=DRAWN),
+        drawn=DRAWN, crossed=True),
     "ring_curve": Recipe(
         deck="benches/ring_curve.sp", bench="ring", output="benches/start/ring_curve_nodesets.sp",
-        vctl="vctl_set", bands=RING_BANDS, vctl_points=RING_VCTL_POINTS, decide=CLOCK_LATCHES, drawn=DRAWN),
+        vctl="vctl_set", bands=RING_BANDS, vctl_points=RING_VCTL_POINTS, decide=CLOCK_LATCHES, drawn=DRAWN,
+        crossed=True),
     "ring_alone": Recipe(
         deck="benches/ring_alone.sp", bench="ring_alone", output="benches/start/ring_alone_nodesets.sp",
         vctl="vctl_set", bands=RING_BANDS, vctl_points=RING_VCTL_POINTS, decide=(), config="signoff/ring.toml",
@@ -88,7 +135,11 @@ RECIPES = {
     "pdcp": Recipe(
         deck="benches/pdcp.sp", bench="pdcp", output="benches/start/pdcp_nodesets.sp", vctl="vctl",
         bands=(),
-        decide=CLOCK_LATCHES + (("dea_p", "dea_n"), ("deb_p", "deb_n"), ("doa_p", "doa_n"), ("dob_p", "dob_n"))),
+        decide=CLOCK_LATCHES + (("dea_p", "dea_n"), ("deb_p", "deb_n"), ("doa_p", "doa_n"), ("dob_p", "dob_n")),
+        crossed=True),
+    "divpfd": Recipe(
+        deck="benches/divpfd.sp", bench="divpfd", output="benches/start/divpfd_nodesets.sp", vctl="", bands=(),
+        decide=(), crossed=True, cases=DIVPFD_RATES),
 }
 
 
@@ -157,8 +208,8 @@ def logical_lines(lines):
 
 def runs(recipe, vcc, vdd):
     """Parameter sets of the operating points, band and control runs first, supply runs last."""
-    settings = []
-    for band in recipe.bands or (None,):
+    settings = [{**dict(values), "vcc": vcc, "vdd": vdd} for _, values in recipe.cases]
+    for band in () if recipe.cases else recipe.bands or (None,):
         for vctl in recipe.vctl_points:
             values = {name: float(name == band) for name in recipe.bands}
             values.update({recipe.vctl: vctl, "vcc": vcc, "vdd": vdd})
@@ -170,7 +221,9 @@ def runs(recipe, vcc, vdd):
 
 
 def base_run(recipe):
-    """The run that the supply runs change: the last band, second control point."""
+    """The run that the supply runs change: the last case, or the last band's second control point."""
+    if recipe.cases:
+        return len(recipe.cases) - 1
     return (max(len(recipe.bands), 1) - 1) * len(recipe.vctl_points) + 1
 
 
@@ -181,7 +234,7 @@ def number(value):
 
 def segments(recipe):
     """Parameters that split the control voltage into the segments between its points."""
-    points = recipe.vctl_points
+    points = () if recipe.cases else recipe.vctl_points
     return [f".param start_vctl{index + 1}={{min(max({recipe.vctl}, {low}), {high})-{low}}}"
             for index, (low, high) in enumerate(zip(points, points[1:]))]
 
@@ -210,18 +263,19 @@ def expression(node, points, recipe, vcc, vdd):
         supply, level = "vdd", vdd
     drops = [level - value for value in band_points] if supply else list(band_points)
 
-    # steady, one curve in the control voltage, or a curve for each band
-    size = len(recipe.vctl_points)
+    # steady, one curve in the control voltage, or a curve or value for each band or case
+    size = 1 if recipe.cases else len(recipe.vctl_points)
+    selectors = [selector for selector, _ in recipe.cases] if recipe.cases else recipe.bands
     curves = [drops[index:index + size] for index in range(0, len(drops), size)]
     if max(drops) - min(drops) < STEADY_V:
         body, grouped = number(drops[0]), False
     else:
-        terms = [line_term(curve, recipe) for curve in curves]
+        terms = [number(curve[0]) if recipe.cases else line_term(curve, recipe) for curve in curves]
         same = all(abs(value - first) < STEADY_V for curve in curves for value, first in zip(curve, curves[0]))
-        if same or not recipe.bands:
+        if same or not selectors:
             body = terms[0]
         else:
-            body = "+".join(f"{band}*({term})" for band, term in zip(recipe.bands, terms) if term != "0.0000")
+            body = "+".join(f"{selector}*({term})" for selector, term in zip(selectors, terms) if term != "0.0000")
         grouped = True
     if supply is None:
         return body if not grouped else f"{{{body}}}"
@@ -274,8 +328,162 @@ def include_file(key, recipe, corner, lines):
     return "\n".join(head + segments(recipe) + lines) + "\n"
 
 
+def config_corners(path):
+    """Corners of a configuration and of the files it includes, in their order."""
+    source = ROOT / path
+    if not source.is_file():
+        raise StartError(f"configuration {path} is missing")
+    try:
+        data = tomllib.loads(source.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise StartError(f"{path}: {error}") from error
+    included = data.get("include", [])
+    corners = []
+    for name in [included] if isinstance(included, str) else included:
+        corners += config_corners(name)
+    for entry in data.get("corner", []):
+        try:
+            params = tuple(sorted((key, float(value)) for key, value in entry.get("params", {}).items()))
+            corner = Corner(name=entry["name"], process=entry["process"], vdd=float(entry["vdd"]),
+                            temp=float(entry["temp"]), res=entry.get("res", "typ"), cap=entry.get("cap", "typ"),
+                            hbt=entry.get("hbt", "typ"), params=params)
+        except (KeyError, TypeError, ValueError) as error:
+            raise StartError(f"{path}: corner {entry.get('name', '?')} is incomplete: {error}") from error
+        if "vcc" not in dict(params):
+            raise StartError(f"{path}: corner {corner.name} sets no vcc")
+        corners.append(corner)
+    return corners
+
+
+def crossed_benches():
+    data = tomllib.loads((ROOT / CROSSED).read_text())
+    return {bench["name"] for bench in data.get("bench", [])}
+
+
+def recipe_corners(recipe):
+    """The configuration's corners, and the crossed corners where the bench or the lane runs there."""
+    corners = config_corners(recipe.config)
+    if recipe.crossed:
+        corners += config_corners(CROSSED)
+    names = [corner.name for corner in corners]
+    if len(set(names)) != len(names):
+        raise StartError(f"corner names repeat in {recipe.config} and {CROSSED}")
+    return corners
+
+
+def corner_header(template, corner):
+    """The tt header of a signoff run, turned to another corner's kit sections, temperature and supplies."""
+    kinds = {"cornerMOSlv.lib": "mos", "cornerMOShv.lib": "mos", "cornerRES.lib": "res", "cornerCAP.lib": "cap",
+             "cornerHBT.lib": "hbt", "cornerDIO.lib": "dio"}
+    params = dict(corner.params, vdd=corner.vdd)
+    header, seen = [], set()
+    for line in template:
+        library = re.match(r"^\.lib\s+(\S+)\s+(\w+)\s*$", line, flags=re.IGNORECASE)
+        param = re.match(r"^\.param\s+(\w+)\s*=\s*\S+\s*$", line, flags=re.IGNORECASE)
+        if library and Path(library.group(1)).name in kinds:
+            kind = kinds[Path(library.group(1)).name]
+            suffix = library.group(2)[library.group(2).find("_", 4):] if library.group(2).count("_") > 1 else ""
+            line = f".lib {library.group(1)} {corner.section(kind)}{suffix}"
+            seen.add(kind)
+        elif re.match(r"^\.temp\s", line, flags=re.IGNORECASE):
+            line = f".temp {corner.temp:g}"
+            seen.add("temp")
+        elif param and param.group(1).lower() in params:
+            line = f".param {param.group(1).lower()}={params[param.group(1).lower()]:g}"
+            seen.add(param.group(1).lower())
+        header.append(line)
+    missing = {"mos", "res", "cap", "hbt", "dio", "temp", *params} - seen
+    if missing:
+        raise StartError(f"the signoff header sets no {', '.join(sorted(missing))}")
+    return header
+
+
+def kit_value(header, library, section, name):
+    """A .param of one section of a kit corner library that the header loads."""
+    paths = [match.group(1) for line in header
+             if (match := re.match(rf"^\.lib\s+(\S*{re.escape(library)})\s", line, flags=re.IGNORECASE))]
+    if not paths or not Path(paths[0]).is_file():
+        raise StartError(f"the header loads no {library}")
+    inside = False
+    for line in Path(paths[0]).read_text().splitlines():
+        words = line.split()
+        if words[:1] and words[0].lower() == ".lib":
+            inside = len(words) > 1 and words[1].lower() == section.lower()
+        elif words[:1] and words[0].lower() == ".endl":
+            inside = False
+        elif inside:
+            match = re.match(rf"^\s*\.param\s+{re.escape(name)}\s*=\s*([0-9.eE+-]+)\s*$", line, flags=re.IGNORECASE)
+            if match:
+                return float(match.group(1))
+    raise StartError(f"{paths[0]} has no {name} in section {section}")
+
+
+def signature(header, corner):
+    """Parameter values that tell the corner apart, as (name, value, tolerance) with the supplies."""
+    values = [(name, kit_value(header, library, corner.section(kind), name), 1e-6)
+              for library, kind, name in SIGNATURE]
+    return [("start_temp", corner.temp, 0.5), ("vdd", corner.vdd, 1e-4), ("vcc", corner.vcc, 1e-4)] + values
+
+
+def condition(terms):
+    """The .if condition of a signature. The supply runs raise one supply by SUPPLY_STEP, so either level matches."""
+    parts = []
+    for name, value, tolerance in terms:
+        test = f"abs({name}-({value:.6g}))<{tolerance:g}"
+        if name in ("vdd", "vcc"):
+            test = f"({test} || abs({name}-({value * (1 + SUPPLY_STEP):.6g}))<{tolerance:g})"
+        parts.append(f"({test})")
+    return " && ".join(parts)
+
+
+def corner_file(key, recipe, corners, blocks):
+    """One include file with each corner's nodesets under its .if, the first corner's also under .else."""
+    head = [f"* Generated by benches/start_points.py {key} from the operating point at each corner; do not edit",
+            "* The deck sets start_temp from the temperature before its first reset.",
+            ".param start_temp=27"] + segments(recipe)
+    body = []
+    for index, (corner, terms) in enumerate(corners):
+        keyword = ".if" if index == 0 else ".elseif"
+        body += [f"* start {corner.name}", f"{keyword} ({condition(terms)})"] + blocks[corner.name]
+    body += [f"* start {corners[0][0].name} for any other corner", ".else"] + blocks[corners[0][0].name] + [".endif"]
+    return "\n".join(head + body) + "\n"
+
+
+def read_blocks(text):
+    """Each corner's nodeset lines from an include file, or an older file's one block under its corner."""
+    blocks, name = {}, None
+    lines = text.splitlines()
+    first = re.match(r"^\* Generated by .* from the (\w+) operating point", lines[0]) if lines else None
+    if first and first.group(1) != "operating":
+        name = first.group(1)
+    for line in lines:
+        mark = re.match(r"^\* start (\w+)$", line)
+        word = line.split()[0].lower() if line.split() else ""
+        if mark:
+            name = mark.group(1)
+        elif word in (".else", ".endif"):
+            name = None
+        elif name is not None and (word == ".nodeset" or (word.startswith("+") and name in blocks)):
+            blocks.setdefault(name, []).append(line)
+    return blocks
+
+
+def nearest(corner, available):
+    """The corner of those with nodesets that is closest in temperature, then process and supplies."""
+    def distance(other):
+        return (abs(other.temp - corner.temp) / 50 + (other.process != corner.process) + (other.hbt != corner.hbt)
+                + abs(other.vdd - corner.vdd) * 5 + 0.3 * ((other.res != corner.res) + (other.cap != corner.cap)))
+    return min(available, key=distance) if available else None
+
+
 def signoff_run(recipe, corner, folder):
     """Header lines, cells and start-up folder of a signoff sim run of the bench."""
+    # A deck whose start file is not written yet gets one without nodesets, so that it runs.
+    target = ROOT / recipe.output
+    if not target.exists():
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text("\n".join(["* Generated by benches/start_points.py without nodesets; do not edit",
+                                     ".param start_temp=27"] + segments(recipe)) + "\n")
     if folder is None:
         folder = ROOT / "build" / "start_points" / f"signoff-{recipe.bench}-{corner}"
         log(f"running signoff sim {recipe.bench} at {corner} for its header and cells (a few minutes)")
@@ -353,80 +561,209 @@ def solve(name, lines, folder, startup):
     return output
 
 
-def write_start(key, corner, header, startup):
-    recipe = RECIPES[key]
+def entries(lines):
+    """Node and value text of each entry of .nodeset lines."""
+    text = " ".join(re.sub(r"^(\.nodeset|\+)", "", line.strip()) for line in lines)
+    return re.findall(r"v\(([^)\s]+)\)=(\{[^{}]*\}|[^\s{}]+)", text)
+
+
+def evaluate(value, recipe, values):
+    """A nodeset value as the deck computes it for one run's parameters."""
+    names = dict(values)
+    if not recipe.cases:
+        points = recipe.vctl_points
+        for index, (low, high) in enumerate(zip(points, points[1:])):
+            names[f"start_vctl{index + 1}"] = min(max(values[recipe.vctl], low), high) - low
+    text = value[1:-1] if value.startswith("{") else value
+    try:
+        return float(eval(text, {"__builtins__": {"min": min, "max": max}}, names))
+    except Exception as error:
+        raise StartError(f"nodeset value {value} can't be evaluated: {error}") from error
+
+
+def shifted(lines, recipe, values, listing, per_line=5):
+    """Nodeset lines moved node by node to a listing solved at one run of another corner."""
+    moved = []
+    for name, value in entries(lines):
+        if name in listing:
+            offset = listing[name] - evaluate(value, recipe, values)
+            if number(abs(offset)) != "0.0000":
+                inner = value[1:-1] if value.startswith("{") else value
+                value = f"{{{inner}{'+' if offset >= 0 else '-'}{number(abs(offset))}}}"
+        moved.append(f"v({name})={value}")
+    if not moved:
+        raise StartError("the nodesets hold no entry")
+    return [" ".join([".nodeset" if index == 0 else "+"] + moved[index:index + per_line])
+            for index in range(0, len(moved), per_line)]
+
+
+def stepped(output):
+    return [line.strip() for line in output.splitlines() if "stepping" in line]
+
+
+def corner_start(key, recipe, corner, header, startup, start):
+    """Nodeset lines of one corner, from a start of a nearby corner's nodeset lines (or None)."""
     vcc, vdd = supply_levels(header)
     settings = runs(recipe, vcc, vdd)
     body = deck_body(recipe)
     skip = fixed_nodes(body)
-    name = Path(recipe.output).stem
-    folder = ROOT / "build" / "start_points" / name
+    name = f"{Path(recipe.output).stem} {corner.name}"
+    folder = ROOT / "build" / "start_points" / Path(recipe.output).stem / corner.name
 
-    # first pass, from the old nodesets where there are any, else by gmin stepping
-    target = ROOT / recipe.output
-    starts = [[".option noopiter"]]
-    if target.exists():
-        starts.insert(0, target.read_text().splitlines())
-    for start in starts:
-        log(f"{name}: first pass, {len(settings)} operating points{'' if len(start) > 1 else ' by gmin stepping'}")
+    # Another corner's nodesets are moved by the difference between the two corners at one run, which
+    # is solved once here by any means, so that the other runs converge by plain Newton steps.
+    # The holding latches are held there as the other corner has them, because gmin stepping leaves them
+    # balanced.
+    if start and start[0] != corner.name:
+        base = settings[base_run(recipe)]
+        log(f"{name}: one operating point from the {start[0]} nodesets")
         try:
-            solve("first", header + body + start + control(settings, folder), folder, startup)
+            values = dict(entries(start[1]))
+            pairs = [node for pair in recipe.decide for node in pair if node in values]
+            held = [".ic " + " ".join(f"v({node})={number(evaluate(values[node], recipe, base))}" for node in pairs)]
+            solve("base", header + body + include_file(key, recipe, corner.name, start[1]).splitlines()
+                  + (held if pairs else []) + control([base], folder), folder, startup)
+            start = (f"moved {start[0]}", shifted(start[1], recipe, base, read_listing(folder / "op_0.raw")))
+        except StartError as error:
+            log(f"{name}: the {start[0]} nodesets stay as they are: {error}")
+
+    # first pass, from the nearby nodesets where there are any, else by gmin stepping
+    starts = [[".option noopiter"]]
+    if start:
+        starts.insert(0, include_file(key, recipe, corner.name, start[1]).splitlines())
+    first = None
+    while starts:
+        lines = starts.pop(0)
+        origin = f"from the {start[0]} nodesets" if len(lines) > 1 else "by gmin stepping"
+        log(f"{name}: first pass, {len(settings)} operating points {origin}")
+        try:
+            output = solve("first", header + body + lines + control(settings, folder), folder, startup)
         except StartError as error:
             log(f"{name}: first pass failed: {error}")
             continue
-        missing = [index for index in range(len(settings)) if not (folder / f"op_{index}.raw").exists()]
-        if not missing:
-            break
-        log(f"{name}: first pass failed at {len(missing)} operating points")
-    first = [decided(read_listing(folder / f"op_{index}.raw"), recipe.decide) for index in range(len(settings))]
+        found = {index: read_listing(folder / f"op_{index}.raw") for index in range(len(settings))
+                 if (folder / f"op_{index}.raw").exists()}
+        if len(found) < len(settings):
+            log(f"{name}: first pass failed at {len(settings) - len(found)} operating points")
 
-    # second pass, each holding latch held in one state
-    pairs = {node for pair in recipe.decide for node in pair}
-    lines = nodeset_lines(first, recipe, vcc, vdd, skip | pairs)
-    held = nodeset_lines(first, recipe, vcc, vdd, skip, keyword=".ic", only=pairs) if pairs else []
-    log(f"{name}: second pass with {len(recipe.decide)} latches held")
-    start = include_file(key, recipe, corner, lines).splitlines() + held
-    solve("second", header + body + start + control(settings, folder), folder, startup)
-    second = [read_listing(folder / f"op_{index}.raw") for index in range(len(settings))]
+            # Start the runs that failed from the nearest run that converged, once.
+            if found and len(lines) > 1 and not start[0].startswith("filled"):
+                filled = [found.get(index) or found[min(found, key=lambda other: abs(other - index))]
+                          for index in range(len(settings))]
+                start = (f"filled {start[0]}", nodeset_lines(filled, recipe, vcc, vdd, skip))
+                starts.insert(0, include_file(key, recipe, corner.name, start[1]).splitlines())
+            continue
+        first = [found[index] for index in range(len(settings))]
+        break
+    if first is None:
+        raise StartError(f"{name}: no operating point from any start; see {folder}")
+
+    # A start that converges by plain Newton steps with every latch in its state is already this corner's.
+    try:
+        for listing in first:
+            check_decided(listing, recipe.decide)
+        latched = True
+    except StartError as error:
+        log(f"{name}: {error}")
+        latched = False
+    if latched:
+        how = "plain Newton steps" if not stepped(output) else "gmin stepping in some runs"
+        log(f"{name}: {how} converged with every latch in its state")
+        return nodeset_lines(first, recipe, vcc, vdd, skip)
+
+    # second pass, each holding latch held in one state, where the first left one balanced
+    second = first
+    if not latched:
+        first = [decided(listing, recipe.decide) for listing in first]
+        pairs = {node for pair in recipe.decide for node in pair}
+        lines = nodeset_lines(first, recipe, vcc, vdd, skip | pairs)
+        held = nodeset_lines(first, recipe, vcc, vdd, skip, keyword=".ic", only=pairs)
+        log(f"{name}: second pass with {len(recipe.decide)} latches held")
+        lines = include_file(key, recipe, corner.name, lines).splitlines() + held
+        solve("second", header + body + lines + control(settings, folder), folder, startup)
+        second = [read_listing(folder / f"op_{index}.raw") for index in range(len(settings))]
 
     # third pass, plain Newton steps from the second with nothing held
     lines = nodeset_lines(second, recipe, vcc, vdd, skip)
     log(f"{name}: third pass from {sum(line.count('v(') for line in lines)} nodesets by plain Newton steps")
-    start = include_file(key, recipe, corner, lines).splitlines()
-    output = solve("third", header + body + start + control(settings, folder), folder, startup)
-    stepped = [line.strip() for line in output.splitlines() if "stepping" in line]
-    if stepped:
-        raise StartError(f"{name}: plain Newton steps did not converge ({stepped[0]}); see {folder / 'third.log'}")
+    lines = include_file(key, recipe, corner.name, lines).splitlines()
+    output = solve("third", header + body + lines + control(settings, folder), folder, startup)
+    if stepped(output):
+        log(f"{name}: gmin stepping in some runs of the third pass; see {folder / 'third.log'}")
     third = [read_listing(folder / f"op_{index}.raw") for index in range(len(settings))]
     for listing in third:
         check_decided(listing, recipe.decide)
-    lines = nodeset_lines(third, recipe, vcc, vdd, skip)
+    return nodeset_lines(third, recipe, vcc, vdd, skip)
 
-    target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(include_file(key, recipe, corner, lines))
-    log(f"{name}: wrote {recipe.output}")
+
+def write_start(key, corners, template, startup):
+    """Solve every corner in turn, each from the nearest corner solved so far or from the old file, and write the file."""
+    recipe = RECIPES[key]
+    target = ROOT / recipe.output
+    old = read_blocks(target.read_text()) if target.exists() else {}
+    known = {corner.name: corner for corner in recipe_corners(recipe)}
+    blocks, failed, signatures = {}, [], []
+    for corner in corners:
+        header = corner_header(template, corner)
+        signatures.append((corner, signature(header, corner)))
+        if corner.name in old:
+            start = (corner.name, old[corner.name])
+        else:
+            near = nearest(corner, [known[name] for name in list(blocks) + list(old) if name in known])
+            start = (near.name, blocks.get(near.name) or old[near.name]) if near else None
+        try:
+            blocks[corner.name] = corner_start(key, recipe, corner, header, startup, start)
+        except StartError as error:
+            log(f"failed: {error}")
+            failed.append(corner.name)
+
+        # write after each corner, the others keeping their old nodesets, in the configurations' order
+        merged = {**old, **blocks}
+        kept = [corner for corner in known.values() if corner.name in merged]
+        terms = dict((corner.name, terms) for corner, terms in signatures)
+        for other in kept:
+            if other.name not in terms:
+                terms[other.name] = signature(corner_header(template, other), other)
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text(corner_file(key, recipe, [(other, terms[other.name]) for other in kept], merged))
+        log(f"{key}: wrote {recipe.output} for {', '.join(other.name for other in kept)}")
+    if failed:
+        raise StartError(f"{key}: no start at {', '.join(failed)}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=DESCRIPTION, formatter_class=argparse.RawDescriptionHelpFormatter)
     parser.add_argument("benches", nargs="+", choices=sorted(RECIPES), metavar="BENCH",
                         help=f"one of {', '.join(sorted(RECIPES))}")
-    parser.add_argument("--corner", default="tt", help="corner of the operating point (default tt)")
+    parser.add_argument("--corner", action="append",
+                        help="solve only this corner (repeatable, solved in the order given); the others keep their nodesets")
     parser.add_argument("--from", dest="source", type=Path,
-                        help="--out folder of a signoff sim run of the bench at the corner, reused for its header")
+                        help="--out folder of a signoff sim run of the bench at tt, reused for its header")
+    parser.add_argument("-j", "--jobs", type=int, default=1, help="benches solved at once (default 1)")
     arguments = parser.parse_args(argv)
     try:
         # reuse one signoff run for every deck that takes its header from the same bench
-        runs_by_bench = {}
+        runs_by_bench, work = {}, []
         for key in arguments.benches:
-            bench = (RECIPES[key].config, RECIPES[key].bench)
+            recipe = RECIPES[key]
+            corners = recipe_corners(recipe)
+            if arguments.corner:
+                unknown = set(arguments.corner) - {corner.name for corner in corners}
+                if unknown:
+                    raise StartError(f"{key} does not run at {', '.join(sorted(unknown))}")
+                corners = [next(corner for corner in corners if corner.name == name) for name in arguments.corner]
+            bench = (recipe.config, recipe.bench)
             if bench not in runs_by_bench:
-                runs_by_bench[bench] = signoff_run(RECIPES[key], arguments.corner, arguments.source)
-            write_start(key, arguments.corner, *runs_by_bench[bench])
+                runs_by_bench[bench] = signoff_run(recipe, "tt", arguments.source)
+            work.append((key, corners, *runs_by_bench[bench]))
+        with ThreadPoolExecutor(max_workers=max(arguments.jobs, 1)) as pool:
+            results = [pool.submit(write_start, *item) for item in work]
+        errors = [result.exception() for result in results if result.exception()]
     except StartError as error:
+        errors = [error]
+    for error in errors:
         log(f"failed: {error}")
-        return 1
-    return 0
+    return 1 if errors else 0
 
 
 if __name__ == "__main__":

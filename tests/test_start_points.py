@@ -1,5 +1,8 @@
 # Start point generator
 
+import re
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -118,3 +121,193 @@ def test_drawn_cell_gets_nodesets_on_its_named_nets_only():
 def test_schematic_recipe_keeps_inner_nodes():
     recipe = start_points.RECIPES["pdcp"]
     assert not start_points.device_node("xvco.x117.1", recipe)
+
+
+TEMPLATE = [
+    "* run at tt, 1.2 V, 27 C",
+    ".lib {kit}/cornerMOSlv.lib mos_tt",
+    ".lib {kit}/cornerMOShv.lib mos_tt",
+    ".lib {kit}/cornerRES.lib res_typ",
+    ".lib {kit}/cornerCAP.lib cap_typ",
+    ".lib {kit}/cornerHBT.lib hbt_typ",
+    ".lib {kit}/cornerDIO.lib dio_tt",
+    ".option seed=1 rshunt=1e9",
+    ".temp 27",
+    ".param vdd=1.2",
+    ".param vcc=2.5",
+    ".include cells.spice",
+]
+LIBRARIES = {
+    "cornerMOSlv.lib": ("mos", "sg13g2_lv_nmos_ctl", {"tt": 1.208, "ss": 0.4939, "ff": 1.431}),
+    "cornerMOShv.lib": ("mos", "sg13g2_hv_nmos_rsgo", {"tt": 1.0, "ss": 1.0, "ff": 1.0}),
+    "cornerRES.lib": ("res", "rsh_rppd", {"typ": 260.0, "bcs": 234.0, "wcs": 286.0}),
+    "cornerCAP.lib": ("cap", "cap_cpara", {"typ": 1.0, "bcs": 0.9, "wcs": 1.1}),
+    "cornerHBT.lib": ("hbt", "vbic_is", {"typ": 1.0, "bcs": 1.26, "wcs": 0.74}),
+    "cornerDIO.lib": ("dio", "dio_area", {"tt": 1.0, "ss": 1.0, "ff": 1.0}),
+}
+SS_HOT = start_points.Corner(name="ss_hot", process="ss", vdd=1.14, temp=105, res="wcs", cap="wcs", hbt="wcs",
+                             params=(("vcc", 2.375),))
+FF_HOT_LOW = start_points.Corner(name="ff_hot_low", process="ff", vdd=1.14, temp=105, res="bcs", cap="bcs",
+                                 hbt="bcs", params=(("vcc", 2.375),))
+TT = start_points.Corner(name="tt", process="tt", vdd=1.2, temp=27, params=(("vcc", 2.5),))
+
+
+def kit(tmp_path):
+    """Corner libraries with one parameter a section, like the kit's."""
+    for name, (kind, param, values) in LIBRARIES.items():
+        lines = []
+        for section, value in values.items():
+            lines += [f".LIB {kind}_{section}", f"  .param {param} = {value}", ".ENDL"]
+        (tmp_path / name).write_text("\n".join(lines) + "\n")
+    return [line.format(kit=tmp_path) for line in TEMPLATE]
+
+
+def test_corners_come_from_the_configurations_and_the_crossed_file():
+    print("reading the corners of the ring's configurations")
+    names = [corner.name for corner in start_points.recipe_corners(start_points.RECIPES["ring"])]
+    assert names[:4] == ["tt", "ss_hot", "ss_cold", "ff_cold"]
+    assert set(names[4:]) == {"ss_cold_high", "ff_hot_low", "ss_hot_fastrc", "ff_cold_slowrc"}
+    alone = [corner.name for corner in start_points.recipe_corners(start_points.RECIPES["ring_alone"])]
+    assert alone == ["tt", "ss_hot", "ss_cold", "ff_cold"]
+    hot = {corner.name: corner for corner in start_points.recipe_corners(start_points.RECIPES["pdcp"])}["ff_hot_low"]
+    assert (hot.process, hot.vdd, hot.vcc, hot.temp, hot.hbt) == ("ff", 1.14, 2.375, 105, "bcs")
+
+
+def test_incomplete_corner_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(start_points, "ROOT", tmp_path)
+    (tmp_path / "a.toml").write_text('[[corner]]\nname = "x"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\n')
+    with pytest.raises(start_points.StartError):
+        start_points.config_corners("a.toml")
+    (tmp_path / "b.toml").write_text('[[corner]]\nname = "x"\nprocess = "tt"\ntemp = 27\nparams = {vcc = 2.5}\n')
+    with pytest.raises(start_points.StartError):
+        start_points.config_corners("b.toml")
+    with pytest.raises(start_points.StartError):
+        start_points.config_corners("absent.toml")
+
+
+def test_header_turns_to_the_corner(tmp_path):
+    print("turning the tt header to ss_hot")
+    header = start_points.corner_header(kit(tmp_path), SS_HOT)
+    assert f".lib {tmp_path}/cornerMOSlv.lib mos_ss" in header
+    assert f".lib {tmp_path}/cornerMOShv.lib mos_ss" in header
+    assert f".lib {tmp_path}/cornerRES.lib res_wcs" in header
+    assert f".lib {tmp_path}/cornerCAP.lib cap_wcs" in header
+    assert f".lib {tmp_path}/cornerHBT.lib hbt_wcs" in header
+    assert f".lib {tmp_path}/cornerDIO.lib dio_ss" in header
+    assert ".temp 105" in header and ".param vdd=1.14" in header and ".param vcc=2.375" in header
+    assert header[-1] == ".include cells.spice" and ".option seed=1 rshunt=1e9" in header
+    assert start_points.corner_header(kit(tmp_path), TT) == kit(tmp_path)
+
+
+def test_header_without_a_corner_line_fails(tmp_path):
+    template = [line for line in kit(tmp_path) if not line.startswith(".temp")]
+    with pytest.raises(start_points.StartError):
+        start_points.corner_header(template, SS_HOT)
+    template = [line for line in kit(tmp_path) if "cornerHBT" not in line]
+    with pytest.raises(start_points.StartError):
+        start_points.corner_header(template, SS_HOT)
+
+
+def test_signature_reads_the_kit_sections(tmp_path):
+    header = start_points.corner_header(kit(tmp_path), FF_HOT_LOW)
+    terms = {name: value for name, value, _ in start_points.signature(header, FF_HOT_LOW)}
+    assert terms == {"start_temp": 105, "vdd": 1.14, "vcc": 2.375, "sg13g2_lv_nmos_ctl": 1.431,
+                     "rsh_rppd": 234.0, "cap_cpara": 0.9, "vbic_is": 1.26}
+    with pytest.raises(start_points.StartError):
+        start_points.kit_value(header, "cornerRES.lib", "res_none", "rsh_rppd")
+    with pytest.raises(start_points.StartError):
+        start_points.kit_value(header, "cornerXYZ.lib", "res_bcs", "rsh_rppd")
+
+
+def test_condition_takes_either_supply_level():
+    text = start_points.condition([("start_temp", 105, 0.5), ("vdd", 1.14, 1e-4), ("rsh_rppd", 234.0, 1e-6)])
+    assert text == ("(abs(start_temp-(105))<0.5) && ((abs(vdd-(1.14))<0.0001 || abs(vdd-(1.197))<0.0001))"
+                    " && (abs(rsh_rppd-(234))<1e-06)")
+
+
+def test_nearest_corner_prefers_the_same_temperature():
+    assert start_points.nearest(FF_HOT_LOW, [TT, SS_HOT]) == SS_HOT
+    assert start_points.nearest(FF_HOT_LOW, [SS_HOT, TT]) == SS_HOT
+    assert start_points.nearest(SS_HOT, [FF_HOT_LOW, TT]) == FF_HOT_LOW
+    assert start_points.nearest(TT, [SS_HOT, FF_HOT_LOW, TT]) == TT
+    assert start_points.nearest(TT, []) is None
+
+
+def test_file_keeps_each_corners_block():
+    recipe = start_points.RECIPES["ring_alone"]
+    blocks = {"tt": [".nodeset v(a)=1.0000", "+ v(b)=2.0000"], "ss_hot": [".nodeset v(a)=1.1000"]}
+    corners = [(TT, [("start_temp", 27, 0.5)]), (SS_HOT, [("start_temp", 105, 0.5)])]
+    text = start_points.corner_file("ring_alone", recipe, corners, blocks)
+    assert text.startswith("* Generated by benches/start_points.py ring_alone")
+    assert ".param start_temp=27" in text and text.rstrip().endswith(".endif")
+    assert start_points.read_blocks(text) == blocks
+
+    old = start_points.include_file("ring_alone", recipe, "tt", [".nodeset v(a)=1.0000", "+ v(b)=2.0000"])
+    assert start_points.read_blocks(old) == {"tt": blocks["tt"]}
+
+
+def test_deck_picks_its_corners_block(tmp_path):
+    print("running ngspice on a deck with a block for tt and one for ss_hot")
+    executable = shutil.which("ngspice")
+    if executable is None:
+        pytest.fail("ngspice is not on PATH")
+    recipe = start_points.Recipe(deck="", bench="", output="", vctl="vctl", bands=(), decide=())
+    signature = {"sg13g2_lv_nmos_ctl": (1.208, 0.4939), "rsh_rppd": (260.0, 286.0), "cap_cpara": (1.0, 1.1),
+                 "vbic_is": (1.0, 0.74)}
+    corners = []
+    for index, corner in enumerate((TT, SS_HOT)):
+        terms = [("start_temp", corner.temp, 0.5), ("vdd", corner.vdd, 1e-4), ("vcc", corner.vcc, 1e-4)]
+        corners.append((corner, terms + [(name, values[index], 1e-6) for name, values in signature.items()]))
+    blocks = {"tt": ["R2 b 0 1k"], "ss_hot": ["R2 b 0 3k"]}
+    include = tmp_path / "start.sp"
+    include.write_text(start_points.corner_file("test", recipe, corners, blocks))
+    results = {}
+    for corner, index, vdd in (("tt", 0, 1.2), ("ss_hot", 1, 1.14), ("ss_hot", 1, 1.197), ("other", 1, 1.3)):
+        temp, vcc = {"tt": (27, 2.5), "ss_hot": (105, 2.375), "other": (105, 2.375)}[corner]
+        params = " ".join(f"{name}={values[index]}" for name, values in signature.items())
+        deck = tmp_path / f"{corner}_{vdd}.sp"
+        deck.write_text("\n".join([
+            "* corner pick", f".temp {temp}", f".param vdd={vdd} vcc={vcc} {params} vctl=0.6",
+            "V1 a 0 1", "R1 a b 1k", f".include {include}", ".control", "alterparam start_temp = $temp", "reset",
+            "op", "print v(b)", ".endc", ".end"]) + "\n")
+        done = subprocess.run([executable, "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+        match = re.search(r"^v\(b\) = (\S+)", done.stdout, flags=re.MULTILINE)
+        assert match, done.stdout + done.stderr
+        results[(corner, vdd)] = float(match.group(1))
+    assert results[("tt", 1.2)] == pytest.approx(0.5)
+    assert results[("ss_hot", 1.14)] == pytest.approx(0.75)
+    assert results[("ss_hot", 1.197)] == pytest.approx(0.75)
+    assert results[("other", 1.3)] == pytest.approx(0.5)
+
+
+def test_cases_get_a_value_each():
+    print("a node that moves with the rate bits")
+    recipe = start_points.RECIPES["divpfd"]
+    settings = start_points.runs(recipe, VCC, VDD)
+    assert [(values["rate1"], values["rate0"]) for values in settings[:3]] == [(0, 0), (0, 1), (1, 0)]
+    assert settings[3]["vcc"] == pytest.approx(VCC * 1.05) and settings[3]["rring"] == 610
+    assert settings[4]["vdd"] == pytest.approx(VDD * 1.05)
+    levels = {(0, 0): 0.2, (0, 1): 0.4, (1, 0): 0.9}
+    listings = [{"div": levels[(values["rate1"], values["rate0"])], "bias": 0.7, "load": values["vcc"] - 0.3}
+                for values in settings]
+    lines = start_points.nodeset_lines(listings, recipe, VCC, VDD, skip=set())
+    assert lines == [".nodeset v(bias)=0.7000 v(div)={(1-rate1-rate0)*(0.2000)+rate0*(0.4000)+rate1*(0.9000)}"
+                     " v(load)={vcc-0.3000}"]
+    assert start_points.segments(recipe) == []
+
+
+def test_nodesets_move_to_a_listing():
+    print("moving nodesets of another corner to one solved run")
+    recipe = start_points.Recipe(deck="", bench="", output="", vctl="vctl_set", bands=("band0", "band1"), decide=(),
+                                 vctl_points=(0, 0.35, 0.85))
+    lines = [".nodeset v(a)=0.5000 v(b)={vcc-0.2500}", "+ v(c)={band0*(0.3000)+band1*(0.4000+0.2000*start_vctl1)}"]
+    values = {"band0": 0.0, "band1": 1.0, "vctl_set": 0.6, "vcc": 2.375, "vdd": 1.14}
+    assert start_points.evaluate("{band0*(0.3000)+band1*(0.4000+0.2000*start_vctl1)}", recipe, values) \
+        == pytest.approx(0.47)
+    moved = start_points.shifted(lines, recipe, values, {"a": 0.6, "b": 2.125, "c": 0.37})
+    assert moved == [".nodeset v(a)={0.5000+0.1000} v(b)={vcc-0.2500} v(c)={band0*(0.3000)+band1*(0.4000+0.2000*start_vctl1)-0.1000}"]
+    assert start_points.evaluate("{0.5000+0.1000}", recipe, values) == pytest.approx(0.6)
+    with pytest.raises(start_points.StartError):
+        start_points.evaluate("{vcc-(unknown)}", recipe, values)
+    with pytest.raises(start_points.StartError):
+        start_points.shifted(["* nothing"], recipe, values, {})
