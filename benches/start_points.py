@@ -646,6 +646,14 @@ def corner_start(key, recipe, corner, header, startup, start):
         if len(found) < len(settings):
             log(f"{name}: first pass failed at {len(settings) - len(found)} operating points")
 
+            # Without the supply runs the nodes are written as fixed levels, which still start the others.
+            supply_runs = {len(settings) - 2, len(settings) - 1}
+            base = base_run(recipe)
+            if base in found and set(range(len(settings))) - set(found) <= supply_runs:
+                log(f"{name}: the supply runs failed, so no node follows a supply")
+                first = [found.get(index, found[base]) for index in range(len(settings))]
+                break
+
             # Start the runs that failed from the nearest run that converged, once.
             if found and len(lines) > 1 and not start[0].startswith("filled"):
                 filled = [found.get(index) or found[min(found, key=lambda other: abs(other - index))]

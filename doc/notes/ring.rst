@@ -202,27 +202,81 @@ The other latches track one of these, and ``cml2cmos`` follows CK2Q (CK2 low). `
 holds a nodeset on every node, and the operating point converges from it by plain Newton steps in about 1 s,
 against about 5 s by gmin stepping. Nodes that follow VCC or VDD are written relative to the supply, and
 nodes that move with the band or VCTL are expressions of ``band0`` to ``band2`` and ``vctl_set``, piecewise
-linear between VCTL 0, 0.35, 0.5, 0.6, 0.7, 0.85 and 1.2 V. The same nodesets start every corner and every
-mismatch sample. They are a tt solution, so at the other corners plain Newton steps fail in some runs and
-the operating point falls back to gmin stepping, as the old start did. In 13 runs without mismatch this
-happened in 3 at ff_cold, 6 at ss_cold and every run at ss_hot (some through source stepping), and every
-run converged. Points at 0.8, 0.9 and 1.0 V did not change that at ff_cold. The failed Newton attempts
-and the stepping after them are costly at ss_hot, where a whole run took 629 s of CPU against 233 s with
-the old start (same margins, duty 0.03 point apart). Nodesets for the hot corner would remove that cost.
+linear between VCTL 0, 0.35, 0.5, 0.6, 0.7, 0.85 and 1.2 V.
 
-The file is generated, and so are ``benches/start/ring_curve_nodesets.sp`` for ``benches/ring_curve.sp``
-and ``benches/start/pdcp_nodesets.sp`` for the pump bench. After any change to a circuit of these benches
-(``vco_bias``, ``vco_ring``, ``cp_hogge``, the clock path or ``bias_gen``), regenerate them with::
+The file holds one set of nodesets for each corner that the bench runs at, each taken from that corner's
+own operating points. The deck picks its corner's set with ``.if`` conditions on the temperature, both
+supplies and one kit parameter from each corner library (``sg13g2_lv_nmos_ctl``, ``rsh_rppd``,
+``cap_cpara`` and ``vbic_is``). The temperature is not a parameter in ngspice, so the first line of the
+deck's ``.control`` block copies it into one (``alterparam start_temp = $temp``), which takes effect at the
+next ``reset``. A supply condition also accepts the level 5% up, which the supply pushing runs use. A corner
+that matches none of the conditions, such as a run with ``--at``, gets the tt set.
+
+============================ ============================================= =====================================
+File                         Deck                                          Corners with their own set
+============================ ============================================= =====================================
+``ring_nodesets.sp``         ``benches/ring.sp``                           tt and the cold corners
+``ring_curve_nodesets.sp``   ``benches/ring_curve.sp`` (blocks and lane)   tt and the cold corners
+``pdcp_nodesets.sp``         ``benches/pdcp.sp`` (blocks and lane)         every corner
+``divpfd_nodesets.sp``       ``benches/divpfd.sp``                         every corner except ff_hot_low
+``ring_alone_nodesets.sp``   ``benches/ring_alone.sp``                     tt, ss_hot, ss_cold and ff_cold
+============================ ============================================= =====================================
+
+The cold corners are ss_cold, ff_cold, ss_cold_high and ff_cold_slowrc. Every deck but ``ring_alone`` also
+runs at the crossed corners, the ring and divider benches in ``make crossed`` and the other two through the
+lane there.
+
+At the cold corners and at tt plain Newton steps converge from the corner's own set. At the hot corners
+ngspice falls back to dynamic gmin stepping in every run, even from a set that holds the run's own
+solution on every node, device inner nodes included, so the hot corners' sets only shorten the stepping.
+At ss_hot, ``ring_alone`` took 9.3 s of CPU for one operating point from its own solution and 8.9 s from
+the tt set. For the ring bench, with the clock path's latches, the difference is larger (see below).
+
+After any change to a circuit of these benches (``vco_bias``, ``vco_ring``, ``cp_hogge``, ``dcc``, the
+clock path or ``bias_gen``), regenerate the files with::
 
     make start-points
 
-which runs ``python3 benches/start_points.py pdcp ring ring_curve`` (see its ``--help``). The script takes
-the corner's header and cells from a ``signoff sim`` run of the bench at tt and solves three passes: gmin
-stepping, which leaves the latches balanced, then the same runs with each holding latch held in the state
-above by ``.ic``, then plain Newton steps from nodesets on every node with nothing held. It fails unless
-the last pass converges without gmin stepping and every latch keeps its state. It takes two to ten minutes
-a deck after the ``signoff sim`` run. Nodesets left over from an older circuit still start most runs, but
-a mismatch sample can then fall back to gmin stepping, where it may fail as before.
+which runs ``python3 benches/start_points.py pdcp ring ring_curve ring_alone divpfd -j 2`` (see its
+``--help``). The script takes the tt header and cells from a ``signoff sim`` run of each bench at tt and
+turns the header to each other corner's kit sections, temperature and supplies. At each corner it solves
+the deck's operating points from that corner's old set. A corner without a set starts from the nearest
+corner's, first moved node by node to one operating point solved at the new corner with the holding
+latches held, because gmin stepping alone leaves them balanced. Where a latch still comes out balanced,
+a second pass holds it by ``.ic`` and a third solves with nothing held, and the script fails unless every
+latch keeps its state. The file is written again after each corner, and ``--corner`` limits a run to
+some corners in the order given. With ``-j 2`` two decks are solved at once.
+
+Starts at the crossed corners and their cost
+--------------------------------------------
+
+``make crossed`` runs the ring bench, the divider bench and the lane at the crossed corners. The figures
+below come from ``signoff sim corners/crossed.toml ring --corner ss_cold_high`` on commit 58ee31d with
+the ring's own ss_cold_high set (extracted ring, other blocks schematic). The bench now runs whole, with
+no gmin stepping in any of its operating points, where the tt set left a near-preset run of BAND1 and the
+VCTL = VDD run stopped with a time step too small at ``bias_gen``'s Q1.
+
+============== ======================== ========= ============ ============
+Corner         Margins r162/r270/r540   Duty      Amplitude    CPU
+============== ======================== ========= ============ ============
+ss_cold_high   40.4 / 39.7 / 36.2 %     50.08 %   234 mV       238 s
+============== ======================== ========= ============ ============
+
+At the hot corners every operating point of the ring bench needs gmin stepping from any start, and with
+the clock path's latches dynamic gmin stepping fails and true gmin stepping follows, about 55 s of CPU an
+operating point. It then leaves the divider's holding latch balanced whatever the nodesets say, so the
+script needs a second pass with the latches held and a third to check them, 69 operating points, about an
+hour of CPU for each hot corner of ``ring`` and of ``ring_curve``. Those sets (ss_hot, ff_hot_low and
+ss_hot_fastrc) are not generated yet, so these decks still start the hot corners from the tt set. On
+commit 93f4af1, ``signoff sim signoff/bierate.toml ring --corner ss_hot`` took 1085 s of CPU and stopped
+at its 20 minute limit on the shared machine, with 15 gmin stepping runs in its log. The same run with an
+ss_hot set has not been made.
+
+At ff_hot_low the script solves the divider deck's 5.4 Gb/s operating point from the ss_hot set moved to
+that corner, but the 1.62 and 2.7 Gb/s points and the supply points fail from that start, from the
+5.4 Gb/s solution and by gmin stepping alone (see also ``doc/notes/lane_runtime.rst``). Its ff_hot_low set
+is therefore not written, and the divider bench still starts there from the tt set, with which it failed
+in the 2.7 and 5.4 Gb/s runs on commit dc6b694.
 
 Accuracy and cost
 -----------------
