@@ -176,11 +176,12 @@ floorplan, checks and design failures are described in ``doc/notes/layout.rst``.
 .. image:: vco_ring_layout.png
    :alt: Layout of vco_ring, the four delay cells in a row above the bias and replica section
 
-``signoff/ring.toml`` checks the block. In the CI run on commit dc6b694 the kit's DRC deck found no
-violation, LVS matched 111 devices and 12 ports against the schematic, and the extraction, which is
-capacitance only, gave 677.7 fF of wiring. Each stage node carries 19 to 23 fF of it, CKP and CKN about
-35 fF each and the tail gate rails 61 to 69 fF. The planted fault (one band switch's drain left off its
-output) was caught by LVS, and the configuration ended with ``SIGNOFF PASS``.
+``signoff/ring.toml`` checks the block. In its run on commit 6fc69fb the kit's DRC deck found no
+violation, LVS matched the schematic uniquely, and the extraction, which is capacitance only, gave
+687.2 fF of wiring. Each stage node carries 21.9 to 22.9 fF of it, CKP and CKN 33.6 and 34.3 fF and the
+tail gate rails 61 to 69 fF. The P and N node of every stage pair differ by 2.7% at most
+(``ring_pn_balance``, at most 5%). The planted fault (one band switch's drain left off its output) was
+caught by LVS, and the configuration ended with ``SIGNOFF PASS``.
 
 The extraction slowed the bands by 14 to 31% at tt, so the band loads and the replica loads were
 shortened (rppd length BAND2 / BAND1 / BAND0 from 3.7 / 5.35 / 10.3 um to 3.15 / 3.8 / 6.7 um), which
@@ -245,14 +246,16 @@ transistors cold at the high supplies (ss_cold_high), fast transistors hot at th
 (ff_hot_low), slow transistors with fast passives (ss_hot_fastrc) and fast transistors with slow passives
 (ff_cold_slowrc). These runs are not part of CI. The ring, pump and divider rows below come from one run
 of those three benches on the drawn ring on commit dc6b694 (``signoff sim corners/crossed.toml ring divpfd
-pump``, extracted ring, other blocks schematic), and the other rows from the ``make crossed`` run on commit
-9a8016c, on schematics before the ring's steering and the pump's reference were changed.
+pump``, extracted ring, other blocks schematic), except the ring's ss_cold_high figures, which come from
+``signoff sim corners/crossed.toml ring --corner ss_cold_high`` on commit b28e839, with the balanced layout
+and that corner's own start. The other rows come from the ``make crossed`` run on commit 9a8016c, on
+schematics before the ring's steering and the pump's reference were changed.
 
 ============================================= ================ ================ ================ ================
 Block figure                                  ss_cold_high     ff_hot_low       ss_hot_fastrc    ff_cold_slowrc
 ============================================= ================ ================ ================ ================
-Ring margin at 0.81 / 1.35 / 2.7 GHz (%)      ..               25.4/../..       36.4/35.5/30.9   34.5/34.8/31.5
-Ring duty at the detector clock (%)           ..               ..               49.79            49.60
+Ring margin at 0.81 / 1.35 / 2.7 GHz (%)      40.4/39.7/36.2   25.4/../..       36.4/35.5/30.9   34.5/34.8/31.5
+Ring duty at the detector clock (%)           50.08            ..               49.79            49.60
 VCTL step at pump enable (mV)                 0.018            0.063            0.032            0.004
 Demultiplexer setup / hold, worst (ps)        191.2 / 178.7    191.3 / 178.6    192.5 / 177.1    190.5 / 179.5
 Shift setup / hold (ps)                       261 / 271        223 / 297        258 / 270        223 / 312
@@ -267,10 +270,9 @@ Crossing errors after 31 equal bits           0                0                
 
 Every block works at the crossed corners except where an operating point fails (transient operating
 point, time step too small at ``bias_gen``'s Q1) and the figure is not counted (".."). The divider bench
-fails at ff_hot_low in its 2.7 and 5.4 Gb/s runs. The ring bench at ss_cold_high stops in one
-near-preset run of BAND1 and in the VCTL = VDD run, after printing margins of 37.0, 36.2 and 37.3%, which
-signoff does not count. At ff_hot_low BAND1 and BAND2 give no oscillation from the same start, and the
-run times out. Its BAND0 margin, 25.4%, is worked out from the band edges that the deck printed (0.604
+fails at ff_hot_low in its 2.7 and 5.4 Gb/s runs. The ring bench at ss_cold_high runs whole from its
+own start. At ff_hot_low, which still starts from the tt set, BAND1 and BAND2 gave no oscillation, and
+the run timed out. Its BAND0 margin, 25.4%, is worked out from the band edges that the deck printed (0.604
 and 1.339 GHz), as signoff gives the run no figure. These are listed in ``signoff/pending`` and not
 mended yet. The pad capacitance falls below 200 fF wherever the capacitors are at their best case, as it does at ff_cold.
 The specification holds it at tt only.
@@ -290,7 +292,7 @@ Limitations of this revision
 - Only the ring is drawn and extracted. The other blocks are schematics with estimated wire loads.
 - The clock duty with mismatch misses its lower limit in one of its ten samples (46.19% in sample 6).
 - The stretch tolerance of 0.3 UIpp at 100 MHz and 5.4 Gb/s is missed at ss_hot and ss_cold.
-- At two crossed corners (ss_cold_high and ff_hot_low) the ring bench's operating point fails in some
-  runs on the drawn ring, and the crossed rows other than ring, pump and divider predate the change of
+- At the crossed corner ff_hot_low the ring bench's operating point fails in some runs on the drawn
+  ring, and the crossed rows other than ring, pump and divider predate the change of
   the ring's steering and the pump's reference.
 - ``signoff/pending`` lists every open row with its reason.

@@ -42,8 +42,8 @@ Ron / load and the tail per cell were not measured in this revision. With the ol
 Ron was 15 to 22 % of the load and the tail per cell at tt was 0.48, 0.18 and 0.10 mA in BAND2, BAND1 and
 BAND0.
 
-The wiring of the ring comes from the extraction of its layout, which every bench simulates. It adds 19
-to 23 fF to each stage node and about 35 fF to each of CKP and CKN. The schematic's estimated wire loads
+The wiring of the ring comes from the extraction of its layout, which every bench simulates. It adds 21.9
+to 22.9 fF to each stage node and 33.6 and 34.3 fF to CKP and CKN. The schematic's estimated wire loads
 of 15 fF on CKP and CKN were taken out when the extraction replaced them, so a simulation of the bare
 schematic (``circuits/vco_ring.sp`` without the layout) has no wiring on the ring and runs fast.
 
@@ -209,15 +209,16 @@ own operating points. The deck picks its corner's set with ``.if`` conditions on
 supplies and one kit parameter from each corner library (``sg13g2_lv_nmos_ctl``, ``rsh_rppd``,
 ``cap_cpara`` and ``vbic_is``). The temperature is not a parameter in ngspice, so the first line of the
 deck's ``.control`` block copies it into one (``alterparam start_temp = $temp``), which takes effect at the
-next ``reset``. A supply condition also accepts the level 5% up, which the supply pushing runs use. A corner
-that matches none of the conditions, such as a run with ``--at``, gets the tt set.
+next ``reset``. A supply condition also accepts the level 5% up, which the supply pushing runs use. The
+kit's mismatch sections carry the same corner parameters, so a mismatch sample gets its corner's set. A
+corner that matches none of the conditions, such as a run with ``--at``, gets the tt set.
 
 ============================ ============================================= =====================================
 File                         Deck                                          Corners with their own set
 ============================ ============================================= =====================================
 ``ring_nodesets.sp``         ``benches/ring.sp``                           tt and the cold corners
 ``ring_curve_nodesets.sp``   ``benches/ring_curve.sp`` (blocks and lane)   tt and the cold corners
-``pdcp_nodesets.sp``         ``benches/pdcp.sp`` (blocks and lane)         every corner
+``pdcp_nodesets.sp``         ``benches/pdcp.sp`` (blocks and lane)         tt and the cold corners
 ``divpfd_nodesets.sp``       ``benches/divpfd.sp``                         every corner except ff_hot_low
 ``ring_alone_nodesets.sp``   ``benches/ring_alone.sp``                     tt, ss_hot, ss_cold and ff_cold
 ============================ ============================================= =====================================
@@ -228,9 +229,9 @@ lane there.
 
 At the cold corners and at tt plain Newton steps converge from the corner's own set. At the hot corners
 ngspice falls back to dynamic gmin stepping in every run, even from a set that holds the run's own
-solution on every node, device inner nodes included, so the hot corners' sets only shorten the stepping.
-At ss_hot, ``ring_alone`` took 9.3 s of CPU for one operating point from its own solution and 8.9 s from
-the tt set. For the ring bench, with the clock path's latches, the difference is larger (see below).
+solution on every node, device inner nodes included. At ss_hot, ``ring_alone`` took 9.3 s of CPU for one
+operating point from its own solution and 8.9 s from the tt set, so a hot corner's set saves nothing in a
+deck without latches. With the clock path's latches it matters more (see below).
 
 After any change to a circuit of these benches (``vco_bias``, ``vco_ring``, ``cp_hogge``, ``dcc``, the
 clock path or ``bias_gen``), regenerate the files with::
@@ -251,7 +252,7 @@ Starts at the crossed corners and their cost
 --------------------------------------------
 
 ``make crossed`` runs the ring bench, the divider bench and the lane at the crossed corners. The figures
-below come from ``signoff sim corners/crossed.toml ring --corner ss_cold_high`` on commit 58ee31d with
+below come from ``signoff sim corners/crossed.toml ring --corner ss_cold_high`` on commit b28e839 with
 the ring's own ss_cold_high set (extracted ring, other blocks schematic). The bench now runs whole, with
 no gmin stepping in any of its operating points, where the tt set left a near-preset run of BAND1 and the
 VCTL = VDD run stopped with a time step too small at ``bias_gen``'s Q1.
@@ -264,13 +265,30 @@ ss_cold_high   40.4 / 39.7 / 36.2 %     50.08 %   234 mV       238 s
 
 At the hot corners every operating point of the ring bench needs gmin stepping from any start, and with
 the clock path's latches dynamic gmin stepping fails and true gmin stepping follows, about 55 s of CPU an
-operating point. It then leaves the divider's holding latch balanced whatever the nodesets say, so the
-script needs a second pass with the latches held and a third to check them, 69 operating points, about an
-hour of CPU for each hot corner of ``ring`` and of ``ring_curve``. Those sets (ss_hot, ff_hot_low and
-ss_hot_fastrc) are not generated yet, so these decks still start the hot corners from the tt set. On
-commit 93f4af1, ``signoff sim signoff/bierate.toml ring --corner ss_hot`` took 1085 s of CPU and stopped
-at its 20 minute limit on the shared machine, with 15 gmin stepping runs in its log. The same run with an
-ss_hot set has not been made.
+operating point. The stepping leaves the divider's holding latch balanced whatever the nodesets say. For
+the pump deck at ss_hot the script's second pass, with the latches held by ``.ic``, gave decided latches,
+and its third pass, from those solutions with nothing held, fell back to gmin stepping and balanced the
+divider's latch again, so no set was written. The ring, ring curve and pump decks therefore have no set
+for ss_hot, ff_hot_low and ss_hot_fastrc and still start those corners from the tt set. A set that works
+there needs the decks to hold their latches by ``.ic`` through the operating point, as the script's second
+pass does, which has not been tried in the benches. Each such corner costs the script about an hour of
+CPU for the ring deck.
+
+The ring bench's cost, from ``/usr/bin/time -v signoff sim signoff/bierate.toml ring --corner X --samples 0
+-j 1`` on the shared machine, before (commit 93f4af1, old layout, tt set) and after (commit b28e839,
+balanced layout, the corner's own set where there is one):
+
+========= ================================================ ================================================
+Corner    Before                                           After
+========= ================================================ ================================================
+ss_hot    1085 s, stopped at the 20 minute limit, 15 runs  not run: the ss_hot set is not written, so the
+          with gmin stepping (2 of them true gmin)         deck starts from the tt set as before
+ss_cold   295 s, 6 runs with dynamic gmin stepping,        288 s, no gmin stepping, margins 38.6 / 37.5 /
+          margins 34.3 / 33.5 / 34.7 %, duty 49.69 %       36.1 %, duty 50.06 %
+========= ================================================ ================================================
+
+At ss_cold most of the cost is the transient, so the start saves little CPU there. The margins and duty
+moved with the layout, not with the start.
 
 At ff_hot_low the script solves the divider deck's 5.4 Gb/s operating point from the ss_hot set moved to
 that corner, but the 1.62 and 2.7 Gb/s points and the supply points fail from that start, from the
