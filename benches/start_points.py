@@ -725,6 +725,10 @@ def write_start(key, corners, template, startup):
             log(f"failed: {error}")
             failed.append(corner.name)
 
+            # A corner with no start of its own gets none rather than another corner's.
+            if corner.name not in old:
+                blocks[corner.name] = []
+
         # write after each corner, the others keeping their old nodesets, in the configurations' order
         merged = {**old, **blocks}
         kept = [corner for corner in known.values() if corner.name in merged]

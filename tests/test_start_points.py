@@ -311,3 +311,14 @@ def test_nodesets_move_to_a_listing():
         start_points.evaluate("{vcc-(unknown)}", recipe, values)
     with pytest.raises(start_points.StartError):
         start_points.shifted(["* nothing"], recipe, values, {})
+
+
+def test_corner_without_a_start_gets_none():
+    recipe = start_points.RECIPES["divpfd"]
+    blocks = {"tt": [".nodeset v(a)=1.0000"], "ff_hot_low": []}
+    corners = [(TT, [("start_temp", 27, 0.5)]), (FF_HOT_LOW, [("start_temp", 105, 0.5)])]
+    text = start_points.corner_file("divpfd", recipe, corners, blocks)
+    lines = text.splitlines()
+    at = lines.index("* start ff_hot_low")
+    assert lines[at + 1].startswith(".elseif") and lines[at + 2] == "* start tt for any other corner"
+    assert start_points.read_blocks(text) == {"tt": blocks["tt"]}

@@ -114,7 +114,8 @@ ss_cold   39.5 / 38.7       39.1 / 37.5       36.1 / 38.1       36.1 (33.5)
 ff_cold   18.3 / 97.0       18.9 / 92.1       15.1 / 90.0       15.1 (18.8)
 ========= ================= ================= ================= ===============
 
-The ring is 3 to 5% faster than before at every corner, so the smallest margin moved from the top of
+The run on commit 21fb16d, with ``ring_alone`` started from each corner's own operating point, passed again
+with the same margins. The ring is 3 to 5% faster than before at every corner, so the smallest margin moved from the top of
 BAND1 at ss_hot to the bottom of BAND2 at ff_cold. The lane's presets (``START`` in ``benches/lane.py``)
 were found on the older layout and sit a little above the new rest points.
 
