@@ -292,9 +292,11 @@ moved with the layout, not with the start.
 
 At ff_hot_low the script solves the divider deck's 5.4 Gb/s operating point from the ss_hot set moved to
 that corner, but the 1.62 and 2.7 Gb/s points and the supply points fail from that start, from the
-5.4 Gb/s solution and by gmin stepping alone (see also ``doc/notes/lane_runtime.rst``). Its ff_hot_low set
-is therefore not written, and the divider bench still starts there from the tt set, with which it failed
-in the 2.7 and 5.4 Gb/s runs on commit dc6b694.
+5.4 Gb/s solution and by gmin stepping alone (see also ``doc/notes/lane_runtime.rst``). Started from the
+tt set, the divider bench failed in all three runs there (commit 21fb16d), so the file gives ff_hot_low no
+nodesets, as the deck had none before. ``signoff sim corners/crossed.toml divpfd --corner ff_hot_low`` on
+commit 8d559b9 then counted the 1.62 Gb/s ratio and failed in the 2.7 and 5.4 Gb/s runs, as on commit
+dc6b694.
 
 Accuracy and cost
 -----------------
