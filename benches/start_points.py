@@ -65,6 +65,10 @@ class StartError(RuntimeError):
     """An operating point or listing that can't give a start."""
 
 
+class NoSolution(StartError):
+    """A corner where no start gives every operating point."""
+
+
 @dataclass(frozen=True)
 class Recipe:
     deck: str
@@ -664,7 +668,7 @@ def corner_start(key, recipe, corner, header, startup, start):
         first = [found[index] for index in range(len(settings))]
         break
     if first is None:
-        raise StartError(f"{name}: no operating point from any start; see {folder}")
+        raise NoSolution(f"{name}: no operating point from any start; see {folder}")
 
     # A start that converges by plain Newton steps with every latch in its state is already this corner's.
     try:
@@ -725,8 +729,9 @@ def write_start(key, corners, template, startup):
             log(f"failed: {error}")
             failed.append(corner.name)
 
-            # A corner with no start of its own gets none rather than another corner's.
-            if corner.name not in old:
+            # A corner where some operating point fails from every start gets no nodesets rather than
+            # another corner's. One whose latches come out balanced keeps the tt set under .else.
+            if isinstance(error, NoSolution) and corner.name not in old:
                 blocks[corner.name] = []
 
         # write after each corner, the others keeping their old nodesets, in the configurations' order
