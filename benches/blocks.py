@@ -114,7 +114,18 @@ def bench_deck(env, path, params=None):
     lines = source.read_text().splitlines()
     netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
     cells = set(re.findall(r"^\.subckt\s+(\S+)", netlist, flags=re.MULTILINE | re.IGNORECASE))
-    body = [f".param {name}={value}" for name, value in (params or {}).items()]
+    params = dict(params or {})
+
+    # Set a parameter that the deck defines on its own .param line, and add the others in front
+    owned = set()
+    for index, line in enumerate(lines):
+        if re.match(r"^\s*\.param\s", line, flags=re.IGNORECASE):
+            for name, value in params.items():
+                line, count = re.subn(rf"(?<![\w.]){re.escape(name)}\s*=\s*[^\s]+", f"{name}={value}", line)
+                if count:
+                    owned.add(name)
+            lines[index] = line
+    body = [f".param {name}={value}" for name, value in params.items() if name not in owned]
     for line in lines[1:]:
         include = re.match(r"^\s*\.include\s+(\S+)", line, flags=re.IGNORECASE)
         if include:
@@ -470,33 +481,66 @@ def ring(env, folder):
 
 
 def pdcp_conditions(path):
-    """Pump code and transitions per bit with which the detector bench runs."""
+    """Transitions per bit of the detector bench's pattern; the deck must set its pump code on a .param line."""
     text = (ROOT / path).read_text()
     code = re.search(r"^\.param\s+icp2=([01])\s+icp1=([01])\s+icp0=([01])\s*$", text, flags=re.MULTILINE)
     pattern = re.search(r"pattern is PRBS\d+ \(([01]+)\)", text)
     if not code or not pattern:
         raise BlocksError(f"{path}: no .param icp2 icp1 icp0 line or no pattern comment, so the detector's gain is unknown")
     bits = pattern.group(1)
-    density = sum(bits[index] != bits[index - 1] for index in range(len(bits))) / len(bits)
-    return 4 * int(code.group(1)) + 2 * int(code.group(2)) + int(code.group(3)), density
+    return sum(bits[index] != bits[index - 1] for index in range(len(bits))) / len(bits)
 
 
-def detector(env, folder, vctl, currents):
-    """Detector and pump net current against clock phase, the phase offset and the gain against an ideal Hogge."""
-    output = run_ngspice(folder, "pdcp", bench_deck(env, PDCP_DECK, {"vctl": f"{vctl:.5f}"}), may_fail(PDCP_DECK))
-    curve = read_table(folder / "pdcp_curve.txt", 2)
+def code_bits(code):
+    """The deck's code parameters for one pump code."""
+    if not (isinstance(code, int) and 0 <= code <= 7):
+        raise BlocksError(f"pump code {code!r} is not 0 to 7")
+    return {"icp2": code >> 2, "icp1": (code >> 1) & 1, "icp0": code & 1}
+
+
+def detector_figures(output, curve, code, currents, density):
+    """Offset, gain over an ideal Hogge detector, lag and curve of one detector run at one code."""
     figures = printed_figures(output)
-    for name in ("offset_ps", "gain_ua_per_ui"):
+    for name in ("offset_ps", "gain_ua_per_ui", "lag_ns"):
         if name not in figures:
             raise BlocksError(f"pdcp: {PDCP_DECK} printed no {name}")
-    code, density = pdcp_conditions(PDCP_DECK)
-    ideal = 2 * currents[code] * density
-    gain = figures["gain_ua_per_ui"] / ideal
+    gain_ua_per_ui, lag_ns = figures["gain_ua_per_ui"], figures["lag_ns"]
+    if not all(math.isfinite(value) for value in (figures["offset_ps"], gain_ua_per_ui, lag_ns)):
+        raise BlocksError(f"pdcp at code {code}: a figure is not finite")
+    if not (gain_ua_per_ui > 0 and lag_ns > 0):
+        raise BlocksError(f"pdcp at code {code}: gain {gain_ua_per_ui} uA/UI and lag {lag_ns} ns must be positive")
     order = np.argsort(curve[:, 0])
-    log(f"detector: offset {figures['offset_ps']:.2f} ps at VCTL {vctl:.3f} V, gain {figures['gain_ua_per_ui']:.3f} uA/UI "
-        f"at code {code} and {density:.3f} transitions a bit, {gain:.3f} of an ideal Hogge detector")
-    return {"pd_phase_ps": curve[order, 0], "pd_current_ua": curve[order, 1], "pd_offset_ps": [figures["offset_ps"]],
-            "pd_gain": [gain]}
+    return {"phase_ps": curve[order, 0], "current_ua": curve[order, 1], "offset_ps": figures["offset_ps"],
+            "gain": gain_ua_per_ui / (2 * currents[code] * density), "lag_ns": lag_ns}
+
+
+def detector(env, folder, vctl, currents, codes):
+    """Detector and pump at each band's own pump code: curve, offset, gain against an ideal Hogge and lag."""
+    density = pdcp_conditions(PDCP_DECK)
+
+    # Run the deck once for each code that the bands use
+    # Every run keeps the deck's data at 5.4 Gb/s and its clock at the top band's preset. The gain is
+    # the charge per transition over 2I times the timing error, which an ideal detector gives at any rate,
+    # and the band changes only the ring, so the same code gives the same figures in every band.
+    measured = {}
+    for code in sorted(set(codes), key=codes.index):
+        run = folder / f"code{code}"
+        output = run_ngspice(run, "pdcp", bench_deck(env, PDCP_DECK, {"vctl": f"{vctl:.5f}", **code_bits(code)}),
+                             may_fail(PDCP_DECK))
+        found = detector_figures(output, read_table(run / "pdcp_curve.txt", 2), code, currents, density)
+        log(f"detector at code {code}: offset {found['offset_ps']:.2f} ps at VCTL {vctl:.3f} V, "
+            f"{found['gain']:.3f} of an ideal Hogge detector at {density:.3f} transitions a bit, "
+            f"pump lag {found['lag_ns']:.2f} ns")
+        measured[code] = found
+
+    # Give each band its code's figures
+    values = {"pd_code": list(codes)}
+    for rate, code in zip(RATES, codes):
+        values[f"pd_{rate}_phase_ps"] = measured[code]["phase_ps"]
+        values[f"pd_{rate}_current_ua"] = measured[code]["current_ua"]
+    for key, name in (("pd_offset_ps", "offset_ps"), ("pd_gain", "gain"), ("pd_lag_ns", "lag_ns")):
+        values[key] = [measured[code][name] for code in codes]
+    return values
 
 
 def logic_codes(path=LOGIC_REGISTERS):
@@ -588,7 +632,8 @@ def blocks():
     values.update(pump(env, folder / "pump"))
     curves, preset = ring(env, folder / "ring")
     values.update(curves)
-    values.update(detector(env, folder / "pdcp", preset, values["icp_ua"]))
+    codes = logic_codes()
+    values.update(detector(env, folder / "pdcp", preset, values["icp_ua"], codes))
 
     # Close the logic around the model, and show the model's codes nearest the bandwidth targets
     parameters = folder / "model_params.txt"
@@ -603,8 +648,10 @@ def blocks():
         values["icp_code"] = [locked_codes[rate] for rate in RATES]
         source = "the logic's lock runs"
     else:
-        values["icp_code"] = logic_codes()
+        values["icp_code"] = codes
         source = f"the logic's reset values in {LOGIC_REGISTERS.relative_to(ROOT)}"
+    if values["icp_code"] != codes:
+        raise BlocksError(f"the logic ran pump codes {values['icp_code']}, but the detector was measured at {codes}")
     log(f"pump codes at 1.62, 2.7 and 5.4 Gb/s: {' '.join(map(str, values['icp_code']))} from {source}, "
         f"{' '.join(nearest.groups())} nearest the bandwidth targets on the model")
     write_parameters(parameters, env["SIGNOFF_CORNER"], values)

@@ -3,6 +3,7 @@
 #include "cdr.h"
 
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <stdexcept>
 
@@ -16,8 +17,26 @@ Complex Filter::impedance(double frequency) const {
 
 double Filter::impedance_magnitude(double frequency) const { return std::abs(impedance(frequency)); }
 
-FilterState::FilterState(const Filter& filter, double vctl)
-    : filter_(filter), charge_((filter.c1 + filter.c2) * vctl), across_r_(0.0) {}
+namespace {
+
+// (e^x - 1) / x, which is 1 at x = 0
+double expm1_over(double x) { return std::fabs(x) < 1e-8 ? 1.0 + 0.5 * x : std::expm1(x) / x; }
+
+// Response of the voltage across R to a unit charge released through the lag, at t:
+// the solution of da/dt = -a / tau + exp(-t / lag) / lag with a(0) = 0, times C2.
+// It is written two ways, so neither a lag near tau nor a long step loses precision.
+double released_across(double t, double tau, double lag) {
+  const double k = 1.0 / tau - 1.0 / lag;
+  if (std::fabs(k * t) < 1.0) return t * std::exp(-t / tau) * expm1_over(k * t) / lag;
+  return (std::exp(-t / lag) - std::exp(-t / tau)) / (k * lag);
+}
+
+}  // namespace
+
+FilterState::FilterState(const Filter& filter, double vctl, double lag)
+    : filter_(filter), charge_((filter.c1 + filter.c2) * vctl), across_r_(0.0), lag_(0.0) {
+  set_lag(lag);
+}
 
 double FilterState::vctl() const { return (charge_ + filter_.c1 * across_r_) / (filter_.c1 + filter_.c2); }
 
@@ -26,25 +45,62 @@ void FilterState::inject(double charge) {
   across_r_ += charge / filter_.c2;
 }
 
+void FilterState::pump(double charge) {
+  if (lag_ > 0.0) pending_ += charge;
+  else inject(charge);
+}
+
+void FilterState::set_lag(double seconds) {
+  if (!(seconds >= 0.0) || !std::isfinite(seconds)) throw std::invalid_argument("the pump's lag must be 0 or positive");
+  // Release what is still pending before the pole changes
+  if (seconds == 0.0 && pending_ != 0.0) {
+    inject(pending_);
+    pending_ = 0.0;
+  }
+  lag_ = seconds;
+}
+
 void FilterState::hold(double vctl) {
   charge_ = (filter_.c1 + filter_.c2) * vctl;
   across_r_ = 0.0;
+  pending_ = 0.0;
 }
 
 void FilterState::drive(double current, double seconds) {
-  // Exact for a constant current: the total charge ramps and the drop across R settles
+  // Exact for a constant current and the pump's decaying one: the total charge ramps, the drop
+  // across R settles, and the pending charge drains through the lag
   const double series = filter_.c1 * filter_.c2 / (filter_.c1 + filter_.c2);
   const double tau = filter_.r * series;
   const double settled = current * tau / filter_.c2;
   charge_ += current * seconds;
   across_r_ = settled + (across_r_ - settled) * std::exp(-seconds / tau);
+  if (pending_ != 0.0 && lag_ > 0.0) {
+    const double released = -pending_ * std::expm1(-seconds / lag_);
+    charge_ += released;
+    across_r_ += pending_ * released_across(seconds, tau, lag_) / filter_.c2;
+    pending_ -= released;
+  }
 }
 
 double FilterState::mean_vctl(double seconds) const {
   const double series = filter_.c1 * filter_.c2 / (filter_.c1 + filter_.c2);
   const double tau = filter_.r * series;
   const double mean_drop = (seconds > 0.0) ? across_r_ * tau * (1.0 - std::exp(-seconds / tau)) / seconds : across_r_;
-  return (charge_ + filter_.c1 * mean_drop) / (filter_.c1 + filter_.c2);
+  double mean = (charge_ + filter_.c1 * mean_drop) / (filter_.c1 + filter_.c2);
+  if (pending_ == 0.0 || !(lag_ > 0.0) || !(seconds > 0.0)) return mean;
+
+  // Add the pending charge's share by three-point Gauss-Legendre, which is close to exact for a step
+  // shorter than the lag
+  const std::array<double, 3> node = {-std::sqrt(0.6), 0.0, std::sqrt(0.6)};
+  const std::array<double, 3> weight = {5.0 / 9.0, 8.0 / 9.0, 5.0 / 9.0};
+  double share = 0.0;
+  for (int i = 0; i < 3; ++i) {
+    const double t = 0.5 * seconds * (1.0 + node[i]);
+    const double released = -pending_ * std::expm1(-t / lag_);
+    const double drop = pending_ * released_across(t, tau, lag_) / filter_.c2;
+    share += 0.5 * weight[i] * (released + filter_.c1 * drop) / (filter_.c1 + filter_.c2);
+  }
+  return mean + share;
 }
 
 RingCurve::RingCurve(std::vector<double> vctl, std::vector<double> hz, const std::string& name)
@@ -159,11 +215,23 @@ Lane::Lane(const Parameters& parameters) {
     }
   }
 
-  const auto& phase = parameters.table("pd_phase_ps", 3);
-  std::vector<double> seconds(phase.size());
-  for (std::size_t i = 0; i < phase.size(); ++i) seconds[i] = phase[i] * 1e-12;
-  detector_ = Detector(seconds, parameters.table("pd_current_ua", 3), parameters.scalar("pd_gain"));
-  offset_ = parameters.scalar("pd_offset_ps") * 1e-12;
+  // Detector and pump of each band, measured at the band's own code
+  const auto& gains = parameters.table("pd_gain", 1);
+  const auto& offsets = parameters.table("pd_offset_ps", 1);
+  const auto& lags = parameters.table("pd_lag_ns", 1);
+  for (const auto* values : {&gains, &offsets, &lags})
+    if (values->size() != kRateCount)
+      throw ParameterError("pd_gain, pd_offset_ps and pd_lag_ns hold one value a rate (1.62, 2.7, 5.4 Gb/s)");
+  for (int rate = 0; rate < kRateCount; ++rate) {
+    const std::string name = std::string("pd_") + kRateName[rate];
+    const auto& phase = parameters.table(name + "_phase_ps", 3);
+    std::vector<double> seconds(phase.size());
+    for (std::size_t i = 0; i < phase.size(); ++i) seconds[i] = phase[i] * 1e-12;
+    detectors_[rate] = Detector(seconds, parameters.table(name + "_current_ua", 3), gains[rate]);
+    offsets_[rate] = offsets[rate] * 1e-12;
+    if (!(lags[rate] > 0.0)) throw ParameterError("pd_lag_ns must be positive");
+    lags_[rate] = lags[rate] * 1e-9;
+  }
   duty_ = parameters.scalar("duty_pct") * 1e-2;
   if (!(duty_ > 0.3 && duty_ < 0.7)) throw ParameterError("duty_pct lies outside 30 to 70%");
   frequency_pump_ = parameters.scalar("ifreq_ua") * 1e-6;
@@ -180,16 +248,18 @@ LoopSetup Lane::setup(int rate) const { return setup(rate, code(rate)); }
 LoopSetup Lane::setup(int rate, int code) const {
   if (rate < 0 || rate >= kRateCount) throw std::invalid_argument("rate code must be 0, 1 or 2");
   if (code < 0 || code >= code_count()) throw std::invalid_argument("pump code out of range");
-  return {rate, kBitRate[rate], pump_ua_[code] * 1e-6, offset_, duty_, filter_, rings_[rate], detector_};
+  return {rate,   kBitRate[rate], pump_ua_[code] * 1e-6, offsets_[rate], duty_, filter_, rings_[rate], detectors_[rate],
+          lags_[rate]};
 }
 
 Complex jitter_transfer(const LoopSetup& setup, double density, double frequency) {
   // Mean pump current 2 I gain density e / UI, ring gain in CK Hz/V, and clock timing moving
-  // by -dF/F of a CK period each CK period, give G(s) = 4 I gain density Kvco Z(s) / s.
+  // by -dF/F of a CK period each CK period, give G(s) = 4 I gain density Kvco Z(s) / s, behind
+  // the pump's output pole.
   const double kvco = setup.ring.gain(setup.ring.vctl_for(setup.bit_rate / 2));
   const Complex s(0.0, 2.0 * M_PI * frequency);
-  const Complex open =
-      4.0 * setup.pump * setup.detector.gain() * density * kvco * setup.filter.impedance(frequency) / s;
+  const Complex open = 4.0 * setup.pump * setup.detector.gain() * density * kvco * setup.filter.impedance(frequency) /
+                       (s * (1.0 + s * setup.lag));
   return open / (1.0 + open);
 }
 

@@ -27,22 +27,29 @@ struct Filter {
 };
 
 // Charge on the filter, kept as total charge and the voltage across R
+// Charge from the phase pump reaches VCTL through the pump's output pole (lag, s), so each
+// packet arrives as a current that decays with that time constant.
 class FilterState {
  public:
-  FilterState(const Filter& filter, double vctl);
+  FilterState(const Filter& filter, double vctl, double lag = 0.0);
 
   double vctl() const;
   void inject(double charge);
+  void pump(double charge);
+  void set_lag(double seconds);
   void hold(double vctl);
-  // Constant current into VCTL for seconds
+  // Constant current into VCTL for seconds, beside the pump's pending charge
   void drive(double current, double seconds);
-  // Mean VCTL over the next seconds with no current
+  // Mean VCTL over the next seconds with no current but the pump's
   double mean_vctl(double seconds) const;
+  double pending() const { return pending_; }
 
  private:
   Filter filter_;
   double charge_;
   double across_r_;
+  double lag_;
+  double pending_ = 0.0;
 };
 
 // Ring frequency (CK) against VCTL in one band
@@ -95,6 +102,7 @@ struct LoopSetup {
   Filter filter;
   RingCurve ring;
   Detector detector;
+  double lag = 0.0;  // s, the pump's output time constant
 };
 
 class Lane {
@@ -108,17 +116,21 @@ class Lane {
   const Filter& filter() const { return filter_; }
   const RingCurve& ring(int band) const { return rings_[band]; }
   double frequency_pump() const { return frequency_pump_; }
-  double offset() const { return offset_; }
   double duty() const { return duty_; }
-  const Detector& detector() const { return detector_; }
+
+  // Detector and pump as measured at each band's own code
+  double offset(int band) const { return offsets_[band]; }
+  double lag(int band) const { return lags_[band]; }
+  const Detector& detector(int band) const { return detectors_[band]; }
 
  private:
   Filter filter_;
   std::array<RingCurve, kRateCount> rings_;
   std::vector<double> pump_ua_;
   std::vector<int> codes_;
-  Detector detector_;
-  double offset_;
+  std::array<Detector, kRateCount> detectors_;
+  std::array<double, kRateCount> offsets_{};
+  std::array<double, kRateCount> lags_{};
   double duty_;
   double frequency_pump_;
 };

@@ -35,7 +35,7 @@ constexpr std::array<int, 20> kWordOrder = {14, 19, 4, 9, 13, 18, 3, 8, 12, 17, 
 
 struct LaneLoop::State {
   State(const Parameters& parameters, double ppm, unsigned seed)
-      : lane(parameters), filter(lane.filter(), 0.0), data_ppm(ppm), generator(7, 6, 0x7F) {
+      : lane(parameters), filter(lane.filter(), 0.0, lane.lag(2)), data_ppm(ppm), generator(7, 6, 0x7F) {
     std::mt19937 random(seed);
     std::uniform_real_distribution<double> uniform(0.0, 1.0);
     ring_phase = uniform(random);
@@ -86,10 +86,16 @@ struct LaneLoop::State {
 
   double bit_time() const { return 1.0 / (kBitRate[controls.rate] * (1.0 + 1e-6 * data_ppm)); }
 
-  double ring_frequency(double vctl) const {
+  // Band of the one-hot BAND, -1 with none selected
+  int band_index() const {
     const int band = controls.band & 7;
-    if (band == 0) return 0.0;
-    const int index = (band & 4) ? 2 : (band & 2) ? 1 : 0;
+    if (band == 0) return -1;
+    return (band & 4) ? 2 : (band & 2) ? 1 : 0;
+  }
+
+  double ring_frequency(double vctl) const {
+    const int index = band_index();
+    if (index < 0) return 0.0;
     return ring_ratio * lane.ring(index).frequency(vctl);
   }
 
@@ -158,11 +164,14 @@ void LaneLoop::State::ring_edge(bool rising) {
 
   // Pump the charge of each transition since the last edge
   const double bit = bit_time();
+  const int band = std::max(band_index(), 0);
+  const Detector& detector = lane.detector(band);
+  const double offset = lane.offset(band);
   for (double transition : transitions) {
     const double error = time - transition - 0.5 * bit;
     const double pump = pump_ua[static_cast<std::size_t>(std::clamp(controls.icp, 0, static_cast<int>(pump_ua.size()) - 1))];
-    if (controls.pd_en) filter.inject(lane.detector().charge(error, bit, pump * 1e-6, lane.offset()));
-    last_error = wrap(error - lane.offset(), bit) / bit;
+    if (controls.pd_en) filter.pump(detector.charge(error, bit, pump * 1e-6, offset));
+    last_error = wrap(error - offset, bit) / bit;
     good_transitions = (std::fabs(last_error) < 0.25) ? good_transitions + 1 : 0;
   }
   transitions.clear();
@@ -210,6 +219,8 @@ void LaneLoop::set_controls(const Controls& controls) {
   }
   if (!controls.pd_en) state_->good_transitions = 0;
   state_->controls = controls;
+  const int band = state_->band_index();
+  if (band >= 0) state_->filter.set_lag(state_->lane.lag(band));
 }
 
 void LaneLoop::advance(double seconds) {

@@ -65,7 +65,8 @@ void transfer(const Parameters& parameters) {
   for (int rate = 0; rate < kRateCount; ++rate) {
     const LoopSetup setup = lane.setup(rate);
     progress(std::string(kRateName[rate]) + ": jitter transfer, pump code " + std::to_string(lane.code(rate)) + ", I " +
-             std::to_string(setup.pump * 1e6) + " uA, ring gain " +
+             std::to_string(setup.pump * 1e6) + " uA, detector gain " + std::to_string(setup.detector.gain()) +
+             ", pump lag " + std::to_string(setup.lag * 1e9) + " ns, ring gain " +
              std::to_string(setup.ring.gain(setup.ring.vctl_for(setup.bit_rate / 2)) * 1e-9) + " GHz/V");
     const DataStream data = pattern_stream(front, 1.0 / setup.bit_rate);
     const JitterTransfer result = measure_jitter_transfer(setup, data);
@@ -81,14 +82,15 @@ void transfer(const Parameters& parameters) {
 void tolerance(const Parameters& parameters) {
   const Lane lane(parameters);
   const FrontEnd front = FrontEnd::from_parameters(parameters);
-  const double offset = std::max(10e-12, std::fabs(lane.offset()));
   const double duty_error = std::max(0.03, std::fabs(lane.duty() - 0.5));
   std::printf("# jitter tolerance: the error rate is an estimate of the model at 1e-9, assuming %.3g UI rms Gaussian "
-              "random jitter on each eye edge, detector offset +-%.3g ps and duty error +-%.3g%% in the worst of four sign "
-              "combinations, and the PRBS7 eye of the channel and equaliser; no amplitude noise\n",
-              kRandomJitterUi, offset * 1e12, duty_error * 100);
+              "random jitter on each eye edge, the larger of 10 ps and the band's detector offset and a duty error of "
+              "+-%.3g%% in the worst of four sign combinations, and the PRBS7 eye of the channel and equaliser; no "
+              "amplitude noise\n",
+              kRandomJitterUi, duty_error * 100);
   for (int rate = 0; rate < kRateCount; ++rate) {
     const LoopSetup setup = lane.setup(rate);
+    const double offset = std::max(10e-12, std::fabs(lane.offset(rate)));
     const DataStream data = pattern_stream(front, 1.0 / setup.bit_rate);
     for (double frequency : {20e6, 100e6}) {
       const Tolerance result = jitter_tolerance(setup, data, frequency, offset, duty_error);

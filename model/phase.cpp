@@ -31,7 +31,7 @@ PhaseLoop::PhaseLoop(const LoopSetup& setup, const DataStream& data) : setup_(se
 std::vector<double> PhaseLoop::run(long count, double first_edge) {
   const double ui = data_.ui;
   const double centre = setup_.ring.vctl_for(0.5 / ui);
-  FilterState filter(setup_.filter, centre);
+  FilterState filter(setup_.filter, centre, setup_.lag);
   std::vector<double> edges(static_cast<std::size_t>(count));
   double time = first_edge;
   for (long k = 0; k < count; ++k) {
@@ -48,7 +48,7 @@ std::vector<double> PhaseLoop::run(long count, double first_edge) {
     // Pump the charge of a transition before this edge
     if (data_.transition(k)) {
       const double error = time - data_.boundary(k) - 0.5 * ui;
-      filter.inject(setup_.detector.charge(error, ui, setup_.pump, setup_.offset));
+      filter.pump(setup_.detector.charge(error, ui, setup_.pump, setup_.offset));
     }
   }
   return edges;

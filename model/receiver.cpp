@@ -65,7 +65,7 @@ Receiver::Receiver(const Parameters& parameters, std::vector<double> impulse, do
   // Start the clock at the rate's nominal frequency
   for (int rate = 0; rate < kRateCount; ++rate)
     if (std::fabs(kBitRate[rate] * bit_time - 1.0) < 0.01) setup_ = Lane(parameters).setup(rate);
-  filter_ = FilterState(setup_.filter, setup_.ring.vctl_for(0.5 / bit_time));
+  filter_ = FilterState(setup_.filter, setup_.ring.vctl_for(0.5 / bit_time), setup_.lag);
   next_edge_ = 0.5 * bit_time;
 }
 
@@ -86,7 +86,7 @@ void Receiver::get_wave(double* wave, long size, std::vector<double>& clock_time
     while (next_edge_ <= time) {
       for (double crossing : crossings_) {
         const double error = next_edge_ - crossing - 0.5 * bit_time_;
-        filter_.inject(setup_.detector.charge(error, bit_time_, setup_.pump, setup_.offset));
+        filter_.pump(setup_.detector.charge(error, bit_time_, setup_.pump, setup_.offset));
       }
       crossings_.clear();
       clock_times.push_back(next_edge_ - 0.5 * bit_time_);

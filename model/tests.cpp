@@ -207,6 +207,45 @@ void test_filter() {
   ramp.drive(5e-6, 1e-6);
   near(ramp.vctl(), 5e-6 * 1e-6 / 33.6e-12 + 5e-6 * 2500 * std::pow(32.0 / 33.6, 2), 1e-6, "constant current: ramp and I R step");
   near(filter.impedance_magnitude(1e3), 1 / (2 * M_PI * 1e3 * 33.6e-12), 1e3, "impedance at 1 kHz");
+
+  std::printf("pump charge through the output pole\n");
+  // With C1 tiny the filter is C2 alone, so VCTL counts the charge that has left the pump
+  const Filter bare{2500.0, 1e-20, 1.6e-12};
+  const double lag = 3e-9, charge = 1.6e-12 * 0.01;
+  FilterState slow(bare, 0.6, lag);
+  slow.pump(charge);
+  near(slow.vctl(), 0.6, 1e-12, "no charge on VCTL at once");
+  slow.drive(0.0, lag);
+  near(slow.vctl(), 0.6 + 0.01 * (1 - std::exp(-1.0)), 1e-8, "1 - 1/e of the charge after one lag");
+  FilterState stepped(bare, 0.6, lag);
+  stepped.pump(charge);
+  for (int i = 0; i < 30; ++i) stepped.drive(0.0, lag / 30);
+  near(stepped.vctl(), slow.vctl(), 1e-9, "thirty short steps agree with one long one");
+
+  // The pending charge ends where an injected packet does, on the lane's filter too
+  FilterState direct(filter, 0.6), lagged(filter, 0.6, lag);
+  direct.inject(charge);
+  lagged.pump(charge);
+  direct.drive(2e-6, 1e-9);
+  lagged.drive(2e-6, 1e-9);
+  check(lagged.vctl() < direct.vctl(), "the lag holds VCTL back at first");
+  direct.drive(0.0, 1e-6);
+  lagged.drive(0.0, 1e-6);
+  near(lagged.vctl(), direct.vctl(), 1e-9, "same VCTL once the pump has released its charge");
+  near(lagged.pending(), 0.0, 1e-30, "nothing left pending");
+
+  // The mean over a step matches the mean of many short steps, with a lag near the filter's own
+  FilterState averaged(filter, 0.6, 3.8e-9);
+  averaged.pump(charge);
+  const double predicted = averaged.mean_vctl(0.6e-9);
+  double sum = 0.0;
+  for (int i = 0; i < 600; ++i) {
+    FilterState probe = averaged;
+    probe.drive(0.0, (i + 0.5) * 1e-12);
+    sum += probe.vctl();
+  }
+  near(predicted, sum / 600, 1e-9, "mean VCTL over a step with charge pending");
+  throws<std::invalid_argument>([&] { FilterState(filter, 0.6, -1e-9); }, "negative lag");
 }
 
 void test_detector() {
@@ -246,6 +285,22 @@ void test_loop_bandwidth() {
   // A factor of 2 in the pump moves the bandwidth by 2
   const LoopSetup doubled = ideal_setup(r, 1e-3, 1e-15, 2 * pump, kvco);
   near(measure_jitter_transfer(doubled, data).bandwidth_hz, 2 * closed, 0.08 * closed, "bandwidth with twice the pump");
+
+  std::printf("pump pole in the proportional loop\n");
+  // G = K / (s (1 + s lag)); a lag of 1 / K gives H = K / (lag s^2 + s + K) with a damping of 0.5,
+  // so the -3 dB point lies at sqrt((1 + sqrt 5) / 2) K and the peak at 1 / sqrt(0.75)
+  const double omega = 2 * M_PI * closed;
+  LoopSetup far = setup;
+  far.lag = 1e-3 / omega;
+  near(linear_bandwidth(far, density), closed, 0.01 * closed, "a pole a thousand times out leaves the bandwidth");
+  LoopSetup at = setup;
+  at.lag = 1.0 / omega;
+  const double expected = closed * std::sqrt(0.5 * (1 + std::sqrt(5.0)));
+  near(linear_bandwidth(at, density), expected, 0.005 * expected, "a pole at the bandwidth, linear");
+  near(linear_peaking_db(at, density), -10 * std::log10(0.75), 0.01, "its peaking, linear");
+  const JitterTransfer lagged = measure_jitter_transfer(at, data);
+  near(lagged.bandwidth_hz, expected, 0.04 * expected, "a pole at the bandwidth, time domain");
+  near(lagged.peaking_db, -10 * std::log10(0.75), 0.15, "its peaking, time domain");
 
   std::printf("second-order loop against its linear transfer function\n");
   const LoopSetup lane = ideal_setup(2490, 32e-12, 1.6e-12, 2.5e-6, 5.4e9);
@@ -334,6 +389,28 @@ void test_parameters() {
                          "NaN duty_pct");
   throws<ParameterError>([&] { Lane(Parameters::parse(replace_line(text, "icp_code", "icp_code = 9"), "code")); },
                          "icp_code past the table");
+  throws<ParameterError>([&] { Lane(Parameters::parse(replace_line(text, "pd_lag_ns", ""), "lag")); },
+                         "missing pd_lag_ns");
+  throws<ParameterError>([&] { Lane(Parameters::parse(replace_line(text, "pd_lag_ns", "pd_lag_ns = 3 0 3"), "lag")); },
+                         "zero pd_lag_ns");
+  throws<ParameterError>([&] { Lane(Parameters::parse(replace_line(text, "pd_lag_ns", "pd_lag_ns = 3 3 -3"), "lag")); },
+                         "negative pd_lag_ns");
+  throws<ParameterError>([&] { Lane(Parameters::parse(replace_line(text, "pd_gain", "pd_gain = 0.9"), "gain")); },
+                         "one pd_gain for three rates");
+  throws<ParameterError>([&] { Lane(Parameters::parse(replace_line(text, "pd_r270_phase_ps", ""), "curve")); },
+                         "missing detector curve of one band");
+
+  // Each rate takes its own band's detector figures
+  const std::string mixed = replace_line(replace_line(replace_line(text, "pd_gain", "pd_gain = 0.5 0.7 0.9"),
+                                                      "pd_offset_ps", "pd_offset_ps = -2 1 3"),
+                                         "pd_lag_ns", "pd_lag_ns = 2 4 6");
+  const Lane banded(Parameters::parse(mixed, "banded"));
+  for (int rate = 0; rate < kRateCount; ++rate) {
+    const LoopSetup one = banded.setup(rate);
+    near(one.detector.gain(), 0.5 + 0.2 * rate, 1e-12, "gain of band " + std::to_string(rate));
+    near(one.offset, (rate == 0 ? -2 : rate == 1 ? 1 : 3) * 1e-12, 1e-18, "offset of band " + std::to_string(rate));
+    near(one.lag, (2 + 2 * rate) * 1e-9, 1e-18, "lag of band " + std::to_string(rate));
+  }
   throws<ParameterError>([&] {
     Lane(Parameters::parse(replace_line(text, "ring_r540_hz", "ring_r540_hz = 3e9 2e9 2.5e9 2.6e9 2.7e9 2.8e9"), "ring"));
   }, "ring frequency that falls");

@@ -80,7 +80,7 @@ def test_false_lock_is_a_run_without_lock():
     assert locked and 30 < lock_us < 60 and code == 4
 
 
-@pytest.mark.parametrize("edit", ["drop filter_r_ohm", "ring_r270_hz = 1e9 nan 1.3e9", "pd_gain = high"])
+@pytest.mark.parametrize("edit", ["drop filter_r_ohm", "ring_r270_hz = 1e9 nan 1.3e9", "pd_gain = high", "pd_lag_ns = 3 3"])
 def test_bad_parameter_file_fails(tmp_path, edit):
     lines = TYPICAL.read_text().splitlines()
     if edit.startswith("drop "):

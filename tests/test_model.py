@@ -64,7 +64,10 @@ def test_codes_follow_the_bandwidth_targets():
     ("filter_c1_f", None),
     ("ctle2_im", "ctle2_im = 0 0 0"),
     ("ring_r270_hz", "ring_r270_hz = 1e9 nan 1.3e9 1.57e9 1.75e9 1.8e9"),
-    ("pd_current_ua", "pd_current_ua = 1 0.5 0.2 0.1 0 -0.1 -0.2 -0.5 -1"),
+    ("pd_r540_current_ua", "pd_r540_current_ua = 1 0.5 0.2 0.1 0 -0.1 -0.2 -0.5 -1"),
+    ("pd_lag_ns", None),
+    ("pd_lag_ns", "pd_lag_ns = 3 3 0"),
+    ("pd_gain", "pd_gain = 0.9 0.9"),
     ("duty_pct", "duty_pct = fifty"),
 ])
 def test_broken_parameter_files_fail(tmp_path, edit):
@@ -178,9 +181,92 @@ def test_logic_codes(tmp_path):
 
 
 def test_pdcp_conditions_read_from_the_deck():
-    code, density = blocks.pdcp_conditions(blocks.PDCP_DECK)
-    assert 0 <= code <= 7
-    assert 0 < density <= 1
+    assert blocks.pdcp_conditions(blocks.PDCP_DECK) == pytest.approx(4 / 7)
+
+
+def test_code_bits():
+    assert blocks.code_bits(6) == {"icp2": 1, "icp1": 1, "icp0": 0}
+    assert blocks.code_bits(1) == {"icp2": 0, "icp1": 0, "icp0": 1}
+    for code in (8, -1, 2.0, "3"):
+        with pytest.raises(blocks.BlocksError):
+            blocks.code_bits(code)
+
+
+def test_bench_deck_sets_the_decks_own_parameters(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt cp_hogge A B\n.ends\n")
+    env = {"SIGNOFF_HEADER": str(tmp_path / "header.spice"), "SIGNOFF_NETLIST": str(netlist)}
+    (tmp_path / "deck.sp").write_text("Title line\n.param icp2=1 icp1=1 icp0=1\n.param xicp1=5\nV1 a 0 {vctl}\n.end\n")
+    saved = blocks.ROOT
+    try:
+        blocks.ROOT = tmp_path
+        text = blocks.bench_deck(env, "deck.sp", {"vctl": "0.69670", **blocks.code_bits(4)})
+    finally:
+        blocks.ROOT = saved
+    lines = text.splitlines()
+    assert ".param icp2=1 icp1=0 icp0=0" in lines
+    assert ".param xicp1=5" in lines
+    assert ".param vctl=0.69670" in lines
+    assert not any(line.startswith(".param icp") and line != ".param icp2=1 icp1=0 icp0=0" for line in lines)
+
+
+def detector_output(offset=2.25, gain=1.5, lag=3.1):
+    return f"pdcp: clock 1 ps\noffset_ps = {offset}\ngain_ua_per_ui = {gain}\nlag_ns = {lag}\n"
+
+
+def test_detector_figures_known_answer():
+    curve = np.array([[10.0, 0.5], [-10.0, -0.5], [0.0, 0.0]])
+    currents = [1.0, 1.25, 1.5, 1.75, 2.0, 2.25, 2.5, 2.75]
+    found = blocks.detector_figures(detector_output(), curve, 4, currents, 4 / 7)
+    assert found["gain"] == pytest.approx(1.5 / (2 * 2.0 * 4 / 7))
+    assert found["offset_ps"] == pytest.approx(2.25)
+    assert found["lag_ns"] == pytest.approx(3.1)
+    assert list(found["phase_ps"]) == [-10.0, 0.0, 10.0]
+    assert list(found["current_ua"]) == [-0.5, 0.0, 0.5]
+
+    # The gain is taken at the run's own code, so a lower code gives a higher ratio
+    assert blocks.detector_figures(detector_output(), curve, 0, currents, 4 / 7)["gain"] == pytest.approx(
+        2 * found["gain"])
+
+
+@pytest.mark.parametrize("output", [
+    "offset_ps = 1\ngain_ua_per_ui = 1.5\n",
+    "offset_ps = 1\nlag_ns = 3\n",
+    detector_output(lag=0),
+    detector_output(lag=-2),
+    detector_output(gain=-1),
+    detector_output(offset="nan"),
+])
+def test_detector_figures_refuse_missing_or_bad_figures(output):
+    curve = np.array([[-10.0, -0.5], [0.0, 0.0], [10.0, 0.5]])
+    with pytest.raises(blocks.BlocksError):
+        blocks.detector_figures(output, curve, 4, [1.0] * 8, 4 / 7)
+
+
+def test_detector_runs_each_code_once_and_gives_each_band_its_own(tmp_path, monkeypatch):
+    runs = []
+    gain_of_code = {3: 1.2, 6: 2.4}
+
+    def fake_run(folder, name, text, allowed=()):
+        folder.mkdir(parents=True, exist_ok=True)
+        code = int(re.search(r"icp2=(\d) icp1=(\d) icp0=(\d)", text).expand(r"\1\2\3"), 2)
+        runs.append(code)
+        (folder / "pdcp_curve.txt").write_text(f"* phase current\n-10 -1\n0 0\n10 {code}\n")
+        return detector_output(offset=code, gain=gain_of_code[code], lag=code / 2)
+
+    monkeypatch.setattr(blocks, "run_ngspice", fake_run)
+    monkeypatch.setattr(blocks, "bench_deck", lambda env, path, params=None: " ".join(f"{k}={v}" for k, v in params.items()))
+    currents = [1.0] * 8
+    for codes in ([3, 6, 3], [6, 3, 3]):
+        runs.clear()
+        values = blocks.detector({}, tmp_path / "".join(map(str, codes)), 0.7, currents, codes)
+        assert sorted(runs) == [3, 6]
+        assert values["pd_code"] == codes
+        assert values["pd_offset_ps"] == [float(code) for code in codes]
+        assert values["pd_lag_ns"] == [code / 2 for code in codes]
+        assert values["pd_gain"] == [pytest.approx(gain_of_code[code] / (2 * 4 / 7)) for code in codes]
+        for rate, code in zip(blocks.RATES, codes):
+            assert list(values[f"pd_{rate}_current_ua"]) == [-1, 0, code]
 
 
 def test_stage_fit_known_answer():
