@@ -8,9 +8,9 @@ VDD vdd 0 {vdd}
 XBIAS ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 ib13 ib14 ib15 vterm vccl vdd vcc 0 vref bias_gen
 
 * pump controls from the logic, through its output resistance
-* The highest current code is used, because it puts the pump's output pole near 2 ns, and the
-* ramp below needs about four time constants between each zero crossing and the ramp's ends.
-.param icp2=1 icp1=1 icp0=1
+* The default is the lowest code that the logic runs (ICP_BAND2 and ICP_BAND0), where the pump is
+* slowest and the charge of each edge weighs most against I.
+.param icp2=1 icp1=0 icp0=0
 VICP2 icp2_drive 0 {icp2*vdd}
 RICP2 icp2_drive icp2 1k
 VICP1 icp1_drive 0 {icp1*vdd}
@@ -21,14 +21,29 @@ VEN en_drive 0 {vdd}
 REN en_drive en 1k
 
 * ring output, 2.7 GHz, with its phase ramped
-* Each side is the top band's 513 ohm load around VCC - 0.123 V with 125 mV peak, as the
-* ring gives at tt. THETA is the clock's advance in UI. It ramps the clock edge from
-* about 0.5 UI late to 0.5 UI early in 15 ns and returns at the same rate.
-VTHETA theta 0 pwl(0 -0.35 15n 0.65 30n -0.35)
-BRINGP ringp_src 0 V = {vcc} - 0.123 + 0.125 * sin(2 * pi * 2.7e9 * time + pi * v(theta))
-BRINGN ringn_src 0 V = {vcc} - 0.123 - 0.125 * sin(2 * pi * 2.7e9 * time + pi * v(theta))
-RRINGP ringp_src ringp 513
-RRINGN ringn_src ringn 513
+* The ring itself is not simulated here, because its frequency at a held VCTL differs by up to 30%
+* between corners and the data could not be placed against it before the run. Its output is
+* rebuilt instead from the extracted ring in band 2 near 2.7 GHz at the four corners. The ring holds
+* I (R + Ron) of its loads at 0.124 VCC, so the output sits 0.060 VCC below VCC (within 5%) with a
+* fundamental of 0.099 VCC peak differential (0.089 to 0.113 VCC over the corners), and its
+* harmonics against the fundamental are the corners' mean. The source impedance is the drawn
+* band-2 load and its switch, so it follows the corner's rppd and PMOS.
+* THETA is the clock's advance in UI. It ramps the clock edge from about 0.5 UI late to 0.5 UI
+* early in RAMP and returns at the same rate.
+.param ramp=15n ring_amplitude=0.099
+VRAMP ramp_length 0 {ramp}
+RRAMP ramp_length 0 1k
+VTHETA theta 0 pwl(0 -0.35 {ramp} 0.65 {2*ramp} -0.35)
+BRINGP ringp_src 0 V = {vcc} * (0.940 + {ring_amplitude / 2} * (sin(2 * pi * 2.7e9 * time + pi * v(theta))
++ + 0.070 * cos(3 * (2 * pi * 2.7e9 * time + pi * v(theta))) - 0.032 * sin(5 * (2 * pi * 2.7e9 * time + pi * v(theta)))
++ - 0.015 * cos(7 * (2 * pi * 2.7e9 * time + pi * v(theta)))))
+BRINGN ringn_src 0 V = {vcc} * (0.940 - {ring_amplitude / 2} * (sin(2 * pi * 2.7e9 * time + pi * v(theta))
++ + 0.070 * cos(3 * (2 * pi * 2.7e9 * time + pi * v(theta))) - 0.032 * sin(5 * (2 * pi * 2.7e9 * time + pi * v(theta)))
++ - 0.015 * cos(7 * (2 * pi * 2.7e9 * time + pi * v(theta)))))
+XRRINGP ringp_src ringp_load 0 rppd w=2u l=3.15u b=0
+XSRINGP ringp vccl ringp_load vcc sg13_lv_pmos w=24u l=0.13u ng=4
+XRRINGN ringn_src ringn_load 0 rppd w=2u l=3.15u b=0
+XSRINGN ringn vccl ringn_load vcc sg13_lv_pmos w=24u l=0.13u ng=4
 
 * data from the second CTLE stage, 67 ohm a side at top level, 0.24 V swing
 * The pattern is PRBS3 (1110010) at 5.4 Gb/s with 30 ps edges, repeated every 7 UI.
@@ -86,12 +101,14 @@ set noaskquit
 * keep only the vectors the measurements read
 * The run stops once the last window's clock edges are in, before the ramp ends. Keep the
 * largest step at 5 ps, because 6 ps aborted a mismatch sample with a time step too small.
+let ramp = @vramp[dc]
+let stop = 2 * ramp - 0.4e-9
 save v(dp) v(dn) v(ckp) v(ckn) i(vctl)
-tran 1p 29.6n 0 5p
+tran 1p $&stop 0 5p
 
 let ui = 1 / 5.4e9
 let tck = 2 * ui
-let apex = 15e-9
+let apex = ramp
 let width = 7 * tck
 
 * find the data crossing phase at the detector input
@@ -126,9 +143,10 @@ end
 * average the current over 7 CK periods in windows mirrored about the apex
 * The pump's output lags its static curve by its time constant. The lag has opposite signs
 * on the two passes, so the mean of the two windows of a pair is the static current.
-let pairs = 36
+let pairs = floor((ramp - 0.4e-9 - width / 2) / tck - 0.5) + 1
 let phase_ps = vector(pairs)
 let current_ua = vector(pairs)
+let lag_ua = vector(pairs)
 let split_total = 0
 let k = 0
 while k < pairs
@@ -191,6 +209,7 @@ while k < pairs
   let lag_now = (i_early - i_late) / 2 * 1e6
   let phase_ps[k] = phase_now
   let current_ua[k] = current_now
+  let lag_ua[k] = lag_now
   echo pdcp: clock $&phase_now ps from the eye centre, net $&current_now uA, lag $&lag_now uA
   let k = k + 1
 end
@@ -225,11 +244,13 @@ let sx = 0
 let sy = 0
 let sxx = 0
 let sxy = 0
+let lag_total = 0
 let k = 0
 while k < pairs
   let dx = phase_ps[k] - offset
   if abs(dx) < ui * 1e12 * 0.15
     let n = n + 1
+    let lag_total = lag_total + lag_ua[k]
     let sx = sx + dx
     let sy = sy + current_ua[k]
     let sxx = sxx + dx * dx
@@ -243,6 +264,10 @@ if n < 3
 end
 let slope = (n * sxy - sx * sy) / (n * sxx - sx * sx)
 let gain_ua_per_ui = slope * ui * 1e12
+
+* pump's own time constant from the same windows
+* The two passes differ by twice gain x tau x ramp rate, and the ramp moves one UI in RAMP.
+let lag_ns = lag_total / n / gain_ua_per_ui * ramp * 1e9
 
 * write the curve with the phase rising
 echo * clock phase from the eye centre (ps), net current into VCTL (uA) > pdcp_curve.txt
@@ -261,6 +286,7 @@ end
 echo "offset_ps = $&offset"
 echo "gain_ua_per_ui = $&gain_ua_per_ui"
 echo "edge_split_ps = $&edge_split_ps"
+echo "lag_ns = $&lag_ns"
 .endc
 
 .end

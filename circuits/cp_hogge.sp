@@ -65,26 +65,32 @@ XQYN SUM YN TAILY VSS npn13G2 Nx=1
 * about 0.8 V below VCC, so the collectors stay near the base level and out of saturation.
 * The collector diode and the up source are drawn as separate devices, because
 * each device's width error is its own and averages only across devices.
-XMDS1 SUM SUM VCC VCC sg13_lv_pmos w=0.6u l=3.7u m=2
-XMDS2 SUM SUM VCC VCC sg13_lv_pmos w=0.6u l=3.7u m=2
-XMDS3 SUM SUM VCC VCC sg13_lv_pmos w=0.6u l=3.7u m=2
-XMDS4 SUM SUM VCC VCC sg13_lv_pmos w=0.6u l=3.7u m=2
-XMDS5 SUM SUM VCC VCC sg13_lv_pmos w=0.6u l=3.7u m=2
-XMDS6 SUM SUM VCC VCC sg13_lv_pmos w=0.6u l=3.7u m=2
-XMDS7 SUM SUM VCC VCC sg13_lv_pmos w=0.6u l=3.7u m=2
-XMDS8 SUM SUM VCC VCC sg13_lv_pmos w=0.6u l=3.7u m=2
-XMDD DUMMY DUMMY VCC VCC sg13_lv_pmos w=0.6u l=3.7u m=32
+* The gate area on SUM sets the pump's own pole. L = 1.85 um, half of the former 3.7 um,
+* brings it from about 4 ns to 1.6 ns at code 3 and ss_hot, at the cost of up to twice the
+* threshold part of the mirror's mismatch. The width stays at 0.6 um, because the width
+* error of each device does not shrink with its length.
+XMDS1 SUM SUM VCC VCC sg13_lv_pmos w=0.6u l=1.85u m=2
+XMDS2 SUM SUM VCC VCC sg13_lv_pmos w=0.6u l=1.85u m=2
+XMDS3 SUM SUM VCC VCC sg13_lv_pmos w=0.6u l=1.85u m=2
+XMDS4 SUM SUM VCC VCC sg13_lv_pmos w=0.6u l=1.85u m=2
+XMDS5 SUM SUM VCC VCC sg13_lv_pmos w=0.6u l=1.85u m=2
+XMDS6 SUM SUM VCC VCC sg13_lv_pmos w=0.6u l=1.85u m=2
+XMDS7 SUM SUM VCC VCC sg13_lv_pmos w=0.6u l=1.85u m=2
+XMDS8 SUM SUM VCC VCC sg13_lv_pmos w=0.6u l=1.85u m=2
+* the dummy load keeps SUM's Vsg, so both pairs see one collector voltage
+XMDD DUMMY DUMMY VCC VCC sg13_lv_pmos w=0.6u l=1.85u m=32
 
 * up source, an eighth of the summed collector current
 * Sign: current flows into VCTL while XP > XN (2I) and out of it while YP > YN (I),
 * so the net current is 2I*duty(X) - I*duty(Y). A wide X pulse (clock late) pumps
 * VCTL up, which speeds the ring up.
-XMOU1 UPD SUM VCC VCC sg13_lv_pmos w=0.6u l=3.7u m=1
-XMOU2 UPD SUM VCC VCC sg13_lv_pmos w=0.6u l=3.7u m=1
+XMOU1 UPD SUM VCC VCC sg13_lv_pmos w=0.6u l=1.85u m=1
+XMOU2 UPD SUM VCC VCC sg13_lv_pmos w=0.6u l=1.85u m=1
 XMCU UPO CASP UPD VCC sg13_hv_pmos w=4u l=0.5u
 
 * cascode bias chain, always on
-XMPB1 PB1 PB1 VCC VCC sg13_lv_pmos w=0.6u l=3.7u m=2
+* PB1 copies the up source's Vsg at I, so it follows the up source's length
+XMPB1 PB1 PB1 VCC VCC sg13_lv_pmos w=0.6u l=1.85u m=2
 XMHB1 CASP CASP PB1 VCC sg13_hv_pmos w=4u l=0.5u
 XMCC CASP VDD CHAIN VSS sg13_hv_nmos w=2u l=0.5u
 
