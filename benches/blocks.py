@@ -481,14 +481,16 @@ def ring(env, folder):
 
 
 def pdcp_conditions(path):
-    """Transitions per bit of the detector bench's pattern; the deck must set its pump code on a .param line."""
+    """Transitions per bit and bit time (ps) of the detector bench's pattern; the deck must set its pump code on a
+    .param line."""
     text = (ROOT / path).read_text()
     code = re.search(r"^\.param\s+icp2=([01])\s+icp1=([01])\s+icp0=([01])\s*$", text, flags=re.MULTILINE)
-    pattern = re.search(r"pattern is PRBS\d+ \(([01]+)\)", text)
+    pattern = re.search(r"pattern is PRBS\d+ \(([01]+)\) at ([0-9.]+) Gb/s", text)
     if not code or not pattern:
         raise BlocksError(f"{path}: no .param icp2 icp1 icp0 line or no pattern comment, so the detector's gain is unknown")
     bits = pattern.group(1)
-    return sum(bits[index] != bits[index - 1] for index in range(len(bits))) / len(bits)
+    density = sum(bits[index] != bits[index - 1] for index in range(len(bits))) / len(bits)
+    return density, 1e3 / float(pattern.group(2))
 
 
 def code_bits(code):
@@ -498,7 +500,7 @@ def code_bits(code):
     return {"icp2": code >> 2, "icp1": (code >> 1) & 1, "icp0": code & 1}
 
 
-def detector_figures(output, curve, code, currents, density):
+def detector_figures(output, curve, code, currents, density, ui_ps):
     """Offset, gain over an ideal Hogge detector, lag and curve of one detector run at one code."""
     figures = printed_figures(output)
     for name in ("offset_ps", "gain_ua_per_ui", "lag_ns"):
@@ -509,25 +511,32 @@ def detector_figures(output, curve, code, currents, density):
         raise BlocksError(f"pdcp at code {code}: a figure is not finite")
     if not (gain_ua_per_ui > 0 and lag_ns > 0):
         raise BlocksError(f"pdcp at code {code}: gain {gain_ua_per_ui} uA/UI and lag {lag_ns} ns must be positive")
-    order = np.argsort(curve[:, 0])
-    return {"phase_ps": curve[order, 0], "current_ua": curve[order, 1], "offset_ps": figures["offset_ps"],
+
+    # Bring windows that wrapped past half a UI back beside their neighbours, so the curve is one period
+    # about its zero. Left at the far end, they would give the model a false lock point at a lower rate.
+    offset = figures["offset_ps"]
+    phase = offset + (curve[:, 0] - offset + ui_ps / 2) % ui_ps - ui_ps / 2
+    order = np.argsort(phase)
+    if np.any(np.diff(phase[order]) <= 0):
+        raise BlocksError(f"pdcp at code {code}: two windows of the curve lie at one phase")
+    return {"phase_ps": phase[order], "current_ua": curve[order, 1], "offset_ps": offset,
             "gain": gain_ua_per_ui / (2 * currents[code] * density), "lag_ns": lag_ns}
 
 
 def detector(env, folder, vctl, currents, codes):
     """Detector and pump at each band's own pump code: curve, offset, gain against an ideal Hogge and lag."""
-    density = pdcp_conditions(PDCP_DECK)
+    density, ui_ps = pdcp_conditions(PDCP_DECK)
 
     # Run the deck once for each code that the bands use
-    # Every run keeps the deck's data at 5.4 Gb/s and its clock at the top band's preset. The gain is
-    # the charge per transition over 2I times the timing error, which an ideal detector gives at any rate,
-    # and the band changes only the ring, so the same code gives the same figures in every band.
+    # The deck runs only at 5.4 Gb/s with the clock at the top band's preset, so a band that shares its
+    # code with another shares its figures too. The detector's gain does depend on the rate, because
+    # its pulses are short against the pump's switching at 5.4 Gb/s (see the lane model notes).
     measured = {}
     for code in sorted(set(codes), key=codes.index):
         run = folder / f"code{code}"
         output = run_ngspice(run, "pdcp", bench_deck(env, PDCP_DECK, {"vctl": f"{vctl:.5f}", **code_bits(code)}),
                              may_fail(PDCP_DECK))
-        found = detector_figures(output, read_table(run / "pdcp_curve.txt", 2), code, currents, density)
+        found = detector_figures(output, read_table(run / "pdcp_curve.txt", 2), code, currents, density, ui_ps)
         log(f"detector at code {code}: offset {found['offset_ps']:.2f} ps at VCTL {vctl:.3f} V, "
             f"{found['gain']:.3f} of an ideal Hogge detector at {density:.3f} transitions a bit, "
             f"pump lag {found['lag_ns']:.2f} ns")

@@ -181,7 +181,9 @@ def test_logic_codes(tmp_path):
 
 
 def test_pdcp_conditions_read_from_the_deck():
-    assert blocks.pdcp_conditions(blocks.PDCP_DECK) == pytest.approx(4 / 7)
+    density, ui_ps = blocks.pdcp_conditions(blocks.PDCP_DECK)
+    assert density == pytest.approx(4 / 7)
+    assert ui_ps == pytest.approx(185.185, abs=1e-3)
 
 
 def test_code_bits():
@@ -217,7 +219,7 @@ def detector_output(offset=2.25, gain=1.5, lag=3.1):
 def test_detector_figures_known_answer():
     curve = np.array([[10.0, 0.5], [-10.0, -0.5], [0.0, 0.0]])
     currents = [1.0, 1.25, 1.5, 1.75, 2.0, 2.25, 2.5, 2.75]
-    found = blocks.detector_figures(detector_output(), curve, 4, currents, 4 / 7)
+    found = blocks.detector_figures(detector_output(), curve, 4, currents, 4 / 7, 185.0)
     assert found["gain"] == pytest.approx(1.5 / (2 * 2.0 * 4 / 7))
     assert found["offset_ps"] == pytest.approx(2.25)
     assert found["lag_ns"] == pytest.approx(3.1)
@@ -225,8 +227,20 @@ def test_detector_figures_known_answer():
     assert list(found["current_ua"]) == [-0.5, 0.0, 0.5]
 
     # The gain is taken at the run's own code, so a lower code gives a higher ratio
-    assert blocks.detector_figures(detector_output(), curve, 0, currents, 4 / 7)["gain"] == pytest.approx(
+    assert blocks.detector_figures(detector_output(), curve, 0, currents, 4 / 7, 185.0)["gain"] == pytest.approx(
         2 * found["gain"])
+
+
+def test_detector_curve_is_unwrapped_about_its_zero():
+    # Windows past +UI/2 come back at -UI/2; each end's wrapped points must return to the other end
+    currents = [2.0] * 8
+    for wrapped, expected in (([-97.0, 0.36], [88.0, 0.36]), ([95.0, -0.4], [-90.0, -0.4])):
+        curve = np.array([wrapped, [-60.0, -0.4], [0.0, 0.0], [60.0, 0.4]])
+        found = blocks.detector_figures(detector_output(offset=2.0), curve, 4, currents, 4 / 7, 185.0)
+        pairs = sorted(zip(found["phase_ps"], found["current_ua"]))
+        assert expected in [[pytest.approx(phase), pytest.approx(current)] for phase, current in pairs]
+        assert list(found["phase_ps"]) == sorted(found["phase_ps"])
+        assert min(found["phase_ps"]) >= 2.0 - 92.5 and max(found["phase_ps"]) <= 2.0 + 92.5
 
 
 @pytest.mark.parametrize("output", [
@@ -240,7 +254,7 @@ def test_detector_figures_known_answer():
 def test_detector_figures_refuse_missing_or_bad_figures(output):
     curve = np.array([[-10.0, -0.5], [0.0, 0.0], [10.0, 0.5]])
     with pytest.raises(blocks.BlocksError):
-        blocks.detector_figures(output, curve, 4, [1.0] * 8, 4 / 7)
+        blocks.detector_figures(output, curve, 4, [1.0] * 8, 4 / 7, 185.0)
 
 
 def test_detector_runs_each_code_once_and_gives_each_band_its_own(tmp_path, monkeypatch):
@@ -256,6 +270,7 @@ def test_detector_runs_each_code_once_and_gives_each_band_its_own(tmp_path, monk
 
     monkeypatch.setattr(blocks, "run_ngspice", fake_run)
     monkeypatch.setattr(blocks, "bench_deck", lambda env, path, params=None: " ".join(f"{k}={v}" for k, v in params.items()))
+    monkeypatch.setattr(blocks, "pdcp_conditions", lambda path: (4 / 7, 185.0))
     currents = [1.0] * 8
     for codes in ([3, 6, 3], [6, 3, 3]):
         runs.clear()

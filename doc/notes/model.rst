@@ -41,15 +41,18 @@ Equaliser stages
    value that a linear stage would reach, so its next crossing comes later. That is what narrows the eye.
 
 Detector and pump
-   Each data transition delivers the charge :math:`q = 2 I k\,d(e - e_0)` into VCTL at the next clock edge,
+   Each data transition hands the charge :math:`q = 2 I k\,d(e - e_0)` to the pump at the next clock edge,
    where e is the clock edge's time after the transition less half a UI, wrapped into +-UI/2, I is the pump's
    reference current at the code used, :math:`e_0` the detector offset and k the measured detector gain over
    an ideal Hogge detector. The shape d is the detector bench's net current against clock phase, divided by
-   its slope at its own zero, so d(e) = e near lock.
+   its slope at its own zero, so d(e) = e near lock. The pump releases each packet into VCTL through its
+   output pole, as the current :math:`(q/\tau_p)\,e^{-t/\tau_p}`, where :math:`\tau_p` is the pump's lag.
+   Every band has its own k, :math:`e_0`, :math:`\tau_p` and d, measured at that band's pump code.
 
 Filter
-   R in series with C1, with C2 across them. The model keeps the total charge and the voltage across R,
-   which gives exact steps for a constant current or a charge packet.
+   R in series with C1, with C2 across them. The model keeps the total charge, the voltage across R and the
+   charge still held by the pump's pole, which gives exact steps for a constant current, a charge packet and
+   the pump's decaying current.
 
 Ring
    The CK frequency is the ring bench's curve of the selected band, interpolated in VCTL and held at its
@@ -60,7 +63,7 @@ The linear loop that the time-domain runs are checked against is
 
 .. math::
 
-   H(s) = \frac{G(s)}{1 + G(s)}, \qquad G(s) = \frac{4 I k \rho K_{vco} Z(s)}{s}
+   H(s) = \frac{G(s)}{1 + G(s)}, \qquad G(s) = \frac{4 I k \rho K_{vco} Z(s)}{s\,(1 + s \tau_p)}
 
 with :math:`\rho` the transitions per bit (64/127 for PRBS7), :math:`K_{vco}` the ring's gain in CK hertz
 per volt at the band's target, and Z the filter's impedance.
@@ -134,16 +137,24 @@ that go together have the same length.
      - , Hz
      - each stage's DC gain, degeneration zero and pole and load pole, fitted to ``ctleN_re`` and
        ``ctleN_im`` below 20 GHz (the fit must hold within 8%)
-   * - ``pd_phase_ps``, ``pd_current_ua``
+   * - ``pd_code``
+     -
+     - the pump code at which each band's detector figures were taken, the logic's reset code of the band
+       (1.62, 2.7 and 5.4 Gb/s)
+   * - ``pd_rNNN_phase_ps``, ``pd_rNNN_current_ua``
      - ps, uA
-     - detector and pump net current into VCTL against clock phase from the eye centre (``benches/pdcp.sp``)
+     - detector and pump net current into VCTL against clock phase from the eye centre (``benches/pdcp.sp``
+       at the band's code)
    * - ``pd_offset_ps``
      - ps
-     - the detector bench's phase offset, clock late when positive
+     - the detector bench's phase offset at each band's code, clock late when positive
    * - ``pd_gain``
      -
-     - the detector bench's slope over the ideal 2I times its transitions per bit, at its pump code and
-       pattern (both read from ``benches/pdcp.sp``)
+     - the detector bench's slope over the ideal 2I times its transitions per bit, at each band's code and the
+       bench's pattern (read from ``benches/pdcp.sp``)
+   * - ``pd_lag_ns``
+     - ns
+     - the pump's output time constant at each band's code (``lag_ns`` of ``benches/pdcp.sp``)
    * - ``icp_ua``
      - uA
      - the phase pump's reference current I for codes 0 to 7, from operating points with the pump's output
@@ -166,7 +177,8 @@ that go together have the same length.
      - CK duty cycle at the detector (``benches/ring_curve.sp``)
 
 The reader fails with the file and key on a missing key, a value that is not a finite number, a table
-shorter than its partners, a falling ring or detector curve, or a code past the table.
+shorter than its partners, a falling ring or detector curve, a code past the table, a detector figure that
+is not given for each of the three bands, or a lag that is not positive.
 
 Frequency acquisition
 ---------------------
