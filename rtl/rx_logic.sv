@@ -1,9 +1,9 @@
 // Receiver lane logic
 
 module rx_logic #(
-  parameter logic [2:0] ICP_BAND2 = 3'd4,
-  parameter logic [2:0] ICP_BAND1 = 3'd7,
-  parameter logic [2:0] ICP_BAND0 = 3'd4
+  parameter logic [2:0] ICP_BAND2 = 3'd1,
+  parameter logic [2:0] ICP_BAND1 = 3'd3,
+  parameter logic [2:0] ICP_BAND0 = 3'd2
 ) (
   input  logic        refclk,
   input  logic        rst_n,
