@@ -30,10 +30,12 @@ REN en_drive en 1k
 * band-2 load and its switch, so it follows the corner's rppd and PMOS.
 * THETA is the clock's advance in UI. It ramps the clock edge from about 0.5 UI late to 0.5 UI
 * early in RAMP and returns at the same rate.
-.param ramp=15n ring_amplitude=0.099
+.param ramp=15n settle=0 ring_amplitude=0.099
 VRAMP ramp_length 0 {ramp}
 RRAMP ramp_length 0 1k
-VTHETA theta 0 pwl(0 -0.35 {ramp} 0.65 {2*ramp} -0.35)
+VSETTLE settle_length 0 {settle}
+RSETTLE settle_length 0 1k
+VTHETA theta 0 pwl(0 -0.35 {settle} -0.35 {settle+ramp} 0.65 {settle+2*ramp} -0.35)
 BRINGP ringp_src 0 V = {vcc} * (0.940 + {ring_amplitude / 2} * (sin(2 * pi * 2.7e9 * time + pi * v(theta))
 + + 0.070 * cos(3 * (2 * pi * 2.7e9 * time + pi * v(theta))) - 0.032 * sin(5 * (2 * pi * 2.7e9 * time + pi * v(theta)))
 + - 0.015 * cos(7 * (2 * pi * 2.7e9 * time + pi * v(theta)))))
@@ -102,13 +104,14 @@ set noaskquit
 * The run stops once the last window's clock edges are in, before the ramp ends. Keep the
 * largest step at 5 ps, because 6 ps aborted a mismatch sample with a time step too small.
 let ramp = @vramp[dc]
-let stop = 2 * ramp - 0.4e-9
+let settle = @vsettle[dc]
+let stop = settle + 2 * ramp - 0.4e-9
 save v(dp) v(dn) v(ckp) v(ckn) i(vctl)
 tran 1p $&stop 0 5p
 
 let ui = 1 / 5.4e9
 let tck = 2 * ui
-let apex = ramp
+let apex = settle + ramp
 let width = 7 * tck
 
 * find the data crossing phase at the detector input

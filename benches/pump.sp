@@ -89,6 +89,10 @@ XCPF 0 0 pfd_en ib3 vctl vdd 0 cp_pfd
 XFILTER vctl 0 vdd 0 loop_filter
 .ic v(vctl)=0.6 v(xfilter.zero)=0.6
 
+* A gmin of 1e-10 S lets the operating point leave bias_gen's self-heating nodes, which go to
+* NaN on the default path at ss_hot with the shorter collector mirror.
+.option gmin=1e-10
+
 * pump for the code, output held at mid range
 XCODE xhp xhn yhp yhn on code2 code1 code0 ib1 hold vcc vdd 0 cp_hogge
 VHOLD hold 0 0.6
