@@ -28,9 +28,11 @@ REN en_drive en 1k
 * fundamental of 0.099 VCC peak differential (0.089 to 0.113 VCC over the corners), and its
 * harmonics against the fundamental are the corners' mean. The source impedance is the drawn
 * band-2 load and its switch, so it follows the corner's rppd and PMOS.
-* THETA is the clock's advance in UI. It ramps the clock edge from about 0.5 UI late to 0.5 UI
-* early in RAMP and returns at the same rate.
-.param ramp=15n settle=0 ring_amplitude=0.099
+* THETA is the clock's advance in UI. It holds for SETTLE, ramps the clock edge from about 0.5 UI
+* late to 0.5 UI early in RAMP and returns at the same rate. RAMP is ten times the pump's own time
+* constant, because the fit within 0.15 UI of the zero reaches to 0.35 RAMP from the turning point,
+* where the lag's reversal has to have died out (at 15 ns the gain read 5% low at ss_hot).
+.param ramp=20n settle=0 ring_amplitude=0.099
 VRAMP ramp_length 0 {ramp}
 RRAMP ramp_length 0 1k
 VSETTLE settle_length 0 {settle}
