@@ -162,6 +162,21 @@ Detector::Detector(std::vector<double> phase, std::vector<double> current, doubl
   }
   if (!found) throw ParameterError("pd_current_ua never rises through zero, so the detector has no lock point");
 
+  // Keep the branch that holds the zero, up to where the current changes sign again. Points past
+  // that belong to the next period, and the line beyond them would cross zero a second time, a
+  // false lock point at a rate slower than the bench's.
+  std::size_t first = 0, last = phase_.size() - 1;
+  for (std::size_t i = 1; i < phase_.size(); ++i)
+    if (phase_[i - 1] <= best && best <= phase_[i]) {
+      first = i - 1;
+      last = i;
+    }
+  while (first > 0 && current[first - 1] <= 0.0) --first;
+  while (last + 1 < phase_.size() && current[last + 1] > 0.0) ++last;
+  if (last - first < 2) throw ParameterError("pd_current_ua holds fewer than 3 points on the branch of its lock point");
+  phase_.assign(phase_.begin() + static_cast<long>(first), phase_.begin() + static_cast<long>(last) + 1);
+  current.assign(current.begin() + static_cast<long>(first), current.begin() + static_cast<long>(last) + 1);
+
   // Fit the slope over the points within a tenth of the range of the lock point
   double sum_xy = 0.0, sum_xx = 0.0;
   const double reach = 0.1 * (phase_.back() - phase_.front());

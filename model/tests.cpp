@@ -268,6 +268,22 @@ void test_detector() {
   near(curve.shape(0.0), 0.0, 1e-15, "shape at the zero");
   check(curve.shape(5e-12) > 0 && curve.shape(-5e-12) < 0, "shape rises through its zero");
   throws<ParameterError>([] { Detector({-1e-12, 0, 1e-12}, {1, 0, -1}); }, "falling detector curve");
+
+  // A window from the next period at either end must not give a second lock point at a slower rate
+  const double slow_ui = 1 / 2.7e9;
+  for (int side : {-1, 1}) {
+    std::vector<double> phase = {-88e-12, -60e-12, -20e-12, 0.0, 20e-12, 60e-12, 85e-12};
+    std::vector<double> current = {0.32, -0.6, -0.2, 0.0, 0.2, 0.6, -0.3};
+    if (side < 0) current.back() = 0.62;
+    else current.front() = -0.61;
+    const Detector wrapped(phase, current);
+    bool one_zero = true;
+    for (double error = -0.5 * slow_ui + 1e-12; error < 0.5 * slow_ui; error += 1e-12) {
+      const double value = wrapped.charge(error, slow_ui, 1e-6, 0.0);
+      if (std::fabs(error) > 5e-12 && (value > 0) != (error > 0)) one_zero = false;
+    }
+    check(one_zero, "one lock point at 2.7 Gb/s with a wrapped window at the " + std::string(side < 0 ? "left" : "right"));
+  }
 }
 
 void test_loop_bandwidth() {

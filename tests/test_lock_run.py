@@ -65,19 +65,28 @@ def test_run_without_lock_is_a_measured_span(tmp_path):
     assert blocks.lock_result("r540", result.returncode, result.stdout)[2]
 
 
-def test_false_lock_is_a_run_without_lock():
-    result = lock_run(PUMP_FAULT, "r270")
+def unstable_loop(tmp_path):
+    """Typical parameters with 30 times the detector's gain, so the phase loop never settles."""
+    lines = [line for line in TYPICAL.read_text().splitlines() if not line.startswith("pd_gain =")]
+    path = tmp_path / "unstable.txt"
+    path.write_text("\n".join(lines + ["pd_gain = 21.6 21.6 21.6"]) + "\n")
+    return path
+
+
+def test_false_lock_is_a_run_without_lock(tmp_path):
+    result = lock_run(unstable_loop(tmp_path), "r270")
     assert result.returncode == 0
     assert "lock first set at 43.670 us while the model's phase loop was not tracking" in result.stdout
-    assert "ended in state TRACK, lock 1, fail 0" in result.stdout
+    assert "phase loop not tracking" in result.stdout
     lock_us, code, locked = blocks.lock_result("r270", result.returncode, result.stdout)
     assert not locked
     assert lock_us == pytest.approx(200.0, abs=0.5)
 
-    # The same file locks at 5.4 Gb/s, where the phase loop tracks
-    result = lock_run(PUMP_FAULT, "r540")
-    lock_us, code, locked = blocks.lock_result("r540", result.returncode, result.stdout)
-    assert locked and 30 < lock_us < 60 and code == blocks.logic_codes()[blocks.RATES.index("r540")]
+    # The pump fault's parameters lock at every rate, because its loop is stable
+    for rate in ("r540", "r270"):
+        result = lock_run(PUMP_FAULT, rate)
+        lock_us, code, locked = blocks.lock_result(rate, result.returncode, result.stdout)
+        assert locked and 30 < lock_us < 60 and code == blocks.logic_codes()[blocks.RATES.index(rate)]
 
 
 @pytest.mark.parametrize("edit", ["drop filter_r_ohm", "ring_r270_hz = 1e9 nan 1.3e9", "pd_gain = high", "pd_lag_ns = 3 3"])

@@ -149,10 +149,11 @@ Unused addresses read 0, and writes to them are ignored.
      - 0
      - DIVCLK count of the last window
 
-The default pump codes are 1 in the 2.7 GHz band, 3 in the 1.35 GHz band and 2 in the 0.81 GHz band.
-They come from the ring gains at tt (5.4, 3.4 and 2.2 GHz/V) and the pump's currents at tt (1.9 uA at
-code 0 to 6.2 uA at code 7), which put the jitter transfer bandwidth near its target with the 2.5 kOhm
-filter. Use PUMP to set another code at a corner where the ring's gain moves the bandwidth.
+The default pump codes are 1 in the 2.7 GHz band, 3 in the 1.35 GHz band and 2 in the 0.81 GHz band
+(``ICP_BAND2``, ``ICP_BAND1`` and ``ICP_BAND0``). They centre the lane model's jitter transfer bandwidth
+in its window at the four corners, with the detector and pump measured at each band's own code (see
+the lane model notes). Use PUMP to set another code for a test. The lane's figures hold only at the
+default codes.
 
 Gearbox
 -------

@@ -231,7 +231,7 @@ prints every model figure at that corner.
      - stops with exit 1
 
 The bench also stops on output that holds neither or both of the two figures, a value that is not a positive
-number, or no pump code. In either outcome the model runs at the pump code with which the logic ended.
+number, or no pump code. In either outcome the model runs at the pump code with which the logic ended, and the bench stops if that code is not the one at which the band's detector was measured.
 
 The IBIS-AMI library will wrap the same source through ``Receiver`` (``model/receiver.h``). Its constructor
 is the initialisation step: it takes the channel's impulse response at the pads, the sample interval, the bit
@@ -427,6 +427,36 @@ Pattern start taken as the channel delay
    The first crossing of the detector input came from the first 1 to 0 transition, not from the first bit,
    so crossings were given to the wrong boundaries and the 1.62 Gb/s eye was reported shut. The delay is now
    the time at which the ramp response reaches half its settled value.
+
+Detector gain read at half its value
+   The detector bench ramped the clock's phase through one UI in 15 ns, which left about 7.5 ns between each
+   zero crossing and the ramp's ends. With the pump's output time constant of about 4.5 ns at code 4 (the
+   collector mirror before it was shortened), the lag had not settled when the paired windows were taken, and
+   the net current came out flat over tens of picoseconds near the zero. At ss_hot and code 4 the gain read
+   0.553 of an ideal Hogge detector with the 15 ns ramp, 1.126 with 30 ns and 1.207 with 50 ns (copies of
+   ``benches/pdcp.sp`` at 93f4af1 with the ramp, apex and window spacing stretched, schematic). Every earlier
+   figure of this page, and the code-4 gain of 0.548 from which the codes were to be raised, came from the short
+   ramp. The gain is in fact near 1.1 to 1.2, so the loop gain was about 1.7 times what the model had, and the
+   codes came down instead of up. ``cp_hogge``'s collector mirror is now half as long, which brings the lag to
+   2.0 to 2.7 ns at codes 1 to 3, and the detector bench ramps over 20 ns. The blocks bench takes the lag from
+   the bench's ``lag_ns`` and gives it to the model as the pump's pole.
+
+Lock at a false point at 2.7 Gb/s
+   With codes 1, 2 and 1 the lock runs at 2.7 Gb/s ended without the phase loop tracking at ss_hot and ss_cold
+   (``lock_r270_us`` = 200.04). The detector bench's windows beyond +UI/2 wrap to -UI/2, so the curve began with
+   two points of positive current at -97 and -92 ps. At 2.7 Gb/s the model's error reaches +-185 ps, and the
+   line beyond the curve's first point crossed zero again near -122 ps, a stable lock point 0.33 UI from the eye
+   centre. The blocks bench now brings the wrapped windows back to the other end of the curve, one UI about the
+   zero, and the same parameters lock at every rate in 43.67 us.
+
+Detector gain depends on the bit rate
+   The detector bench runs only at 5.4 Gb/s, where the detector's pulses are short against the pump's
+   switching. A copy of the merged bench with the data, clock, windows and ramp moved to each rate (ss_hot, code
+   2, schematic, on the headers of the blocks run at 28e69a0) gave 1.092 of an ideal Hogge detector at 2.7 Gb/s
+   and 1.017 at 1.62 Gb/s, and offsets of 2.71 and 0.67 ps. Each band still takes the gain, offset and lag of
+   its code at 5.4 Gb/s, so the model's bandwidth at 1.62 Gb/s is about 8% high. The code at 1.62 Gb/s was
+   chosen with both in view (see Jitter transfer attempts). This stays open until the detector bench can run at
+   each band's rate.
 
 Planted pump fault stopped the blocks bench
    With the phase pump's error tail drawn with 12 units instead of 16 (``tests/faults/pump_tail_ratio.patch``),
