@@ -3,7 +3,7 @@
 module rx_logic #(
   parameter logic [2:0] ICP_BAND2 = 3'd1,
   parameter logic [2:0] ICP_BAND1 = 3'd3,
-  parameter logic [2:0] ICP_BAND0 = 3'd2
+  parameter logic [2:0] ICP_BAND0 = 3'd1
 ) (
   input  logic        refclk,
   input  logic        rst_n,

@@ -25,7 +25,7 @@ constexpr unsigned SEED = 1;
 
 // Band and default pump code of each rate
 const int BAND_OF_RATE[3] = {0b001, 0b010, 0b100};
-const int ICP_OF_RATE[3] = {2, 3, 1};
+const int ICP_OF_RATE[3] = {1, 3, 1};
 const char* RATE_NAME[3] = {"1.62 Gb/s", "2.7 Gb/s", "5.4 Gb/s"};
 
 enum State { RESET_STATE = 0, ACQUIRE_STATE = 1, TRACK_STATE = 2, FAIL_STATE = 3 };

@@ -149,7 +149,7 @@ Unused addresses read 0, and writes to them are ignored.
      - 0
      - DIVCLK count of the last window
 
-The default pump codes are 1 in the 2.7 GHz band, 3 in the 1.35 GHz band and 2 in the 0.81 GHz band
+The default pump codes are 1 in the 2.7 GHz band, 3 in the 1.35 GHz band and 1 in the 0.81 GHz band
 (``ICP_BAND2``, ``ICP_BAND1`` and ``ICP_BAND0``). They centre the lane model's jitter transfer bandwidth
 in its window at the four corners, with the detector and pump measured at each band's own code (see
 the lane model notes). Use PUMP to set another code for a test. The lane's figures hold only at the
