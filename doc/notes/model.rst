@@ -45,7 +45,8 @@ Detector and pump
    where e is the clock edge's time after the transition less half a UI, wrapped into +-UI/2, I is the pump's
    reference current at the code used, :math:`e_0` the detector offset and k the measured detector gain over
    an ideal Hogge detector. The shape d is the detector bench's net current against clock phase, divided by
-   its slope at its own zero, so d(e) = e near lock. The pump releases each packet into VCTL through its
+   its slope at its own zero, so d(e) = e near lock. Only the branch of the curve that holds that zero is kept,
+   up to where the current changes sign, and d continues with unit slope past its ends. The pump releases each packet into VCTL through its
    output pole, as the current :math:`(q/\tau_p)\,e^{-t/\tau_p}`, where :math:`\tau_p` is the pump's lag.
    Every band has its own k, :math:`e_0`, :math:`\tau_p` and d, measured at that band's pump code.
 
@@ -243,6 +244,105 @@ destructor is the close step.
 Results
 -------
 
+Each corner was run with ``signoff sim signoff/bierate.toml blocks --corner CORNER -j 1 --samples 0`` on
+commit 858efd0 (schematic, the ring extracted). Every parameter comes from that run's own block simulations,
+the detector and pump from ``benches/pdcp.sp`` at each band's code with its 20 ns ramp, and the pump codes are
+the logic's reset values, 1, 3 and 1 at 1.62, 2.7 and 5.4 Gb/s, with which every lock run ended. The blocks
+bench runs the detector bench once for each distinct code, here twice. The figures
+are from the model. The detector figures are taken at 5.4 Gb/s in every band (see Failures met).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Jitter transfer bandwidth, 5.4 / 2.7 / 1.62 Gb/s (MHz)
+     - 11.39 / 10.48 / 5.41
+     - 9.29 / 9.97 / 5.15
+     - 10.56 / 9.97 / 5.35
+     - 10.93 / 10.48 / 6.48
+   * - Peaking, 5.4 / 2.7 / 1.62 Gb/s (dB)
+     - 1.81 / 1.79 / 2.99
+     - 1.79 / 1.69 / 2.63
+     - 1.68 / 1.71 / 2.58
+     - 2.17 / 2.13 / 3.09
+   * - Linear model's bandwidth (MHz)
+     - 11.38 / 10.78 / 5.42
+     - 9.32 / 9.99 / 5.24
+     - 10.67 / 10.25 / 5.43
+     - 11.01 / 10.97 / 6.58
+   * - Tolerance at 20 MHz, 5.4 / 2.7 / 1.62 Gb/s (UIpp)
+     - 0.284 / 0.449 / 0.539
+     - 0.257 / 0.449 / 0.526
+     - 0.264 / 0.447 / 0.527
+     - 0.282 / 0.441 / 0.531
+   * - Tolerance at 100 MHz, 5.4 / 2.7 / 1.62 Gb/s (UIpp)
+     - 0.355 / 0.516 / 0.552
+     - 0.312 / 0.511 / 0.543
+     - 0.329 / 0.512 / 0.543
+     - 0.345 / 0.510 / 0.551
+   * - Lock from reset, 5.4 / 2.7 / 1.62 Gb/s (us)
+     - 43.67 / 43.67 / 43.67
+     - 43.67 / 43.67 / 43.67
+     - 43.67 / 43.67 / 43.67
+     - 43.67 / 43.67 / 43.67
+   * - Eye width (UI)
+     - 0.752
+     - 0.713
+     - 0.723
+     - 0.755
+   * - Sampling margin (mV)
+     - 233.1
+     - 208.6
+     - 238.7
+     - 253.6
+   * - Detector gain over an ideal Hogge detector, codes 1 / 3
+     - 1.206 / 1.163
+     - 1.228 / 1.223
+     - 1.273 / 1.230
+     - 1.165 / 1.108
+   * - Detector offset, codes 1 / 3 (ps)
+     - 2.97 / 1.21
+     - 5.39 / 3.32
+     - 3.79 / 2.18
+     - 1.42 / 0.42
+   * - Pump lag, codes 1 / 3 (ns)
+     - 2.22 / 1.84
+     - 2.53 / 2.06
+     - 2.35 / 1.91
+     - 2.06 / 1.70
+   * - Codes nearest the targets, 1.62 / 2.7 / 5.4 Gb/s
+     - 1 3 1
+     - 1 3 1
+     - 1 3 1
+     - 0 2 1
+   * - CPU time of the blocks bench (s)
+     - 343
+     - 646
+     - 451
+     - 500
+
+Every jitter transfer, tolerance and lock row holds at every corner, and so does the 0.3 UIpp stretch row at
+100 MHz (0.312 UIpp at ss_hot). The margins of the jitter transfer to its window are 8% (1.62 Gb/s at
+ff_cold) to 42% (2.7 Gb/s at ss_hot against 7 MHz). The sampling margin and eye are those of the earlier results,
+because the front end did not change. The lock time is the same at every corner because lock is declared at
+the end of a counting window. The error rates behind the tolerance are estimates over 0.42 to 1.4 million
+simulated bits a figure, with the assumptions above. The lowest code is now 1, so the detector bench's own
+rows should run at code 1.
+
+The blocks bench took 343 to 646 CPU s with two detector runs of 20 ns ramps, against 283 to 326 s with one
+15 ns run before.
+
+Earlier results at codes 4, 7 and 4
+-----------------------------------
+
+The figures below came before the detector was measured at each band's code. Their detector gain was taken
+at code 7 with the 15 ns ramp, which read it at about 0.6 of its value (see Failures met), so they are kept
+only as a record.
+
 Each corner was run with ``signoff sim signoff/bierate.toml blocks --corner CORNER -j 1 --samples 0``, every
 parameter from that run's own block simulations and the pump codes with which the logic locked (4, 7 and 4
 at 1.62, 2.7 and 5.4 Gb/s, its reset values). The ring has the subtracting steering of ``vco_bias`` and the
@@ -365,6 +465,24 @@ blocks bench's own run at each corner (results above).
      - 5.04 / 8.80 / 8.85
      - 5.55 / 10.48 / 11.22
      - 4.91 / 10.48 / 9.86
+   * - 4, the detector at each band's code, the pump's lag in the model, 15 ns ramp
+     - 1 / 2 / 1
+     - 5.16 / 8.96 / 10.87
+     - 4.56 / 7.64 / 7.82
+     - 5.00 / 8.46 / 9.74
+     - not run
+   * - 5, as 4 with the 20 ns ramp
+     - 2 / 3 / 1
+     - 6.47 / 10.48 / 11.39
+     - 6.47 / 9.97 / 9.29
+     - 6.46 / 9.97 / 10.56
+     - 7.76 / 10.48 / 10.93
+   * - 6, as 5 with code 1 at 1.62 Gb/s
+     - 1 / 3 / 1
+     - 5.41 / 10.48 / 11.39
+     - 5.15 / 9.97 / 9.29
+     - 5.35 / 9.97 / 10.56
+     - 6.48 / 10.48 / 10.93
 
 The windows are 3.78 to 7.02 MHz at 1.62 Gb/s and 7 to 13 MHz at the other rates. Attempt 2 met every
 rate at tt, ss_cold and ff_cold and none at ss_hot, which needed about codes 5 / 7 / 3, because the loop
@@ -393,6 +511,24 @@ to between 0.67 and 0.79, and its offset at ss_hot rose from 0.7 to 2.3 ps (``ph
 2.28 ps over the four corners). The band codes are the ones that centre each rate's four bandwidths in
 its window on the model: codes 3 / 5 / 3 gave 4.28 to 4.87, 7.21 to 8.96 and 7.69 to 9.65 MHz in a
 first run of the blocks bench, all inside but near the lower edges.
+
+Attempts 4 to 6 take the detector's gain, offset and lag at each band's own code, after ``cp_hogge``'s
+collector mirror was shortened, and give the model the pump's pole. The gain is 1.11 to 1.27 of an ideal Hogge
+detector at codes 1 to 3, against the 0.67 to 0.79 of attempt 3, so the codes came down. Attempt 4 ran on the
+tree at d4b2e2f with its codes set in ``rtl/`` and the 15 ns ramp, which still read the gain 4 to 10% low. Its
+lock runs at 2.7 Gb/s ended at a false lock point at ss_hot and ss_cold, which the curve's branch now
+prevents (see Failures met). Attempt 5 is the blocks bench at 83177a2 and missed the 1.62 Gb/s window at
+ff_cold. Attempt 6 is the result above.
+
+The codes were chosen on the linear model, with each band's gain held at its measured code, as follows:
+
+- At 5.4 Gb/s code 1 spans ss_hot to tt, and code 2 would put tt at about 13.7 MHz.
+- At 2.7 Gb/s code 2 left ss_hot 9% above 7 MHz, and code 3 centres the four corners.
+- At 1.62 Gb/s the ring's gain in the 0.81 GHz band at ff_cold (3.61 GHz/V, against 2.10 to 3.05 GHz/V at the
+  other corners) spreads the loop gain 1.44 times over the corners, so code 2 reached 7.76 MHz there
+  (attempt 5). Code 1 is the only code that meets the window at every corner on the model. The detector's
+  gain at 1.62 Gb/s is about 0.83 of its gain at 5.4 Gb/s (see Failures met), so the loop itself runs
+  below the model's figure at this rate and is nearest the lower edge at ss_hot.
 
 Failures met
 ------------
@@ -447,18 +583,38 @@ Lock at a false point at 2.7 Gb/s
    two points of positive current at -97 and -92 ps. At 2.7 Gb/s the model's error reaches +-185 ps, and the
    line beyond the curve's first point crossed zero again near -122 ps, a stable lock point 0.33 UI from the eye
    centre. The blocks bench now brings the wrapped windows back to the other end of the curve, one UI about the
-   zero, and the same parameters lock at every rate in 43.67 us.
+   zero. With the 20 ns ramp a window of positive current still lay at -88 ps at ss_cold, inside that UI, and
+   the lock at 2.7 Gb/s failed again, so the model now keeps only the branch of the curve that holds its lock
+   point, up to where the current changes sign. The same parameters then lock at every rate in 43.67 us.
+
+Jitter transfer above its window at 1.62 Gb/s at ff_cold
+   With codes 2, 3 and 1 (attempt 5) the 1.62 Gb/s bandwidth was 7.76 MHz at ff_cold against 6.46 to 6.47 MHz
+   at the other corners. The ring's gain in the 0.81 GHz band at its target is 3.61 GHz/V at ff_cold and 2.10
+   to 3.05 GHz/V elsewhere, and the pump's current and the detector's gain do not make up for it. Code 1 brings
+   ff_cold inside the window (attempt 6).
 
 Detector gain depends on the bit rate
-   The detector bench runs only at 5.4 Gb/s, where the detector's pulses are short against the pump's
-   switching. A copy of the merged bench with the data, clock, windows and ramp moved to each rate (ss_hot, code
-   2, schematic, on the headers of the blocks run at 28e69a0) gave 1.092 of an ideal Hogge detector at 2.7 Gb/s
-   and 1.017 at 1.62 Gb/s, and offsets of 2.71 and 0.67 ps. Each band still takes the gain, offset and lag of
-   its code at 5.4 Gb/s, so the model's bandwidth at 1.62 Gb/s is about 8% high. The code at 1.62 Gb/s was
-   chosen with both in view (see Jitter transfer attempts). This stays open until the detector bench can run at
-   each band's rate.
+   The detector bench runs only at 5.4 Gb/s, where the gain lies above that of an ideal Hogge detector. The
+   likely cause is that the detector's pulses are short against the edges that drive the pump's steering
+   pairs, so a wider pulse also switches further. The pump's current in the detector bench (bias output ib3, VCTL
+   at the preset) may also differ from the pump codes bench's (ib1, output held at 0.6 V). Neither was
+   examined. Copies of the merged bench with the data, clock, windows and ramp moved to 2.7 and 1.62 Gb/s
+   (ss_hot, code 2, schematic, on the corner files of the blocks run of attempt 4) gave 1.092 and 1.017 of an
+   ideal Hogge detector and offsets of 2.71 and 0.67 ps, against 1.232 and 4.21 ps at 5.4 Gb/s in the blocks
+   run of 83177a2. Each band still takes the figures of its code at 5.4 Gb/s, so the model's bandwidth is high
+   at the lower rates. With the detector measured at 1.62 Gb/s, and the gain at 2.7 Gb/s scaled by
+   1.092/1.232, the model on ss_hot's parameters of 83177a2 gives 5.07 MHz at 1.62 Gb/s (code 2) and 8.77 MHz
+   at 2.7 Gb/s (code 3), against 6.47 and 9.97 MHz. With code 1 at 1.62 Gb/s the same ratio puts ss_hot near
+   4.0 MHz, inside the window by about 7%. This stays open until the detector bench can run at each band's
+   rate, after which the blocks bench should run it once a band.
 
 Planted pump fault stopped the blocks bench
+   With the detector at each band's code, the blocks bench on a copy of 83177a2 with
+   ``tests/faults/pump_tail_ratio.patch`` applied (tt, schematic) measured offsets of 29.49, 28.59 and 28.15 ps at
+   codes 1, 2 and 3 and gave ``jtol_100m_r540_ui`` = 0.135 and ``jtol_20m_r540_ui`` = 0.112 UIpp, so
+   ``jtol_r540_100m`` fails as the fault requires. Every lock run locked in 43.67 us. The rest of this entry
+   is the earlier record.
+
    With the phase pump's error tail drawn with 12 units instead of 16 (``tests/faults/pump_tail_ratio.patch``),
    the model's tolerance at 100 MHz and 5.4 Gb/s fell below 0.2 UIpp at tt, ss_hot and ss_cold. At ff_cold
    the logic set lock at 2.7 Gb/s after 43.67 us while the model's phase loop did not track the data, the
