@@ -49,14 +49,56 @@ corners. The code's step is 33% at code 0 and 11% at code 7. The logic's codes
 are 4, 7 and 4 at 5.4, 2.7 and 1.62 Gb/s, and the lane's deck takes the code that
 the logic's lock run ends with (see the ring and model notes for the figures).
 
-The collectors sit on thin-oxide PMOS diodes in an n-well at VCC. At code 7 and
-tt their gate and drain sit 0.98 V below VCC, which keeps every thin-oxide
-device below 1.26 V across its terminals and forward biases the steering pairs'
-base-collector junctions by about 0.1 V. The tails, the sink and the reference diode are one unit
+The collectors sit on thin-oxide PMOS diodes in an n-well at VCC (W = 0.6 um,
+L = 1.85 um, sixteen on SUM and two in the up source). With every steering
+current on SUM (X high, Y low, 24I) their gate and drain sit 0.79 V below VCC
+at code 3 and 0.92 V at code 7 at tt, and 1.02 V at code 7 and ss_hot. That
+keeps every thin-oxide device below 1.26 V across its terminals and forward
+biases the steering pairs' base-collector junctions by at most 0.27 V (code 7,
+ss_hot), and by 0.11 V at code 7 and tt. These are operating points of the pump
+on its own. The tails, the sink and the reference diode are one unit
 (W = 12 um, L = 24 um) so that their 16:8:1 ratio holds. Each tail and the sink
 has a one-transistor regulated cascode that holds its drain at the same voltage,
 so the ratio does not move with VCTL or with the emitter voltage. The tail
 cascodes are narrow to keep the emitter nodes light.
+
+The summed current on SUM averages about 8I at lock, and the gate area on SUM
+sets the pump's own pole, which is the lag of the output current behind the
+duty of X and Y. It is short because the collector diode and the up source are
+1.85 um long. The lag falls as the square root of I, so it is longest at the
+lowest code. A pump trial (the pump on its own, X and Y at lock, X widened by
+46 ps at once) gives the time to 63% of the step at code 3 in the table below.
+The pdcp bench gives 1.5 to 2.0 ns at code 4 and 2.2 ns at code 3 and ss_hot
+(``lag_ns``, see below), a pole of 72 to 104 MHz, against the loop's bandwidth
+of about 10 MHz.
+
+.. list-table:: cp_hogge at code 3, pump trial, schematic, commit 28e69a0
+   :header-rows: 1
+
+   * - Corner
+     - To 63% (ns)
+     - To 90% (ns)
+     - Power (mW)
+   * - tt
+     - 1.48
+     - 2.84
+     - 0.44
+   * - ss_hot
+     - 1.63
+     - 3.16
+     - 0.44
+   * - ss_cold
+     - 1.56
+     - 2.95
+     - 0.31
+   * - ff_cold
+     - 1.35
+     - 2.57
+     - 0.43
+
+The power is the pump's own VCC and VDD current at lock, IBIAS excluded. With
+the former 3.7 um devices the same trial gave 3.72 ns (tt) and 4.20 ns (ss_hot)
+at code 3.
 
 EN only chooses where the pump's output currents go. Every bias, tail,
 cascode and mirror runs while EN is low, and the up current and the sink are
@@ -141,35 +183,110 @@ points.
 
 The pdcp bench (``benches/pdcp.sp``, bench ``pdcp``) holds VCTL at ``{vctl}`` and
 drives ``bias_gen``, ``clk_buf``, ``div_cml2``, ``pd_hogge`` and ``cp_hogge`` as in
-the lane. The clock is the ring's output (513 ohm a side, 125 mV peak around
-VCC - 0.123 V) through ``clk_buf``, and the data is PRBS3 at 5.4 Gb/s with 30 ps
-edges through the second CTLE stage's 67 ohm, 0.24 V below VCC when low. The
-demultiplexers' input latches load the detector's streams. The ring's phase is
-ramped by one UI in 15 ns and back, and the current into VCTL is averaged over
-seven CK periods in windows placed in pairs about the turning point. The two
-windows of a pair see the same clock phase with opposite ramp directions, so the
-pump's lag cancels in their mean. ``offset_ps`` is the clock edge against the
-data eye's centre at zero net current (positive when the clock edge comes after
-the centre), and ``gain_ua_per_ui`` is the fitted slope within 0.15 UI of that
-point. The clock's phase at a window's centre is interpolated from the rising
-edges around it and from the falling edges around it, and the mean of the two is
-used, so the clock's duty error (``edge_split_ps``, rising less falling) stays
-out of the offset. Each run writes its curve to ``pdcp_curve.txt`` (phase in
-ps, net current in uA). The deck uses only ``{vdd}``, ``{vcc}`` and ``{vctl}``
-from signoff, so it can run behind ``.include`` lines for a header and a
-netlist, from the project's root or with it on ngspice's source path (the deck
-includes ``circuits/pd_hogge.sp`` and ``circuits/div_cml2.sp``). Its run time
-is given after its results below.
+the lane. The pump runs at the lowest code that the logic uses (code 4, set by
+the ``.param icp2 icp1 icp0`` line, which the blocks bench may override). The
+data is PRBS3 at 5.4 Gb/s with 30 ps edges through the second CTLE stage's
+67 ohm, 0.24 V below VCC when low. The demultiplexers' input latches load the
+detector's streams.
 
-The pdcp bench runs the pump at code 7. Its output pole (the collector diode) is
-near 3 ns at code 1 and near 2 ns at code 7, and each zero crossing must lie
-about four time constants from the ramp's start and turning point. At code 1
-this would take a run of about 45 ns, against 30 ns at code 7. Static errors
-of the pump scale with I, so their offset in ps does not depend on the code. The
-charge that the steering pairs move at each edge does not scale with I, so that
-part of the offset is about 2.4 times larger at code 1 than at code 7.
+The clock is the ring's output rebuilt at each corner, not the ring itself. At a
+held VCTL the ring's frequency differs by up to 30% between corners, so the data
+could not be placed against it before the run. The ring holds I (R + Ron) of
+its loads at 0.124 VCC, so its output follows VCC. The source is the extracted
+ring's waveform (fundamental and third to seventh harmonics) behind the drawn
+band-2 load (rppd, 2 um x 3.15 um) and its switch, which follow the corner's
+rppd and PMOS. The table gives the extracted ring's output in band 2 near
+2.7 GHz at each corner and what the source uses. They come from a trial on the
+``ring_alone`` deck's circuit (extracted ring, its bias and ``clk_buf``) with one
+9 ns transient at a held VCTL, on commit 93f4af1. The
+harmonics are given against the fundamental, as sin and cos of multiples of its
+phase.
 
-.. list-table:: cp_hogge, pump current I (uA) by code, pump bench
+.. list-table:: Ring output at clk_buf's input, extracted ring, band 2
+   :header-rows: 1
+
+   * - Corner
+     - VCTL (V)
+     - f (GHz)
+     - VCC less common mode (x VCC)
+     - Fundamental, peak differential (x VCC)
+     - 3rd (cos)
+     - 5th (sin)
+     - 7th (cos)
+   * - tt
+     - 0.57
+     - 2.689
+     - 0.0607
+     - 0.1014
+     - 0.068
+     - -0.032
+     - -0.014
+   * - ss_hot
+     - 0.70
+     - 2.712
+     - 0.0583
+     - 0.0891
+     - 0.083
+     - -0.023
+     - -0.006
+   * - ss_cold
+     - 0.65
+     - 2.796
+     - 0.0585
+     - 0.0931
+     - 0.081
+     - -0.032
+     - -0.013
+   * - ff_cold
+     - 0.47
+     - 2.569
+     - 0.0630
+     - 0.1126
+     - 0.047
+     - -0.039
+     - -0.025
+   * - pdcp source
+     -
+     - 2.7
+     - 0.060
+     - 0.099
+     - 0.070
+     - -0.032
+     - -0.015
+
+The source uses the mean amplitude at every corner. A run at tt with the
+corners' extremes instead (0.089 and 0.113 VCC, 15 ns ramp, commit 28e69a0)
+moved the offset by at most 0.07 ps and the gain by 0.1%, because ``clk_buf``
+restores the swing.
+
+THETA, the clock's advance, holds for ``settle`` (0 by default), ramps the
+clock edge from about 0.5 UI late to 0.5 UI early in ``ramp`` (20 ns) and
+returns at the same rate. The current into VCTL is averaged over seven CK
+periods in windows placed in pairs about the turning point. The two windows of a
+pair see the same clock phase with opposite ramp directions, so the pump's lag
+cancels in their mean, and their half-difference is the lag current, gain x tau
+x ramp rate. ``offset_ps`` is the clock edge against the data eye's centre at
+zero net current (positive when the clock edge comes after the centre),
+``gain_ua_per_ui`` is the fitted slope within 0.15 UI of that point, and
+``lag_ns`` is tau, the mean half-difference of the same windows over the gain
+and the ramp rate (one UI in ``ramp``). The clock's phase at a window's centre
+is interpolated from the rising edges around it and from the falling edges
+around it, and the mean of the two is used, so the clock's duty error
+(``edge_split_ps``, rising less falling) stays out of the offset. Each run
+writes its curve to ``pdcp_curve.txt`` (phase in ps, net current in uA). The
+deck uses only ``{vdd}``, ``{vcc}`` and ``{vctl}`` from signoff, so it can run
+behind ``.include`` lines for a header and a netlist, from the project's root or
+with it on ngspice's source path (the deck includes ``circuits/pd_hogge.sp``
+and ``circuits/div_cml2.sp``). Its run time is given after its results below.
+
+The ramp is about ten times the pump's lag. The gain fit reaches to 0.35 ramp
+from the turning point, where the reversal of the lag has to have died out, and
+at 15 ns the gain read 5% low at ss_hot (see the ramp table below). Static
+errors of the pump scale with I, so their offset in ps does not depend on the
+code. The charge that the steering pairs move at each edge does not scale with
+I, so that part of the offset grows towards the low codes.
+
+.. list-table:: cp_hogge, pump current I (uA) by code, pump bench, commit 5cea322
    :header-rows: 1
 
    * - Code
@@ -178,121 +295,197 @@ part of the offset is about 2.4 times larger at code 1 than at code 7.
      - ss_cold
      - ff_cold
    * - 0
-     - 1.91
-     - 1.66
-     - 1.73
-     - 2.20
+     - 1.03
+     - 1.07
+     - 0.76
+     - 0.98
    * - 1
-     - 2.54
-     - 2.20
-     - 2.30
-     - 2.92
+     - 1.37
+     - 1.42
+     - 1.01
+     - 1.30
    * - 2
-     - 3.16
-     - 2.73
-     - 2.86
-     - 3.63
+     - 1.70
+     - 1.77
+     - 1.25
+     - 1.61
    * - 3
-     - 3.77
-     - 3.25
-     - 3.42
-     - 4.34
+     - 2.04
+     - 2.11
+     - 1.50
+     - 1.93
    * - 4
-     - 4.38
-     - 3.76
-     - 3.98
-     - 5.04
+     - 2.37
+     - 2.45
+     - 1.74
+     - 2.25
    * - 5
-     - 4.99
-     - 4.27
-     - 4.53
-     - 5.74
+     - 2.70
+     - 2.79
+     - 1.99
+     - 2.56
    * - 6
-     - 5.59
-     - 4.76
-     - 5.07
-     - 6.44
+     - 3.03
+     - 3.12
+     - 2.23
+     - 2.87
    * - 7
-     - 6.19
-     - 5.25
-     - 5.62
-     - 7.13
+     - 3.36
+     - 3.45
+     - 2.47
+     - 3.19
+
+The ff_cold column comes from commit 28e69a0, whose pump bench had no gmin
+option (see the design notes).
 
 I follows 1/R of rppd through ``bias_gen``, so I R, and with it the loop's
 proportional gain, does not follow the sheet resistance.
 
-.. list-table:: cp_hogge, enable at code 1, pump bench
+.. list-table:: cp_hogge, enable at code 1, pump bench, same runs
    :header-rows: 1
 
    * - Corner
      - Lasting VCTL step (mV)
      - Largest excursion (mV)
    * - tt
-     - 0.017
+     - 0.021
      - 0.25
    * - ss_hot
-     - 0.045
+     - 0.051
      - 0.21
    * - ss_cold
-     - 0.021
+     - 0.024
      - 0.24
    * - ff_cold
-     - 0.006
+     - 0.001
      - 0.28
 
-.. list-table:: cp_hogge, pdcp bench, code 7, no mismatch
+.. list-table:: Detector and pump at code 4, pdcp bench, schematic blocks, no mismatch, commit 03eff66
    :header-rows: 1
 
    * - Corner
      - VCTL (V)
      - Offset (ps)
      - Gain (uA/UI)
+     - Lag (ns)
      - Rising less falling edge (ps)
+     - CPU (s)
    * - tt
      - 0.35
-     - 0.39
-     - 6.00
-     - 1.04
+     - 0.77
+     - 3.09
+     - 1.74
+     - 0.91
+     - 108
    * - tt
      - 0.85
-     - 0.38
-     - 6.02
-     - 1.04
+     - 0.87
+     - 3.09
+     - 1.68
+     - 0.91
+     - 109
    * - ss_hot
      - 0.35
-     - 0.64
-     - 4.59
-     - 1.05
+     - 2.64
+     - 3.38
+     - 1.96
+     - 0.98
+     - 115
    * - ss_hot
      - 0.85
-     - 0.71
-     - 4.63
-     - 1.05
+     - 2.67
+     - 3.38
+     - 1.89
+     - 0.98
+     - 112
    * - ss_cold
      - 0.35
-     - -0.45
-     - 5.85
-     - 0.99
+     - 1.63
+     - 2.40
+     - 1.78
+     - 0.90
+     - 137
    * - ss_cold
      - 0.85
-     - 0.12
-     - 5.86
-     - 0.99
+     - 1.60
+     - 2.39
+     - 1.72
+     - 0.90
+     - 134
    * - ff_cold
      - 0.35
-     - 0.04
-     - 7.04
-     - 1.05
+     - 0.16
+     - 2.80
+     - 1.59
+     - 0.88
+     - 145
    * - ff_cold
      - 0.85
-     - 0.04
-     - 7.06
-     - 1.05
+     - 0.21
+     - 2.79
+     - 1.53
+     - 0.88
+     - 144
 
-Every run starts from the same decided latch states (see the design notes). The
-ff_cold run at 0.85 V used to start with every latch balanced and read -0.34 ps
-and 7.33 uA/UI. From the decided start it agrees with 0.35 V, and the other rows
-of the table are unchanged within 0.01 ps.
+The CPU time is that of the whole ``signoff sim`` run on the shared machine,
+with a load of about nine on eight cores.
+
+At code 3 and ss_hot (VCTL 0.35 V, 15 ns ramp, commit 28e69a0) the bench gave
+3.72 ps, 2.74 uA/UI and a lag of 2.22 ns, against 3.01 ps, 3.20 uA/UI and
+2.05 ns at code 4 in the same deck.
+
+.. list-table:: Ramp length and start, pdcp bench, ss_hot, code 4, VCTL 0.35 V
+   :header-rows: 1
+
+   * - Ramp (ns)
+     - Hold before (ns)
+     - Offset (ps)
+     - Gain (uA/UI)
+     - Lag (ns)
+     - Rising less falling edge (ps)
+     - Commit
+   * - 15
+     - 0
+     - 3.01
+     - 3.20
+     - 2.05
+     - 1.26
+     - 28e69a0
+   * - 20
+     - 0
+     - 2.64
+     - 3.38
+     - 1.96
+     - 0.98
+     - 28e69a0
+   * - 30
+     - 0
+     - 1.84
+     - 3.38
+     - 1.95
+     - 0.65
+     - 28e69a0
+   * - 20
+     - 10
+     - 2.99
+     - 3.29
+     - 1.96
+     - 0.41
+     - 5cea322
+   * - 30
+     - 10
+     - 2.03
+     - 3.36
+     - 1.96
+     - 0.28
+     - 5cea322
+
+The runs at commit 28e69a0 set the ramp with ``--at ramp=...``, so their deck is
+the one of commit 03eff66 with another ramp. The 20 and 30 ns ramps agree
+within 0.02% of gain but 0.80 ps apart in offset, and no pair of lengths meets
+both 3% and 0.5 ps (see the design notes). The lag scales as it should, because
+the half-difference of a pair at the same phase was 1.33 times larger at 15 ns
+than at 20 ns.
 
 With the kit's mismatch models at tt (seeds 1 to 20, both VCTL), all 40 runs
 give offsets from -5.47 to 6.08 ps (mean -0.42 ps, sigma 2.74 ps), within the
@@ -366,10 +559,9 @@ gives the same offset at both VCTL within 0.04 ps.
      - -0.93
      - -0.95
 
-At zero phase error the pump's net current is the offset times the gain:
-about -13 nA at tt, -16 to -18 nA at ss_hot, -4 to +14 nA at ss_cold and -2 to
-+13 nA at ff_cold, at code 7 and VCTL 0.85 and 0.35 V. At the lane's codes the gain, and so
-this current, scales with I (0.41 times at code 1).
+At zero phase error the pump's net current is minus the offset times the gain:
+about -13 to -15 nA at tt, -48 to -49 nA at ss_hot, -21 nA at ss_cold and -2 to -3 nA
+at ff_cold, at code 4 and VCTL 0.35 and 0.85 V.
 
 A pdcp run is set by its largest time step. Nearly every accepted step sits at
 that limit, apart from the cuts at the data source's breakpoints, and about four
@@ -449,9 +641,17 @@ paired, which ran side by side.
      - 0.39
      - 6.00
 
-The bench keeps its 15 ns ramp and its 5 ps step. It stops at 29.6 ns, once the
-last window's clock edges are in, and saves only the data, clock and VCTL
-vectors, which leaves every figure exactly as before at every corner. A shorter
+The table above was taken with the 15 ns ramp at code 7. The bench now ramps
+for 20 ns at code 4 and stops at 39.6 ns, once the last window's clock edges are
+in, so a run takes about a third more time steps. At tt and VCTL 0.35 V the
+deck of commit 28e69a0 (15 ns ramp, rebuilt ring output) and the deck before it
+(513 ohm sine) ran side by side with 6585 timepoints each and 23432 against
+23450 Newton iterations, in 85 and 86 CPU s on the loaded machine. With the
+20 ns ramp a whole ``signoff sim`` run took 108 CPU s at tt and 145 CPU s at
+ff_cold on the same load, which is about 64 CPU s at tt on a quiet machine if
+it scales as the 15 ns deck did (50.9 s alone). The text below is about the
+15 ns deck. It saves only the data, clock and VCTL vectors, which left every
+figure exactly as before at every corner. A shorter
 ramp cannot be used, because the pump's lag of about 1.2 uA at a current slope
 of 0.4 uA/ns points to a time constant near 3 ns, and the 12 ns ramp left the
 pairs far from settled (the curve dips on the early side and the zero moves by
@@ -717,23 +917,50 @@ the fix.
   0.35 V. The bench uses 5 ps, because 6 ps aborted mismatch sample 1 at 12.9 ns
   (time step too small in a ``pd_hogge`` latch HBT) and 7 ps aborted at 3 ns
   without mismatch (in ``bias_gen``).
+- The pdcp bench ran the pump at code 7, because its output lagged the detector
+  by 5 to 7 ns at code 4 (ss_hot), which the 15 ns ramp could not cancel. Code 4
+  read 0.548 of an ideal detector's gain against 0.674 at code 7, and 4.56 ps of
+  offset against 2.25 ps. The lag was the gate area on SUM, charged by a summed
+  current of about 8I, with 3.7 um long devices. Halving the length of the
+  collector diode, the up source, the dummy load and the cascode bias diode
+  brought it to 1.5 to 2.2 ns at codes 3 and 4, and the bench now runs the
+  lowest code that the logic uses. The threshold part of the up mirror's
+  mismatch rises by up to two times, while the width part, which is as large,
+  stays.
+- The pdcp bench drove ``clk_buf`` from a 125 mV sine behind 513 ohm at every
+  corner, the top band's load and amplitude at tt before the ring was drawn. The
+  drawn band-2 loads are 436 ohm, and the extracted ring's amplitude spreads from
+  0.089 to 0.113 VCC over the corners. The source is now the extracted ring's
+  waveform behind the drawn load and its switch (see Results).
+- With the shorter collector mirror the pump bench's first operating point at
+  ss_hot went to NaN in ``bias_gen``'s self-heating nodes under gmin and source
+  stepping. The deck now sets gmin to 1e-10, as the pdcp deck does, which
+  converges at every corner.
+- At 15 ns the ramp's gain fit reached to 5.25 ns (2.6 lags) from the turning
+  point. Where the lag had not yet reversed in full, the pair's mean sat above
+  the static curve on the near side, which flattened the fit. The gain read
+  3.20 uA/UI at ss_hot against 3.38 at 20 and 30 ns. The ramp is now 20 ns.
+- The offset still moves with the ramp's length and start by up to 1.2 ps at
+  ss_hot and code 4 (3.01, 2.64 and 1.84 ps at 15, 20 and 30 ns, and 2.99 and
+  2.03 ps at 20 and 30 ns after a 10 ns hold, ``settle``), while the gain holds
+  within 2.6% from 20 ns on. The clock's edge split falls from 1.26 to 0.28 ps
+  over the same runs, as the clock path settles from its operating point. The
+  kit's self-heating (about 5 ns for each npn13G2) fits the edge split, but the
+  hold moved the offset the other way, so the cause is not found yet.
 
 Open items
 ----------
 
-- The phase pump's output pole is about 3 ns (53 MHz) at code 1 and tt, from a
-  phase step in a pdcp trial, and it falls with the code. The loop model should
-  carry it beside the filter's own pole near 40 MHz.
-- The pdcp bench measures the offset at code 7. The lane uses codes 0 to 3,
-  where the per-edge charge part of the offset weighs up to three times more.
+- The loop model should carry the pump's own pole (``lag_ns``, 72 to 104 MHz
+  at codes 3 and 4) beside the filter's own pole near 40 MHz.
+- The offset moves by up to 1.2 ps with the ramp's length and start at ss_hot
+  (see the design notes), so two ramp lengths do not yet agree within 0.5 ps.
 - The offset sigma with mismatch is 2.8 ps. By their sizes the up mirror and
   the sink account for about 1 ps of it, so most of it is expected from the
   detector, whose HBTs each get a 10% area spread in the kit's mismatch model.
-- The worst base-collector forward bias of the steering pairs at code 7 and
-  ss_cold, where the collector diode's Vsg is largest, is not measured yet.
-- The power of the redesigned ``cp_hogge`` (code reference, tails at eight
-  times I, parking follower) is not measured yet. By its currents it is about
-  0.3 mW at code 1 and tt.
+- The steering pairs' base-collector forward bias was taken from operating
+  points of the pump alone (at most 0.27 V, code 7 and ss_hot), not while
+  switching in the lane.
 - The PFD's outputs overshoot VDD by about 80 mV for some tens of picoseconds
   when both flops are cleared, because two inputs of the output NAND rise
   together.
