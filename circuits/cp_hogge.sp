@@ -62,7 +62,7 @@ XQYN SUM YN TAILY VSS npn13G2 Nx=1
 
 * collector loads
 * The thin-oxide PMOS sit in an n-well at VCC, and their drains never fall more than
-* about 0.8 V below VCC, so the collectors stay near the base level and out of saturation.
+* about 1 V below VCC, so the collectors stay near the base level and out of saturation.
 * The collector diode and the up source are drawn as separate devices, because
 * each device's width error is its own and averages only across devices.
 * The gate area on SUM sets the pump's own pole. L = 1.85 um, half of the former 3.7 um,

@@ -487,77 +487,78 @@ both 3% and 0.5 ps (see the design notes). The lag scales as it should, because
 the half-difference of a pair at the same phase was 1.33 times larger at 15 ns
 than at 20 ns.
 
-With the kit's mismatch models at tt (seeds 1 to 20, both VCTL), all 40 runs
-give offsets from -5.47 to 6.08 ps (mean -0.42 ps, sigma 2.74 ps), within the
-specification's 10 ps but above the 5 ps design target at its ends. Each sample
-gives the same offset at both VCTL within 0.04 ps.
+With the kit's mismatch models at tt and code 4 (seeds 1 to 20, VCTL 0.35 and
+0.85 V, commit aa80c5f), 40 runs give offsets from -4.87 to 6.74 ps (mean
+1.02 ps, sigma 3.16 ps). At code 7 with the former pump and clock
+source they spread from -5.47 to 6.08 ps (sigma 2.74 ps). Each sample gives
+the same offset at both VCTL within 0.14 ps.
 
-.. list-table:: pdcp offset with mismatch, tt (ps)
+.. list-table:: pdcp offset with mismatch, tt, code 4 (ps)
    :header-rows: 1
 
    * - Sample
      - VCTL 0.35 V
      - VCTL 0.85 V
    * - 1
-     - 3.53
-     - 3.49
+     - 6.62
+     - 6.70
    * - 2
-     - -2.91
-     - -2.92
+     - -1.21
+     - -1.10
    * - 3
-     - -4.37
-     - -4.34
-   * - 4
-     - -1.03
-     - -1.02
-   * - 5
-     - 0.16
-     - 0.14
-   * - 6
-     - 6.06
-     - 6.08
-   * - 7
-     - 0.52
-     - 0.53
-   * - 8
-     - -0.60
-     - -0.63
-   * - 9
-     - -0.18
-     - -0.21
-   * - 10
-     - -2.35
-     - -2.38
-   * - 11
-     - -4.00
-     - -3.97
-   * - 12
-     - 0.71
-     - 0.70
-   * - 13
-     - 0.72
-     - 0.72
-   * - 14
-     - -5.47
-     - -5.44
-   * - 15
-     - -3.08
-     - -3.05
-   * - 16
      - 1.87
-     - 1.85
+     - 1.96
+   * - 4
+     - -3.18
+     - -3.20
+   * - 5
+     - 3.66
+     - 3.78
+   * - 6
+     - 1.38
+     - 1.48
+   * - 7
+     - -1.50
+     - -1.39
+   * - 8
+     - 3.65
+     - 3.74
+   * - 9
+     - 6.65
+     - 6.74
+   * - 10
+     - -0.34
+     - -0.24
+   * - 11
+     - 2.04
+     - 2.12
+   * - 12
+     - 0.84
+     - 0.92
+   * - 13
+     - -0.59
+     - -0.44
+   * - 14
+     - 5.14
+     - 5.28
+   * - 15
+     - 2.04
+     - 2.11
+   * - 16
+     - -4.25
+     - -4.34
    * - 17
-     - -0.77
-     - -0.77
+     - 1.62
+     - 1.71
    * - 18
-     - 2.93
-     - 2.92
+     - -1.13
+     - -1.07
    * - 19
-     - 0.81
-     - 0.81
+     - 1.16
+     - 1.23
    * - 20
-     - -0.93
-     - -0.95
+     - -4.76
+     - -4.87
 
 At zero phase error the pump's net current is minus the offset times the gain:
 about -13 to -15 nA at tt, -48 to -49 nA at ss_hot, -21 nA at ss_cold and -2 to -3 nA
@@ -955,9 +956,10 @@ Open items
   at codes 3 and 4) beside the filter's own pole near 40 MHz.
 - The offset moves by up to 1.2 ps with the ramp's length and start at ss_hot
   (see the design notes), so two ramp lengths do not yet agree within 0.5 ps.
-- The offset sigma with mismatch is 2.8 ps. By their sizes the up mirror and
-  the sink account for about 1 ps of it, so most of it is expected from the
-  detector, whose HBTs each get a 10% area spread in the kit's mismatch model.
+- The offset sigma with mismatch is 3.2 ps at code 4 (2.7 ps at code 7 with the
+  former pump). The share of the shorter up mirror has not been separated from
+  the detector's, whose HBTs each get a 10% area spread in the kit's mismatch
+  model.
 - The steering pairs' base-collector forward bias was taken from operating
   points of the pump alone (at most 0.27 V, code 7 and ss_hot), not while
   switching in the lane.
