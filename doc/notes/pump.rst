@@ -68,8 +68,8 @@ duty of X and Y. It is short because the collector diode and the up source are
 1.85 um long. The lag falls as the square root of I, so it is longest at the
 lowest code. A pump trial (the pump on its own, X and Y at lock, X widened by
 46 ps at once) gives the time to 63% of the step at code 3 in the table below.
-The pdcp bench gives 1.5 to 2.0 ns at code 4 and 2.2 ns at code 3 and ss_hot
-(``lag_ns``, see below), a pole of 72 to 104 MHz, against the loop's bandwidth
+The pdcp bench gives 1.5 to 2.0 ns at code 4 and 1.7 to 2.1 ns at code 3
+(``lag_ns``, see below), a pole of 75 to 104 MHz, against the loop's bandwidth
 of about 10 MHz.
 
 .. list-table:: cp_hogge at code 3, pump trial, schematic, commit 28e69a0
@@ -335,8 +335,7 @@ I, so that part of the offset grows towards the low codes.
      - 2.47
      - 3.19
 
-The ff_cold column comes from commit 28e69a0, whose pump bench had no gmin
-option (see the design notes).
+The ff_cold column was rerun on commit 571f408 and agrees within 0.1 nA.
 
 I follows 1/R of rppd through ``bias_gen``, so I R, and with it the loop's
 proportional gain, does not follow the sheet resistance.
@@ -430,9 +429,32 @@ proportional gain, does not follow the sheet resistance.
 The CPU time is that of the whole ``signoff sim`` run on the shared machine,
 with a load of about nine on eight cores.
 
-At code 3 and ss_hot (VCTL 0.35 V, 15 ns ramp, commit 28e69a0) the bench gave
-3.72 ps, 2.74 uA/UI and a lag of 2.22 ns, against 3.01 ps, 3.20 uA/UI and
-2.05 ns at code 4 in the same deck.
+At code 3, the lowest code that the logic may be given, the same deck gives the
+table below (VCTL 0.35 V, ``--at icp2=0 --at icp1=1 --at icp0=1``, commit 571f408).
+
+.. list-table:: Detector and pump at code 3, pdcp bench, schematic blocks, no mismatch
+   :header-rows: 1
+
+   * - Corner
+     - Offset (ps)
+     - Gain (uA/UI)
+     - Lag (ns)
+   * - tt
+     - 1.23
+     - 2.71
+     - 1.87
+   * - ss_hot
+     - 3.33
+     - 2.95
+     - 2.12
+   * - ss_cold
+     - 2.16
+     - 2.11
+     - 1.92
+   * - ff_cold
+     - 0.39
+     - 2.45
+     - 1.71
 
 .. list-table:: Ramp length and start, pdcp bench, ss_hot, code 4, VCTL 0.35 V
    :header-rows: 1
@@ -924,7 +946,7 @@ the fix.
   offset against 2.25 ps. The lag was the gate area on SUM, charged by a summed
   current of about 8I, with 3.7 um long devices. Halving the length of the
   collector diode, the up source, the dummy load and the cascode bias diode
-  brought it to 1.5 to 2.2 ns at codes 3 and 4, and the bench now runs the
+  brought it to 1.5 to 2.1 ns at codes 3 and 4, and the bench now runs the
   lowest code that the logic uses. The threshold part of the up mirror's
   mismatch rises by up to two times, while the width part, which is as large,
   stays.
@@ -952,7 +974,7 @@ the fix.
 Open items
 ----------
 
-- The loop model should carry the pump's own pole (``lag_ns``, 72 to 104 MHz
+- The loop model should carry the pump's own pole (``lag_ns``, 75 to 104 MHz
   at codes 3 and 4) beside the filter's own pole near 40 MHz.
 - The offset moves by up to 1.2 ps with the ramp's length and start at ss_hot
   (see the design notes), so two ramp lengths do not yet agree within 0.5 ps.
