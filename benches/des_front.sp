@@ -88,7 +88,7 @@ VICP0 icp0 0 {vdd}
 VCTL vctl 0 0.6
 
 * clock path
-Xclkbuf ringp ringn ckp ckn ib_ck vcc_fe 0 clk_buf
+Xclkbuf ringp ringn ckp ckn corp corn ib_ck vcc_fe 0 clk_buf
 Xdiv ckp ckn ck2ip ck2in ck2qp ck2qn ib_div vcc_fe 0 div_cml2
 
 * demultiplexers, each clocked by the phase that changes on the other CK edge

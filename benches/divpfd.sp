@@ -53,7 +53,7 @@ XL15 ib15 0 divpfd_bias_load
 .option gmin=1e-9 reltol=3e-3
 
 * clock path with the lane's loads, held data at the detector
-Xclkbuf ringp ringn ckp ckn ib6 vcc 0 clk_buf
+Xclkbuf ringp ringn ckp ckn corp corn ib6 vcc 0 clk_buf
 Xdiv ckp ckn ck2ip ck2in ck2qp ck2qn ib7 vcc 0 div_cml2
 VDP dp_drive 0 {vcc}
 RDP dp_drive dp 50

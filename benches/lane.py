@@ -48,6 +48,13 @@ START = {"tt": (0.5719, 101.3e-12), "ss_hot": (0.6967, 112.2e-12), "ss_cold": (0
 RING_GAIN_PPM_PER_V = 2.0e6
 PUMP_SLOPE_MV_PER_UI = -5.4
 
+# Duty corrector preset: its integrator's level below VCC, the slope of that node per volt of
+# level and per point of duty, and the duty change its slope may still ask for at the end
+DCC_START_V = -0.33
+DCC_SLOPE_PER_V = -5.5e6
+DCC_SLOPE_PER_PCT = 1.1e5
+DCC_RESIDUAL_PCT = 0.1
+
 # Bias core operating point at ff_cold, from the lane's own operating point
 # The core has a second, zero-current solution. The lane's operating point at ff_cold still needs
 # ngspice's gmin stepping, which a nodeset on every node of the lane avoids and one on any single
@@ -82,8 +89,9 @@ WORD_ORDER = [STREAMS[stream][4 - stage] for stage in range(5) for stream in STA
 # Filter preset
 FILTER_NODES = ["vctl", "xfilter.zero"]
 
-PRESET_SAVED = ["v(ckp)", "v(ckn)", "v(dp)", "v(dn)", "v(vctl)", "v(xfilter.zero)"]
-SAVED = ["v(padp)", "v(padn)", "v(dp)", "v(dn)", "v(ckp)", "v(ckn)", "v(vctl)", "v(xfilter.zero)", "v(wclk)",
+PRESET_SAVED = ["v(ckp)", "v(ckn)", "v(dp)", "v(dn)", "v(vctl)", "v(xfilter.zero)", "v(dccint)"]
+SAVED = ["v(padp)", "v(padn)", "v(dp)", "v(dn)", "v(ckp)", "v(ckn)", "v(vctl)", "v(xfilter.zero)", "v(dccint)",
+         "v(wclk)",
          *[f"v(des{bit})" for bit in range(20)], "i(vcc)", "i(vdd)"]
 
 
@@ -188,8 +196,8 @@ def lane_params(options):
             "icp2": (code >> 2) & 1, "icp1": (code >> 1) & 1, "icp0": code & 1}
 
 
-def filter_ics(vctl):
-    return {node: f"{vctl:.6f}" for node in FILTER_NODES}
+def preset_ics(vctl, dcc):
+    return {**{node: f"{vctl:.6f}" for node in FILTER_NODES}, "dccint": f"{{vcc{dcc:+.6f}}}"}
 
 
 def transmitter(bits, start):
@@ -197,26 +205,26 @@ def transmitter(bits, start):
     return text
 
 
-def check_start(data, vctl, name):
-    """Fail a run whose operating point let the filter off its preset, which ngspice's fallback can do."""
-    for node in FILTER_NODES:
+def check_start(data, vctl, dcc, vcc, name):
+    """Fail a run whose operating point let the filter or the corrector off its preset, which ngspice's fallback can do."""
+    for node, preset in [*[(node, vctl) for node in FILTER_NODES], ("dccint", vcc + dcc)]:
         start = float(data[f"v({node})"][0])
-        if abs(start - vctl) > 1e-3:
-            raise LaneError(f"{name} started with {node} at {start:.4f} V, not the preset {vctl:.4f} V; "
+        if abs(start - preset) > 1e-3:
+            raise LaneError(f"{name} started with {node} at {start:.4f} V, not the preset {preset:.4f} V; "
                             "the operating point did not converge")
 
 
 # Preset search
 
-def preset_run(env, options, folder, index, vctl, bits, tx_start, stop):
+def preset_run(env, options, folder, index, vctl, dcc, bits, tx_start, stop):
     """Lane without its data crossings and deserializer, which do not load the clock path."""
     name = f"preset{index}"
     text = deck_text(env, options, f"bierate lane preset run {index}", [CLOCK_PATH], lane_params(options),
-                     filter_ics(vctl), transmitter(bits, tx_start), control_lines(options, stop, PRESET_SAVED,
-                                                                                  f"{name}.txt"))
+                     preset_ics(vctl, dcc), transmitter(bits, tx_start), control_lines(options, stop, PRESET_SAVED,
+                                                                                       f"{name}.txt"))
     cpu = run_ngspice(folder, name, text)
     data = waveform.read_wrdata(folder / f"{name}.txt", PRESET_SAVED)
-    check_start(data, vctl, name)
+    check_start(data, vctl, dcc, float(env["SIGNOFF_VCC"]), name)
     return data, cpu
 
 
@@ -238,6 +246,8 @@ def preset_figures(data, tx_start):
     error = clock.frequency_error_ppm(t, ck, CLOCK_HZ, *window)
     return {
         "arrival": arrival,
+        "dcc_slope": clock.slope_over_cycles(t, ck, data["v(dccint)"], *window),
+        "duty_pct": clock.duty_pct(t, ck, *window, min_cycles=2).mean_pct,
         "error_ppm": error,
         "offset_mv": loop.pump_offset_mv(t, data["v(vctl)"], data["v(xfilter.zero)"], FILTER_TAU_RIPPLE,
                                          *window, 2 * UI),
@@ -260,13 +270,14 @@ def search_preset(env, options, folder, bits):
     static current, which pulls the clock during the counted bits.
     """
     vctl, delay = START.get(env["SIGNOFF_CORNER"], (0.55, None))
+    dcc = DCC_START_V
     phased = delay is not None
     delay = delay or 0.0
     history, cpu = [], 0.0
     stop = RING_SETTLED + PRESET_SPAN
     for index in range(PRESET_RUNS):
         # Run longer if the data comes late, so the span still starts 8 UI after its arrival
-        data, run_cpu = preset_run(env, options, folder, index, vctl, bits, TX_START + delay, stop)
+        data, run_cpu = preset_run(env, options, folder, index, vctl, dcc, bits, TX_START + delay, stop)
         cpu += run_cpu
         try:
             figures = preset_figures(data, TX_START + delay)
@@ -274,19 +285,37 @@ def search_preset(env, options, folder, bits):
             stop = short.arrival + 8 * UI + PRESET_SPAN + UI
             log(f"preset run {index}: data arrived at {short.arrival * 1e9:.2f} ns, "
                 f"running again to {stop * 1e9:.2f} ns")
-            data, run_cpu = preset_run(env, options, folder, index, vctl, bits, TX_START + delay, stop)
+            data, run_cpu = preset_run(env, options, folder, index, vctl, dcc, bits, TX_START + delay, stop)
             cpu += run_cpu
             figures = preset_figures(data, TX_START + delay)
-        history.append((vctl, delay, phased, figures))
+        history.append((vctl, delay, phased, figures, dcc))
         log(f"preset run {index}: VCTL {vctl:.5f} V, delay {delay * 1e12:.1f} ps, "
-            f"ring {figures['error_ppm']:+.0f} ppm, pump offset {figures['offset_mv']:+.3f} mV")
+            f"ring {figures['error_ppm']:+.0f} ppm, pump offset {figures['offset_mv']:+.3f} mV, "
+            f"corrector at VCC {dcc:+.4f} V, duty {figures['duty_pct']:.2f}%")
+
+        # Next corrector level, by a secant on its integrator's slope
+        # The ring's duty hardly depends on VCTL, so the secant runs across the VCTL steps.
+        per_volt, per_pct = DCC_SLOPE_PER_V, DCC_SLOPE_PER_PCT
+        if index >= 1:
+            previous, last = history[-2], history[-1]
+            if abs(last[4] - previous[4]) > 0.5e-3:
+                measured = (last[3]["dcc_slope"] - previous[3]["dcc_slope"]) / (last[4] - previous[4])
+                if measured < 0:
+                    per_volt = measured
+            if abs(last[3]["duty_pct"] - previous[3]["duty_pct"]) > 0.05:
+                measured = (last[3]["dcc_slope"] - previous[3]["dcc_slope"]) / (
+                    last[3]["duty_pct"] - previous[3]["duty_pct"])
+                if measured > 0:
+                    per_pct = measured
+        residual = -figures["dcc_slope"] / per_pct
+        next_dcc = min(-0.1, max(-0.6, dcc - figures["dcc_slope"] / per_volt))
 
         # Next filter voltage from the ring's gain
         # The pump moves VCTL until the phase is found, and the ring follows VCTL a few ns
         # late through its tail mirrors, so a secant is taken only between phased runs.
         gain = RING_GAIN_PPM_PER_V
         if index >= 1 and history[-2][2] and phased:
-            (v0, _, _, f0), (v1, _, _, f1) = history[-2], history[-1]
+            (v0, _, _, f0, _), (v1, _, _, f1, _) = history[-2], history[-1]
             if abs(v1 - v0) > 0.5e-3 and (f1["error_ppm"] - f0["error_ppm"]) / (v1 - v0) > 0:
                 gain = (f1["error_ppm"] - f0["error_ppm"]) / (v1 - v0)
         next_vctl = min(1.0, max(0.2, vctl - figures["error_ppm"] / gain))
@@ -307,7 +336,7 @@ def search_preset(env, options, folder, bits):
             else:
                 slope = PUMP_SLOPE_MV_PER_UI / UI
                 if index >= 1 and history[-2][2]:
-                    (_, d0, _, f0), (_, d1, _, f1) = history[-2], history[-1]
+                    (_, d0, _, f0, _), (_, d1, _, f1, _) = history[-2], history[-1]
                     if abs(d1 - d0) > 1e-12:
                         measured = (f1["offset_mv"] - f0["offset_mv"]) / (d1 - d0)
                         if slope * 3 <= measured <= slope / 3:
@@ -316,24 +345,27 @@ def search_preset(env, options, folder, bits):
                 aside = (delay + correction + moved - midway + UI / 2) % UI - UI / 2
                 next_delay = midway + min(PRESET_REACH * UI, max(-PRESET_REACH * UI, aside))
 
-        if phased and abs(figures["error_ppm"]) <= PRESET_PPM / 2 and abs(correction) <= PRESET_PHASE_UI * UI:
+        if (phased and abs(figures["error_ppm"]) <= PRESET_PPM / 2 and abs(correction) <= PRESET_PHASE_UI * UI
+                and abs(residual) <= DCC_RESIDUAL_PCT):
             return {"vctl": vctl, "delay": delay, "error_ppm": figures["error_ppm"],
                     "offset_mv": figures["offset_mv"], "runs": index + 1, "cpu": cpu,
-                    "arrival": figures["arrival"] - TX_START - delay}
+                    "arrival": figures["arrival"] - TX_START - delay, "dcc": dcc, "dcc_residual_pct": residual}
         vctl, delay, phased = next_vctl, wrap_delay(next_delay), phased or figures["midway"] is not None
+        dcc = next_dcc
     raise LaneError(f"preset search did not settle in {PRESET_RUNS} runs")
 
 
 # Whole lane
 
-def main_run(env, options, folder, vctl, bits, tx_start, stop):
+def main_run(env, options, folder, vctl, dcc, bits, tx_start, stop):
     # LANE_SAVE adds vectors, such as inner nodes, for a diagnostic run
     saved = SAVED + os.environ.get("LANE_SAVE", "").split()
-    text = deck_text(env, options, "bierate lane", [CLOCK_PATH, WORD_PATH], lane_params(options), filter_ics(vctl),
-                     transmitter(bits, tx_start), control_lines(options, stop, saved, "lane.txt"))
+    text = deck_text(env, options, "bierate lane", [CLOCK_PATH, WORD_PATH], lane_params(options),
+                     preset_ics(vctl, dcc), transmitter(bits, tx_start), control_lines(options, stop, saved,
+                                                                                       "lane.txt"))
     cpu = run_ngspice(folder, "lane", text)
     data = waveform.read_wrdata(folder / "lane.txt", SAVED)
-    check_start(data, vctl, "lane")
+    check_start(data, vctl, dcc, float(env["SIGNOFF_VCC"]), "lane")
     return data, cpu
 
 
@@ -430,14 +462,16 @@ def lane(pump_code):
         preset = search_preset(env, options, folder, bits)
     tx_start = TX_START + preset["delay"]
     log(f"preset VCTL {preset['vctl']:.5f} V, transmitter at {tx_start * 1e12:.1f} ps, "
-        f"{preset['runs']} preset runs")
+        f"corrector at VCC {preset.get('dcc', DCC_START_V):+.4f} V, {preset['runs']} preset runs")
 
     # Run the whole lane
     stop = tx_start + preset["arrival"] + (SENT_BITS + options["tail_bits"]) * UI
-    data, cpu = main_run(env, options, folder, preset["vctl"], bits, tx_start, stop)
+    dcc = preset.get("dcc", DCC_START_V)
+    data, cpu = main_run(env, options, folder, preset["vctl"], dcc, bits, tx_start, stop)
     window, figures = measure(data, bits, tx_start, vdd, vcc, preset["vctl"])
     figures.update({"preset_error_ppm": preset["error_ppm"], "preset_offset_mv": preset["offset_mv"],
-                    "preset_runs": preset["runs"], "simulated_bits": round((stop - TX_START) / UI),
+                    "preset_runs": preset["runs"], "dcc_residual_pct": preset.get("dcc_residual_pct", 0.0),
+                    "simulated_bits": round((stop - TX_START) / UI),
                     "lane_cpu_s": cpu, "total_cpu_s": cpu + preset["cpu"]})
     summary = {"corner": env["SIGNOFF_CORNER"], "ui": UI, "tx_start": tx_start, "window": window,
                "vctl": preset["vctl"], "preset": preset, "settings": options, "sources": versions,

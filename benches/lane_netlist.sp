@@ -63,7 +63,7 @@ Xvco isig icc iref itail bandg2 bandg1 bandg0 vccl ringp ringn vcc 0 vco_ring
 Ikick ringp 0 pulse(0 300u 0 10p 10p 40p 1)
 
 * Clock path
-Xclkbuf ringp ringn ckp ckn ib6 vcc 0 clk_buf
+Xclkbuf ringp ringn ckp ckn corp corn ib6 vcc 0 clk_buf
 Xdiv ckp ckn ck2ip ck2in ck2qp ck2qn ib7 vcc 0 div_cml2
 
 * Demultiplexers

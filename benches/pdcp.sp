@@ -44,7 +44,7 @@ RDN dn_src dn 67
 .include circuits/div_cml2.sp
 
 * clock path as in the lane
-Xclkbuf ringp ringn ckp ckn ib6 vcc 0 clk_buf
+Xclkbuf ringp ringn ckp ckn corp corn ib6 vcc 0 clk_buf
 Xdiv ckp ckn ck2ip ck2in ck2qp ck2qn ib7 vcc 0 div_cml2
 
 * detector and pump, VCTL held

@@ -5,7 +5,7 @@ VCC vcc 0 {vcc}
 VDD vdd 0 {vdd}
 
 * band select and control voltage from the logic and the filter
-.param band2=1 band1=0 band0=0 vctl_set=0.6
+.param band2=1 band1=0 band0=0 vctl_set=0.6 dint=-0.33
 VB2 band2_drive 0 {band2*vdd}
 RB2 band2_drive band2 1k
 VB1 band1_drive 0 {band1*vdd}
@@ -33,7 +33,6 @@ XL11 ib11 0 ring_bias_load
 XL12 ib12 0 ring_bias_load
 XL13 ib13 0 ring_bias_load
 XL14 ib14 0 ring_bias_load
-XL15 ib15 0 ring_bias_load
 
 * ring and its bias
 Xvcobias vctl band2 band1 band0 isig icc iref itail vcc vdd 0 ib5 vref vco_bias
@@ -54,10 +53,15 @@ Ikick ringp 0 pulse(0 300u 0 10p 10p 40p 1)
 * swing, because the split heats one output transistor of clk_buf more than the other, which
 * moved the duty cycle by 0.045 point at 0.24 V and by 0.02 point at 0.1 V.
 .ic v(ckp)={vcc-0.17} v(ckn)={vcc-0.07}
+
+* Preset the duty corrector's integrator below VCC, as the lane presets VCTL. Its loop settles
+* over hundreds of nanoseconds, so the top band's duty run searches for the level instead.
+.ic v(dccint)={vcc+dint}
 .include start/ring_nodesets.sp
 
 * clock path
-Xclkbuf ringp ringn ckp ckn ib6 vcc 0 clk_buf
+Xclkbuf ringp ringn ckp ckn corp corn ib6 vcc 0 clk_buf
+Xdcc ckp ckn corp corn dccint ib15 vcc 0 dcc
 Xdiv ckp ckn ck2ip ck2in ck2qp ck2qn ib7 vcc 0 div_cml2
 
 * detector, held data at its input
@@ -87,6 +91,12 @@ XCOBP obp 0 cparasitic c=10f
 XCOBN obn 0 cparasitic c=10f
 XCCK2 ck2 0 cparasitic c=100f
 
+* Tell a mismatch sample from a corner run by two diodes that differ only by mismatch.
+IPRA vcc prba 10u
+IPRB vcc prbb 10u
+XQPRA prba prba 0 0 npn13G2 Nx=1
+XQPRB prbb prbb 0 0 npn13G2 Nx=1
+
 .control
 set names = ( r162 r270 r540 )
 set targets = ( 0.81e9 1.35e9 2.7e9 )
@@ -94,20 +104,26 @@ set targets = ( 0.81e9 1.35e9 2.7e9 )
 * The VBIC model stops with too small a time step above about 8 ps, so the steps are small in every band.
 set steps = ( 6p 6p 5p )
 
-* Runs are (band, VCTL, kind). The kinds are 1 curve end, 2 and 3 near the preset, 4 and 5 with
-* VDD and VCC 5% up, and 6 oscillation at the ends of the control range. Kinds 2 to 6 are added
-* as results come in.
-set plan = ( 0 0.35 1 0 0.85 1 1 0.35 1 1 0.85 1 2 0.35 1 2 0.85 1 )
+* Runs are (band, VCTL, kind). The kinds are 1 curve end, 2 near the preset with the duty cycle,
+* 4 and 5 with VDD and VCC 5% up, and 6 oscillation at the ends of the control range. The top
+* band comes first, because a mismatch sample only needs its duty cycle.
+set plan = ( 2 0.35 1 2 0.85 1 )
 set runband = ( )
 set runvctl = ( )
 set runkind = ( )
 set runfreq = ( )
 set vddnom = 0
 set vccnom = 0
+set sample = 0
 set dutyok = 0
 set ampok = 1
 set ampmin = 1e9
 set failed = 0
+
+* corrector search: levels, error slopes and duties of its runs
+let dccv = vector(6)
+let dcce = vector(6)
+let dccd = vector(6)
 
 let run = 0
 let nrun = $#plan / 3
@@ -121,8 +137,8 @@ while run < nrun
   let run = run + 1
   let nb = $band + 1
 
-  * Expect a frequency below the slowest corner's, settle for one period and count one period, or
-  * two for the duty cycle and the supply pushing.
+  * Expect a frequency below the slowest corner's, settle for one period, and count one period
+  * from the first crossing of either sign, or two for the supply pushing.
   let fexp = $targets[$&nb]
   if $vc < 0.2
     let fexp = 0.5 * fexp
@@ -137,16 +153,13 @@ while run < nrun
   if $kind > 3 and $kind < 6
     let count = 2
   end
-  if $kind = 2 and $band = 2
-    let count = 2
-  end
   let settle = 0.15e-9 + 1 / fexp
-  let tstop = settle + (count + 1.1) / fexp
+  let tstop = settle + (count + 0.6) / fexp
 
-  * The duty cycle needs the clock edge after its last period, and in a mismatch sample the ring can
-  * run 7% below the target, so that run goes on for one more expected period.
-  if $kind = 2 and $band = 2
-    let tstop = tstop + 1 / fexp
+  * The duty cycle needs a rise, a fall and a rise of the clock after the ring's own crossings,
+  * and in a mismatch sample the ring can run 7% below the target.
+  if $kind = 2
+    let tstop = settle + 2.4 / fexp
   end
 
   * select the band, the control voltage and the supplies
@@ -168,41 +181,117 @@ while run < nrun
     alterparam vcc = $&vcrun
   end
 
-  * Run, and once more for longer if the ring came out slower than expected.
-  let nc = count + 1
-  let f = 0
-  let try = 0
-  let retried = 0
-  set runstep = $steps[$&nb]
-  while try < 3
-    reset
-    tran $runstep $&tstop 0 $runstep
-    let npts = 0
-    let npts = length(time)
-    if $vddnom = 0 and npts > 2
-      let vn = v(vdd)[0]
-      let cn = v(vcc)[0]
-      set vddnom = $&vn
-      set vccnom = $&cn
+  * Search the corrector's level in the duty run: a step from its reference by a typical gain,
+  * then secant steps on the integrator's slope over one clock period, until the slope would
+  * move the duty by less than 0.03 point or six runs are made.
+  let ndcc = 0
+  let dccmore = 0
+  if $kind = 2
+    let dccmore = 1
+  end
+  let dnext = -0.33
+  let dedd = 1.1e5
+  let residual = 0
+  let again = 1
+  while again = 1
+    let again = 0
+    if dccmore = 1
+      alterparam dint = $&dnext
     end
-    let ta = -1
-    let tb = -1
-    if npts > 2
-      meas tran ta when v(ringp)=v(ringn) rise=1 td=$&settle
-      meas tran tb when v(ringp)=v(ringn) rise=$&nc td=$&settle
-    end
-    if ta > 0 and tb > ta
-      let try = 3
-    else
-      let try = try + 1
-      if retried = 0 and npts > 2
-        let tstop = 1.6 * tstop
-        let retried = 1
-      else
-        let try = 3
+
+    * Run, and once more for longer if the ring came out slower than expected.
+    let nc = 2 * count + 1
+    let f = 0
+    let try = 0
+    let retried = 0
+    set runstep = $steps[$&nb]
+    while try < 3
+      reset
+      tran $runstep $&tstop 0 $runstep
+      let npts = 0
+      let npts = length(time)
+      if $vddnom = 0 and npts > 2
+        let vn = v(vdd)[0]
+        let cn = v(vcc)[0]
+        set vddnom = $&vn
+        set vccnom = $&cn
+        let probe = abs(v(prba)[0] - v(prbb)[0])
+        if probe > 1e-9
+          set sample = 1
+          echo ring: a mismatch sample, so only the top band's duty cycle is run
+        end
       end
-      if try < 3
-        destroy all
+      let ta = -1
+      let tb = -1
+      if npts > 2
+        meas tran ta when v(ringp)=v(ringn) cross=1 td=$&settle
+        meas tran tb when v(ringp)=v(ringn) cross=$&nc td=$&settle
+      end
+      let r1 = -1
+      let r2 = -1
+      let f1 = -1
+      if $kind = 2 and npts > 2
+        meas tran r1 when v(ckp)=v(ckn) rise=1 td=$&settle
+        meas tran r2 when v(ckp)=v(ckn) rise=2 td=$&settle
+        if r1 > 0
+          meas tran f1 when v(ckp)=v(ckn) fall=1 td=$&r1
+        end
+      end
+      if ta > 0 and tb > ta and ($kind <> 2 or (r1 > 0 and f1 > r1 and r2 > f1))
+        let try = 3
+      else
+        let try = try + 1
+        if retried = 0 and npts > 2
+          let tstop = 1.6 * tstop
+          let retried = 1
+        else
+          let try = 3
+        end
+        if try < 3
+          destroy all
+        end
+      end
+    end
+
+    * corrector's error over one clock period, and the next level
+    if dccmore = 1
+      if r1 > 0 and f1 > r1 and r2 > f1
+        meas tran va find v(dccint) at=$&r1
+        meas tran vb find v(dccint) at=$&r2
+        let dccv[ndcc] = dnext
+        let dcce[ndcc] = (vb - va) / (r2 - r1)
+        let dccd[ndcc] = (f1 - r1) / (r2 - r1) * 100
+        let slope = dcce[ndcc]
+        let dutyv = dccd[ndcc]
+        echo ring: corrector at VCC $&dnext V, duty $&dutyv %, integrator slope $&slope V/s
+        if ndcc > 0
+          let kp = ndcc - 1
+          if abs(dccd[ndcc] - dccd[kp]) > 0.05
+            let dedd = (dcce[ndcc] - dcce[kp]) / (dccd[ndcc] - dccd[kp])
+          end
+        end
+        let residual = -slope / dedd
+        let ndcc = ndcc + 1
+        if abs(residual) > 0.03 and ndcc < 6
+          let again = 1
+          if ndcc = 1
+            let dnext = dccv[0] + slope / 5.5e6
+          else
+            let kl = ndcc - 1
+            let kp = ndcc - 2
+            let dnext = dccv[kl] - dcce[kl] * (dccv[kl] - dccv[kp]) / (dcce[kl] - dcce[kp])
+          end
+          if dnext < -0.6
+            let dnext = -0.6
+          end
+          if dnext > -0.1
+            let dnext = -0.1
+          end
+          destroy all
+        end
+      else
+        echo ring: the corrector's duty run gave no clock period
+        set failed = 1
       end
     end
   end
@@ -222,35 +311,20 @@ while run < nrun
     end
   else
     set ampok = 0
-    echo ring: band $band, VCTL $vc V, kind $kind, fewer than $&nc rising crossings after $&settle s
+    echo ring: band $band, VCTL $vc V, kind $kind, fewer than $&nc crossings after $&settle s
   end
 
-  * duty cycle at the detector clock input, top band near the preset
-  if $band = 2 and $kind = 2
-    let high = 0
-    let k = 1
-    let dok = 1
-    while k <= count
-      let kn = k + 1
-      let r1 = -1
-      let r2 = -1
-      let f1 = -1
-      meas tran r1 when v(ckp)=v(ckn) rise=$&k td=$&settle
-      meas tran r2 when v(ckp)=v(ckn) rise=$&kn td=$&settle
-      if r1 > 0
-        meas tran f1 when v(ckp)=v(ckn) fall=1 td=$&r1
-      end
-      if r1 > 0 and f1 > r1 and r2 > f1
-        let high = high + (f1 - r1) / (r2 - r1)
-      else
-        let dok = 0
-      end
-      let k = k + 1
-    end
-    if dok = 1
-      let dutyv = high / count * 100
+  * duty cycle at the detector clock input, with the corrector at its found level
+  if $kind = 2 and ndcc > 0
+    if abs(residual) <= 0.1
+      let kl = ndcc - 1
+      let dutyv = dccd[kl]
       set duty = $&dutyv
+      set dccresidual = $&residual
       set dutyok = 1
+    else
+      echo ring: the corrector's search left $&residual points of duty, no duty_pct
+      set failed = 1
     end
   end
 
@@ -260,8 +334,8 @@ while run < nrun
   set runfreq = ( $runfreq $&f )
   destroy all
 
-  * after both ends of a band, a run at the linear estimate of the preset
-  if $kind = 1 and $vc = 0.85
+  * after both ends of the top band, a run at the linear estimate of its preset
+  if $kind = 1 and $band = 2 and $vc = 0.85
     let kh = $#runfreq
     let kl = kh - 1
     let fl = $runfreq[$&kl]
@@ -277,80 +351,12 @@ while run < nrun
     if vp > 0.8
       let vp = 0.8
     end
-    set plan = ( $plan $band $&vp 2 )
+    set plan = ( $plan 2 $&vp 2 )
   end
 
-  * then a secant step towards the preset, at least 20 mV away, for the gain
-  if $kind = 2
-    let kp = $#runfreq
-    let fp = $runfreq[$&kp]
-    let ft = $targets[$&nb]
-    let vq = $vc + 0.02
-    let k = 1
-    while k < kp
-      if $runband[$&k] = $band
-        let fk = $runfreq[$&k]
-        let vk = $runvctl[$&k]
-        if fp > 0 and fk > 0 and fk <> fp
-          if (ft - fp) * (fk - fp) > 0
-            let vq = $vc + (ft - fp) * (vk - $vc) / (fk - fp)
-          end
-        end
-      end
-      let k = k + 1
-    end
-    if abs(vq - $vc) < 0.02
-      let vq = $vc + 0.02
-      if ft < fp
-        let vq = $vc - 0.02
-      end
-    end
-    set plan = ( $plan $band $&vq 3 )
-    if $band = 2
-      set plan = ( $plan 2 $vc 4 2 $vc 5 )
-    end
-  end
-
-  * one more secant step if the two points do not bracket the target and the second is more than 2% off
-  if $kind = 3
-    let kq = $#runfreq
-    let fq = $runfreq[$&kq]
-    let ft = $targets[$&nb]
-    let nq = 0
-    let fp = -1
-    let vp = -1
-    let k = 1
-    while k < kq
-      if $runband[$&k] = $band and $runkind[$&k] = 2
-        let fp = $runfreq[$&k]
-        let vp = $runvctl[$&k]
-      end
-      if $runband[$&k] = $band and $runkind[$&k] = 3
-        let nq = nq + 1
-      end
-      let k = k + 1
-    end
-    if nq = 0 and fq > 0 and fp > 0 and fq <> fp and abs(fq - ft) > 0.02 * ft and (fq - ft) * (fp - ft) > 0
-      let vr = $vc + (ft - fq) * ($vc - vp) / (fq - fp)
-      if vr < 0.3
-        let vr = 0.3
-      end
-      if vr > 0.9
-        let vr = 0.9
-      end
-      if abs(vr - $vc) < 0.02
-        let vr = $vc + 0.02
-        if ft < fq
-          let vr = $vc - 0.02
-        end
-      end
-      set plan = ( $plan $band $&vr 3 )
-    end
-  end
-
-  * oscillation at both ends of the control range, last
-  if $kind = 5
-    set plan = ( $plan 2 0 6 2 $vddnom 6 )
+  * then, except in a mismatch sample, the supply pushing, the lower bands and the range ends
+  if $kind = 2 and $sample = 0
+    set plan = ( $plan 2 $vc 4 2 $vc 5 0 0.35 1 0 0.85 1 1 0.35 1 1 0.85 1 2 0 6 2 $vddnom 6 )
   end
   let nrun = $#plan / 3
 end
@@ -359,130 +365,87 @@ end
 alterparam vdd = $vddnom
 alterparam vcc = $vccnom
 
-* margins, gain near the preset and curves per band
-let nall = $#runfreq
-foreach band 0 1 2
-  let nb = $band + 1
-  set name = $names[$&nb]
-  let ft = $targets[$&nb]
-  let fl = -1
-  let fh = -1
-  let fp = -1
-  let fq = -1
-  let vp = -1
-  let vq = -1
-  let k = 1
-  while k <= nall
-    if $runband[$&k] = $band
-      let fk = $runfreq[$&k]
-      let vk = $runvctl[$&k]
-      if $runkind[$&k] = 1 and vk < 0.5
-        let fl = fk
-      end
-      if $runkind[$&k] = 1 and vk > 0.5
-        let fh = fk
-      end
-      if $runkind[$&k] = 2 or $runkind[$&k] = 3
-        let fp = fq
-        let vp = vq
-        let fq = fk
-        let vq = vk
-      end
-    end
-    let k = k + 1
-  end
-  if fl > 0 and fh > 0
-    let up = (fh / ft - 1) * 100
-    let down = (1 - fl / ft) * 100
-    let margin = up
-    if down < up
-      let margin = down
-    end
-    echo margin_{$name}_pct = $&margin
-  else
-    echo ring: band $band not measured at both ends, no margin_{$name}_pct
-    set failed = 1
-  end
-  if fp > 0 and fq > 0 and fq <> fp
-    let kvco = (fq - fp) / (vq - vp) / 1e9
-    let vpre = vp + (ft - fp) / (kvco * 1e9)
-    echo kvco_{$name}_ghz_per_v = $&kvco
-    echo vctl_preset_{$name}_v = $&vpre
-  else
-    echo ring: band $band has no gain near the preset, no kvco_{$name}_ghz_per_v
-    set failed = 1
-  end
-
-  * curve file, VCTL ascending
-  set curve = ring_curve_{$name}.txt
-  echo "* vctl_v frequency_hz" > $curve
-  let vlast = -1
-  let written = 1
-  while written > 0
-    let written = 0
-    let vbest = 10
-    let fbest = 0
-    let k = 1
-    while k <= nall
-      if $runband[$&k] = $band and $runkind[$&k] < 4
-        let vk = $runvctl[$&k]
-        let fk = $runfreq[$&k]
-        if vk > vlast and vk < vbest and fk > 0
-          let vbest = vk
-          let fbest = fk
-          let written = 1
-        end
-      end
-      let k = k + 1
-    end
-    if written > 0
-      echo "$&vbest $&fbest" >> $curve
-      let vlast = vbest
-    end
-  end
-end
-
-* supply pushing in the top band near the preset
-let fp = -1
-let fd = -1
-let fs = -1
-let k = 1
-while k <= nall
-  if $runband[$&k] = 2
-    if $runkind[$&k] = 2
-      let fp = $runfreq[$&k]
-    end
-    if $runkind[$&k] = 4
-      let fd = $runfreq[$&k]
-    end
-    if $runkind[$&k] = 5
-      let fs = $runfreq[$&k]
-    end
-  end
-  let k = k + 1
-end
-if fp > 0 and fd > 0 and fs > 0
-  let dfdvdd = (fd - fp) / (0.05 * $vddnom) / 1e6
-  let dfdvcc = (fs - fp) / (0.05 * $vccnom) / 1e6
-  echo df_dvdd_mhz_per_v = $&dfdvdd
-  echo df_dvcc_mhz_per_v = $&dfdvcc
-else
-  echo ring: supply pushing not measured, no df_dvdd_mhz_per_v or df_dvcc_mhz_per_v
-  set failed = 1
-end
-
-* duty cycle and oscillation over the whole control range
+* duty cycle with the corrector's residual
 if $dutyok = 1
   echo duty_pct = $duty
+  echo dcc_residual_pct = $dccresidual
 else
   echo ring: duty cycle not measured, no duty_pct
   set failed = 1
 end
-if $ampok = 1
-  echo osc_min_amp_mv = $ampmin
-else
-  echo ring: a run gave no period, no osc_min_amp_mv
-  set failed = 1
+
+if $sample = 0
+  * margins per band
+  let nall = $#runfreq
+  foreach band 0 1 2
+    let nb = $band + 1
+    set name = $names[$&nb]
+    let ft = $targets[$&nb]
+    let fl = -1
+    let fh = -1
+    let k = 1
+    while k <= nall
+      if $runband[$&k] = $band and $runkind[$&k] = 1
+        let fk = $runfreq[$&k]
+        let vk = $runvctl[$&k]
+        if vk < 0.5
+          let fl = fk
+        else
+          let fh = fk
+        end
+      end
+      let k = k + 1
+    end
+    if fl > 0 and fh > 0
+      let up = (fh / ft - 1) * 100
+      let down = (1 - fl / ft) * 100
+      let margin = up
+      if down < up
+        let margin = down
+      end
+      echo margin_{$name}_pct = $&margin
+    else
+      echo ring: band $band not measured at both ends, no margin_{$name}_pct
+      set failed = 1
+    end
+  end
+
+  * supply pushing in the top band near the preset
+  let fp = -1
+  let fd = -1
+  let fs = -1
+  let k = 1
+  while k <= nall
+    if $runband[$&k] = 2
+      if $runkind[$&k] = 2
+        let fp = $runfreq[$&k]
+      end
+      if $runkind[$&k] = 4
+        let fd = $runfreq[$&k]
+      end
+      if $runkind[$&k] = 5
+        let fs = $runfreq[$&k]
+      end
+    end
+    let k = k + 1
+  end
+  if fp > 0 and fd > 0 and fs > 0
+    let dfdvdd = (fd - fp) / (0.05 * $vddnom) / 1e6
+    let dfdvcc = (fs - fp) / (0.05 * $vccnom) / 1e6
+    echo df_dvdd_mhz_per_v = $&dfdvdd
+    echo df_dvcc_mhz_per_v = $&dfdvcc
+  else
+    echo ring: supply pushing not measured, no df_dvdd_mhz_per_v or df_dvcc_mhz_per_v
+    set failed = 1
+  end
+
+  * oscillation over the whole control range
+  if $ampok = 1
+    echo osc_min_amp_mv = $ampmin
+  else
+    echo ring: a run gave no period, no osc_min_amp_mv
+    set failed = 1
+  end
 end
 if $failed = 1
   echo ring: failed, see the lines above

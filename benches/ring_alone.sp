@@ -59,7 +59,7 @@ Ikick ringp 0 pulse(0 300u 0 10p 10p 40p 1)
 .include start/ring_alone_nodesets.sp
 
 * clock buffer, its outputs on their own wire load
-Xclkbuf ringp ringn ckp ckn ib6 vcc 0 clk_buf
+Xclkbuf ringp ringn ckp ckn corp corn ib6 vcc 0 clk_buf
 
 .control
 set names = ( b0 b1 b2 )

@@ -5,7 +5,7 @@ VCC vcc 0 {vcc}
 VDD vdd 0 {vdd}
 
 * band select and control voltage from the logic and the filter
-.param band2=1 band1=0 band0=0 vctl_set=0.6
+.param band2=1 band1=0 band0=0 vctl_set=0.6 dint=-0.33
 VB2 band2_drive 0 {band2*vdd}
 RB2 band2_drive band2 1k
 VB1 band1_drive 0 {band1*vdd}
@@ -37,7 +37,6 @@ XL11 ib11 0 ring_bias_load
 XL12 ib12 0 ring_bias_load
 XL13 ib13 0 ring_bias_load
 XL14 ib14 0 ring_bias_load
-XL15 ib15 0 ring_bias_load
 
 * ring and its bias
 Xvcobias vctl band2 band1 band0 isig icc iref itail vcc vdd 0 ib5 vref vco_bias
@@ -53,10 +52,15 @@ Ikick ringp 0 pulse(0 300u 0 10p 10p 40p 1)
 * Start as the ring bench does, with the clock held decided through the operating point and plain
 * Newton steps from this deck's own tt solution.
 .ic v(ckp)={vcc-0.17} v(ckn)={vcc-0.07}
+
+* Preset the duty corrector's integrator below VCC, as the lane presets VCTL. Its loop settles
+* over hundreds of nanoseconds, so the top band's duty run searches for the level instead.
+.ic v(dccint)={vcc+dint}
 .include start/ring_curve_nodesets.sp
 
 * clock path
-Xclkbuf ringp ringn ckp ckn ib6 vcc 0 clk_buf
+Xclkbuf ringp ringn ckp ckn corp corn ib6 vcc 0 clk_buf
+Xdcc ckp ckn corp corn dccint ib15 vcc 0 dcc
 Xdiv ckp ckn ck2ip ck2in ck2qp ck2qn ib7 vcc 0 div_cml2
 
 * detector, held data at its input
@@ -100,6 +104,11 @@ set runfreq = ( )
 set dutyok = 0
 set failed = 0
 
+* corrector search: levels, error slopes and duties of its runs
+let dccv = vector(6)
+let dcce = vector(6)
+let dccd = vector(6)
+
 let run = 0
 let nrun = $#plan / 3
 while run < nrun
@@ -122,9 +131,6 @@ while run < nrun
     let fexp = 1.15 * fexp
   end
   let count = 1
-  if $kind = 2 and $band = 2
-    let count = 2
-  end
   let settle = 0.15e-9 + 1 / fexp
   let tstop = settle + (count + 1.1) / fexp
 
@@ -140,35 +146,102 @@ while run < nrun
   alterparam band$band = 1
   alterparam vctl_set = $vc
 
-  * Run, and once more for longer if the ring came out slower than expected.
-  let nc = count + 1
-  let f = 0
-  let try = 0
-  let retried = 0
-  set runstep = $steps[$&nb]
-  while try < 3
-    reset
-    tran $runstep $&tstop 0 $runstep
-    let npts = 0
-    let npts = length(time)
-    let ta = -1
-    let tb = -1
-    if npts > 2
-      meas tran ta when v(ringp)=v(ringn) rise=1 td=$&settle
-      meas tran tb when v(ringp)=v(ringn) rise=$&nc td=$&settle
+  * Search the corrector's level in the duty run as the ring bench does.
+  let ndcc = 0
+  let dccmore = 0
+  if $kind = 2 and $band = 2
+    let dccmore = 1
+  end
+  let dnext = -0.33
+  let dedd = 1.1e5
+  let residual = 0
+  let again = 1
+  while again = 1
+    let again = 0
+    if dccmore = 1
+      alterparam dint = $&dnext
     end
-    if ta > 0 and tb > ta
-      let try = 3
-    else
-      let try = try + 1
-      if retried = 0 and npts > 2
-        let tstop = 1.6 * tstop
-        let retried = 1
-      else
-        let try = 3
+
+    * Run, and once more for longer if the ring came out slower than expected.
+    let nc = count + 1
+    let f = 0
+    let try = 0
+    let retried = 0
+    set runstep = $steps[$&nb]
+    while try < 3
+      reset
+      tran $runstep $&tstop 0 $runstep
+      let npts = 0
+      let npts = length(time)
+      let ta = -1
+      let tb = -1
+      if npts > 2
+        meas tran ta when v(ringp)=v(ringn) rise=1 td=$&settle
+        meas tran tb when v(ringp)=v(ringn) rise=$&nc td=$&settle
       end
-      if try < 3
-        destroy all
+      if ta > 0 and tb > ta
+        let try = 3
+      else
+        let try = try + 1
+        if retried = 0 and npts > 2
+          let tstop = 1.6 * tstop
+          let retried = 1
+        else
+          let try = 3
+        end
+        if try < 3
+          destroy all
+        end
+      end
+    end
+
+    * corrector's error over one clock period, and the next level
+    if dccmore = 1
+      let r1 = -1
+      let r2 = -1
+      let f1 = -1
+      meas tran r1 when v(ckp)=v(ckn) rise=1 td=$&settle
+      meas tran r2 when v(ckp)=v(ckn) rise=2 td=$&settle
+      if r1 > 0
+        meas tran f1 when v(ckp)=v(ckn) fall=1 td=$&r1
+      end
+      if r1 > 0 and f1 > r1 and r2 > f1
+        meas tran va find v(dccint) at=$&r1
+        meas tran vb find v(dccint) at=$&r2
+        let dccv[ndcc] = dnext
+        let dcce[ndcc] = (vb - va) / (r2 - r1)
+        let dccd[ndcc] = (f1 - r1) / (r2 - r1) * 100
+        let slope = dcce[ndcc]
+        let dutyv = dccd[ndcc]
+        echo ring_curve: corrector at VCC $&dnext V, duty $&dutyv %, integrator slope $&slope V/s
+        if ndcc > 0
+          let kp = ndcc - 1
+          if abs(dccd[ndcc] - dccd[kp]) > 0.05
+            let dedd = (dcce[ndcc] - dcce[kp]) / (dccd[ndcc] - dccd[kp])
+          end
+        end
+        let residual = -slope / dedd
+        let ndcc = ndcc + 1
+        if abs(residual) > 0.03 and ndcc < 6
+          let again = 1
+          if ndcc = 1
+            let dnext = dccv[0] + slope / 5.5e6
+          else
+            let kl = ndcc - 1
+            let kp = ndcc - 2
+            let dnext = dccv[kl] - dcce[kl] * (dccv[kl] - dccv[kp]) / (dcce[kl] - dcce[kp])
+          end
+          if dnext < -0.6
+            let dnext = -0.6
+          end
+          if dnext > -0.1
+            let dnext = -0.1
+          end
+          destroy all
+        end
+      else
+        echo ring_curve: the corrector's duty run gave no clock period
+        set failed = 1
       end
     end
   end
@@ -180,32 +253,17 @@ while run < nrun
     echo ring_curve: band $band, VCTL $vc V, kind $kind, fewer than $&nc rising crossings after $&settle s
   end
 
-  * duty cycle at the detector clock input, top band near the preset
-  if $band = 2 and $kind = 2
-    let high = 0
-    let k = 1
-    let dok = 1
-    while k <= count
-      let kn = k + 1
-      let r1 = -1
-      let r2 = -1
-      let f1 = -1
-      meas tran r1 when v(ckp)=v(ckn) rise=$&k td=$&settle
-      meas tran r2 when v(ckp)=v(ckn) rise=$&kn td=$&settle
-      if r1 > 0
-        meas tran f1 when v(ckp)=v(ckn) fall=1 td=$&r1
-      end
-      if r1 > 0 and f1 > r1 and r2 > f1
-        let high = high + (f1 - r1) / (r2 - r1)
-      else
-        let dok = 0
-      end
-      let k = k + 1
-    end
-    if dok = 1
-      let dutyv = high / count * 100
+  * duty cycle at the detector clock input, with the corrector at its found level
+  if $band = 2 and $kind = 2 and ndcc > 0
+    if abs(residual) <= 0.1
+      let kl = ndcc - 1
+      let dutyv = dccd[kl]
       set duty = $&dutyv
+      set dccresidual = $&residual
       set dutyok = 1
+    else
+      echo ring_curve: the corrector's search left $&residual points of duty, no duty_pct
+      set failed = 1
     end
   end
 
@@ -374,6 +432,7 @@ end
 
 if $dutyok = 1
   echo duty_pct = $duty
+  echo dcc_residual_pct = $dccresidual
 else
   echo ring_curve: duty cycle not measured, no duty_pct
   set failed = 1

@@ -8,7 +8,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from lanelib.clock import clock_period, duty_cycles_pct, duty_pct, frequency_error_ppm, ppm_error  # noqa: E402
+from lanelib.clock import (clock_period, duty_cycles_pct, duty_pct, frequency_error_ppm, ppm_error,  # noqa: E402
+                           slope_over_cycles)
 from lanelib.waveform import MeasurementError  # noqa: E402
 
 PERIOD = 370.37e-12
@@ -92,3 +93,40 @@ def test_frequency_rejects_bad_input():
         clock_period(t, v, 0.1e-9, 3e-9)
     with pytest.raises(MeasurementError, match="bad frequencies"):
         ppm_error(2.7e9, 0.0)
+
+
+def integrator(t, slope, ripple=2e-3):
+    """A node that ramps at slope and carries a ripple at the clock's period."""
+    return 2.1 + slope * t + ripple * np.sin(2 * np.pi * t / PERIOD + 0.3)
+
+
+def test_slope_over_whole_cycles_ignores_ripple():
+    t, v = clock_wave([46.0] * 12)
+    for slope in (2.5e4, -6.0e5):
+        found = slope_over_cycles(t, v, integrator(t, slope), 0.5 * PERIOD, 12.5 * PERIOD)
+        print(f"slope {slope:.3g} V/s found {found:.4g} V/s")
+        assert found == pytest.approx(slope, rel=1e-3)
+
+
+def test_slope_sign_follows_the_node_not_the_clock():
+    t, v = clock_wave([60.0] * 12)
+    rising = slope_over_cycles(t, v, integrator(t, 1e5), 0.5 * PERIOD, 12.5 * PERIOD)
+    inverted = slope_over_cycles(t, -v, integrator(t, 1e5), 0.5 * PERIOD, 12.5 * PERIOD)
+    assert rising > 0 and inverted > 0
+    assert rising == pytest.approx(inverted, rel=1e-3)
+
+
+def test_slope_needs_a_whole_cycle():
+    t, v = clock_wave([50.0] * 12)
+    with pytest.raises(MeasurementError):
+        slope_over_cycles(t, v, integrator(t, 1e5), 0.9 * PERIOD, 1.2 * PERIOD)
+
+
+def test_slope_rejects_a_garbled_node():
+    t, v = clock_wave([50.0] * 12)
+    node = integrator(t, 1e5)
+    node[40] = np.nan
+    with pytest.raises(MeasurementError):
+        slope_over_cycles(t, v, node, 0.5 * PERIOD, 12.5 * PERIOD)
+    with pytest.raises(MeasurementError):
+        slope_over_cycles(t, v, node[:-3], 0.5 * PERIOD, 12.5 * PERIOD)

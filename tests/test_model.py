@@ -221,12 +221,12 @@ def test_ring_curve_deck_starts_the_ring_as_the_ring_bench():
         return [line for line in (ROOT / path).read_text().splitlines() if re.match(pattern, line)]
 
     for pattern in (r"^Ikick ", r"^\.option ", r"^\.ic ", r"^Xvcobias ", r"^Xbanddrv ", r"^Xvco ", r"^Xclkbuf ",
-                    r"^Xdiv ", r"^Xpd ", r"^VCTL ", r"^RCTL ", r"^set (targets|steps|plan) = "):
+                    r"^Xdcc ", r"^Xdiv ", r"^Xpd ", r"^VCTL ", r"^RCTL ", r"^set (targets|steps) = "):
         ring, curve = lines("benches/ring.sp", pattern), lines(blocks.RING_DECK, pattern)
         assert ring and ring == curve, pattern
 
-    # The ring alone keeps the same start and hookup up to the clock buffer
-    for pattern in (r"^Ikick ", r"^\.option ", r"^\.ic ", r"^Xvcobias ", r"^Xbanddrv ", r"^Xvco ", r"^Xclkbuf ",
+    # The ring alone keeps the same start and hookup up to the clock buffer, without the corrector
+    for pattern in (r"^Ikick ", r"^\.option ", r"^\.ic v\(ckp\)", r"^Xvcobias ", r"^Xbanddrv ", r"^Xvco ", r"^Xclkbuf ",
                     r"^VCTL ", r"^RCTL ", r"^set (targets|steps) = "):
         ring, alone = lines("benches/ring.sp", pattern), lines("benches/ring_alone.sp", pattern)
         assert ring and ring == alone, pattern

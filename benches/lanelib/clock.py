@@ -67,3 +67,18 @@ def ppm_error(frequency_hz, target_hz):
 def frequency_error_ppm(t, v, target_hz, t_start, t_stop, level=0.0, min_cycles=4):
     """Error of the mean frequency of v against target_hz, in ppm."""
     return ppm_error(clock_period(t, v, t_start, t_stop, level, min_cycles).frequency_hz, target_hz)
+
+
+def slope_over_cycles(t, v_clock, v_node, t_start, t_stop, level=0.0, min_cycles=1):
+    """Mean slope of v_node in V/s between the first and last rising clock crossings inside the window.
+
+    Whole cycles cancel the ripple that the clock puts on the node, such as on the duty
+    corrector's integrator.
+    """
+    t, v_clock, v_node = check_trace(t, v_clock, v_node)
+    check_window(t, t_start, t_stop)
+    rising = crossings(t, v_clock, level, "rising", t_start, t_stop)
+    if rising.size - 1 < min_cycles:
+        raise MeasurementError(f"{max(rising.size - 1, 0)} complete cycles in the window, at least {min_cycles} needed")
+    ends = np.interp(rising[[0, -1]], t, v_node)
+    return float((ends[1] - ends[0]) / (rising[-1] - rising[0]))
