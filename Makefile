@@ -7,7 +7,7 @@ SPICEINIT := build/spiceinit/.spiceinit
 PYTHON_EXE ?= /opt/eda/bin/python
 RING_GDS := build/gds/vco_ring.gds
 
-.PHONY: all channel plots spiceinit model test lane signoff crossed clean layout
+.PHONY: all channel plots spiceinit model test lane signoff crossed clean layout dcc-settle
 
 all: channel spiceinit model logic layout
 
@@ -60,6 +60,18 @@ crossed: all
 .PHONY: start-points
 start-points:
 	$(PYTHON) benches/start_points.py pdcp ring ring_curve ring_alone
+
+# Duty corrector run for a microsecond from each rail against its preset, outside CI
+# The dcc bench's signoff run at tt gives the header and cells.
+DCC_SETTLE := build/dcc_settle
+dcc-settle: all
+	signoff sim signoff/bierate.toml dcc --corner tt --samples 0 -j 1 --out $(DCC_SETTLE)/signoff
+	sed -n '1,/^\.include cells\.spice/p' $(DCC_SETTLE)/signoff/spec/dcc/tt/run.sp \
+	  | sed 's#^\.include cells\.spice#.include $(abspath $(DCC_SETTLE))/signoff/spec/dcc/tt/cells.spice#' \
+	  > $(DCC_SETTLE)/settle.sp
+	sed 1d benches/dcc_settle.sp >> $(DCC_SETTLE)/settle.sp
+	cd $(DCC_SETTLE) && SPICE_USERINIT_DIR=$(abspath $(DCC_SETTLE))/signoff/spice ngspice -b settle.sp > settle.log 2>&1
+	grep '^dcc_settle:' $(DCC_SETTLE)/settle.log
 
 clean:
 	rm -rf build

@@ -85,10 +85,10 @@ let period = 1 / 2.7e9
 let settle = 1.5e-9
 let count = 4
 let tstop = settle + (count + 1.2) * period
-let worst = vector(2)
+let worst = vector(2) * 0
 let worst[0] = -1
 let vcnom = 0
-let last = vector(2)
+let last = vector(2) * 0
 
 foreach sign 1 2
   set name = $names[$sign]
@@ -139,8 +139,8 @@ foreach sign 1 2
     meas tran pcp avg i(vmcp) from=r1 to=r2
     meas tran pcn avg i(vmcn) from=r1 to=r2
     meas tran pib avg i(vmb) from=r1 to=r2
-    let vbcp = v(ringp) - v(corn)
-    let vbcn = v(ringn) - v(corp)
+    let vbcp = v(ringp) - v(xclkbuf.s1n)
+    let vbcn = v(ringn) - v(xclkbuf.s1p)
     meas tran bp max vbcp from=r1 to=r2
     meas tran bn max vbcn from=r1 to=r2
     let slope = (vb - va) / (r2 - r1)

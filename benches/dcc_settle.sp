@@ -78,7 +78,7 @@ while again = 1
     let kl = ndcc - 1
     let kp = ndcc - 2
     let dedd = (dcce[kl] - dcce[kp]) / (dccd[kl] - dccd[kp])
-    if abs(slope / dedd) > 0.03 and ndcc < 6
+    if abs(slope / dedd) > 0.05 and ndcc < 6
       let again = 1
       let dnext = dccv[kl] - dcce[kl] * (dccv[kl] - dccv[kp]) / (dcce[kl] - dcce[kp])
     end

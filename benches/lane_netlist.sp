@@ -64,6 +64,7 @@ Ikick ringp 0 pulse(0 300u 0 10p 10p 40p 1)
 
 * Clock path
 Xclkbuf ringp ringn ckp ckn corp corn ib6 vcc 0 clk_buf
+Xdcc ckp ckn corp corn dccint ib15 vcc 0 dcc
 Xdiv ckp ckn ck2ip ck2in ck2qp ck2qn ib7 vcc 0 div_cml2
 
 * Demultiplexers

@@ -138,7 +138,7 @@ while run < nrun
   let nb = $band + 1
 
   * Expect a frequency below the slowest corner's, settle for one period, and count one period
-  * from the first crossing of either sign, or two for the supply pushing.
+  * from the first crossing of either sign. The supply pushing compares runs of equal windows.
   let fexp = $targets[$&nb]
   if $vc < 0.2
     let fexp = 0.5 * fexp
@@ -150,9 +150,6 @@ while run < nrun
     let fexp = 1.15 * fexp
   end
   let count = 1
-  if $kind > 3 and $kind < 6
-    let count = 2
-  end
   let settle = 0.15e-9 + 1 / fexp
   let tstop = settle + (count + 0.6) / fexp
 
@@ -183,7 +180,7 @@ while run < nrun
 
   * Search the corrector's level in the duty run: a step from its reference by a typical gain,
   * then secant steps on the integrator's slope over one clock period, until the slope would
-  * move the duty by less than 0.03 point or six runs are made.
+  * move the duty by less than 0.05 point or six runs are made.
   let ndcc = 0
   let dccmore = 0
   if $kind = 2
@@ -272,7 +269,7 @@ while run < nrun
         end
         let residual = -slope / dedd
         let ndcc = ndcc + 1
-        if abs(residual) > 0.03 and ndcc < 6
+        if abs(residual) > 0.05 and ndcc < 6
           let again = 1
           if ndcc = 1
             let dnext = dccv[0] + slope / 5.5e6

@@ -222,7 +222,7 @@ while run < nrun
         end
         let residual = -slope / dedd
         let ndcc = ndcc + 1
-        if abs(residual) > 0.03 and ndcc < 6
+        if abs(residual) > 0.05 and ndcc < 6
           let again = 1
           if ndcc = 1
             let dnext = dccv[0] + slope / 5.5e6
