@@ -215,7 +215,7 @@ while run < nrun
         let probe = abs(v(prba)[0] - v(prbb)[0])
         if probe > 1e-9
           set sample = 1
-          echo ring: a mismatch sample, so only the top band's duty cycle is run
+          echo ring: a mismatch sample, so only the duty run of the top band follows
         end
       end
       let ta = -1
@@ -287,7 +287,7 @@ while run < nrun
           destroy all
         end
       else
-        echo ring: the corrector's duty run gave no clock period
+        echo ring: the duty run gave no clock period for the corrector
         set failed = 1
       end
     end
@@ -320,7 +320,7 @@ while run < nrun
       set dccresidual = $&residual
       set dutyok = 1
     else
-      echo ring: the corrector's search left $&residual points of duty, no duty_pct
+      echo ring: the search for the level of the corrector left $&residual points of duty, no duty_pct
       set failed = 1
     end
   end

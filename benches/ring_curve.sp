@@ -240,7 +240,7 @@ while run < nrun
           destroy all
         end
       else
-        echo ring_curve: the corrector's duty run gave no clock period
+        echo ring_curve: the duty run gave no clock period for the corrector
         set failed = 1
       end
     end
@@ -262,7 +262,7 @@ while run < nrun
       set dccresidual = $&residual
       set dutyok = 1
     else
-      echo ring_curve: the corrector's search left $&residual points of duty, no duty_pct
+      echo ring_curve: the search for the level of the corrector left $&residual points of duty, no duty_pct
       set failed = 1
     end
   end

@@ -137,24 +137,31 @@ comes through 1 kOhm and VCTL through 2.5 kOhm.
 
 Each run is one transient at one band and VCTL, and the ring is started as in the lane, by a 300 uA pulse of
 40 ps into RINGP at t = 0. The deck sets gmin to 1e-9 S, which the operating point needs at ss_cold, and
-reltol to 3e-3. The operating point is started as described under Operating point start below. The runs are:
+reltol to 3e-3. The operating point is started as described under Operating point start below. The duty
+corrector ``dcc`` senses the ``clk_buf`` output and takes IB15, and its integrator is preset by ``.ic`` (see
+``doc/notes/dcc.rst``). The runs are, in this order:
 
 ========================= =====================================================================================
 Runs                      Purpose
 ========================= =====================================================================================
-VCTL 0.35 and 0.85 V      band edges, in each band
-two or three near preset  the first at the straight-line estimate between the edges, the next a secant step
-                          towards the target (at least 20 mV away), and a third if the two do not bracket the
-                          target and the second is more than 2% off
-VDD and VCC 5% up         at the first near-preset VCTL of BAND2, for the supply pushing
-VCTL 0 and VDD            BAND2, oscillation at both ends of the control range
+BAND2 at 0.35 and 0.85 V  band edges
+BAND2 near the preset     at the straight-line estimate between the edges: the duty cycle, with the
+                          corrector's level found by a secant over two to six runs
+VDD and VCC 5% up         at that VCTL and level, for the supply pushing
+BAND0, BAND1 at 0.35 and  band edges
+0.85 V
+BAND2 at VCTL 0 and VDD   oscillation at both ends of the control range
 ========================= =====================================================================================
 
+A mismatch sample needs only the duty cycle, because the row on it (clock_duty_mismatch) is the only one
+with samples. Two diode-connected npn13G2 fed 10 uA each differ only by mismatch, so the deck tells a
+sample from a corner run by their voltages after its first run, and a sample stops after the duty run.
+
 A run settles for one expected period (0.55, 1 or 1.15 times the target at 0.35 V, near the preset and at
-0.85 V) and counts one period, or two for the duty cycle and the supply pushing, and is repeated once 1.6
-times longer if too few crossings came. The duty cycle run goes on for one more expected period, because
-it needs the clock edge after its second period. The maximum step is 6 ps in BAND0 and BAND1 and 5 ps in
-BAND2.
+0.85 V) and counts one period from the first crossing of either sign after that, and is repeated once 1.6
+times longer if too few crossings came. The duty run goes on until 2.4 expected periods after the settling,
+because it needs a rise, a fall and a rise of the clock, which lags the ring. The supply pushing compares
+runs with the same window. The maximum step is 6 ps in BAND0 and BAND1 and 5 ps in BAND2.
 
 It prints:
 
@@ -164,20 +171,20 @@ Figure                   Definition
 margin_r162_pct          min(f(0.85 V) / 0.81 GHz - 1, 1 - f(0.35 V) / 0.81 GHz) x 100, band 0
 margin_r270_pct          the same at 1.35 GHz, band 1
 margin_r540_pct          the same at 2.7 GHz, band 2
-kvco_RATE_ghz_per_v      slope between the last two runs near the preset
-vctl_preset_RATE_v       VCTL for the target frequency on that slope
-duty_pct                 high time over period of CKP - CKN at the clk_buf output, band 2 near the preset
+duty_pct                 high time over period of CKP - CKN at the clk_buf output, band 2 near the preset,
+                         corrector at its found level
+dcc_residual_pct         duty change that the corrector's last slope still asks for
 df_dvdd_mhz_per_v        frequency change for VDD 5% up, band 2 near the preset, over the VDD step
 df_dvcc_mhz_per_v        the same for VCC
 osc_min_amp_mv           smallest peak differential amplitude at the ring output over every run
 ======================== ===================================================================================
 
-A figure is printed only when every measurement behind it ran, and the deck exits with 1 otherwise. In its
-run folder the deck writes ``ring_curve_r162.txt``, ``ring_curve_r270.txt`` and ``ring_curve_r540.txt``, two
-columns (VCTL in V, frequency in Hz) in ascending VCTL, with the band edges and the runs near the preset.
-The deck uses only ``{vdd}``, ``{vcc}`` and its own parameters, and its title line starts with ``*``, so a
-script can put ``.include $SIGNOFF_HEADER`` and ``.include $SIGNOFF_NETLIST`` in front of it and include it
-by its path (its parents are included relative to ``benches/``).
+A mismatch sample prints only duty_pct and dcc_residual_pct. A figure is printed only when every
+measurement behind it ran, and the deck exits with 1 otherwise. The gain near the preset and the curves
+are no longer taken here, because no row reads them; ``benches/ring_curve.sp`` gives them to the lane
+model. The deck uses only ``{vdd}``, ``{vcc}`` and its own parameters, and its title line starts with
+``*``, so a script can put ``.include $SIGNOFF_HEADER`` and ``.include $SIGNOFF_NETLIST`` in front of it and
+include it by its path (its parents are included relative to ``benches/``).
 
 Operating point start
 ---------------------

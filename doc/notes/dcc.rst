@@ -1,0 +1,160 @@
+Duty-cycle corrector
+====================
+
+The half-rate detector samples on both clock edges, so a duty error at the detector shifts every other
+sample. The kit draws the HBT mismatch as one area factor a device, and the offsets of the eight ring
+pairs, the first ``clk_buf`` pair and the rppd loads spread the clock's duty by about 1.5 points. The
+corrector ``dcc`` senses the duty at the ``clk_buf`` output and draws a differential correction current
+from ``clk_buf``'s first stage until the sensed duty is 50%. The scheme follows the duty corrector of
+*A 1.62/2.7/5.4 Gbps Clock and Data Recovery Circuit for DisplayPort 1.2 with a single VCO* (section III.3,
+Phase Detector), which stretches the high or the low time of the clock by feeding each line to the other.
+
+Design
+------
+
+A pair of npn13G2 (two devices a side, which halves their offset) senses CKP and CKN directly. Its tail
+of 20 uA goes to VCC while CKP is above CKN and is drawn from the integrating node INT while CKN is
+above CKP. A PMOS source returns half the tail into INT. The pair switches fully on the clock's swing
+(250 mV a side), so the mean current into INT is the tail times the duty error, about 0.2 uA a point,
+and its own offset only moves the crossing at which it switches. INT integrates that current on 1.84 pF
+of cap_cmim. Its level steers an hv NMOS pair against a reference 0.33 V below VCC, and the pair's tail
+of 100 uA is drawn from ``clk_buf``'s first-stage outputs through CORP and CORN. A higher INT draws more
+from CORP, which lowers CKP's high time.
+
+The corrector has no slow node other than INT, so its loop is a single integrator and can't oscillate.
+The duty moves by about 85 points a volt of INT, and INT's slope is about 1.1e5 V/s a point, so the loop's
+time constant is about 0.1 us (a unity gain near 1.5 MHz). That lies below the phase loop's 7 to 13 MHz,
+and the corrector re-settles within the acquisition windows after a band change. It does not disturb
+the phase loop, because an offset at ``clk_buf``'s first stage moves the two clock edges by equal and
+opposite amounts.
+
+Emitter degeneration in ``clk_buf``
+-----------------------------------
+
+Without degeneration the first pair needs 22 uA a point of duty, so 5.4 points (a held 30 mV) need about
+120 uA on one side. With the 575 ohm loads that adds 70 mV to the first pair's forward base-collector
+voltage, which already reaches 0.23 V, and the 0.3 V limit is passed. About 330 ohm of rppd in each
+emitter of the first pair halves its transconductance, so a point costs about 12 uA. The swing at the
+first stage's outputs falls from 0.25 to 0.22 V and the next two stages restore it. The degeneration also
+lowers the pair's forward base-collector voltage with no correction, from 0.23 to 0.21 V.
+
+Sizes
+-----
+
+========================= ===================================================== ========================================
+Device                    Size                                                  Reason
+========================= ===================================================== ========================================
+XMD, XMTS, XMNP, XMNR     hv NMOS 20 um / 20 um (XMD m=5)                       20 uA units from ib15, strong inversion
+XMTC                      hv NMOS 20 um / 20 um, m=5                            100 uA steering tail
+XMPD, XMPS                hv PMOS 160 um / 10 um, ng=8 (XMPD m=2)               10 uA source into INT, low saturation
+                                                                                voltage so INT can rise to VCC - 0.25 V
+XQS1A/B, XQS2A/B          npn13G2 Nx=1, two a side                              sense pair, about 10 fF on CKP and CKN
+XCI                       cap_cmim 35 um x 35 um (1.84 pF)                      integrator
+XRR                       rppd 0.5 um x 32 um (about 16.5 kOhm)                 reference 0.33 V below VCC
+XMC1, XMC2                hv NMOS 80 um / 1 um, ng=8, m=2                       steering pair, near weak inversion
+clk_buf XRE1P, XRE1N      rppd 1 um x 1 um (about 330 ohm)                      first pair's degeneration
+clk_buf XRCP, XRCN        rppd 2 um x 0.5 um                                    joins CORP and CORN to the first stage
+========================= ===================================================== ========================================
+
+The settled duty depends on the ratio of the PMOS source to half the sense tail, so the mirrors are large
+and in strong inversion (about 0.1% of ratio a sigma, 0.05 point). The sense HBTs' offset moves the
+crossing by a fraction of a picosecond. INT's window runs from about VCC - 0.45 V, where the sense pair's
+CKN side nears saturation, to VCC - 0.2 V, where the PMOS source leaves saturation. The steering pair
+covers about 7 points either way inside it.
+
+Ports
+-----
+
+========= =========================================================================
+Port      Use
+========= =========================================================================
+CKP, CKN  clock at the ``clk_buf`` output, sensed
+CORP      correction current drawn from ``clk_buf``'s CORP (first stage, P side)
+CORN      correction current drawn from ``clk_buf``'s CORN
+INT       integrating node, preset by ``.ic`` in every bench
+IBIAS     100 uA from ``bias_gen``'s IB15 into an hv NMOS diode
+VCC, VSS  supplies (VDD is not used)
+========= =========================================================================
+
+The port orders are::
+
+    dcc CKP CKN CORP CORN INT IBIAS VCC VSS
+    clk_buf CKINP CKINN CKOUTP CKOUTN CORP CORN IBIAS VCC VSS
+
+and the lane and the ring benches instantiate ``Xdcc ckp ckn corp corn dccint ib15 vcc 0 dcc``. Benches
+without the corrector (``pdcp``, ``divpfd``, ``des_front``, ``ring_alone``) leave CORP and CORN open.
+
+Preset
+------
+
+No transient of a whole clock path can show the corrector settled, because its loop takes about
+0.5 us from a rail. Every bench therefore presets INT with ``.ic`` below VCC (the parameter ``dint``),
+as the lane presets VCTL, and finds the level by a secant on INT's slope over whole clock periods:
+
+#. a run at the reference (VCC - 0.33 V),
+#. a run one step away, the step being the slope over a typical gain of 5.5e6 V/s a volt,
+#. secant steps until the slope would still move the duty by less than 0.05 point, at most six runs.
+
+The duty of the last run is the figure, and the decks print what the last slope would still do as
+``dcc_residual_pct``. The slope is resolved to about 0.02 point a run, because ngspice solves node
+voltages to 1 uV. The ring bench runs this search in its top-band duty run, ``benches/ring_curve.sp``
+in its own, and the lane's preset search moves the level by the same secant alongside VCTL and the
+transmitter delay, and stops only when the level leaves less than 0.1 point.
+
+Testbench
+---------
+
+``benches/dcc.sp`` drives ``clk_buf`` from a stand-in for the extracted ring in the top band near its
+preset at tt: a 2.7 GHz sine of 127 mV a side around VCC - 0.15 V on each side, behind 500 ohm (the
+band's load and switch). Its 20 to 80% edge of 76 ps matches the ring's. A held offset of +30 mV and of
+-30 mV splits the two sides' means. ``bias_gen`` feeds ``clk_buf`` (IB6) and ``dcc`` (IB15), and
+``clk_buf`` carries the lane's clock loads (``pd_hogge``, ``div_cml2``, the demultiplexers and the clock
+crossing), as in the ring bench. For each sign the deck runs the secant above at a 2 ps step and a
+reltol of 1e-4, and prints:
+
+========================= ============================================================================
+Figure                    Definition
+========================= ============================================================================
+dcc_error_pos_pct         duty at the clk_buf output minus 50, +30 mV held, corrector at its level
+dcc_error_neg_pct         the same with -30 mV
+dcc_preset_pos_pct        duty change that the last run's slope still asks for (also _neg)
+dcc_power_mw              VCC times the corrector's supply, bias and correction currents, worst sign
+clk_buf_vbc_max_v         largest base minus collector voltage of clk_buf's first pair, both signs
+========================= ============================================================================
+
+Rows ``dcc_residual_pos`` and ``dcc_residual_neg`` (within 0.5 point), ``dcc_power`` (at most 0.8 mW) and
+``clk_buf_vbc`` (at most 0.3 V) hold these at every corner.
+
+Results
+-------
+
+The figures below are from the dcc bench on the schematic at commit RESULTS_COMMIT.
+
+RESULTS_TABLE
+
+Settling from the rails
+-----------------------
+
+SETTLE_TEXT
+
+Failures met during design
+--------------------------
+
+*An hv NMOS sense pair read the duty 2.7 points low.* The first design sensed CKP and CKN with an hv NMOS
+pair of 5 um / 0.5 um. At 20 uA it did not switch fully on the clock's 250 mV, and its CKP side, with
+its drain at VCC, conducted more than its CKN side, with its drain at INT, by drain-induced barrier
+lowering. The sense pair is now npn13G2, which switches fully and has no such effect.
+
+*The steering pair's base current offset the integrator.* An npn13G2 steering pair drew about 0.1 uA of
+base current from INT, half a point of duty. The steering pair is now hv NMOS.
+
+*The PMOS source left saturation.* With 40 um / 10 um devices and the reference 0.4 V below VCC, a held
++30 mV put INT where the source lost 1% of its current, and the residual rose to 0.3 point. The source is
+four times wider and the reference sits 0.33 V below VCC.
+
+*The sense pair's CKN side neared saturation.* With the reference 0.45 V below VCC, a held -30 mV put INT
+within 0.45 V of CKN's top, and the residual reached 0.4 point.
+
+*Stale start points failed on renamed nodes.* The generated nodesets of the clock path name
+``clk_buf``'s first-stage nodes, and ngspice stops on a nodeset of a node that does not exist. The
+first-stage nodes keep their names, and CORP and CORN join them through small rppd.
