@@ -418,8 +418,10 @@ The run therefore had no BAND1 margin, and clock_duty_mismatch stayed open altho
 (51.51%) was printed. In the CI run on commit 7565fb9 sample 5 stopped the same way at 2.54 ns, after
 printing 49.78%. The eight other samples gave 49.68 to 52.18%. On the extracted ring with the new loads
 (CI run on commit dc6b694) every sample ran to the end, and the ten duty values are 46.19 to 50.90%.
-Sample 6 (46.19%) is below the 47% limit, so clock_duty_mismatch is now open on its value. The duty
-spread itself has not been worked on yet.
+Sample 6 (46.19%) was below the 47% limit, so clock_duty_mismatch was open on its value. The duty
+corrector ``dcc`` now holds the duty at the ``clk_buf`` output (see ``doc/notes/dcc.rst``). With it, on
+the extracted ring (``signoff sim signoff/bierate.toml ring --corner tt --samples 10`` on commit 3697ab0), the ten samples give 48.77 to 51.23% (mean 49.88%, sigma 0.76
+point against 1.52 before), and sample 6 gives 51.23%. The corrector's own mismatch now sets the spread.
 
 Three attempts at the mismatch start are recorded above: nodesets on every node from the nominal operating
 point (every sample in BAND2, not BAND0 in sample 6), bias-core nodesets with stepping options, start
