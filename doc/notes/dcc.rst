@@ -132,6 +132,26 @@ The figures below are from the dcc bench on the schematic at commit RESULTS_COMM
 
 RESULTS_TABLE
 
+Mismatch
+--------
+
+In the ring bench at tt with mismatch (``signoff sim signoff/bierate.toml ring --corner tt --samples 10``
+on commit 3697ab0, extracted ring), the ten samples give:
+
+====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+1      2      3      4      5      6      7      8      9      10
+====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+49.91  50.08  49.68  48.84  49.69  51.23  50.15  48.77  49.70  50.77
+====== ====== ====== ====== ====== ====== ====== ====== ====== ======
+
+in %, with the corrector's residual within 0.03 point in each. The mean is 49.88% and the sigma 0.76
+point, against 49.37% and 1.52 points without the corrector (CI run on commit dc6b694), and sample 6 moved
+from 46.19% to 51.23%. The ring's and ``clk_buf``'s offsets are now taken out, and the corrector's own
+mismatch sets the spread, about three times the 0.25 point estimated from the mirrors' kit mismatch. The likely larger part
+is the sense pair: at 10 uA a device it does not switch sharply at 2.7 GHz, so its offset acts partly on
+the clock's mean rather than on its crossing. A larger sense current or a limiting stage ahead of the
+sense pair would lower it, at some power.
+
 Settling from the rails
 -----------------------
 

@@ -252,8 +252,38 @@ circuits of the same day, a whole run took 192 s of CPU at tt and 244 s at ff_co
 147 s and 184 s with the generated start, on the shared machine. The band edges moved by less than
 0.001 point of margin, and the duty cycle moved by 0.020 point at tt and 0.016 point at ff_cold.
 
+The ring bench runs 14 times in CI (four corners and ten mismatch samples). On the extracted ring a run
+at tt took 278 s of CPU (``/usr/bin/time`` on ``signoff sim``, Magic's extraction included, commit 93f4af1),
+of which each of its 16 runs spent about 2 s on loading the deck and its operating point and the rest on
+its time steps. The bench now drops the runs that no row needs (the gain runs near the presets of all
+three bands, and in a mismatch sample everything but the top band), counts from the first crossing of
+either sign, which saves half a period a run, and counts one period in the supply pushing runs. With the
+corrector's search added, a run at tt took 175 s (commit 3697ab0) and a mismatch sample about 51 s
+(686 s for the nominal run and ten samples), against 278 s each before. At tt the band edges came out
+0.5 to 0.9% faster than on commit 93f4af1, from the degenerated first pair of ``clk_buf`` and from the new
+counting window together. The two were not separated.
+
 Results
 -------
+
+With the duty corrector (``signoff sim signoff/bierate.toml ring --corner CORNER --samples 0`` on commit
+3697ab0, extracted ring):
+
+========= ============================ ======== ============ =========== =========== ==========
+Corner    Margins r162 / r270 / r540   Duty     Residual     df/dVDD     df/dVCC     CPU
+          (%)                          (%)      (point)      (MHz/V)     (MHz/V)     (s)
+========= ============================ ======== ============ =========== =========== ==========
+tt        34.4 / 33.9 / 29.3           49.83    -0.03        0.5         208         175
+ss_cold   35.4 / 34.7 / 36.0           49.78    -0.02        0.2         251         211
+ff_cold   22.9 / 23.0 / 18.5           49.75    0.00         0.8         81          230
+ss_hot    failed (see below)           49.84    0.00
+========= ============================ ======== ============ =========== =========== ==========
+
+At ss_hot every run starts from the tt nodesets by gmin stepping, and the operating points of the VCC
+5% up run and of BAND0 at 0.85 V failed by gmin and source stepping, so ngspice's errors void the run
+and no margin or pushing figure is counted there. The same operating point, solved on its own with the
+corrector's level 0.8 mV away, converged by gmin stepping in 54 s. The starts that follow the corner,
+which are being generated for the clock path benches, are meant to remove this fallback.
 
 The figures below come from the ring bench of the CI run on commit dc6b694, on the extracted ring. The
 same figures on the schematic, with the old and the new loads, are compared in the datasheet's section
