@@ -128,9 +128,25 @@ Rows ``dcc_residual_pos`` and ``dcc_residual_neg`` (within 0.5 point), ``dcc_pow
 Results
 -------
 
-The figures below are from the dcc bench on the schematic at commit RESULTS_COMMIT.
+The figures below are from the dcc bench (``signoff sim signoff/bierate.toml dcc --corner CORNER`` on
+commit 9baa344). The corrector has no layout, so they are schematic figures.
 
-RESULTS_TABLE
+========= =========== =========== =========== ============ ===================
+Corner    Error +30   Error -30   Power       Forward Vbc  Level +30 / -30
+          (point)     (point)     (mW)        (V)          (V below VCC)
+========= =========== =========== =========== ============ ===================
+tt        0.00        -0.26       0.652       0.217        0.263 / 0.388
+ss_cold   0.00        -0.30       0.570       0.214        0.271 / 0.382
+ss_hot    0.02        -0.33       0.556       0.207        0.259 / 0.391
+ff_cold   0.04        -0.34       0.765       0.227        0.265 / 0.384
+========= =========== =========== =========== ============ ===================
+
+Every preset left less than 0.025 point. The settled duty is lower by about 0.3 point with the offset of
+-30 mV than with +30 mV, so the sense reads the clock a little differently as the correction moves the
+clock's edges. The forward base-collector voltage of the first pair stays near 0.21 V at both offsets. A
+full steer moves at most 50 uA more onto one side, which adds at most 29 mV on the 575 ohm loads, so it
+stays below 0.26 V. At tt the power is 0.15 mW of the corrector's own VCC current (60 uA), 0.25 mW of
+its bias from IB15 and 0.25 mW of correction current, each taken at VCC.
 
 Mismatch
 --------
@@ -151,6 +167,16 @@ mismatch sets the spread, about three times the 0.25 point estimated from the mi
 is the sense pair: at 10 uA a device it does not switch sharply at 2.7 GHz, so its offset acts partly on
 the clock's mean rather than on its crossing. A larger sense current or a limiting stage ahead of the
 sense pair would lower it, at some power.
+
+Lane
+----
+
+The lane at tt (``signoff sim signoff/bierate.toml lane --corner tt`` on commit 1149463, extracted ring) found the corrector's level at VCC - 0.3434 V in five
+preset runs, together with VCTL and the transmitter delay, with 0.001 point left. The lane's figures:
+0 errors in 127 bits, eye width 0.732 UI, eye height 489 mV, duty 50.89%, energy 14.93 pJ/bit (14.8
+before the corrector), 1218 CPU s for the preset and lane runs. The duty at the corrector's level is a
+point higher in the lane than in the ring bench (49.83%), with the detector's data and the pump around
+the clock path.
 
 Settling from the rails
 -----------------------
