@@ -12,11 +12,12 @@ Phase Detector), which stretches the high or the low time of the clock by feedin
 Design
 ------
 
-A pair of npn13G2 (two devices a side, which halves their offset) senses CKP and CKN directly. Its tail
+A pair of npn13G2 (two devices a side, which lowers their offset by a factor of 1.4) senses CKP and CKN directly. Its tail
 of 20 uA goes to VCC while CKP is above CKN and is drawn from the integrating node INT while CKN is
-above CKP. A PMOS source returns half the tail into INT. The pair switches fully on the clock's swing
-(250 mV a side), so the mean current into INT is the tail times the duty error, about 0.2 uA a point,
-and its own offset only moves the crossing at which it switches. INT integrates that current on 1.84 pF
+above CKP. A PMOS source returns half the tail into INT. The pair is meant to switch fully on the
+clock's swing (250 mV a side), so that the mean current into INT is the tail times the duty error, about
+0.2 uA a point, and its own offset only moves the crossing at which it switches. The mismatch samples
+below show that it does so only in part. INT integrates that current on 1.84 pF
 of cap_cmim. Its level steers an hv NMOS pair against a reference 0.33 V below VCC, and the pair's tail
 of 100 uA is drawn from ``clk_buf``'s first-stage outputs through CORP and CORN. A higher INT draws more
 from CORP, which lowers CKP's high time.
@@ -56,11 +57,13 @@ clk_buf XRE1P, XRE1N      rppd 1 um x 1 um (about 330 ohm)                      
 clk_buf XRCP, XRCN        rppd 2 um x 0.5 um                                    joins CORP and CORN to the first stage
 ========================= ===================================================== ========================================
 
-The settled duty depends on the ratio of the PMOS source to half the sense tail, so the mirrors are large
-and in strong inversion (about 0.1% of ratio a sigma, 0.05 point). The sense HBTs' offset moves the
-crossing by a fraction of a picosecond. INT's window runs from about VCC - 0.45 V, where the sense pair's
-CKN side nears saturation, to VCC - 0.2 V, where the PMOS source leaves saturation. The steering pair
-covers about 7 points either way inside it.
+The settled duty depends on the ratio of the PMOS source to half the sense tail, so the mirrors are large.
+From the kit's mismatch cards each NMOS ratio is good to about 0.15% a sigma and the PMOS pair, near weak
+inversion, to about 0.3%, which gives about 0.25 point of duty. A sense HBT offset of 2.5 mV moves the
+crossing by about 0.3 ps, 0.15 point, if the pair switches sharply.
+
+INT's window runs from about VCC - 0.45 V, where the sense pair's CKN side nears saturation, to VCC - 0.2 V,
+where the PMOS source leaves saturation. The steering pair covers about 7 points either way inside it.
 
 Ports
 -----
@@ -73,7 +76,7 @@ CORP      correction current drawn from ``clk_buf``'s CORP (first stage, P side)
 CORN      correction current drawn from ``clk_buf``'s CORN
 INT       integrating node, preset by ``.ic`` in every bench
 IBIAS     100 uA from ``bias_gen``'s IB15 into an hv NMOS diode
-VCC, VSS  supplies (VDD is not used)
+VCC, VSS  supplies (the block uses no VDD)
 ========= =========================================================================
 
 The port orders are::
@@ -109,8 +112,8 @@ preset at tt: a 2.7 GHz sine of 127 mV a side around VCC - 0.15 V on each side, 
 band's load and switch). Its 20 to 80% edge of 76 ps matches the ring's. A held offset of +30 mV and of
 -30 mV splits the two sides' means. ``bias_gen`` feeds ``clk_buf`` (IB6) and ``dcc`` (IB15), and
 ``clk_buf`` carries the lane's clock loads (``pd_hogge``, ``div_cml2``, the demultiplexers and the clock
-crossing), as in the ring bench. For each sign the deck runs the secant above at a 2 ps step and a
-reltol of 1e-4, and prints:
+crossing), as in the ring bench. For each sign the deck runs a secant like the one above (a first step
+of 50 mV, the slope over four periods, at most four runs) at a 2 ps step and a reltol of 1e-4, and prints:
 
 ========================= ============================================================================
 Figure                    Definition
@@ -118,6 +121,7 @@ Figure                    Definition
 dcc_error_pos_pct         duty at the clk_buf output minus 50, +30 mV held, corrector at its level
 dcc_error_neg_pct         the same with -30 mV
 dcc_preset_pos_pct        duty change that the last run's slope still asks for (also _neg)
+dcc_int_from_vcc_pos_v    the corrector's level found, against VCC (also _neg)
 dcc_power_mw              VCC times the corrector's supply, bias and correction currents, worst sign
 clk_buf_vbc_max_v         largest base minus collector voltage of clk_buf's first pair, both signs
 ========================= ============================================================================
