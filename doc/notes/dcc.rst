@@ -167,16 +167,16 @@ on commit 3697ab0, extracted ring), the ten samples give:
 in %, with the corrector's residual within 0.03 point in each. The mean is 49.88% and the sigma 0.76
 point, against 49.37% and 1.52 points without the corrector (CI run on commit dc6b694), and sample 6 moved
 from 46.19% to 51.23%. The ring's and ``clk_buf``'s offsets are now taken out, and the corrector's own
-mismatch sets the spread, about three times the 0.25 point estimated from the mirrors' kit mismatch. The likely larger part
-is the sense pair: at 10 uA a device it does not switch sharply at 2.7 GHz, so its offset acts partly on
+mismatch sets the spread, about three times the 0.25 point estimated from the mirrors' kit mismatch.
+The likely larger part is the sense pair: at 10 uA a device it does not switch sharply at 2.7 GHz, so its offset acts partly on
 the clock's mean rather than on its crossing. A larger sense current or a limiting stage ahead of the
 sense pair would lower it, at some power.
 
 Lane
 ----
 
-The lane at tt (``signoff sim signoff/bierate.toml lane --corner tt`` on commit 1149463, extracted ring) found the corrector's level at VCC - 0.3434 V in five
-preset runs, together with VCTL and the transmitter delay, with 0.001 point left. The lane's figures:
+The lane at tt (``signoff sim signoff/bierate.toml lane --corner tt`` on commit 1149463, extracted ring)
+found the corrector's level at VCC - 0.3434 V in five preset runs, together with VCTL and the transmitter delay, with 0.001 point left. The lane's figures:
 0 errors in 127 bits, eye width 0.732 UI, eye height 489 mV, duty 50.89%, energy 14.93 pJ/bit (14.8
 before the corrector), 1218 CPU s for the preset and lane runs. The duty at the corrector's level is a
 point higher in the lane than in the ring bench (49.83%), with the detector's data and the pump around
@@ -191,19 +191,21 @@ Failures met during design
 --------------------------
 
 *An hv NMOS sense pair read the duty 2.7 points low.* The first design sensed CKP and CKN with an hv NMOS
-pair of 5 um / 0.5 um. At 20 uA it did not switch fully on the clock's 250 mV, and its CKP side, with
-its drain at VCC, conducted more than its CKN side, with its drain at INT, by drain-induced barrier
-lowering. The sense pair is now npn13G2, which switches fully and has no such effect.
+pair of 5 um / 0.5 um, and it settled at 47.3% with no offset held. At 20 uA the pair did not switch
+fully on the clock's 250 mV, and its CKP side, with its drain at VCC, likely conducted more than its CKN
+side, with its drain at INT, through drain-induced barrier lowering. The sense pair is now npn13G2.
 
-*The steering pair's base current offset the integrator.* An npn13G2 steering pair drew about 0.1 uA of
-base current from INT, half a point of duty. The steering pair is now hv NMOS.
+*The steering pair's base current offset the integrator.* An npn13G2 steering pair drew about 0.09 uA of
+base current from INT, about 0.4 point of duty. The steering pair is now hv NMOS.
 
-*The PMOS source left saturation.* With 40 um / 10 um devices and the reference 0.4 V below VCC, a held
-+30 mV put INT where the source lost 1% of its current, and the residual rose to 0.3 point. The source is
-four times wider and the reference sits 0.33 V below VCC.
+*The PMOS source lost current near the top of INT's range.* With 40 um / 10 um devices and the reference
+0.4 V below VCC, the residual was +0.31 point at +30 mV and -0.31 point at -30 mV, because INT's level
+moved the source's current. The source is now four times wider.
 
 *The sense pair's CKN side neared saturation.* With the reference 0.45 V below VCC, a held -30 mV put INT
-within 0.45 V of CKN's top, and the residual reached 0.4 point.
+0.53 V below VCC, where the CKN side's base-collector junction was forward biased by about 0.5 V, and the
+residual reached -0.40 point. The reference sits 0.33 V below VCC, and the steering pair was made twice
+as wide, so INT moves less.
 
 *Stale start points failed on renamed nodes.* The generated nodesets of the clock path name
 ``clk_buf``'s first-stage nodes, and ngspice stops on a nodeset of a node that does not exist. The
