@@ -185,7 +185,23 @@ the clock path.
 Settling from the rails
 -----------------------
 
-SETTLE_TEXT
+``make dcc-settle`` runs the dcc bench at tt for its header and cells, and then ``benches/dcc_settle.sp``:
+``clk_buf`` and ``dcc`` with ``bias_gen``, 60 fF standing for the clock loads, and +30 mV held at
+``clk_buf``'s input. It finds the preset by the ring bench's secant, and then runs a microsecond with INT
+started at VCC and at VSS, and takes the duty over the last 20 periods. The run on commit 9baa344 gave:
+
+========================= ============= ====================== ===================== =================
+Start                     Duty (%)      Against the preset     INT after 1 us        INT over the last
+                                        (point)                (V below VCC)         0.5 us (mV)
+========================= ============= ====================== ===================== =================
+preset (secant, 4 runs)   49.993                               0.2635
+INT at VCC                50.003        +0.010                 0.2674                -30.8
+INT at VSS                BOTTOM_DUTY   BOTTOM_GAP             BOTTOM_INT            BOTTOM_DRIFT
+========================= ============= ====================== ===================== =================
+
+The clock ran through both runs. INT was still drifting at the end of the run from VCC while the duty
+already agreed with the preset, so the duty's relation to INT moves slowly over the first microsecond,
+which the short runs of the search do not see.
 
 Failures met during design
 --------------------------
