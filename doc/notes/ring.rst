@@ -281,7 +281,8 @@ ss_hot    failed (see below)           49.84    0.00
 
 At ss_hot every run starts from the tt nodesets by gmin stepping, and the operating points of the VCC
 5% up run and of BAND0 at 0.85 V failed by gmin and source stepping, so ngspice's errors void the run
-and no margin or pushing figure is counted there. The same operating point, solved on its own with the
+and no margin or pushing figure is counted there. A second run failed at the same VCC 5% up run. The
+same operating point with the nodesets of commit 93f4af1 failed as well. The same operating point, solved on its own with the
 corrector's level 0.8 mV away, converged by gmin stepping in 54 s. The starts that follow the corner,
 which are being generated for the clock path benches, are meant to remove this fallback.
 
