@@ -196,12 +196,16 @@ Start                     Duty (%)      Against the preset     INT after 1 us   
 ========================= ============= ====================== ===================== =================
 preset (secant, 4 runs)   49.993                               0.2635
 INT at VCC                50.003        +0.010                 0.2674                -30.8
-INT at VSS                BOTTOM_DUTY   BOTTOM_GAP             BOTTOM_INT            BOTTOM_DRIFT
+INT at VSS                50.110        +0.117                 0.2690                +12.1
 ========================= ============= ====================== ===================== =================
 
-The clock ran through both runs. INT was still drifting at the end of the run from VCC while the duty
-already agreed with the preset, so the duty's relation to INT moves slowly over the first microsecond,
-which the short runs of the search do not see.
+The clock ran through both runs. From VCC the loop settles within 0.01 point of the preset. From VSS
+it had not settled after a microsecond: the duty was 0.12 point from the preset and INT still rose by
+12 mV over the last half microsecond, towards the level of the run from VCC. INT also kept drifting at
+the end of the run from VCC while its duty already agreed with the preset, and both runs end 4 to 5 mV
+below the preset's level, so the duty's relation to INT moves slowly over the first microsecond
+(probably with the HBTs' temperatures), which the short runs of the search do not see. The preset's
+duty, not its level, is what agrees with the settled loop.
 
 Failures met during design
 --------------------------
