@@ -1,15 +1,24 @@
 * CML clock buffer
 
-.subckt clk_buf CKINP CKINN CKOUTP CKOUTN IBIAS VCC VSS
+.subckt clk_buf CKINP CKINN CKOUTP CKOUTN CORP CORN IBIAS VCC VSS
 * The stages carry 0.4, 0.8 and 1.6 mA at 0.25 V a side. Their loads are 2.3 kOhm rppd units in
 * parallel, one unit per 100 uA of tail current, so the swing tracks the bias.
 
 * buffer the ring with a light first stage
+* About 330 ohm in each emitter lowers the first pair's transconductance, so the duty corrector
+* needs about 12 uA a point of duty instead of 22 uA, and a full correction keeps the forward
+* base-collector voltage of Q1 below 0.3 V.
 XR1P VCC S1P VSS rppd w=0.5u l=4.25u b=0 m=4
 XR1N VCC S1N VSS rppd w=0.5u l=4.25u b=0 m=4
-XQ1P S1N CKINP E1 VSS npn13G2 Nx=1
-XQ1N S1P CKINN E1 VSS npn13G2 Nx=1
+XQ1P S1N CKINP E1P VSS npn13G2 Nx=1
+XQ1N S1P CKINN E1N VSS npn13G2 Nx=1
+XRE1P E1P E1 VSS rppd w=1u l=1u b=0
+XRE1N E1N E1 VSS rppd w=1u l=1u b=0
 XMT1 E1 IBIAS VSS VSS sg13_hv_nmos w=10u l=1u ng=1 m=4
+
+* take the duty correction from the first stage's outputs
+XRCP S1P CORP VSS rppd w=2u l=0.5u b=0
+XRCN S1N CORN VSS rppd w=2u l=0.5u b=0
 
 * double the drive
 XR2P VCC S2P VSS rppd w=0.5u l=4.25u b=0 m=8

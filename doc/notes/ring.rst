@@ -137,24 +137,31 @@ comes through 1 kOhm and VCTL through 2.5 kOhm.
 
 Each run is one transient at one band and VCTL, and the ring is started as in the lane, by a 300 uA pulse of
 40 ps into RINGP at t = 0. The deck sets gmin to 1e-9 S, which the operating point needs at ss_cold, and
-reltol to 3e-3. The operating point is started as described under Operating point start below. The runs are:
+reltol to 3e-3. The operating point is started as described under Operating point start below. The duty
+corrector ``dcc`` senses the ``clk_buf`` output and takes IB15, and its integrator is preset by ``.ic`` (see
+``doc/notes/dcc.rst``). The runs are, in this order:
 
 ========================= =====================================================================================
 Runs                      Purpose
 ========================= =====================================================================================
-VCTL 0.35 and 0.85 V      band edges, in each band
-two or three near preset  the first at the straight-line estimate between the edges, the next a secant step
-                          towards the target (at least 20 mV away), and a third if the two do not bracket the
-                          target and the second is more than 2% off
-VDD and VCC 5% up         at the first near-preset VCTL of BAND2, for the supply pushing
-VCTL 0 and VDD            BAND2, oscillation at both ends of the control range
+BAND2 at 0.35 and 0.85 V  band edges
+BAND2 near the preset     at the straight-line estimate between the edges: the duty cycle, with the
+                          corrector's level found by a secant over two to six runs
+VDD and VCC 5% up         at that VCTL and level, for the supply pushing
+BAND0, BAND1 at 0.35 and  band edges
+0.85 V
+BAND2 at VCTL 0 and VDD   oscillation at both ends of the control range
 ========================= =====================================================================================
 
+A mismatch sample needs only the duty cycle, because the row on it (clock_duty_mismatch) is the only one
+with samples. Two diode-connected npn13G2 fed 10 uA each differ only by mismatch, so the deck tells a
+sample from a corner run by their voltages after its first run, and a sample stops after the duty run.
+
 A run settles for one expected period (0.55, 1 or 1.15 times the target at 0.35 V, near the preset and at
-0.85 V) and counts one period, or two for the duty cycle and the supply pushing, and is repeated once 1.6
-times longer if too few crossings came. The duty cycle run goes on for one more expected period, because
-it needs the clock edge after its second period. The maximum step is 6 ps in BAND0 and BAND1 and 5 ps in
-BAND2.
+0.85 V) and counts one period from the first crossing of either sign after that, and is repeated once 1.6
+times longer if too few crossings came. The duty run goes on until 2.4 expected periods after the settling,
+because it needs a rise, a fall and a rise of the clock, which lags the ring. The supply pushing compares
+runs with the same window. The maximum step is 6 ps in BAND0 and BAND1 and 5 ps in BAND2.
 
 It prints:
 
@@ -164,20 +171,20 @@ Figure                   Definition
 margin_r162_pct          min(f(0.85 V) / 0.81 GHz - 1, 1 - f(0.35 V) / 0.81 GHz) x 100, band 0
 margin_r270_pct          the same at 1.35 GHz, band 1
 margin_r540_pct          the same at 2.7 GHz, band 2
-kvco_RATE_ghz_per_v      slope between the last two runs near the preset
-vctl_preset_RATE_v       VCTL for the target frequency on that slope
-duty_pct                 high time over period of CKP - CKN at the clk_buf output, band 2 near the preset
+duty_pct                 high time over period of CKP - CKN at the clk_buf output, band 2 near the preset,
+                         corrector at its found level
+dcc_residual_pct         duty change that the corrector's last slope still asks for
 df_dvdd_mhz_per_v        frequency change for VDD 5% up, band 2 near the preset, over the VDD step
 df_dvcc_mhz_per_v        the same for VCC
 osc_min_amp_mv           smallest peak differential amplitude at the ring output over every run
 ======================== ===================================================================================
 
-A figure is printed only when every measurement behind it ran, and the deck exits with 1 otherwise. In its
-run folder the deck writes ``ring_curve_r162.txt``, ``ring_curve_r270.txt`` and ``ring_curve_r540.txt``, two
-columns (VCTL in V, frequency in Hz) in ascending VCTL, with the band edges and the runs near the preset.
-The deck uses only ``{vdd}``, ``{vcc}`` and its own parameters, and its title line starts with ``*``, so a
-script can put ``.include $SIGNOFF_HEADER`` and ``.include $SIGNOFF_NETLIST`` in front of it and include it
-by its path (its parents are included relative to ``benches/``).
+A mismatch sample prints only duty_pct and dcc_residual_pct. A figure is printed only when every
+measurement behind it ran, and the deck exits with 1 otherwise. The gain near the preset and the curves
+are no longer taken here, because no row reads them; ``benches/ring_curve.sp`` gives them to the lane
+model. The deck uses only ``{vdd}``, ``{vcc}`` and its own parameters, and its title line starts with
+``*``, so a script can put ``.include $SIGNOFF_HEADER`` and ``.include $SIGNOFF_NETLIST`` in front of it and
+include it by its path (its parents are included relative to ``benches/``).
 
 Operating point start
 ---------------------
@@ -319,8 +326,39 @@ circuits of the same day, a whole run took 192 s of CPU at tt and 244 s at ff_co
 147 s and 184 s with the generated start, on the shared machine. The band edges moved by less than
 0.001 point of margin, and the duty cycle moved by 0.020 point at tt and 0.016 point at ff_cold.
 
+The ring bench runs 14 times in CI (four corners and ten mismatch samples). On the extracted ring a run
+at tt took 278 s of CPU (``/usr/bin/time`` on ``signoff sim``, Magic's extraction included, commit 93f4af1),
+of which each of its 16 runs spent about 2 s on loading the deck and its operating point and the rest on
+its time steps. The bench now drops the runs that no row needs (the gain runs near the presets of all
+three bands, and in a mismatch sample everything but the top band), counts from the first crossing of
+either sign, which saves half a period a run, and counts one period in the supply pushing runs. With the
+corrector's search added, a run at tt took 175 s (commit 3697ab0) and a mismatch sample about 51 s
+(686 s for the nominal run and ten samples), against 278 s each before. At tt the band edges came out
+0.5 to 0.9% faster than on commit 93f4af1, from the degenerated first pair of ``clk_buf`` and from the new
+counting window together. The two were not separated.
+
 Results
 -------
+
+With the duty corrector (``signoff sim signoff/bierate.toml ring --corner CORNER --samples 0`` on commit
+3697ab0, extracted ring):
+
+========= ============================ ======== ============ =========== =========== ==========
+Corner    Margins r162 / r270 / r540   Duty     Residual     df/dVDD     df/dVCC     CPU
+          (%)                          (%)      (point)      (MHz/V)     (MHz/V)     (s)
+========= ============================ ======== ============ =========== =========== ==========
+tt        34.4 / 33.9 / 29.3           49.83    -0.03        0.5         208         175
+ss_cold   35.4 / 34.7 / 36.0           49.78    -0.02        0.2         251         211
+ff_cold   22.9 / 23.0 / 18.5           49.75    0.00         0.8         81          230
+ss_hot    failed (see below)           49.84    0.00
+========= ============================ ======== ============ =========== =========== ==========
+
+At ss_hot every run starts from the tt nodesets by gmin stepping, and the operating points of the VCC
+5% up run and of BAND0 at 0.85 V failed by gmin and source stepping, so ngspice's errors void the run
+and no margin or pushing figure is counted there. A second run failed at the same VCC 5% up run. The
+same operating point with the nodesets of commit 93f4af1 failed as well. The same operating point, solved on its own with the
+corrector's level 0.8 mV away, converged by gmin stepping in 54 s. The starts that follow the corner,
+which are being generated for the clock path benches, are meant to remove this fallback.
 
 The figures below come from the ring bench of the CI run on commit dc6b694, on the extracted ring. The
 same figures on the schematic, with the old and the new loads, are compared in the datasheet's section
@@ -485,8 +523,10 @@ The run therefore had no BAND1 margin, and clock_duty_mismatch stayed open altho
 (51.51%) was printed. In the CI run on commit 7565fb9 sample 5 stopped the same way at 2.54 ns, after
 printing 49.78%. The eight other samples gave 49.68 to 52.18%. On the extracted ring with the new loads
 (CI run on commit dc6b694) every sample ran to the end, and the ten duty values are 46.19 to 50.90%.
-Sample 6 (46.19%) is below the 47% limit, so clock_duty_mismatch is now open on its value. The duty
-spread itself has not been worked on yet.
+Sample 6 (46.19%) was below the 47% limit, so clock_duty_mismatch was open on its value. The duty
+corrector ``dcc`` now holds the duty at the ``clk_buf`` output (see ``doc/notes/dcc.rst``). With it, on
+the extracted ring (``signoff sim signoff/bierate.toml ring --corner tt --samples 10`` on commit 3697ab0), the ten samples give 48.77 to 51.23% (mean 49.88%, sigma 0.76
+point against 1.52 before), and sample 6 gives 51.23%. The corrector's own mismatch now sets the spread.
 
 Three attempts at the mismatch start are recorded above: nodesets on every node from the nominal operating
 point (every sample in BAND2, not BAND0 in sample 6), bias-core nodesets with stepping options, start
