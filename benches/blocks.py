@@ -446,9 +446,25 @@ quit
     return {"ifreq_ua": [0.5 * (up + down)]}
 
 
-def ring(env, folder):
-    """Ring frequency against VCTL in each band, the top band's preset and the clock's duty at the detector."""
-    output = run_ngspice(folder, "ring", bench_deck(env, RING_DECK), RING_MAY_FAIL)
+def preset_bands_deck(text, bands):
+    """The curve deck with runs near the preset in the given bands only."""
+    line = "set presetbands = ( 0 1 2 )"
+    if text.count(line) != 1:
+        raise BlocksError(f"{RING_DECK}: no single '{line}' line to choose the bands near the preset")
+    if not bands or any(band not in range(len(RATES)) for band in bands):
+        raise BlocksError(f"bad bands {bands!r} for the runs near the preset")
+    return text.replace(line, f"set presetbands = ( {' '.join(str(band) for band in sorted(set(bands)))} )")
+
+
+def ring(env, folder, preset_bands=(0, 1, 2)):
+    """Ring frequency against VCTL in each band, the top band's preset and the clock's duty at the detector.
+
+    Bands left out of preset_bands are measured at their two ends only.
+    """
+    text = bench_deck(env, RING_DECK)
+    if tuple(preset_bands) != (0, 1, 2):
+        text = preset_bands_deck(text, preset_bands)
+    output = run_ngspice(folder, "ring", text, RING_MAY_FAIL)
     values = {}
     for rate in RATES:
         path = folder / f"ring_curve_{rate}.txt"
@@ -621,6 +637,45 @@ def blocks():
     return figures
 
 
+def lane_model():
+    """The blocks that the model's eye and sampling margin read, and the model's eye; returns its figures.
+
+    The eye runs the top band at the logic's code for band 2, the band that the lane deck holds. The
+    other bands' curves are measured at their ends only, and the jitter and lock figures are left to
+    the blocks bench.
+    """
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    started = child_cpu()
+    log(f"corner {env['SIGNOFF_CORNER']}, VDD {env['SIGNOFF_VDD']} V, VCC {env['SIGNOFF_VCC']} V, "
+        "the lane's own model run")
+
+    # Simulate the blocks the eye reads
+    values = {}
+    values.update(front_end(env, folder / "front"))
+    values.update(loop_filter(env, folder / "filter"))
+    values.update(frequency_pump(env, folder / "pfd_pump"))
+    values.update(pump(env, folder / "pump"))
+    curves, preset = ring(env, folder / "ring", preset_bands=(RATES.index("r540"),))
+    values.update(curves)
+    values.update(detector(env, folder / "pdcp", preset, values["icp_ua"]))
+    values["icp_code"] = logic_codes()
+    log(f"pump codes at 1.62, 2.7 and 5.4 Gb/s: {' '.join(map(str, values['icp_code']))} from the logic's "
+        f"reset values in {LOGIC_REGISTERS.relative_to(ROOT)}")
+
+    # Run the model's eye
+    parameters = folder / "model_params.txt"
+    write_parameters(parameters, env["SIGNOFF_CORNER"], values)
+    output = run_model(parameters, "eye")
+    figures = printed_figures(output)
+    for name in ("model_eye_width_ui", "model_margin_mv"):
+        if name not in figures:
+            raise BlocksError(f"the model's eye printed no {name}")
+    figures["pump_code_r540"] = values["icp_code"][RATES.index("r540")]
+    figures["blocks_cpu_s"] = child_cpu() - started
+    return figures
+
+
 def error_pct(model, transistor):
     """100 (model - transistor) / transistor."""
     if not (math.isfinite(model) and math.isfinite(transistor)) or transistor == 0:
@@ -656,9 +711,9 @@ def main():
 
 
 def with_lane(lane):
-    """Blocks and model, then the transistor lane, then their comparison."""
+    """The model's eye, then the transistor lane, then their comparison."""
     try:
-        figures = blocks()
+        figures = lane_model()
         show(figures)
         lane(int(figures["pump_code_r540"]))
         show(compare(figures, os.environ["SIGNOFF_DIR"]))

@@ -93,6 +93,10 @@ set steps = ( 6p 6p 5p )
 * Runs are (band, VCTL, kind). Kind 1 is a curve end, kinds 2 and 3 lie near the preset and are
 * added as results come in.
 set plan = ( 0 0.35 1 0 0.85 1 1 0.35 1 1 0.85 1 2 0.35 1 2 0.85 1 )
+
+* Bands that get the runs near the preset. The lane's own model run needs only the top band's, so it
+* lists band 2 alone, and the other bands keep just their two ends.
+set presetbands = ( 0 1 2 )
 set runband = ( )
 set runvctl = ( )
 set runkind = ( )
@@ -216,7 +220,13 @@ while run < nrun
   destroy all
 
   * after both ends of a band, a run at the linear estimate of the preset
-  if $kind = 1 and $vc = 0.85
+  set nearpreset = 0
+  foreach pb $presetbands
+    if $pb = $band
+      set nearpreset = 1
+    end
+  end
+  if $kind = 1 and $vc = 0.85 and $nearpreset = 1
     let kh = $#runfreq
     let kl = kh - 1
     let fl = $runfreq[$&kl]
@@ -334,13 +344,21 @@ foreach band 0 1 2
     echo ring_curve: band $band not measured at both ends
     set failed = 1
   end
+  set nearpreset = 0
+  foreach pb $presetbands
+    if $pb = $band
+      set nearpreset = 1
+    end
+  end
   if fp > 0 and fq > 0 and fq <> fp
     let kvco = (fq - fp) / (vq - vp)
     let vpre = vp + (ft - fp) / kvco
     echo vctl_preset_{$name}_v = $&vpre
   else
-    echo ring_curve: band $band has no gain near the preset, no vctl_preset_{$name}_v
-    set failed = 1
+    if $nearpreset = 1
+      echo ring_curve: band $band has no gain near the preset, no vctl_preset_{$name}_v
+      set failed = 1
+    end
   end
 
   * curve file, VCTL ascending
