@@ -44,7 +44,7 @@ RING_SETTLED = 6e-9
 # Starting guesses: the filter voltage and transmitter delay at each corner, the ring's gain, and
 # the pump's mean drop on R1 per UI of phase
 START = {"tt": (0.5719, 101.3e-12), "ss_hot": (0.6967, 112.2e-12), "ss_cold": (0.6333, 95.5e-12),
-         "ff_cold": (0.4925, 101.3e-12)}
+         "ff_cold": (0.4920, 107.0e-12)}
 RING_GAIN_PPM_PER_V = 2.0e6
 PUMP_SLOPE_MV_PER_UI = -5.4
 
@@ -61,11 +61,11 @@ NODESETS = {
 FILTER_TAU_RIPPLE = 3.96e-9
 
 # Simulator settings, which the run-time study overrides from the environment
-# At ff_cold a 5 ps step stops the transient with a time step too small in the equaliser's input
-# pairs, so that corner runs at 3 ps.
+# At ff_cold a 5 ps step moves the clock-to-crossing distance by 7 ps against 4 ps, so that corner
+# runs at 4 ps.
 SETTINGS = {"step_ps": 5.0, "solver": "sparse", "reltol": 1e-3, "trtol": 7.0, "method": "trap",
             "tail_bits": TAIL_BITS}
-CORNER_STEP_PS = {"ff_cold": 3.0}
+CORNER_STEP_PS = {"ff_cold": 4.0}
 
 # Hierarchy above the listed leaf cells, and the channel
 PARENTS = ["circuits/pd_hogge.sp", "circuits/div_cml2.sp", "circuits/demux_cml.sp",
