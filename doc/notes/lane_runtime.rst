@@ -12,7 +12,7 @@ Settings used in CI
 =========================== ================================================================
 Setting                     Value
 =========================== ================================================================
-Maximum step                5 ps, 3 ps at ff_cold
+Maximum step                5 ps, 4 ps at ff_cold
 Solver                      Sparse
 Integration                 trapezoidal, reltol 1e-3, trtol 7
 Bits sent                   159 (32 settling and 127 counted)
@@ -98,7 +98,7 @@ fell back to gmin stepping on the way. The bench fails a run on that warning, so
 Sparse. A reltol of 2e-3 took 481 s with the same figures, a saving within the spread between runs,
 so reltol stays at 1e-3. The gear method stopped at ff_cold with a time step too small in the first
 equaliser stage at 0.46 ns, and the trapezoidal method at 5 ps stopped the same way at 2.3 ns, which is
-why ff_cold runs at 3 ps.
+why ff_cold first ran at 3 ps. It now runs at 4 ps (see Step at ff_cold below).
 
 Whole run
 ---------
@@ -394,6 +394,296 @@ of about 14 ns each (2 ns of start, then one DIVCLK period and the edges that cl
 cutting them to what the count needs saves about 5%. Writing only the vectors that it reads saved 3%
 in a paired run. ``des`` must reach the third word after 4.5 ns (sampled at 15.7 to 16.0 ns), so its
 17.5 ns can shrink by about 6% at most. ``ctle`` stays under 25 s a run.
+
+Lane's own model run
+--------------------
+
+The lane command needs three things from the model before its transistor deck: the model's eye width
+and sampling margin (for ``model_eye_width`` and ``model_margin``) and the pump code of the top band.
+It used to run the whole ``blocks`` bench for them (every block, the logic's three lock runs and the
+model's jitter transfer and tolerance), which the four ``blocks`` runs and the four reruns under
+``pump_tail_ratio`` repeat. It now runs ``lane_model`` in ``benches/blocks.py``, which simulates:
+
+* the front end, the loop filter and both pumps, as before, because the model reads them all
+* the ring curve deck with the runs near the preset in band 2 only (``set presetbands`` in
+  ``benches/ring_curve.sp``), so that bands 0 and 1 are measured at their two ends alone
+* the detector bench at the top band's preset, as before
+
+It then runs the model's ``eye`` command alone, at the logic's reset code of each band. The lane deck
+holds band 2, where the logic sets ``ICP_BAND2``, and the lock run at 5.4 Gb/s ends in band 2 with the
+same code.
+
+The eye and margin read the front end, the filter, the pump current at the band's code, the detector,
+the clock duty and the top band's curve, and nothing of bands 0 and 1 (``tests/test_lane_model.py``
+checks this on the hand-written parameters). The model still parses every band's curve, which is why
+bands 0 and 1 keep their ends. The ``blocks`` bench itself is unchanged and still measures every band
+near its preset.
+
+Both paths were run on the same circuits with the corner files of ``signoff sim signoff/bierate.toml
+lane`` (the old path on commit 93f4af1, the new one on f988a57). Every parameter that the eye reads is
+the same to the last digit, and so are the figures:
+
+.. list-table:: Model figures of the lane command, old and new path
+   :header-rows: 1
+
+   * - Figure
+     - tt, old
+     - tt, new
+     - ff_cold, old
+     - ff_cold, new
+   * - ``model_eye_width_ui``
+     - 0.751878
+     - 0.751878
+     - 0.755431
+     - 0.755431
+   * - ``model_margin_mv``
+     - 233.135
+     - 233.135
+     - 253.579
+     - 253.579
+   * - ``model_eye_height_mv``
+     - 467.108
+     - 467.108
+     - 507.663
+     - 507.663
+   * - ``pump_code_r540``
+     - 4
+     - 4
+     - 4
+     - 4
+
+The ring deck drops from 12 runs to 8, and from about 6330 time points at its maximum steps to 4190
+(66%). On the loaded machine the lane's model run took 193 CPU s at tt and 198 s at ff_cold, against
+269 and 356 s for the block part of the old lane runs, and the ring took 81 and 86 s of it against 141
+and 205 s. The old runs had more load beside them, so the time points give the fairer ratio. The lock
+runs and the model's jitter figures cost about 5 CPU s a run. The whole lane command of commit 9a4401e
+at tt took 940 CPU s (185 s for its model run) against 1170 s before, and printed every lane figure of
+the old run to the last digit, because the preset and step at tt did not change.
+
+The model's ``Lane`` constructor (``model/cdr.cpp``) reads the curves of every band. If it read a band's
+curve only where a command uses it, the lane could leave bands 0 and 1 out of its deck. Band 2 alone is
+about 21% of the deck's time points, which would save about another 4 CPU minutes a CI run.
+
+Step at ff_cold
+---------------
+
+The 3 ps step at ff_cold made that corner's lane run the costliest of the four. With today's circuits
+a 4 ps step runs through, and so does 5 ps. The runs below use the same circuits and corner files. The
+3 ps run is the lane command of commit 93f4af1. The first 4 ps run searched its own preset from the 3 ps
+guess, and the 5 ps run took that run's preset, so that against it only the step differs. The last
+column is the lane command of commit 9a4401e, which searched its preset from the new guess.
+
+.. list-table:: Lane at ff_cold against its maximum step
+   :header-rows: 1
+
+   * - Figure
+     - 3 ps
+     - 4 ps
+     - 5 ps, 4 ps preset
+     - 4 ps, lane command
+   * - Preset runs
+     - 1
+     - 3
+     - none
+     - 2
+   * - Preset (VCTL, transmitter delay)
+     - 0.49250 V, 101.3 ps
+     - 0.49200 V, 107.0 ps
+     - 0.49200 V, 107.0 ps
+     - 0.49220 V, 98.8 ps
+   * - Main transient time points
+     - 13209
+     - 9985
+     - 8133
+     - 9985
+   * - ``lane_cpu_s`` (loaded machine)
+     - 1303
+     - 955
+     - 820
+     - 999
+   * - ``errors`` of ``bits``
+     - 0 of 127
+     - 0 of 127
+     - 0 of 127
+     - 0 of 127
+   * - ``eye_width_ui``
+     - 0.7287
+     - 0.7291
+     - 0.7295
+     - 0.7291
+   * - ``eye_height_mv``
+     - 521.7
+     - 520.0
+     - 520.3
+     - 521.5
+   * - ``sampling_margin_mv``
+     - 260.8
+     - 260.8
+     - 260.7
+     - 260.8
+   * - ``clock_to_crossing_min_ui``
+     - 0.2528
+     - 0.2478
+     - 0.2090
+     - 0.2701
+   * - ``duty_pct``
+     - 49.55
+     - 49.54
+     - 49.46
+     - 49.55
+   * - ``energy_pj_per_bit``
+     - 17.92
+     - 17.92
+     - 17.92
+     - 17.92
+   * - ``model_eye_width_error_pct``
+     - 3.66
+     -
+     -
+     - 3.61
+   * - ``model_margin_error_pct``
+     - -2.75
+     -
+     -
+     - -2.75
+
+At 4 ps the errors, eye width (within 0.002 UI), eye height, sampling margin, duty and energy (within
+2%) stay where they were at 3 ps. The clock-to-crossing distance follows the preset more than the step.
+The two 4 ps runs, whose presets both met the search's limits, give 0.2478 and 0.2701 UI around the 0.2528
+UI of 3 ps, a spread of 4 ps, so that figure can be compared across steps only from one preset. From the
+same preset, 5 ps moves it by 0.039 UI (7.2 ps) against 4 ps, so ff_cold runs at 4 ps and not 5 ps.
+The main transient takes 76% of the time points of 3 ps, and so does a preset run (2415 against 3189).
+
+The ring runs about 480 ppm faster at 4 ps than at 3 ps, so the old starting guess took three preset
+runs. ``START`` in ``benches/lane.py`` now holds the 4 ps preset. Note that at ff_cold the ring error of
+a preset run moves by about 350 ppm for a change of 3 uV in VCTL and 0.04 ps in the transmitter delay
+(-48 ppm at the search's own last point, -394 ppm at the same point as rounded in ``START``), because
+the pump moves VCTL during the run. The search there takes one or two runs.
+
+Cost of a whole CI run
+----------------------
+
+The table gives each bench's runs in a CI run, its CPU time a run measured on this machine before and
+after the cuts above, and its share of a quiet CI run. The runs were made on commit 93f4af1 (before) and
+9a4401e (after) with ``/usr/bin/time -v signoff sim`` at ``-j 1``, while other simulations kept the load
+average at 11 to 16 on 8 cores, so they run about 1.45 times the CPU time of a quiet machine (the
+lane's main transient at tt took 769 CPU s against 533 s in the quiet CI run on dc6b694). The quiet
+shares before the cuts come from the CI runs on dc6b694 (lane and ``blocks``) and the tables above, and
+the ring and ``pdcp`` share is what remains of the 256 CPU minutes of the quiet CI run on b75c951. The
+quiet shares after the cuts apply the measured ratios (66% of the ring deck's time points, 76% of the
+ff_cold transient's) to the quiet runs.
+
+.. list-table:: CPU time of a CI run before and after the cuts
+   :header-rows: 1
+
+   * - Bench
+     - Runs per CI
+     - CPU per run at tt, before and after (s)
+     - CPU per run at the costliest corner, before and after (s)
+     - CPU per CI, quiet, before and after (min)
+   * - ``lane``
+     - 4
+     - 1170, 940
+     - 1886, 1566 (ff_cold)
+     - 63.5, 57.2
+   * - ``blocks``
+     - 8 (4 corners, 4 under ``pump_tail_ratio``)
+     - 269 (the old lane's block part), unchanged
+     - 356 at ff_cold, 345 at ss_hot on a quiet machine, unchanged
+     - 26.4, 26.4
+   * - ``ring``
+     - 14 (4 corners, 10 samples at tt)
+     - not measured
+     - 998 (ss_hot)
+     - about 138 for ``ring``, ``pdcp``, the build and the tests together, unchanged
+   * - ``pdcp``
+     - 48 (8 at the corners, 40 samples)
+     - 101 (inside ``blocks``)
+     - 104 (ff_cold, inside ``blocks``)
+     -
+   * - ``divpfd``
+     - 4
+     -
+     - 244 (ff_cold)
+     - 9.2
+   * - ``des``
+     - 2 (ss_hot, ff_cold)
+     - not run at tt
+     - 292 (ff_cold), 256 at ss_hot
+     - 5.9
+   * - ``pump``
+     - 4
+     -
+     - 92 (ff_cold)
+     - 3.8
+   * - ``signoff/ring.toml``
+     - one configuration
+     -
+     -
+     - 3.0
+   * - ``demux``
+     - 4
+     - 54
+     - 62 (ff_cold)
+     - 2.1
+   * - ``ctle``
+     - 4
+     - 32
+     - 33 (ff_cold)
+     - 1.5
+   * - ``lv_stress``
+     - 2 (ss_hot, ff_cold)
+     - not run at tt
+     - 74 (ff_cold), 50 at ss_hot
+     - 1.3
+   * - ``crossing``
+     - 4
+     - 10.5
+     - 10.7 (ff_cold)
+     - 0.5
+   * - ``pad``, ``channel``, ``logic_bench``, ``logic_reset``
+     - 8, 1, 2, 1
+     - 2.3 (``channel``), 12.6 (``logic_bench``), 5.9 (``logic_reset``)
+     - 2.7 (``pad`` at ff_cold)
+     - 0.5
+
+The benches other than the lane were not changed, so only the lane's share moves. It falls by about 6
+CPU minutes (3.3 from its model run, about 3 from the step at ff_cold with two preset runs), which
+brings a quiet CI run from about 256 to about 250 CPU minutes. The starts that end the gmin stepping of the ring curves at ss_hot
+would take about another 7 minutes off the ``blocks`` and lane runs.
+
+Everything but ``ring`` and ``pdcp`` then comes to about 105 CPU minutes, so for a whole run near 150
+the 14 ring runs and the 48 ``pdcp`` runs together must come to about 45 CPU minutes. For example,
+``pdcp`` at 30 CPU s a run takes 24 minutes and also takes about 7 minutes off the detector part of the
+``blocks`` and lane runs, which leaves about 28 minutes, or 2 CPU minutes a run, for the ring. With
+``pdcp`` at 60 CPU s a run its 48 runs alone take 48 minutes, and the whole stays above 150 whatever the
+ring costs.
+
+Time limits
+-----------
+
+Each bench's ``minutes`` in ``signoff/bierate.toml`` is at least twice its slowest run on a quiet
+machine, rounded up, and at least 1.25 times the slowest wall time seen on the loaded machine, with 2
+minutes for the shortest benches. The ring's limit is set by ss_hot, whose operating points still fall
+back to gmin stepping (998 CPU s and 19.9 minutes of wall time on the loaded machine, about 11.5 CPU
+minutes on a quiet one). ``pdcp`` gets 5 minutes, twice the 142 CPU s that a detector ramp of 2.5 pump
+lags would cost at the lowest code, against about 70 s a run now. ``logic_bench`` gets 5 minutes because the planted logic fault rebuilds its Verilator model.
+
+================ ========= =================================================================
+Bench            Minutes   Slowest run
+================ ========= =================================================================
+``lane``         35        about 15 CPU minutes at ss_hot and ff_cold on a quiet machine
+``ring``         25        ss_hot, 19.9 minutes of wall time loaded
+``blocks``       15        ss_hot, 345 CPU s quiet (gmin stepping in the ring curves)
+``des``          7         ff_cold, 206 CPU s quiet, 5.5 minutes of wall time loaded
+``divpfd``       7         ff_cold, 172 CPU s quiet, 4.9 minutes of wall time loaded
+``pdcp``         5         see above
+``logic_bench``  5         see above
+``pump``         3         ff_cold, 63 CPU s quiet, 1.6 minutes of wall time loaded
+others           2         under 1.5 minutes of wall time loaded
+================ ========= =================================================================
+
+You should set these again from the first CI run after the ring, ``pdcp`` and the starts change.
 
 Divider bench at ff_hot_low
 ---------------------------
