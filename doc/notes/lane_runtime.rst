@@ -649,8 +649,8 @@ ff_cold transient's) to the quiet runs.
 
 The benches other than the lane were not changed, so only the lane's share moves. It falls by about 6
 CPU minutes (3.3 from its model run, about 3 from the step at ff_cold with two preset runs), which
-brings a quiet CI run from about 256 to about 250 CPU minutes. The starts that end the gmin stepping of the ring curves at ss_hot
-would take about another 7 minutes off the ``blocks`` and lane runs.
+brings a quiet CI run from about 256 to about 250 CPU minutes. The starts that end the gmin stepping
+of the ring curves at ss_hot would take about another 7 minutes off the ``blocks`` and lane runs.
 
 Everything but ``ring`` and ``pdcp`` then comes to about 105 CPU minutes, so for a whole run near 150
 the 14 ring runs and the 48 ``pdcp`` runs together must come to about 45 CPU minutes. For example,
