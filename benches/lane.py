@@ -61,8 +61,8 @@ NODESETS = {
 FILTER_TAU_RIPPLE = 3.96e-9
 
 # Simulator settings, which the run-time study overrides from the environment
-# At ff_cold a 5 ps step moves the clock-to-crossing distance by 7 ps against 4 ps, so that corner
-# runs at 4 ps.
+# At ff_cold each larger step speeds the ring by about 480 ppm, which the preset search takes out,
+# and that corner runs at 4 ps, the largest step checked there with its own preset.
 SETTINGS = {"step_ps": 5.0, "solver": "sparse", "reltol": 1e-3, "trtol": 7.0, "method": "trap",
             "tail_bits": TAIL_BITS}
 CORNER_STEP_PS = {"ff_cold": 4.0}

@@ -548,11 +548,16 @@ column is the lane command of commit 9a4401e, which searched its preset from the
      - -2.75
 
 At 4 ps the errors, eye width (within 0.002 UI), eye height, sampling margin, duty and energy (within
-2%) stay where they were at 3 ps. The clock-to-crossing distance follows the preset more than the step.
-The two 4 ps runs, whose presets both met the search's limits, give 0.2478 and 0.2701 UI around the 0.2528
-UI of 3 ps, a spread of 4 ps, so that figure can be compared across steps only from one preset. From the
-same preset, 5 ps moves it by 0.039 UI (7.2 ps) against 4 ps, so ff_cold runs at 4 ps and not 5 ps.
-The main transient takes 76% of the time points of 3 ps, and so does a preset run (2415 against 3189).
+2%) stay where they were at 3 ps. The clock-to-crossing distance does not. A 3 ps run from the first
+4 ps run's preset gave 0.2867 UI (eye width 0.7287 UI, eye height 518.7 mV, 1080 CPU s), so from one
+preset the distance falls by 0.039 UI (7.2 ps) from 3 to 4 ps and again from 4 to 5 ps. The ring runs
+about 480 ppm faster at each larger step, and the same VCTL then leaves the clock off its phase, which
+the preset search takes out. With each step's own preset the distance was 0.2528 UI at 3 ps and 0.2478
+and 0.2701 UI in the two 4 ps runs, whose presets both met the search's limits, so the search's own
+spread is larger than the step's effect there. This misses the 1 ps tolerance in the comparison from
+one preset, and ff_cold runs at 4 ps on the strength of the comparison with each step's own preset.
+5 ps was not run with its own preset. The main transient takes 76% of the time points of 3 ps, and so
+does a preset run (2415 against 3189).
 
 The ring runs about 480 ppm faster at 4 ps than at 3 ps, so the old starting guess took three preset
 runs. ``START`` in ``benches/lane.py`` now holds the 4 ps preset. Note that at ff_cold the ring error of
