@@ -714,8 +714,9 @@ def lane_model():
     values.update(pump(env, folder / "pump"))
     curves, preset = ring(env, folder / "ring", preset_bands=(RATES.index("r540"),))
     values.update(curves)
-    values.update(detector(env, folder / "pdcp", preset, values["icp_ua"]))
-    values["icp_code"] = logic_codes()
+    codes = logic_codes()
+    values.update(detector(env, folder / "pdcp", preset, values["icp_ua"], codes))
+    values["icp_code"] = codes
     log(f"pump codes at 1.62, 2.7 and 5.4 Gb/s: {' '.join(map(str, values['icp_code']))} from the logic's "
         f"reset values in {LOGIC_REGISTERS.relative_to(ROOT)}")
 

@@ -68,11 +68,11 @@ NODESETS = {
 FILTER_TAU_RIPPLE = 3.96e-9
 
 # Simulator settings, which the run-time study overrides from the environment
-# At ff_cold each larger step speeds the ring by about 480 ppm, which the preset search takes out,
-# and that corner runs at 4 ps, the largest step checked there with its own preset.
+# At ff_cold a 4 ps step moved the clock-to-crossing distance by 7 ps from the same preset, outside
+# the 1 ps that a cut may move a time, so that corner stays at 3 ps.
 SETTINGS = {"step_ps": 5.0, "solver": "sparse", "reltol": 1e-3, "trtol": 7.0, "method": "trap",
             "tail_bits": TAIL_BITS}
-CORNER_STEP_PS = {"ff_cold": 4.0}
+CORNER_STEP_PS = {"ff_cold": 3.0}
 
 # Hierarchy above the listed leaf cells, and the channel
 PARENTS = ["circuits/pd_hogge.sp", "circuits/div_cml2.sp", "circuits/demux_cml.sp",

@@ -12,7 +12,7 @@ Settings used in CI
 =========================== ================================================================
 Setting                     Value
 =========================== ================================================================
-Maximum step                5 ps, 4 ps at ff_cold
+Maximum step                5 ps, 3 ps at ff_cold
 Solver                      Sparse
 Integration                 trapezoidal, reltol 1e-3, trtol 7
 Bits sent                   159 (32 settling and 127 counted)
@@ -98,7 +98,7 @@ fell back to gmin stepping on the way. The bench fails a run on that warning, so
 Sparse. A reltol of 2e-3 took 481 s with the same figures, a saving within the spread between runs,
 so reltol stays at 1e-3. The gear method stopped at ff_cold with a time step too small in the first
 equaliser stage at 0.46 ns, and the trapezoidal method at 5 ps stopped the same way at 2.3 ns, which is
-why ff_cold first ran at 3 ps. It now runs at 4 ps (see Step at ff_cold below).
+why ff_cold runs at 3 ps (see Step at ff_cold below).
 
 Whole run
 ---------
@@ -555,12 +555,14 @@ about 480 ppm faster at each larger step, and the same VCTL then leaves the cloc
 the preset search takes out. With each step's own preset the distance was 0.2528 UI at 3 ps and 0.2478
 and 0.2701 UI in the two 4 ps runs, whose presets both met the search's limits, so the search's own
 spread is larger than the step's effect there. This misses the 1 ps tolerance in the comparison from
-one preset, and ff_cold runs at 4 ps on the strength of the comparison with each step's own preset.
+one preset, so ff_cold stays at 3 ps. The comparison with each step's own preset would have allowed
+4 ps, but it measures the search's spread, not the step's effect.
 5 ps was not run with its own preset. The main transient takes 76% of the time points of 3 ps, and so
 does a preset run (2415 against 3189).
 
 The ring runs about 480 ppm faster at 4 ps than at 3 ps, so the old starting guess took three preset
-runs. ``START`` in ``benches/lane.py`` now holds the 4 ps preset. Note that at ff_cold the ring error of
+runs. ``START`` in ``benches/lane.py`` was set again from the first lane runs on the balanced ring
+with the duty corrector. Note that at ff_cold the ring error of
 a preset run moves by about 350 ppm for a change of 3 uV in VCTL and 0.04 ps in the transmitter delay
 (-48 ppm at the search's own last point, -394 ppm at the same point as rounded in ``START``), because
 the pump moves VCTL during the run. The search there takes one or two runs.
