@@ -10,7 +10,7 @@ XBIAS ib0 ib1 ib2 ib3 ib4 ib5 ib6 ib7 ib8 ib9 ib10 ib11 ib12 ib13 ib14 ib15 vter
 * pump controls from the logic, through its output resistance
 * The default is the lowest code that the logic runs (ICP_BAND2 and ICP_BAND0), where the pump is
 * slowest and the charge of each edge weighs most against I.
-.param icp2=1 icp1=0 icp0=0
+.param icp2=0 icp1=0 icp0=1
 VICP2 icp2_drive 0 {icp2*vdd}
 RICP2 icp2_drive icp2 1k
 VICP1 icp1_drive 0 {icp1*vdd}
