@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and were given only the
 requirements and the plan. They worked cases by hand from the kit's model cards, with no simulation.
 A second reading of the plan added five cases (R1 to R5 below), and a review of the first transistor
-lane as built, with three short simulations at tt, added six more (L1 to L6). The table keeps each
+lane as built, with three short simulations at tt, added six more (L1 to L6). A review of the drawn ring
+and the trained lane added D1 to D6, and a review of the corrector and the detector measurement, before
+they were designed, added C1 to C4. The table keeps each
 failing case, its severity, the fix taken and the run that covers it. "Open" means that the part that will cover the case
 is not built yet, and the case stands in ``signoff/pending``.
 
@@ -149,3 +151,83 @@ is not built yet, and the case stands in ``signoff/pending``.
      - The lane starts from the loop's own equilibrium, with the pump's static current at the aligned phase
        taken into the preset.
      - ``lane`` bench (``clock_to_crossing_min_ui``, ``sampling_margin_mv``, ``vctl_drift_mv``).
+   * - D1
+     - The loop's figures were taken at pump code 7, which the lane runs only at 2.7 Gb/s. At code 4 and
+       ss_hot the detector's gain is 0.548 of an ideal Hogge detector against 0.674, which puts the
+       model's jitter transfer at 6.43 MHz at 5.4 Gb/s and 3.93 MHz at 1.62 Gb/s, and the pump's own lag
+       of 5 to 7 ns was missing from the model.
+     - Serious
+     - ``cp_hogge``'s collector mirror is half as long, which cuts the pump's own lag at the lowest
+       code to 1.5 to 2.5 ns. The ``blocks`` bench runs ``pdcp`` once at each code that the logic uses
+       and gives the model each band's gain, offset and lag, which the model takes as a pole. The gain of
+       0.548 at code 4 was itself an error of the 15 ns ramp, which caught the lag. With a 20 ns ramp the
+       gain is 1.1 to 1.3 of an ideal detector, so the codes came down to 1, 3 and 1 at 1.62, 2.7 and
+       5.4 Gb/s. ``phase_offset`` at code 1 is open (see ``signoff/pending``).
+     - ``blocks`` bench (``jitter_transfer_r540``, ``_r270``, ``_r162`` with the detector at each band's
+       code, ``jtran_peak_RATE_db``), ``pdcp`` bench (``phase_offset``, ``phase_offset_corners`` at the
+       lowest code).
+   * - D2
+     - The half-rate clock's duty spreads with HBT mismatch (sigma 1.5 points, one of ten samples at 46.19%).
+     - Serious
+     - ``dcc`` senses the duty at ``clk_buf``'s output with a switching npn pair into a cap_cmim
+       integrator, and steers up to 100 uA out of ``clk_buf``'s first stage, whose pair now carries
+       330 ohm of emitter degeneration.
+     - ``ring`` bench (``clock_duty_mismatch`` over ten samples, with the preset's residual), ``dcc`` bench.
+   * - D3
+     - The drawn delay cell routed OUTP and OUTN on different tracks, so the N stage nodes carried 16% more
+       wiring than the P nodes.
+     - Minor
+     - The stage tracks lie in the order A D C B, which maps onto itself when P and N are exchanged,
+       and CKP and CKN run just above and below the tracks. The largest P against N difference is 2.7%.
+     - ``ring_alone`` bench (``ring_pn_balance``, within 5%).
+   * - D4
+     - The detector bench's clock was a 513 ohm, 125 mV sine, the top band's load and amplitude at tt
+       before extraction, at every corner.
+     - Minor
+     - The clock is the extracted ring's output rebuilt from its fundamental and harmonics in band 2,
+       scaled with VCC, behind the drawn band-2 load and its switch, so the source impedance follows the
+       corner. The amplitude is the four corners' mean.
+     - ``pdcp`` bench at every corner.
+   * - D5
+     - The crossed-corner ring starts failed in the bench, not in the ring, and the ring bench at ss_hot
+       fell back to gmin stepping from the tt nodesets.
+     - Minor
+     - Each start file holds one set of nodesets a corner under ``.if`` conditions on the temperature,
+       the supplies and the kit's corner parameters. The hot corners still start from the tt set, because
+       ngspice falls back to gmin stepping there even from a run's own solution, so both crossed items
+       stay open.
+     - ``make crossed``, and the ring bench's CPU time at ss_hot.
+   * - D6
+     - A whole CI run cost about 256 CPU minutes, which a 2-core machine can't finish in 120 minutes.
+     - Serious
+     - The lane's own model run measures only what the model's eye reads, a mismatch sample of the
+       ring bench runs only the top band's duty run, and each bench's time limit is at least twice its
+       slowest run. The whole run is still above its budget (open, ``doc/notes/lane_runtime.rst``).
+     - The wall and CPU time of each whole CI run (``doc/notes/lane_runtime.rst``).
+   * - C1
+     - No transistor run can show the corrector settled, because its pole is far below any affordable
+       transient and the ring's operating point is its balanced state.
+     - Serious
+     - The corrector's integrating node is preset with ``.ic`` from a secant on its error current, averaged
+       over whole CK periods in short top-band runs, and the lane carries the value found.
+     - ``ring`` bench (the preset's residual beside ``duty_pct``), ``make dcc-settle``.
+   * - C2
+     - The detector bench's ramp, sized for code 7, could not measure code 4's 5 to 7 ns lag.
+     - Serious
+     - The lag at the lowest code is 2 to 2.5 ns and the ramp 20 ns. At ss_hot and code 4 the 20 and
+       30 ns ramps agree within 0.02% of gain but lie 0.8 ps apart in offset, so the two-length record
+       is open (``doc/notes/pump.rst``).
+     - ``pdcp`` at ss_hot and the lowest code with two ramp lengths, recorded in ``doc/notes/pump.rst``.
+   * - C3
+     - A pump code chosen from a ring gain that the logic measures with ``cp_pfd``'s charge would widen the
+       bandwidth spread.
+     - Serious
+     - The codes stay fixed per band, re-centred from the detector measured at each code.
+     - Jitter transfer rows at every corner, lock rows.
+   * - C4
+     - The corrector's range costs about 0.6 mW in its steering tail and raises the forward base-collector
+       voltage of ``clk_buf``'s first input transistor.
+     - Minor
+     - The first pair's degeneration halves the current a point of duty costs, so the tail is 100 uA
+       and the corrector takes 0.56 to 0.77 mW.
+     - ``dcc`` bench (power and worst forward base-collector voltage at every corner).

@@ -46,7 +46,7 @@ alone::
 The ring's gain at its preset falls when hot, and the rising reference holds
 the loop gain (ring gain x detector gain x I R) within 1.5 times over the four
 corners. The code's step is 33% at code 0 and 11% at code 7. The logic's codes
-are 4, 7 and 4 at 5.4, 2.7 and 1.62 Gb/s, and the lane's deck takes the code that
+are 1, 3 and 1 at 5.4, 2.7 and 1.62 Gb/s, and the lane's deck takes the code that
 the logic's lock run ends with (see the ring and model notes for the figures).
 
 The collectors sit on thin-oxide PMOS diodes in an n-well at VCC (W = 0.6 um,
@@ -581,6 +581,27 @@ the same offset at both VCTL within 0.14 ps.
    * - 20
      - -4.76
      - -4.87
+
+The logic's codes came down to 1, 3 and 1 once the detector's gain was measured with a ramp of about
+ten lags (see the model note), so the bench now runs code 1. At code 1 (``signoff sim`` of ``pdcp`` on
+commit 12bf95f, schematic blocks) the corners give:
+
+============ ================== ================== ============== ==========
+Corner       Offset at 0.35 V   Offset at 0.85 V   Gain (uA/UI)   Lag (ns)
+============ ================== ================== ============== ==========
+tt           3.60 ps            3.61 ps            1.89           2.19 to 2.28
+ss_hot       6.62 ps            6.57 ps            2.00           2.52 to 2.63
+ss_cold      4.89 ps            4.85 ps            1.47           2.26 to 2.36
+ff_cold      1.97 ps            2.08 ps            1.72           1.99 to 2.07
+============ ================== ================== ============== ==========
+
+The same 20 mismatch samples at tt give -8.53 to 12.03 ps (mean 4.8 ps, sigma 5.9 ps at VCTL 0.35 V).
+Samples 11, 13 and 14 lie above the 10 ps limit at both VCTL, and three runs at VCTL 0.85 V (samples 2,
+4 and 14) stopped with a time step too small in their operating point, so ``phase_offset`` is open. Going
+from code 4 to code 1 doubles the spread for 1.75 times less current, so the offset comes from a mismatch
+current that does not scale with the code. The likely part is the up mirror's threshold mismatch, which
+the shorter collector mirror doubled to cut the lag, and the pump's own static offset at ss_hot grows
+towards the low codes as noted above. This is the first attempt at code 1.
 
 At zero phase error the pump's net current is minus the offset times the gain:
 about -13 to -15 nA at tt, -48 to -49 nA at ss_hot, -21 nA at ss_cold and -2 to -3 nA
