@@ -13,6 +13,8 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
+from lanelib.spicelog import trouble_lines
+
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "build" / "model" / "bierate_model"
 LOCK_RUN = ROOT / "build" / "logic" / "lock_run"
@@ -81,10 +83,8 @@ def run_ngspice(folder, name, text, allowed=()):
     if result.returncode != 0:
         raise BlocksError(f"ngspice {name} exited with {result.returncode}; see {folder / (name + '.log')}")
     # A measure that the bench's own configuration lets fail is not an error here either
-    trouble = ("Error", "ERROR", "Timestep too small", "singular matrix", "aborted", "op failed")
     excused = re.compile(rf"^Error: measure\s+({'|'.join(map(re.escape, allowed))})\s") if allowed else None
-    bad = [line for line in output.splitlines()
-           if any(word in line for word in trouble) and not (excused and excused.match(line))]
+    bad = trouble_lines(output, excused)
     if bad:
         raise BlocksError(f"ngspice {name}: {bad[0].strip()}")
     log(f"{name} took {child_cpu() - started:.1f} CPU s")

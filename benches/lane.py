@@ -17,6 +17,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 from lanelib import bits as bitlib  # noqa: E402
 from lanelib import align, clock, energy, eye, loop, waveform  # noqa: E402
 from lanelib.prbs import prbs7  # noqa: E402
+from lanelib.spicelog import trouble_lines  # noqa: E402
 from lanelib.transmitter import transmitter_lines  # noqa: E402
 from lanelib.waveform import MeasurementError  # noqa: E402
 
@@ -173,9 +174,7 @@ def run_ngspice(folder, name, text):
     cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
     if result.returncode != 0:
         raise LaneError(f"ngspice {name} exited with {result.returncode}; see {folder / (name + '.log')}")
-    bad = [line for line in (result.stdout + result.stderr).splitlines()
-           if any(word in line for word in ("Error", "ERROR", "Timestep too small", "singular matrix", "aborted",
-                                            "op failed"))]
+    bad = trouble_lines(result.stdout + result.stderr)
     if bad:
         raise LaneError(f"ngspice {name}: {bad[0].strip()}")
     log(f"{name} took {cpu:.0f} CPU s ({time.time() - wall:.0f} s of wall time)")
