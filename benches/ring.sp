@@ -91,9 +91,11 @@ XCOBP obp 0 cparasitic c=10f
 XCOBN obn 0 cparasitic c=10f
 XCCK2 ck2 0 cparasitic c=100f
 
-* Tell a mismatch sample from a corner run by two diodes that differ only by mismatch.
-IPRA vcc prba 10u
-IPRB vcc prbb 10u
+* Tell a mismatch sample from a corner run by two diodes that differ only by mismatch. They are fed
+* through resistors, because an ideal source into a diode left the hot corner's gmin stepping with a
+* singular node and failed the raised-supply operating points there.
+RPRA vcc prba 150k
+RPRB vcc prbb 150k
 XQPRA prba prba 0 0 npn13G2 Nx=1
 XQPRB prbb prbb 0 0 npn13G2 Nx=1
 
