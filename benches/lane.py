@@ -44,14 +44,14 @@ RING_SETTLED = 6e-9
 
 # Starting guesses: the filter voltage and transmitter delay at each corner, the ring's gain, and
 # the pump's mean drop on R1 per UI of phase
-START = {"tt": (0.5719, 101.3e-12), "ss_hot": (0.6967, 112.2e-12), "ss_cold": (0.6333, 95.5e-12),
-         "ff_cold": (0.4920, 107.0e-12)}
+START = {"tt": (0.5520, 114.7e-12), "ss_hot": (0.6780, 124.0e-12), "ss_cold": (0.6161, 107.0e-12),
+         "ff_cold": (0.4688, 86.5e-12)}
 RING_GAIN_PPM_PER_V = 2.0e6
 PUMP_SLOPE_MV_PER_UI = -5.4
 
 # Duty corrector preset: its integrator's level below VCC, the slope of that node per volt of
 # level and per point of duty, and the duty change its slope may still ask for at the end
-DCC_START_V = -0.33
+DCC_START_V = -0.34
 DCC_SLOPE_PER_V = -5.5e6
 DCC_SLOPE_PER_PCT = 1.1e5
 DCC_RESIDUAL_PCT = 0.1

@@ -230,3 +230,13 @@ as wide, so INT moves less.
 *Stale start points failed on renamed nodes.* The generated nodesets of the clock path name
 ``clk_buf``'s first-stage nodes, and ngspice stops on a nodeset of a node that does not exist. The
 first-stage nodes keep their names, and CORP and CORN join them through small rppd.
+
+*The ring bench's raised-supply runs failed at ss_hot.* With the corrector and the mismatch probes in, the
+ring bench's operating point with VDD 5% up at ss_hot failed by gmin and source stepping (a time step too
+small at ``bias_gen``'s Q1), so the ss_hot margins had no value. During the stepping ngspice reported a
+singular matrix at the inner base of a probe diode, which an ideal 10 uA source fed. The probes are now
+fed through 150 kOhm, and the same run on a trial copy converged with VDD up (2.6586 GHz against
+2.6586 GHz at the nominal supply). The lane and ``blocks`` runs at ss_hot stopped on the same kind of
+warning, at the corrector's sense pair, inside gmin stepping that then completed. Their log check now
+excuses a singular matrix only inside an operating point's stepping that completes
+(``benches/lanelib/spicelog.py``), and still fails on one anywhere else.
