@@ -91,14 +91,6 @@ XCOBP obp 0 cparasitic c=10f
 XCOBN obn 0 cparasitic c=10f
 XCCK2 ck2 0 cparasitic c=100f
 
-* Tell a mismatch sample from a corner run by two diodes that differ only by mismatch. They are fed
-* through resistors, because an ideal source into a diode left the hot corner's gmin stepping with a
-* singular node and failed the raised-supply operating points there.
-RPRA vcc prba 150k
-RPRB vcc prbb 150k
-XQPRA prba prba 0 0 npn13G2 Nx=1
-XQPRB prbb prbb 0 0 npn13G2 Nx=1
-
 .control
 * pick this corner's operating point start, which takes effect at the next reset
 alterparam start_temp = $temp
@@ -111,7 +103,7 @@ set steps = ( 6p 6p 5p )
 
 * Runs are (band, VCTL, kind). The kinds are 1 curve end, 2 near the preset with the duty cycle,
 * 4 and 5 with VDD and VCC 5% up, and 6 oscillation at the ends of the control range. The top
-* band comes first, because a mismatch sample only needs its duty cycle.
+* band comes first, and its duty run finds the corrector's level.
 set plan = ( 2 0.35 1 2 0.85 1 )
 set runband = ( )
 set runvctl = ( )
@@ -119,7 +111,6 @@ set runkind = ( )
 set runfreq = ( )
 set vddnom = 0
 set vccnom = 0
-set sample = 0
 set dutyok = 0
 set ampok = 1
 set ampmin = 1e9
@@ -159,7 +150,7 @@ while run < nrun
   let tstop = settle + (count + 0.6) / fexp
 
   * The duty cycle needs a rise, a fall and a rise of the clock after the ring's own crossings,
-  * and in a mismatch sample the ring can run 7% below the target.
+  * and with mismatch the ring can run 7% below the target.
   if $kind = 2
     let tstop = settle + 2.4 / fexp
   end
@@ -217,11 +208,6 @@ while run < nrun
         let cn = v(vcc)[0]
         set vddnom = $&vn
         set vccnom = $&cn
-        let probe = abs(v(prba)[0] - v(prbb)[0])
-        if probe > 1e-9
-          set sample = 1
-          echo ring: a mismatch sample, so only the duty run of the top band follows
-        end
       end
       let ta = -1
       let tb = -1
@@ -356,8 +342,8 @@ while run < nrun
     set plan = ( $plan 2 $&vp 2 )
   end
 
-  * then, except in a mismatch sample, the supply pushing, the lower bands and the range ends
-  if $kind = 2 and $sample = 0
+  * then the supply pushing, the lower bands and the range ends
+  if $kind = 2
     set plan = ( $plan 2 $vc 4 2 $vc 5 0 0.35 1 0 0.85 1 1 0.35 1 1 0.85 1 2 0 6 2 $vddnom 6 )
   end
   let nrun = $#plan / 3
@@ -376,78 +362,76 @@ else
   set failed = 1
 end
 
-if $sample = 0
-  * margins per band
-  let nall = $#runfreq
-  foreach band 0 1 2
-    let nb = $band + 1
-    set name = $names[$&nb]
-    let ft = $targets[$&nb]
-    let fl = -1
-    let fh = -1
-    let k = 1
-    while k <= nall
-      if $runband[$&k] = $band and $runkind[$&k] = 1
-        let fk = $runfreq[$&k]
-        let vk = $runvctl[$&k]
-        if vk < 0.5
-          let fl = fk
-        else
-          let fh = fk
-        end
-      end
-      let k = k + 1
-    end
-    if fl > 0 and fh > 0
-      let up = (fh / ft - 1) * 100
-      let down = (1 - fl / ft) * 100
-      let margin = up
-      if down < up
-        let margin = down
-      end
-      echo margin_{$name}_pct = $&margin
-    else
-      echo ring: band $band not measured at both ends, no margin_{$name}_pct
-      set failed = 1
-    end
-  end
-
-  * supply pushing in the top band near the preset
-  let fp = -1
-  let fd = -1
-  let fs = -1
+* margins per band
+let nall = $#runfreq
+foreach band 0 1 2
+  let nb = $band + 1
+  set name = $names[$&nb]
+  let ft = $targets[$&nb]
+  let fl = -1
+  let fh = -1
   let k = 1
   while k <= nall
-    if $runband[$&k] = 2
-      if $runkind[$&k] = 2
-        let fp = $runfreq[$&k]
-      end
-      if $runkind[$&k] = 4
-        let fd = $runfreq[$&k]
-      end
-      if $runkind[$&k] = 5
-        let fs = $runfreq[$&k]
+    if $runband[$&k] = $band and $runkind[$&k] = 1
+      let fk = $runfreq[$&k]
+      let vk = $runvctl[$&k]
+      if vk < 0.5
+        let fl = fk
+      else
+        let fh = fk
       end
     end
     let k = k + 1
   end
-  if fp > 0 and fd > 0 and fs > 0
-    let dfdvdd = (fd - fp) / (0.05 * $vddnom) / 1e6
-    let dfdvcc = (fs - fp) / (0.05 * $vccnom) / 1e6
-    echo df_dvdd_mhz_per_v = $&dfdvdd
-    echo df_dvcc_mhz_per_v = $&dfdvcc
+  if fl > 0 and fh > 0
+    let up = (fh / ft - 1) * 100
+    let down = (1 - fl / ft) * 100
+    let margin = up
+    if down < up
+      let margin = down
+    end
+    echo margin_{$name}_pct = $&margin
   else
-    echo ring: supply pushing not measured, no df_dvdd_mhz_per_v or df_dvcc_mhz_per_v
+    echo ring: band $band not measured at both ends, no margin_{$name}_pct
     set failed = 1
   end
+end
 
-  * oscillation over the whole control range
-  if $ampok = 1
-    echo osc_min_amp_mv = $ampmin
-  else
-    echo ring: a run gave no period, no osc_min_amp_mv
-    set failed = 1
+* supply pushing in the top band near the preset
+let fp = -1
+let fd = -1
+let fs = -1
+let k = 1
+while k <= nall
+  if $runband[$&k] = 2
+    if $runkind[$&k] = 2
+      let fp = $runfreq[$&k]
+    end
+    if $runkind[$&k] = 4
+      let fd = $runfreq[$&k]
+    end
+    if $runkind[$&k] = 5
+      let fs = $runfreq[$&k]
+    end
   end
+  let k = k + 1
+end
+if fp > 0 and fd > 0 and fs > 0
+  let dfdvdd = (fd - fp) / (0.05 * $vddnom) / 1e6
+  let dfdvcc = (fs - fp) / (0.05 * $vccnom) / 1e6
+  echo df_dvdd_mhz_per_v = $&dfdvdd
+  echo df_dvcc_mhz_per_v = $&dfdvcc
+else
+  echo ring: supply pushing not measured, no df_dvdd_mhz_per_v or df_dvcc_mhz_per_v
+  set failed = 1
+end
+
+* oscillation over the whole control range
+if $ampok = 1
+  echo osc_min_amp_mv = $ampmin
+else
+  echo ring: a run gave no period, no osc_min_amp_mv
+  set failed = 1
 end
 if $failed = 1
   echo ring: failed, see the lines above

@@ -155,8 +155,9 @@ Eye width at the detector input (UI)          0.752                 0.713       
 Sampling margin (mV)                          233                   209                   239                   254                   no row
 ============================================= ===================== ===================== ===================== ===================== ====================
 
-The jitter transfer rows are met at every corner with one pump code for each band (4, 7 and 4 at 5.4,
-2.7 and 1.62 Gb/s, the logic's reset values). The pump's reference rises with temperature, and the ring's
+The jitter transfer rows are met at every corner with one pump code for each band (1, 3 and 1 at 5.4,
+2.7 and 1.62 Gb/s, the logic's reset values), with the detector's gain, offset and lag measured at each
+band's code with data at 5.4 Gb/s. The pump's reference rises with temperature, and the ring's
 steering flattens on its fast side. With the extracted ring this holds the loop gain (pump current times
 the ring's gain at the preset, as the model takes them) within 1.6 times over the corners in each band
 (third attempt in ``doc/notes/model.rst``). The stretch tolerance of 0.3 UIpp at 100 MHz and 5.4 Gb/s is
@@ -169,7 +170,7 @@ Drawn ring
 ----------
 
 ``vco_ring`` is drawn in KLayout from the kit's PCells by ``layout/vco_ring.py`` (``make layout``). It is
-123.3 um by 121.8 um (15 018 um2) and holds 111 devices. The four delay cells sit in a row over the bias
+123.3 um by 123.9 um (15 277 um2) and holds 111 devices. The four delay cells sit in a row over the bias
 and replica section, and the return wire takes the last cell's outputs back to the first, crossed. Its
 floorplan, checks and design failures are described in ``doc/notes/layout.rst``.
 

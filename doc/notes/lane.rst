@@ -171,3 +171,16 @@ Bit order
    The first run at tt counted 40 wrong bits of 153 with a clean eye. Each stream alone matched the
    PRBS7 with no error, so the four streams' serial order was wrong in the bench. The order is now
    taken from the clock edges and checked against every other order, as above.
+
+Operating points at ss_hot and ff_cold with the duty corrector
+   With the corrector and the degenerated first stage of ``clk_buf`` in the clock path, the preset
+   deck's operating point failed by gmin and source stepping (a time step too small at ``bias_gen``'s Q1)
+   at ss_hot from its first preset and at ff_cold from its fourth, while the presets around them
+   converged. Which preset fails moves with a few microvolts of VCTL. Each corner now has a generated
+   solution of every node of the preset deck at its ``START`` (``benches/start/lane_CORNER.txt``, written
+   by ``python3 benches/lane.py start CORNER RUN_FOLDER [HINT]`` from a lane run's folder), and every
+   lane deck starts from it. The solutions at ss_hot and ff_cold were found from the tt solution and
+   from a converged ff_cold preset as hints. Where a preset's operating point still fails, the search
+   solves the last converged preset's operating point again and starts the failed preset from it. At
+   ff_cold the failed fourth preset then converged by plain Newton steps in 15 s. Regenerate the files
+   after any change to the lane's circuits or to ``START``.

@@ -71,8 +71,14 @@ PADP/PADN -> rx_pad -> ctle -> ctle -> pd_hogge -> demux_cml x2 -> cml2cmos x4 -
                                           |  ^ CK                ^ CK2Q, CK2I       ^ CK2 (CMOS), WCLK
                                        X,Y v  |                   |
                                      cp_hogge -> loop_filter -> vco_bias -> vco_ring -> clk_buf -> div_cml2 -> cml2cmos -> div_cmos
+                                                                                         ^   v
+                                                                                          dcc
 REFCLK -> pfd -> cp_pfd ------------------^           bias_gen and band_drv feed the CML blocks      DIVCLK, WCLK, RCLK <-'
 ```
+
+The duty-cycle corrector `dcc` senses the half-rate clock at `clk_buf`'s output and draws a correction
+current from `clk_buf`'s first stage, which holds the clock's duty against the HBT mismatch of the ring
+and the buffer.
 
 ## Quick start
 
