@@ -172,7 +172,7 @@ is not built yet, and the case stands in ``signoff/pending``.
      - ``dcc`` senses the duty at ``clk_buf``'s output with a switching npn pair into a cap_cmim
        integrator, and steers up to 100 uA out of ``clk_buf``'s first stage, whose pair now carries
        330 ohm of emitter degeneration.
-     - ``ring`` bench (``clock_duty_mismatch`` over ten samples, with the preset's residual), ``dcc`` bench.
+     - ``duty`` bench (``clock_duty_mismatch`` over ten samples, with the preset's residual), ``dcc`` bench.
    * - D3
      - The drawn delay cell routed OUTP and OUTN on different tracks, so the N stage nodes carried 16% more
        wiring than the P nodes.
@@ -195,14 +195,14 @@ is not built yet, and the case stands in ``signoff/pending``.
      - Each start file holds one set of nodesets a corner under ``.if`` conditions on the temperature,
        the supplies and the kit's corner parameters. The hot corners still start from the tt set, because
        ngspice falls back to gmin stepping there even from a run's own solution, so both crossed items
-       stay open.
+       stay open. The lane starts from a generated solution of every node at each corner.
      - ``make crossed``, and the ring bench's CPU time at ss_hot.
    * - D6
      - A whole CI run cost about 256 CPU minutes, which a 2-core machine can't finish in 120 minutes.
      - Serious
-     - The lane's own model run measures only what the model's eye reads, a mismatch sample of the
-       ring bench runs only the top band's duty run, and each bench's time limit is at least twice its
-       slowest run. The whole run is still above its budget (open, ``doc/notes/lane_runtime.rst``).
+     - The lane's own model run measures only what the model's eye reads, the duty samples run in a
+       bench of the top band's duty alone instead of the whole ring bench, and each bench's time limit
+       is at least twice its slowest run. The whole run is still above its budget (open, ``doc/notes/lane_runtime.rst``).
      - The wall and CPU time of each whole CI run (``doc/notes/lane_runtime.rst``).
    * - C1
      - No transistor run can show the corrector settled, because its pole is far below any affordable
@@ -210,7 +210,7 @@ is not built yet, and the case stands in ``signoff/pending``.
      - Serious
      - The corrector's integrating node is preset with ``.ic`` from a secant on its error current, averaged
        over whole CK periods in short top-band runs, and the lane carries the value found.
-     - ``ring`` bench (the preset's residual beside ``duty_pct``), ``make dcc-settle``.
+     - ``duty`` bench (the preset's residual beside ``duty_pct``), ``make dcc-settle``.
    * - C2
      - The detector bench's ramp, sized for code 7, could not measure code 4's 5 to 7 ns lag.
      - Serious

@@ -155,6 +155,11 @@ its bias from IB15 and 0.25 mW of correction current, each taken at VCC.
 Mismatch
 --------
 
+The row ``clock_duty_mismatch`` reads the bench ``duty`` (``benches/duty.sp``): the ring bench's clock
+path with the corrector, the top band's two ends, and the run near its preset in which the corrector's
+level is searched and the duty taken. The ten samples below were taken in the ring bench's top-band
+duty run, which is the same deck section, before the row moved to its own bench.
+
 In the ring bench at tt with mismatch (``signoff sim signoff/bierate.toml ring --corner tt --samples 10``
 on commit 3697ab0, extracted ring), the ten samples give:
 
