@@ -68,6 +68,11 @@ depends on the state in which the dividers start, so the logic finds the alignme
 Results
 -------
 
+The tables of this section come from the CI run on commit dc6b694, before the duty-cycle corrector, the
+balanced ring wiring, the faster pump mirror and the pump codes 1, 3 and 1 (they were 4, 7 and 4). The
+figures of the present revision, from the CI run on commit bdb3615, are in the README, and the runs that
+were void there are listed in ``signoff/pending``.
+
 The lane, block and model figures come from one whole CI run (``.ci/run`` on a clean clone of commit
 dc6b694), whose circuits, layout, benches and model are this revision's, one run a corner. Each lane run
 counts 127 PRBS7 bits after 32 settling bits, which proves no low error rate. The lane starts from the

@@ -9,58 +9,52 @@ SystemVerilog control logic trains the lane, and a C++ lane model carries the ji
 
 ## Results
 
-Every figure here comes from one whole CI run (`.ci/run` on a clean clone of commit dc6b694), whose
-circuits, layout, benches and model are this revision's. The ring (`vco_ring`) is drawn, and every
-bench simulates its extracted netlist. The other blocks are schematics with the kit's models, junction
-areas and estimated wire loads. The lane figures come from the transistor lane in ngspice, one run a
-corner. A run counts 127 PRBS7 bits at 5.4 Gb/s after 32 bits of settling, which proves no low error rate.
+Every figure here comes from one whole CI run (`.ci/run` on a clean clone of commit bdb3615, with the
+lock beside it), unless a row says otherwise. The ring (`vco_ring`) is drawn, and every bench simulates
+its extracted netlist. The other blocks are schematics with the kit's models, junction areas and estimated
+wire loads. The lane figures come from the transistor lane in ngspice, one run a corner. A run counts 127
+PRBS7 bits at 5.4 Gb/s after 32 bits of settling, which proves no low error rate. "void" marks a run that
+gave no figure, and `signoff/pending` gives the reason for each.
 
 | Lane at 5.4 Gb/s (extracted ring, other blocks schematic) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Wrong bits of counted bits | 0 of 127 | 0 of 127 | 0 of 127 | 0 of 127 | 0 of at least 127 |
-| Eye width at the detector input (UI) | 0.732 | 0.708 | 0.696 | 0.729 | at least 0.6 |
-| Eye height (mVppd) | 491 | 444 | 493 | 522 | at least 60 |
-| Sampling margin (mV) | 245 | 200 | 246 | 261 | no row |
-| Clock edge to nearest data crossing, least (UI) | 0.26 | 0.19 | 0.25 | 0.25 | no row |
-| Half-rate clock duty (%) | 49.66 | 49.82 | 49.68 | 49.55 | 47 to 53 |
-| Energy (pJ/bit) | 14.8 | 12.3 | 12.4 | 17.9 | at most 20 at tt (stretch) |
-
-The block figures come from the block benches of the same run. The ring rows are after extraction, and
-the other rows are schematics.
+| Wrong bits of counted bits | 0 of 127 | void | SSC_ERR | 0 of 127 | 0 of at least 127 |
+| Eye width at the detector input (UI) | 0.733 | void | SSC_EYE | 0.729 | at least 0.6 |
+| Eye height (mVppd) | 489 | void | SSC_H | 521 | at least 60 |
+| Sampling margin (mV) | 244 | void | SSC_M | 261 | no row |
+| Half-rate clock duty, corrector preset (%) | 50.99 | void | SSC_D | 50.93 | 47 to 53 |
+| Energy (pJ/bit) | 14.9 | void | SSC_E | 18.0 | at most 20 at tt (stretch) |
 
 | Block figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Ring margin at 0.81 / 1.35 / 2.7 GHz (%), extracted | 34.7 / 34.3 / 29.8 | 19.0 / 18.1 / 18.7 | 34.3 / 33.5 / 34.7 | 23.2 / 23.3 / 18.9 | at least 10 |
-| Ring gain at the presets, 0.81 / 1.35 / 2.7 GHz (GHz/V), extracted | 2.47 / 3.68 / 5.48 | 2.10 / 2.81 / 3.82 | 3.05 / 4.15 / 6.10 | 3.61 / 4.59 / 5.14 | no row |
-| Detector and pump offset at VCTL 0.35 / 0.85 V (ps) | +0.8 / +0.8 | +2.2 / +2.3 | +0.8 / +0.8 | -0.9 / -0.9 | within 10 |
-| Divide ratios at 1.62 / 2.7 / 5.4 Gb/s | 6 / 10 / 20 | 6 / 10 / 20 | 6 / 10 / 20 | 6 / 10 / 20 | 6 / 10 / 20 |
-| Termination (ohm) | 50.1 | 54.6 | 54.4 | 45.9 | 42.5 to 57.5 |
-| Pad and ESD capacitance (fF) | 209 | 227 | 223 | 191 | at least 200 at tt |
-| Channel loss at 2.7 GHz (dB) | 14.00 | | | | 13.5 to 14.5 |
+| Ring margin at 0.81 / 1.35 / 2.7 GHz (%), extracted | 30.9 / 30.7 / 26.5 | void | 39.3 / 38.8 / 35.6 | 18.1 / 18.6 / 14.7 | at least 10 |
+| Detector and pump offset at code 1, VCTL 0.35 / 0.85 V (ps) | +3.6 / +3.6 | +6.6 / +6.6 | +4.9 / +4.8 | +2.0 / +2.1 | within 10 |
+
+With mismatch (ten samples at tt, bench `duty`) the half-rate clock's duty lies within 48.78 to 51.25%
+(limit 47 to 53%), where it spread from 46.19 to 50.90% before the duty-cycle corrector. The detector and
+pump offset with mismatch at code 1 is open: in runs outside CI, 3 of 40 samples lie above 10 ps.
 
 The jitter and lock figures come from the C++ lane model of the same run (bench `blocks`), fed by the
-block simulations of each corner, with the extracted ring. The tolerance is an estimate at an error rate
-of 1e-9, assuming 0.02 UI rms random jitter, 10 ps of detector offset and 3% of duty error in their worst signs.
+block simulations of each corner, with the detector measured at each band's own pump code (1, 3 and 1 at
+5.4, 2.7 and 1.62 Gb/s) with data at 5.4 Gb/s. The tolerance is an estimate at an error rate of 1e-9,
+assuming 0.02 UI rms random jitter, 10 ps of detector offset and 3% of duty error in their worst signs.
 
 | Lane model | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Jitter transfer at 5.4 / 2.7 / 1.62 Gb/s (MHz) | 10.65 / 10.11 / 5.24 | 7.75 / 8.09 / 4.61 | 9.34 / 9.28 / 4.96 | 9.81 / 9.79 / 6.03 | 7 to 13, 7 to 13, 3.78 to 7.02 |
-| Tolerance at 20 MHz, 5.4 Gb/s (UIpp) | 0.28 | 0.26 | 0.26 | 0.28 | at least 0.2 |
-| Tolerance at 100 MHz, 5.4 Gb/s (UIpp) | 0.324 | 0.295 | 0.294 | 0.308 | at least 0.2 (0.3 stretch) |
-| Lock from reset, every rate (us) | 43.7 | 43.7 | 43.7 | 43.7 | at most 60 |
+| Jitter transfer at 5.4 / 2.7 / 1.62 Gb/s (MHz) | 11.06 / 10.09 / 4.76 | 9.72 / 9.97 / 4.94 | 10.98 / 10.19 / 5.24 | void | 7 to 13, 7 to 13, 3.78 to 7.02 |
+| Tolerance at 20 / 100 MHz, 5.4 Gb/s (UIpp) | 0.286 / 0.356 | 0.254 / 0.313 | 0.258 / 0.322 | void | at least 0.2 (0.3 stretch at 100 MHz) |
+| Lock from reset, every rate (us) | 43.7 | 43.7 | 43.7 | void | at most 60 |
 
-The model and the transistor lane agree within 4% on eye width and within 5% on sampling margin at every
-corner, against a limit of 20%. The jitter transfer rows are met at every corner with one pump code a band
-(4, 7 and 4 at 5.4, 2.7 and 1.62 Gb/s). The stretch tolerance of 0.3 UIpp at 100 MHz is missed at ss_hot
-and ss_cold. The clock duty with mismatch is still open. Its ten samples give 46.19 to 50.90%, and
-sample 6 lies below the 47% limit. `signoff/pending` lists every row that is not met, with its figure and
-reason. The datasheet (`doc/datasheet.rst`) has the tables in full, and the design notes are in `doc/notes/`.
+This revision is not a release. With the corrector in the clock path, the lane's and the ring bench's
+operating points at ss_hot fail for some presets, and the model at ff_cold rejects the lowest band's
+curve, whose top flattens above the control range, so those runs are void and their rows are listed in
+`signoff/pending` with the rest of the open items. The datasheet (`doc/datasheet.rst`) and the design notes
+(`doc/notes/`) carry the detail.
 
 The drawn ring has its own sign-off configuration, `signoff/ring.toml`, which runs the kit's DRC, LVS
-and a capacitance extraction and simulates the extracted ring with its bias in the bench `ring_alone`.
-The block is 15 018 um2 and carries 677.7 fF of extracted wiring. Its smallest tuning margin is 29.8,
-18.1, 33.5 and 18.8% at tt, ss_hot, ss_cold and ff_cold (limit 10%), and the configuration ends with
-`SIGNOFF PASS`.
+and a capacitance extraction, simulates the extracted ring with its bias in the bench `ring_alone`, and
+holds the P and N stage nodes' wiring within 5% of each other. The block is 15 277 um2 and carries
+687.2 fF of extracted wiring, with its P and N stage nodes within 2.7%.
 
 The IBIS file, the IBIS-AMI library and the logic's OpenROAD flow are not built yet.
 
