@@ -18,12 +18,12 @@ gave no figure, and `signoff/pending` gives the reason for each.
 
 | Lane at 5.4 Gb/s (extracted ring, other blocks schematic) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Wrong bits of counted bits | 0 of 127 | void | SSC_ERR | 0 of 127 | 0 of at least 127 |
-| Eye width at the detector input (UI) | 0.733 | void | SSC_EYE | 0.729 | at least 0.6 |
-| Eye height (mVppd) | 489 | void | SSC_H | 521 | at least 60 |
-| Sampling margin (mV) | 244 | void | SSC_M | 261 | no row |
-| Half-rate clock duty, corrector preset (%) | 50.99 | void | SSC_D | 50.93 | 47 to 53 |
-| Energy (pJ/bit) | 14.9 | void | SSC_E | 18.0 | at most 20 at tt (stretch) |
+| Wrong bits of counted bits | 0 of 127 | void | 0 of 127 | 0 of 127 | 0 of at least 127 |
+| Eye width at the detector input (UI) | 0.733 | void | 0.696 | 0.729 | at least 0.6 |
+| Eye height (mVppd) | 489 | void | 492 | 521 | at least 60 |
+| Sampling margin (mV) | 244 | void | 246 | 261 | no row |
+| Half-rate clock duty, corrector preset (%) | 50.99 | void | 50.88 | 50.93 | 47 to 53 |
+| Energy (pJ/bit) | 14.9 | void | 12.5 | 18.0 | at most 20 at tt (stretch) |
 
 | Block figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
