@@ -707,3 +707,14 @@ with ``rshunt=1e8`` and with ``noopiter``. With ``cml2cmos``, ``div_cmos`` and `
 2.7 Gb/s run converged, but taking out any one of them was not enough. Note that at ff_cold the 2.7
 Gb/s run already needs source stepping after both gmin methods fail, so the CI corners sit close to
 the same edge.
+
+CI run with the corrector and the new pump codes
+------------------------------------------------
+
+The CI run on commit bdb3615 (``.ci/run`` on a clean clone with the lock beside it, empty home folder,
+8 cores, nothing else running) is the one whose figures the README gives. Its lanes at tt, ss_cold and
+ff_cold took 1 to 2 preset runs from the new starting guesses. The ring bench at ss_hot, the lane at
+ss_hot and the blocks run's model at ff_cold were void (see ``signoff/pending``), so that run does not show
+the cost of a complete run. The ring bench at ss_hot took about 40 minutes of wall time in the trial runs
+before it, because every operating point there goes through gmin stepping, and the budget of about 150 CPU
+minutes is still missed. The ring, pdcp and blocks runs at the hot corners are the largest parts left.
