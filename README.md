@@ -47,7 +47,9 @@ assuming 0.02 UI rms random jitter, 10 ps of detector offset and 3% of duty erro
 
 This revision is not a release. With the corrector in the clock path, the lane's and the ring bench's
 operating points at ss_hot fail for some presets, and the model at ff_cold rejects the lowest band's
-curve, whose top flattens above the control range, so those runs are void and their rows are listed in
+curve, whose top flattens above the control range. The thin-oxide stress bench's whole-lane operating
+points fail at ss_hot and ff_cold too. Those runs are void, that CI run ended `SIGNOFF FAIL` for
+`signoff/bierate.toml` (and `SIGNOFF PASS` for `signoff/ring.toml`), and every failed row is now listed in
 `signoff/pending` with the rest of the open items. The datasheet (`doc/datasheet.rst`) and the design notes
 (`doc/notes/`) carry the detail.
 
