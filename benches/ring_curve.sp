@@ -5,7 +5,7 @@ VCC vcc 0 {vcc}
 VDD vdd 0 {vdd}
 
 * band select and control voltage from the logic and the filter
-.param band2=1 band1=0 band0=0 vctl_set=0.6 dint=-0.33
+.param band2=1 band1=0 band0=0 vctl_set=0.6 dint=-0.325
 VB2 band2_drive 0 {band2*vdd}
 RB2 band2_drive band2 1k
 VB1 band1_drive 0 {band1*vdd}
@@ -95,11 +95,16 @@ set names = ( r162 r270 r540 )
 set targets = ( 0.81e9 1.35e9 2.7e9 )
 
 * The VBIC model stops with too small a time step above about 8 ps, so the steps are small in every band.
-set steps = ( 6p 6p 5p )
+set steps = ( 8p 8p 6p )
 
 * Runs are (band, VCTL, kind). Kind 1 is a curve end, kinds 2 and 3 lie near the preset and are
-* added as results come in.
-set plan = ( 0 0.35 1 0 0.85 1 1 0.35 1 1 0.85 1 2 0.35 1 2 0.85 1 )
+* added as results come in. The top band runs first, because its periods are the shortest and the
+* other bands' ends are timed from its ends.
+set plan = ( 2 0.35 1 2 0.85 1 0 0.35 1 0 0.85 1 1 0.35 1 1 0.85 1 )
+
+* Lowest ratio of the two lower bands' ends to the top band's at the same VCTL over the corners, less
+* about 5%
+set endratio = ( 0.263 0.285 0.445 0.47 )
 
 * Bands that get the runs near the preset. The lane's own model run needs only the top band's, so it
 * lists band 2 alone, and the other bands keep just their two ends.
@@ -128,8 +133,8 @@ while run < nrun
   let run = run + 1
   let nb = $band + 1
 
-  * Expect a frequency below the slowest corner's, settle for one period and count one period, or
-  * two for the duty cycle.
+  * Expect a frequency below the slowest corner's, settle for one period and count one period from
+  * the first crossing of either sign, or two for the duty cycle.
   let fexp = $targets[$&nb]
   if $vc > 0.2 and $vc < 0.45
     let fexp = 0.55 * fexp
@@ -137,13 +142,64 @@ while run < nrun
   if $vc > 0.8
     let fexp = 1.15 * fexp
   end
+
+  * Expect a lower band's end from the top band's end scaled by the lowest ratio, where that is higher.
+  if $kind = 1 and $band < 2
+    let k = 1
+    let nk = $#runfreq
+    while k <= nk
+      if $runband[$&k] = 2 and $runkind[$&k] = 1 and $runvctl[$&k] = $vc
+        let ke = 2 * $band + 1
+        if $vc > 0.8
+          let ke = ke + 1
+        end
+        let fscaled = $runfreq[$&k] * $endratio[$&ke]
+        if fscaled > fexp
+          let fexp = fscaled
+        end
+      end
+      let k = k + 1
+    end
+  end
+
+  * Near the preset, expect 0.75 of the straight line between the band's nearest runs on either side,
+  * but at least the frequency of the run below, because the curve is flat at its bottom and rises
+  * steeply above the presets.
+  if $kind > 1
+    let flo = -1
+    let vlo = -1
+    let fhi = -1
+    let vhi = -1
+    let k = 1
+    let nk = $#runfreq
+    while k <= nk
+      if $runband[$&k] = $band and $runfreq[$&k] > 0
+        if $runvctl[$&k] < $vc and (vlo < 0 or $runvctl[$&k] > vlo)
+          let vlo = $runvctl[$&k]
+          let flo = $runfreq[$&k]
+        end
+        if $runvctl[$&k] > $vc and (vhi < 0 or $runvctl[$&k] < vhi)
+          let vhi = $runvctl[$&k]
+          let fhi = $runfreq[$&k]
+        end
+      end
+      let k = k + 1
+    end
+    if flo > 0 and fhi > 0
+      let fexp = 0.75 * (flo + (fhi - flo) * ($vc - vlo) / (vhi - vlo))
+      if fexp < flo
+        let fexp = flo
+      end
+    end
+  end
   let count = 1
   let settle = 0.15e-9 + 1 / fexp
-  let tstop = settle + (count + 1.1) / fexp
+  let tstop = settle + (count + 0.6) / fexp
 
-  * Run the duty run one period longer, because the clock buffer's output lags the ring.
+  * Run the duty run 1.5 periods longer, because it needs a rise, a fall and a rise of the clock
+  * buffer's output, which lags the ring.
   if $kind = 2 and $band = 2
-    let tstop = tstop + 1 / fexp
+    let tstop = tstop + 1.5 / fexp
   end
 
   * select the band and the control voltage
@@ -159,7 +215,7 @@ while run < nrun
   if $kind = 2 and $band = 2
     let dccmore = 1
   end
-  let dnext = -0.33
+  let dnext = -0.325
   let dedd = 1.1e5
   let residual = 0
   let again = 1
@@ -170,21 +226,30 @@ while run < nrun
     end
 
     * Run, and once more for longer if the ring came out slower than expected.
-    let nc = count + 1
+    let nc = 2 * count + 1
     let f = 0
     let try = 0
     let retried = 0
     set runstep = $steps[$&nb]
     while try < 3
       reset
+
+      * Use KLU, which gives the same crossings as the default solver in about three quarters of the
+      * time. At the hot corners its operating points can fail, and plain Newton steps do not converge
+      * even from a run's own solution, so there the default solver goes straight to stepping.
+      if $temp < 80
+        option klu
+      else
+        option noopiter
+      end
       tran $runstep $&tstop 0 $runstep
       let npts = 0
       let npts = length(time)
       let ta = -1
       let tb = -1
       if npts > 2
-        meas tran ta when v(ringp)=v(ringn) rise=1 td=$&settle
-        meas tran tb when v(ringp)=v(ringn) rise=$&nc td=$&settle
+        meas tran ta when v(ringp)=v(ringn) cross=1 td=$&settle
+        meas tran tb when v(ringp)=v(ringn) cross=$&nc td=$&settle
       end
       if ta > 0 and tb > ta
         let try = 3
@@ -232,7 +297,7 @@ while run < nrun
         if abs(residual) > 0.05 and ndcc < 6
           let again = 1
           if ndcc = 1
-            let dnext = dccv[0] + slope / 5.5e6
+            let dnext = dccv[0] + slope / 8.9e6
           else
             let kl = ndcc - 1
             let kp = ndcc - 2
@@ -257,7 +322,7 @@ while run < nrun
     let f = count / (tb - ta)
     echo ring_curve: band $band, VCTL $vc V, kind $kind, f $&f Hz
   else
-    echo ring_curve: band $band, VCTL $vc V, kind $kind, fewer than $&nc rising crossings after $&settle s
+    echo ring_curve: band $band, VCTL $vc V, kind $kind, fewer than $&nc crossings after $&settle s
   end
 
   * duty cycle at the detector clock input, with the corrector at its found level
@@ -334,7 +399,10 @@ while run < nrun
     set plan = ( $plan $band $&vq 3 )
   end
 
-  * one more secant step if the two points do not bracket the target and the second is more than 2% off
+  * Take up to two more steps while the last two points near the preset lie on one side of the target
+  * and the last is more than 2% off. A secant step that leaves the band's bracket of the target (the
+  * nearest runs below and above it) would fall where the band flattens, so the step then interpolates
+  * between the bracket's ends instead.
   if $kind = 3
     let kq = $#runfreq
     let fq = $runfreq[$&kq]
@@ -342,24 +410,45 @@ while run < nrun
     let nq = 0
     let fp = -1
     let vp = -1
+    let flo = -1
+    let vlo = -1
+    let fhi = -1
+    let vhi = -1
     let k = 1
-    while k < kq
-      if $runband[$&k] = $band and $runkind[$&k] = 2
-        let fp = $runfreq[$&k]
-        let vp = $runvctl[$&k]
-      end
-      if $runband[$&k] = $band and $runkind[$&k] = 3
-        let nq = nq + 1
+    while k <= kq
+      if $runband[$&k] = $band
+        let fk = $runfreq[$&k]
+        let vk = $runvctl[$&k]
+        if k < kq and ($runkind[$&k] = 2 or $runkind[$&k] = 3)
+          let fp = fk
+          let vp = vk
+        end
+        if k < kq and $runkind[$&k] = 3
+          let nq = nq + 1
+        end
+        if fk > 0 and fk < ft and (flo < 0 or fk > flo)
+          let flo = fk
+          let vlo = vk
+        end
+        if fk > ft and (fhi < 0 or fk < fhi)
+          let fhi = fk
+          let vhi = vk
+        end
       end
       let k = k + 1
     end
-    if nq = 0 and fq > 0 and fp > 0 and fq <> fp and abs(fq - ft) > 0.02 * ft and (fq - ft) * (fp - ft) > 0
+    if nq < 2 and fq > 0 and fp > 0 and fq <> fp and abs(fq - ft) > 0.02 * ft and (fq - ft) * (fp - ft) > 0
       let vr = $vc + (ft - fq) * ($vc - vp) / (fq - fp)
-      if vr < 0.3
-        let vr = 0.3
+      if flo > 0 and fhi > 0
+        if vr < vlo + 0.01 or vr > vhi - 0.01
+          let vr = vlo + (ft - flo) * (vhi - vlo) / (fhi - flo)
+        end
       end
-      if vr > 0.9
-        let vr = 0.9
+      if vr < 0.35
+        let vr = 0.35
+      end
+      if vr > 0.85
+        let vr = 0.85
       end
       if abs(vr - $vc) < 0.02
         let vr = $vc + 0.02
@@ -379,10 +468,10 @@ foreach band 0 1 2
   let nb = $band + 1
   set name = $names[$&nb]
   let ft = $targets[$&nb]
-  let fp = -1
-  let fq = -1
-  let vp = -1
-  let vq = -1
+  let flo = -1
+  let vlo = -1
+  let fhi = -1
+  let vhi = -1
   let ends = 0
   let k = 1
   while k <= nall
@@ -392,11 +481,13 @@ foreach band 0 1 2
       if $runkind[$&k] = 1 and fk > 0
         let ends = ends + 1
       end
-      if $runkind[$&k] = 2 or $runkind[$&k] = 3
-        let fp = fq
-        let vp = vq
-        let fq = fk
-        let vq = vk
+      if fk > 0 and fk < ft and (flo < 0 or fk > flo)
+        let flo = fk
+        let vlo = vk
+      end
+      if fk > ft and (fhi < 0 or fk < fhi)
+        let fhi = fk
+        let vhi = vk
       end
     end
     let k = k + 1
@@ -411,13 +502,15 @@ foreach band 0 1 2
       set nearpreset = 1
     end
   end
-  if fp > 0 and fq > 0 and fq <> fp
-    let kvco = (fq - fp) / (vq - vp)
-    let vpre = vp + (ft - fp) / kvco
+
+  * preset between the nearest runs below and above the target, as the lane model reads the curve
+  if flo > 0 and fhi > 0 and vhi > vlo
+    let kvco = (fhi - flo) / (vhi - vlo)
+    let vpre = vlo + (ft - flo) / kvco
     echo vctl_preset_{$name}_v = $&vpre
   else
     if $nearpreset = 1
-      echo ring_curve: band $band has no gain near the preset, no vctl_preset_{$name}_v
+      echo ring_curve: band $band has no rising pair of runs about its target, no vctl_preset_{$name}_v
       set failed = 1
     end
   end
@@ -426,6 +519,7 @@ foreach band 0 1 2
   set curve = ring_curve_{$name}.txt
   echo "* vctl_v frequency_hz" > $curve
   let vlast = -1
+  let flast = -1
   let written = 1
   while written > 0
     let written = 0
@@ -445,8 +539,13 @@ foreach band 0 1 2
       let k = k + 1
     end
     if written > 0
+      if flast > 0 and fbest <= flast
+        echo ring_curve: band $band falls from $&flast Hz to $&fbest Hz at VCTL $&vbest V
+        set failed = 1
+      end
       echo "$&vbest $&fbest" >> $curve
       let vlast = vbest
+      let flast = fbest
     end
   end
 end
