@@ -25,11 +25,6 @@ STEADY_V = 1e-3
 # The supply runs raise VCC and VDD by this fraction.
 SUPPLY_STEP = 0.05
 
-# At the hot corners plain Newton steps never converge, even from a run's own solution, and gmin stepping
-# takes about three times as long as source stepping from the corner's own nodesets. A corner listed in a
-# recipe's source_corners gets this line in its block, so its runs go by source stepping alone.
-SOURCE_STEPPING = ".option noopiter gminsteps=0"
-
 # One kit parameter from each corner library tells that library's sections apart, so these, the
 # temperature and the supplies pick a corner's start in the deck.
 SIGNATURE = (("cornerMOSlv.lib", "mos", "sg13g2_lv_nmos_ctl"), ("cornerRES.lib", "res", "rsh_rppd"),
@@ -87,7 +82,6 @@ class Recipe:
     drawn: tuple = ()
     crossed: bool = False
     cases: tuple = ()
-    source_corners: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -137,7 +131,7 @@ RECIPES = {
     "ring_curve": Recipe(
         deck="benches/ring_curve.sp", bench="ring", output="benches/start/ring_curve_nodesets.sp",
         vctl="vctl_set", bands=RING_BANDS, vctl_points=RING_VCTL_POINTS, decide=CLOCK_LATCHES, drawn=DRAWN,
-        crossed=True, source_corners=("ss_hot",)),
+        crossed=True),
     "ring_alone": Recipe(
         deck="benches/ring_alone.sp", bench="ring_alone", output="benches/start/ring_alone_nodesets.sp",
         vctl="vctl_set", bands=RING_BANDS, vctl_points=RING_VCTL_POINTS, decide=(), config="signoff/ring.toml",
@@ -475,8 +469,6 @@ def read_blocks(text):
             name = None
         elif name is not None and (word == ".nodeset" or (word.startswith("+") and name in blocks)):
             blocks.setdefault(name, []).append(line)
-        elif name is not None and line.strip() == SOURCE_STEPPING:
-            blocks.setdefault(name, []).append(line)
     return blocks
 
 
@@ -621,7 +613,6 @@ def corner_start(key, recipe, corner, header, startup, start):
     skip = fixed_nodes(body)
     name = f"{Path(recipe.output).stem} {corner.name}"
     folder = ROOT / "build" / "start_points" / Path(recipe.output).stem / corner.name
-    extra = [SOURCE_STEPPING] if corner.name in recipe.source_corners else []
 
     # Another corner's nodesets are moved by the difference between the two corners at one run, which
     # is solved once here by any means, so that the other runs converge by plain Newton steps.
@@ -634,7 +625,7 @@ def corner_start(key, recipe, corner, header, startup, start):
             values = dict(entries(start[1]))
             pairs = [node for pair in recipe.decide for node in pair if node in values]
             held = [".ic " + " ".join(f"v({node})={number(evaluate(values[node], recipe, base))}" for node in pairs)]
-            solve("base", header + body + include_file(key, recipe, corner.name, without_option(start[1])).splitlines()
+            solve("base", header + body + include_file(key, recipe, corner.name, start[1]).splitlines()
                   + (held if pairs else []) + control([base], folder), folder, startup)
             start = (f"moved {start[0]}", shifted(start[1], recipe, base, read_listing(folder / "op_0.raw")))
         except StartError as error:
@@ -643,7 +634,7 @@ def corner_start(key, recipe, corner, header, startup, start):
     # first pass, from the nearby nodesets where there are any, else by gmin stepping
     starts = [[".option noopiter"]]
     if start:
-        starts.insert(0, include_file(key, recipe, corner.name, without_option(start[1]) + extra).splitlines())
+        starts.insert(0, include_file(key, recipe, corner.name, start[1]).splitlines())
     first = None
     while starts:
         lines = starts.pop(0)
@@ -672,7 +663,7 @@ def corner_start(key, recipe, corner, header, startup, start):
                 filled = [found.get(index) or found[min(found, key=lambda other: abs(other - index))]
                           for index in range(len(settings))]
                 start = (f"filled {start[0]}", nodeset_lines(filled, recipe, vcc, vdd, skip))
-                starts.insert(0, include_file(key, recipe, corner.name, start[1] + extra).splitlines())
+                starts.insert(0, include_file(key, recipe, corner.name, start[1]).splitlines())
             continue
         first = [found[index] for index in range(len(settings))]
         break
@@ -707,7 +698,7 @@ def corner_start(key, recipe, corner, header, startup, start):
     # third pass, plain Newton steps from the second with nothing held
     lines = nodeset_lines(second, recipe, vcc, vdd, skip)
     log(f"{name}: third pass from {sum(line.count('v(') for line in lines)} nodesets by plain Newton steps")
-    lines = include_file(key, recipe, corner.name, lines + extra).splitlines()
+    lines = include_file(key, recipe, corner.name, lines).splitlines()
     output = solve("third", header + body + lines + control(settings, folder), folder, startup)
     if stepped(output):
         log(f"{name}: gmin stepping in some runs of the third pass; see {folder / 'third.log'}")
@@ -715,28 +706,6 @@ def corner_start(key, recipe, corner, header, startup, start):
     for listing in third:
         check_decided(listing, recipe.decide)
     return nodeset_lines(third, recipe, vcc, vdd, skip)
-
-
-def without_option(lines):
-    return [line for line in lines if line.strip() != SOURCE_STEPPING]
-
-
-def source_pass(key, recipe, corner, header, startup, lines):
-    """Nodeset lines of a corner whose runs go by source stepping, solved that way from its own nodesets."""
-    vcc, vdd = supply_levels(header)
-    settings = runs(recipe, vcc, vdd)
-    body = deck_body(recipe)
-    folder = ROOT / "build" / "start_points" / Path(recipe.output).stem / corner.name
-    own = without_option(lines)
-    log(f"{Path(recipe.output).stem} {corner.name}: source pass, {len(settings)} operating points by source stepping")
-    text = include_file(key, recipe, corner.name, own + [SOURCE_STEPPING]).splitlines()
-    output = solve("source", header + body + text + control(settings, folder), folder, startup)
-    listings = [read_listing(folder / f"op_{index}.raw") for index in range(len(settings))]
-    for listing in listings:
-        check_decided(listing, recipe.decide)
-    if any(line.startswith("Note: Starting") and "source stepping" not in line for line in stepped(output)):
-        raise StartError(f"{corner.name}: the source pass fell back to another method; see {folder / 'source.log'}")
-    return nodeset_lines(listings, recipe, vcc, vdd, fixed_nodes(body)) + [SOURCE_STEPPING]
 
 
 def write_start(key, corners, template, startup):
@@ -756,8 +725,6 @@ def write_start(key, corners, template, startup):
             start = (near.name, blocks.get(near.name) or old[near.name]) if near else None
         try:
             blocks[corner.name] = corner_start(key, recipe, corner, header, startup, start)
-            if corner.name in recipe.source_corners:
-                blocks[corner.name] = source_pass(key, recipe, corner, header, startup, blocks[corner.name])
         except StartError as error:
             log(f"failed: {error}")
             failed.append(corner.name)

@@ -322,25 +322,3 @@ def test_corner_without_a_start_gets_none():
     at = lines.index("* start ff_hot_low")
     assert lines[at + 1].startswith(".elseif") and lines[at + 2] == "* start tt for any other corner"
     assert start_points.read_blocks(text) == {"tt": blocks["tt"]}
-
-
-def test_source_stepping_line_stays_in_its_corners_block():
-    print("a corner solved by source stepping keeps its option line, and only that corner")
-    recipe = start_points.RECIPES["ring_curve"]
-    assert recipe.source_corners == ("ss_hot",)
-    option = start_points.SOURCE_STEPPING
-    blocks = {"tt": [".nodeset v(a)=1.0000"], "ss_hot": [".nodeset v(a)=1.1000", "+ v(b)=2.0000", option]}
-    corners = [(TT, [("start_temp", 27, 0.5)]), (SS_HOT, [("start_temp", 105, 0.5)])]
-    text = start_points.corner_file("ring_curve", recipe, corners, blocks)
-    lines = text.splitlines()
-    assert lines.count(option) == 1
-    assert lines.index("* start ss_hot") < lines.index(option) < lines.index("* start tt for any other corner")
-    assert start_points.read_blocks(text) == blocks
-    assert start_points.without_option(blocks["ss_hot"]) == blocks["ss_hot"][:2]
-    assert start_points.entries(blocks["ss_hot"]) == [("a", "1.1000"), ("b", "2.0000")]
-
-
-def test_source_stepping_corners_are_known():
-    for key, recipe in start_points.RECIPES.items():
-        names = {corner.name for corner in start_points.recipe_corners(recipe)}
-        assert set(recipe.source_corners) <= names, key
