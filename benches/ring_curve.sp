@@ -133,8 +133,8 @@ while run < nrun
   let run = run + 1
   let nb = $band + 1
 
-  * Expect a frequency below the slowest corner's, settle for one period and count one period from
-  * the first crossing of either sign, or two for the duty cycle.
+  * Expect a frequency below the slowest corner's, settle for one period and a quarter and count one
+  * period from the first crossing of either sign, or two for the duty cycle.
   let fexp = $targets[$&nb]
   if $vc > 0.2 and $vc < 0.45
     let fexp = 0.55 * fexp
@@ -192,8 +192,10 @@ while run < nrun
       end
     end
   end
+  * Settle for a quarter period more, because the first crossing of either sign comes about a quarter
+  * period earlier than the first rising one, and BAND0 at ss_cold still reads 0.3% low after one period.
   let count = 1
-  let settle = 0.15e-9 + 1 / fexp
+  let settle = 0.15e-9 + 1.25 / fexp
   let tstop = settle + (count + 0.6) / fexp
 
   * Run the duty run 1.5 periods longer, because it needs a rise, a fall and a rise of the clock
