@@ -103,6 +103,9 @@ set rate0s = ( 0 1 0 )
 set ratios = ( 6 10 20 )
 set targets = ( 0.81e9 1.35e9 2.7e9 )
 set rrings = ( 3210 1690 610 )
+
+* The VBIC model stops with too small a time step above about 8 ps, so the top band keeps 6 ps.
+set steps = ( 8p 8p 6p )
 set failed = 0
 set dnseen = 0
 
@@ -115,12 +118,21 @@ foreach nb 1 2 3
   alterparam rate0 = $rate0s[$nb]
   reset
 
+  * Use KLU, which gives the same edges as the default solver in about three quarters of the time. At
+  * the hot corners its operating points can fail, and plain Newton steps do not converge there.
+  if $temp < 80
+    option klu
+  else
+    option noopiter
+  end
+
   * Run one DIVCLK period from its first edge after 2 ns, which comes within two thirds of a period
-  * at the widest duty cycle (divide by 3), and a CK period more. The VBIC model stops with too
-  * small a time step above about 8 ps.
+  * at the widest duty cycle (divide by 3), then the half CK period by which the count window is
+  * late and the CK edge that closes it, with a tenth of a CK period to spare.
   let tdiv = $ratios[$nb] / fclock
-  let tstop = 2e-9 + 2 * tdiv
-  tran 6p $&tstop 0 6p
+  let tstop = 2e-9 + 5 / 3 * tdiv + 1.6 / fclock
+  set runstep = $steps[$nb]
+  tran $runstep $&tstop 0 $runstep
   let vth = v(vdd)[0] / 2
   let t1 = -1
   let t2 = -1
