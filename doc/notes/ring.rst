@@ -409,6 +409,124 @@ by at most 1.1 MHz/V against a VCTL gain of 3.8 to 6.1 GHz/V in BAND2 (review fi
 comes from the swing reference, 0.124 VCC below VCC. The CPU time of a ring run was not recorded in the CI
 run. On the schematic with the old loads a run took 148 to 233 s.
 
+Curve deck
+----------
+
+``benches/ring_curve.sp`` gives the lane model the ring's frequency against VCTL in each band, the top
+band's preset and the duty cycle at the ``clk_buf`` output. It carries the ring, ``bias_gen``, ``clk_buf``,
+``dcc``, ``div_cml2`` and ``pd_hogge`` as ``benches/ring.sp`` does, with capacitors in place of the
+demultiplexers and the clock crossing. The blocks bench runs it with runs near the preset in every band,
+and the lane's own model run with runs near the preset in the top band only.
+
+Each run counts one period of RINGP - RINGN from the first crossing of either sign after it has settled
+for 1.25 expected periods plus 0.15 ns. A run with fewer than three crossings is repeated once 1.6 times
+longer. The expected frequency is chosen below the run's own, so the settling is at least that long:
+
+================================ ==================================================================
+Runs, in this order              Expected frequency
+================================ ==================================================================
+BAND2 at 0.35 and 0.85 V         0.55 and 1.15 times the target, below every corner's
+BAND0 and BAND1 at 0.35 and      BAND2's frequency at the same VCTL times 0.263 and 0.285 (BAND0)
+0.85 V                           or 0.445 and 0.47 (BAND1), if that is higher, which is the lowest
+                                 ratio over the four corners less about 5%
+near the preset                  0.75 of the straight line between the band's nearest runs below
+                                 and above, but at least the frequency of the run below
+================================ ==================================================================
+
+The first run near the preset lies on the straight line between the band's ends, and the second is a
+secant step towards the end on the target's other side. While the last two runs near the preset lie on
+one side of the target and the last is more than 2% from it, up to two more secant steps follow. A step
+that would leave the bracket of the target (the nearest runs below and above it) interpolates between the
+bracket's ends instead, so every run lies between 0.35 and 0.85 V, where the band rises. The preset is
+interpolated between the bracket's runs, which is how the model reads the curve, and the deck fails if the
+written curve does not rise with VCTL. The duty run searches the corrector's level as the ring bench
+does, from VCC - 0.325 V with a first slope of 8.9e6 V/s a volt, where the CI run on commit bdb3615 found
+levels of VCC - 0.3226 to VCC - 0.3259 V at the four corners.
+
+The maximum step is 8 ps in BAND0 and BAND1 and 6 ps in BAND2, and the deck uses KLU, which gave the
+same crossings as the default solver (BAND0 and BAND2 at 0.6 V at tt) in three quarters of the time,
+below 80 C. At the hot corners the deck keeps the default solver and its operating points go straight to
+gmin stepping (see Failures met below).
+
+The model (``model/cdr.cpp``, ``RingCurve``) needs VCTL and frequency both rising, holds the end values
+outside the table, and takes the gain at the preset as the slope of the segment that holds it. The runs
+near the preset are 20 to 120 mV apart, so that slope is an average over the segment.
+
+The blocks bench on this deck (``signoff sim signoff/bierate.toml blocks --corner CORNER`` on commit
+150bb1c, extracted ring, on the shared machine with other simulations running) gives the band ends below,
+against the CI run on commit bdb3615 with the old deck. The CPU time is the curve deck's, its loading and
+every operating point included.
+
+========= ============================= ============================= =================== ================
+Corner    Ends r162 / r270 / r540       Same, CI run on bdb3615       Preset r540, duty   Curve deck CPU
+          (GHz)                         (GHz)                                             before / after (s)
+========= ============================= ============================= =================== ================
+tt        0.560-1.273 / 0.936-2.091 /   0.561-1.274 / 0.936-2.091 /   0.5529 V, 49.80 %   137 / 106
+          1.986-4.164                   1.985-4.167
+ss_hot    0.462-0.999 / 0.778-1.652 /   0.462-1.000 / 0.778-1.654 /   0.6742 V, 49.85 %   430 / 357
+          1.670-3.313                   1.670-3.314
+ss_cold   0.492-1.132 / 0.827-1.875 /   0.493-1.133 / 0.827-1.875 /   0.6175 V, 49.76 %   158 / 132
+          1.740-3.767                   1.740-3.769
+ff_cold   0.663-1.607 / 1.099-2.614 /   0.664-1.607 / 1.099-2.614 /   0.4715 V, 49.74 %   227 / 156
+          2.307-5.171                   2.303-5.176
+========= ============================= ============================= =================== ================
+
+Every end moved by less than 0.2%, and most by less than 0.1%. The top band's 0.35 V end at ff_cold moved
+most (+0.17%), from the step of 6 ps against 5 ps. Before the quarter period of extra settling, BAND0's
+0.35 V end at ss_cold read 0.491 GHz, 0.32% low, and a 6 ps step gave the same. At ff_cold BAND0 now has
+runs at 0.428, 0.492, 0.541 and 0.602 V (0.666, 0.683, 0.740 and 0.918 GHz), and its preset is 0.565 V.
+
+With these curves the blocks bench gives every model row at every corner:
+
+========= ========================= ========================= ========================= ==========
+Corner    Jitter transfer (MHz),    Tolerance at 20 MHz       Tolerance at 100 MHz      Lock (us)
+          1.62 / 2.7 / 5.4 Gb/s     (UIpp)                    (UIpp)
+========= ========================= ========================= ========================= ==========
+tt        4.76 / 10.09 / 11.06      0.535 / 0.441 / 0.286     0.540 / 0.497 / 0.356     43.67
+ss_hot    4.95 / 9.97 / 9.69        0.514 / 0.434 / 0.254     0.529 / 0.486 / 0.313     43.67
+ss_cold   5.24 / 10.19 / 10.97      0.530 / 0.452 / 0.258     0.546 / 0.520 / 0.322     43.67
+ff_cold   5.57 / 10.48 / 9.26       0.540 / 0.443 / 0.287     0.546 / 0.501 / 0.343     43.67
+========= ========================= ========================= ========================= ==========
+
+The whole blocks bench took 400 s of CPU at tt, 674 s at ss_hot, 446 s at ss_cold and 498 s at
+ff_cold. The load of the machine moved single runs by up to a third (the curve deck took 101 s at ss_cold
+in an earlier run with less settling and 132 s in this one). At ss_hot the curve deck's 14 operating
+points go by gmin stepping (about 20 s each), which is most of its time. At the other corners most of the cost is the time steps of BAND0, whose periods are the
+longest. At ff_cold the deck needs 17 runs against 14 at the other corners, because BAND0 and BAND1 are
+flat up to about 0.5 V and their first runs near the preset land there.
+
+Failures met
+~~~~~~~~~~~~
+
+*A curve run above the control range at ff_cold.* In the CI run on commit bdb3615 (blocks bench, ff_cold,
+extracted ring) BAND0's first two runs near the preset fell on the flat bottom of the curve (0.427 V at
+0.667 GHz and 0.492 V at 0.681 GHz), and the secant step through them went to 1.2 V, clamped to 0.9 V.
+There the band had flattened (1.60678 GHz against 1.60719 GHz at 0.85 V), and the model rejected the
+curve, so the blocks bench gave no jitter transfer, tolerance or lock figure at ff_cold. A secant step
+now stays inside the bracket of the target and falls back to interpolating between the bracket's ends,
+and up to two steps follow the first. The deck also checks that its curve rises.
+
+*KLU operating points failed at ss_hot.* With KLU at every corner, the blocks bench at ss_hot (tree of
+commit 473b323 before the solver moved into ``.control``) stopped, first at the singular matrix that KLU
+reports in the plain Newton steps before gmin stepping, which the bench counts as a fault, and then with
+``option noopiter`` at BAND2 and 0.684 V, where dynamic and true gmin stepping, source stepping and the
+transient operating point all failed. The deck now selects KLU only below 80 C.
+
+*Plain Newton steps fail at 105 C from the exact solution.* At ss_hot the operating point of the curve
+deck falls back to gmin stepping even from nodesets on all 2443 nodes of its own solution, and so does
+``bias_gen`` alone with its loads. In ``bias_gen`` alone with the ss_hot kit sections, Newton steps from
+that solution converged at 60, 80, 95 and 103 C and failed at 100 and 105 C, each failure with a NaN in
+the HBT self-heating and a singular matrix at an inner node of ``XR3``'s rppd. Holding the 16 nodes of
+``bias_gen`` or the HBT thermal nodes by ``.ic``, 1000 Newton iterations, the transient operating point
+(``optran``) and spice3 gmin stepping did not mend it. From the exact solution, source stepping alone
+(``.option noopiter gminsteps=0``) took 10.2 s against 29.7 s for dynamic gmin stepping (one operating
+point, loaded machine), and from the tt nodesets source stepping failed. A start of its own for ss_hot,
+solved that way, was tried with a trial option of ``benches/start_points.py``. Its first pass by gmin
+stepping left the divider's holding latch balanced, as for the pump deck, and its second pass, with the
+latches held by ``.ic``, failed at BAND0 and 0.7 V, so no ss_hot set was written and the option was taken
+out again. The curve deck at ss_hot therefore still starts from the tt set, and its 14 operating points
+by gmin stepping take most of its time (ring CPU 357 s against 382 to 430 s before, see above).
+
 Divider bench
 -------------
 
@@ -421,20 +539,37 @@ near 1.2 times the target give 98 mV a side at ss_hot to 143 mV at ff_cold, and 
 (4.1% of VCC) at every corner. ``pfd`` compares DIVCLK with a 135 MHz REFCLK through 50 ohm. RATE1 RATE0
 are 00, 01 and 10 for 1.62, 2.7 and 5.4 Gb/s.
 
-Each rate is one transient of 2 ns plus two DIVCLK periods at a 6 ps step. The deck counts the CK rising
-edges in one DIVCLK period from the first DIVCLK edge after 2 ns, in a window that starts half a CK period
-before a CK edge, and prints ``ratio_r162``, ``ratio_r270`` and ``ratio_r540``. It fails when fewer than
-three DIVCLK edges or two CK edges come or when the detector gives no DN pulse, which it must with DIVCLK
-above REFCLK.
+Each rate is one transient that runs 2 ns, then 5/3 of a DIVCLK period and 1.6 CK periods, at a maximum
+step of 8 ps at 1.62 and 2.7 Gb/s and 6 ps at 5.4 Gb/s. The deck counts the CK rising edges in one DIVCLK
+period from the first DIVCLK edge after 2 ns, in a window that starts half a CK period before a CK edge,
+and prints ``ratio_r162``, ``ratio_r270`` and ``ratio_r540``. The first DIVCLK edge comes within two thirds
+of a period (divide by 3), and the count needs one CK edge after its window, which ends at most half a CK
+period after the DIVCLK period. It fails when fewer than three DIVCLK edges or two CK edges come or when the
+detector gives no DN pulse, which it must with DIVCLK above REFCLK. It uses KLU below 80 C and the default
+solver, straight to gmin stepping, at the hot corners, as the curve deck does. A start of 1 ns was tried,
+but at ss_hot the DIVCLK period after it was 5.68 ns against 6.17 ns, so the count began in the
+divider's start-up (it still came to 6), and the start stays at 2 ns.
 
-========= ============== ============== ============== ==========
-Corner    r162           r270           r540           CPU (s)
-========= ============== ============== ============== ==========
-tt        6              10             20             136
-ss_hot    6              10             20             157
-ss_cold   6              10             20             178
-ff_cold   6              10             20             159
-========= ============== ============== ============== ==========
+========= ============== ============== ============== ============ ================
+Corner    r162           r270           r540           CPU (s)      Wall time (s)
+========= ============== ============== ============== ============ ================
+tt        6              10             20             145          163
+ss_hot    6              10             20             250          260
+ss_cold   6              10             20             166          181
+ff_cold   6              10             20             164          168
+========= ============== ============== ============== ============ ================
+
+The figures are from ``signoff sim signoff/bierate.toml divpfd --corner CORNER`` on commit c820aa3 (schematic
+blocks, loaded shared machine). The deck before these changes, run on the same netlist at tt right after,
+took 179 s. At ss_hot each operating point goes by gmin stepping without KLU, which costs about 20 to 25 s,
+and the time steps take about 60 s a rate.
+
+The count is taken from the first DIVCLK period after 2 ns, which depends on the state in which the
+operating point leaves ``div_cmos``. With source stepping instead of gmin stepping at ss_hot (a trial copy
+of the deck of commit c820aa3) the operating point came out in another state, the DIVCLK period after
+2 ns at 5.4 Gb/s was 5.82 ns against 6.17 ns, and ``ratio_r540`` read 19. With the start that the deck
+uses the period is 6.17 ns at every corner, but a count that skips the first DIVCLK period would not
+depend on the start, at the cost of one more DIVCLK period (6.17 ns) in every run.
 
 The ring's own top is beyond the divider chain. At ss_cold ``div_cmos`` still divides CK2 from the clock's
 ``cml2cmos`` at 1.70 GHz (ring at 3.40 GHz), 5% above the top band's 1.2 times, and DIVCLK stops at
@@ -442,6 +577,28 @@ The ring's own top is beyond the divider chain. At ss_cold ``div_cmos`` still di
 swing of only 0 to 0.69 V (VDD 1.14 V). Without DIVCLK edges the detector reads the ring as too slow and
 pushes it faster still, so the frequency loop must never drive the ring into this range. The logic starts
 acquisition from VCTL at VSS, and the loop's overshoot is small, which keeps the ring well below the limit.
+
+Divider bench at ff_hot_low
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ff_hot_low (ff, VDD 1.14 V, VCC 2.375 V, 105 C) the operating point of the divider bench still fails
+in the 5.4 Gb/s run. The attempts on top of those listed in ``doc/notes/lane_runtime.rst``:
+
+- With KLU (tree of commit 473b323 with KLU in the deck's ``.option`` line) the 1.62 Gb/s run failed as
+  well, by dynamic and true gmin stepping, source stepping and the transient operating point.
+- ``benches/start_points.py divpfd --corner ff_hot_low`` with a trial option that solves a corner by
+  source stepping alone failed from the ss_hot_fastrc nodesets. Its last pass, gmin stepping without
+  nodesets, solved the 1.62 and 2.7 Gb/s runs and the 5.4 Gb/s run with VDD 5% up, and failed in the
+  nominal 5.4 Gb/s run and the one with VCC 5% up.
+- From nodesets on every node of that VDD 5% up solution, the nominal 5.4 Gb/s run failed by gmin
+  stepping and by source stepping alone.
+- A DC sweep of the temperature from 27 C, meant to carry a solution up to 105 C, failed in its operating
+  point, although the same deck's operating point converged at 27 C, and was not taken further.
+
+``signoff sim corners/crossed.toml divpfd --corner ff_hot_low`` on commit c820aa3, which goes straight
+to gmin stepping at the hot corners, now counts ``ratio_r162`` = 6 and ``ratio_r270`` = 10 there (150 s of
+CPU). The 5.4 Gb/s run still fails by dynamic and true gmin stepping, source stepping and the transient
+operating point, so ``ratio_r540`` has no value at ff_hot_low.
 
 Thin-oxide stress bench
 -----------------------
