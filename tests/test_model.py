@@ -322,9 +322,15 @@ def test_ring_curve_deck_starts_the_ring_as_the_ring_bench():
         return [line for line in (ROOT / path).read_text().splitlines() if re.match(pattern, line)]
 
     for pattern in (r"^Ikick ", r"^\.option ", r"^\.ic ", r"^Xvcobias ", r"^Xbanddrv ", r"^Xvco ", r"^Xclkbuf ",
-                    r"^Xdcc ", r"^Xdiv ", r"^Xpd ", r"^VCTL ", r"^RCTL ", r"^set (targets|steps) = "):
+                    r"^Xdcc ", r"^Xdiv ", r"^Xpd ", r"^VCTL ", r"^RCTL ", r"^set targets = "):
         ring, curve = lines("benches/ring.sp", pattern), lines(blocks.RING_DECK, pattern)
         assert ring and ring == curve, pattern
+
+    # The curve deck may take longer steps than the ring bench, but never above the VBIC model's 8 ps
+    steps = lines(blocks.RING_DECK, r"^set steps = ")
+    assert len(steps) == 1
+    values = re.findall(r"(\d+)p", steps[0])
+    assert len(values) == 3 and all(1 <= int(value) <= 8 for value in values), steps[0]
 
     # The ring alone keeps the same start and hookup up to the clock buffer, without the corrector
     for pattern in (r"^Ikick ", r"^\.option ", r"^\.ic v\(ckp\)", r"^Xvcobias ", r"^Xbanddrv ", r"^Xvco ", r"^Xclkbuf ",
