@@ -192,8 +192,9 @@ while run < nrun
       end
     end
   end
+
   * Settle for a quarter period more, because the first crossing of either sign comes about a quarter
-  * period earlier than the first rising one, and BAND0 at ss_cold still reads 0.3% low after one period.
+  * period earlier than the first rising one, and BAND0 at ss_cold read 0.32% low after one period.
   let count = 1
   let settle = 0.15e-9 + 1.25 / fexp
   let tstop = settle + (count + 0.6) / fexp
