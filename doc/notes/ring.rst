@@ -488,6 +488,10 @@ ss_cold   5.24 / 10.19 / 10.97      0.530 / 0.452 / 0.258     0.546 / 0.520 / 0.
 ff_cold   5.57 / 10.48 / 9.26       0.540 / 0.443 / 0.287     0.546 / 0.501 / 0.343     43.67
 ========= ========================= ========================= ========================= ==========
 
+With ``tests/faults/pump_tail_ratio.patch`` applied to a copy of commit 271b35c, the blocks bench at
+ff_cold gives ``jtol_100m_r540_ui`` = 0.140 UIpp and ``jtol_20m_r540_ui`` = 0.121 UIpp (0.343 and 0.287
+clean), so ``jtol_r540_100m`` misses as the planted fault requires, where before it gave no value.
+
 The whole blocks bench took 400 s of CPU at tt, 674 s at ss_hot, 446 s at ss_cold and 498 s at
 ff_cold. The load of the machine moved single runs by up to a third (the curve deck took 101 s at ss_cold
 in an earlier run with less settling and 132 s in this one). At ss_hot the curve deck's 14 operating
