@@ -19,6 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "build" / "model" / "bierate_model"
 LOCK_RUN = ROOT / "build" / "logic" / "lock_run"
 RATES = ("r162", "r270", "r540")
+BIT_RATES = {"r162": 1.62, "r270": 2.7, "r540": 5.4}
 LOGIC_REGISTERS = ROOT / "rtl" / "rx_regs.sv"
 
 # Frequency grid of the front end's AC run
@@ -497,16 +498,17 @@ def ring(env, folder, preset_bands=(0, 1, 2)):
 
 
 def pdcp_conditions(path):
-    """Transitions per bit and bit time (ps) of the detector bench's pattern; the deck must set its pump code on a
-    .param line."""
+    """Transitions per bit of the detector bench's pattern; the deck must set its pump code and bit rate on .param
+    lines."""
     text = (ROOT / path).read_text()
     code = re.search(r"^\.param\s+icp2=([01])\s+icp1=([01])\s+icp0=([01])\s*$", text, flags=re.MULTILINE)
-    pattern = re.search(r"pattern is PRBS\d+ \(([01]+)\) at ([0-9.]+) Gb/s", text)
-    if not code or not pattern:
-        raise BlocksError(f"{path}: no .param icp2 icp1 icp0 line or no pattern comment, so the detector's gain is unknown")
+    rate = re.search(r"^\.param\s+rate=[0-9.]+\s", text, flags=re.MULTILINE)
+    pattern = re.search(r"pattern is PRBS\d+ \(([01]+)\) at the bit rate", text)
+    if not code or not rate or not pattern:
+        raise BlocksError(f"{path}: no .param icp2 icp1 icp0 line, no .param rate line or no pattern comment, "
+                          "so the detector's gain is unknown")
     bits = pattern.group(1)
-    density = sum(bits[index] != bits[index - 1] for index in range(len(bits))) / len(bits)
-    return density, 1e3 / float(pattern.group(2))
+    return sum(bits[index] != bits[index - 1] for index in range(len(bits))) / len(bits)
 
 
 def code_bits(code):
@@ -517,7 +519,10 @@ def code_bits(code):
 
 
 def detector_figures(output, curve, code, currents, density, ui_ps):
-    """Offset, gain over an ideal Hogge detector, lag and curve of one detector run at one code."""
+    """Offset, gain over an ideal Hogge detector, lag and curve of one detector run at one code.
+
+    The curve is another run's (phase in ps, current in uA), already scaled to this run's UI.
+    """
     figures = printed_figures(output)
     for name in ("offset_ps", "gain_ua_per_ui", "lag_ns"):
         if name not in figures:
@@ -539,32 +544,45 @@ def detector_figures(output, curve, code, currents, density, ui_ps):
             "gain": gain_ua_per_ui / (2 * currents[code] * density), "lag_ns": lag_ns}
 
 
-def detector(env, folder, vctl, currents, codes):
-    """Detector and pump at each band's own pump code: curve, offset, gain against an ideal Hogge and lag."""
-    density, ui_ps = pdcp_conditions(PDCP_DECK)
+def detector(env, folder, vctl, currents, codes, rates=RATES):
+    """Detector and pump of each band in rates at the band's own bit rate and pump code: curve, offset, gain against
+    an ideal Hogge detector and lag.
 
-    # Run the deck once for each code that the bands use
-    # The deck runs only at 5.4 Gb/s with the clock at the top band's preset, so a band that shares its
-    # code with another shares its figures too. The detector's gain does depend on the rate, because
-    # its pulses are short against the pump's switching at 5.4 Gb/s (see the lane model notes).
+    The curve comes from the top band's run, the only one that ramps the clock's phase through a UI, and the
+    lower bands take its shape scaled to their own UI. A band left out of rates takes the top band's figures.
+    """
+    density = pdcp_conditions(PDCP_DECK)
+    if "r540" not in rates or any(rate not in RATES for rate in rates):
+        raise BlocksError(f"bad detector rates {rates!r}: the top band's run is the one that gives the curve")
+
+    # Run the top band first, with the ramp for the curve
     measured = {}
-    for code in sorted(set(codes), key=codes.index):
-        run = folder / f"code{code}"
-        output = run_ngspice(run, "pdcp", bench_deck(env, PDCP_DECK, {"vctl": f"{vctl:.5f}", **code_bits(code)}),
-                             may_fail(PDCP_DECK))
-        found = detector_figures(output, read_table(run / "pdcp_curve.txt", 2), code, currents, density, ui_ps)
-        log(f"detector at code {code}: offset {found['offset_ps']:.2f} ps at VCTL {vctl:.3f} V, "
-            f"{found['gain']:.3f} of an ideal Hogge detector at {density:.3f} transitions a bit, "
+    curve = None
+    for rate in sorted(rates, key=lambda name: -BIT_RATES[name]):
+        code = codes[RATES.index(rate)]
+        run = folder / rate
+        params = {"vctl": f"{vctl:.5f}", **code_bits(code), "rate": f"{BIT_RATES[rate]:g}",
+                  "curve": "1" if rate == "r540" else "0"}
+        output = run_ngspice(run, "pdcp", bench_deck(env, PDCP_DECK, params), may_fail(PDCP_DECK))
+        ui_ps = 1e3 / BIT_RATES[rate]
+        if curve is None:
+            curve = read_table(run / "pdcp_curve.txt", 2)
+            top_ui_ps = ui_ps
+        scaled = curve * np.array([ui_ps / top_ui_ps, 1.0])
+        found = detector_figures(output, scaled, code, currents, density, ui_ps)
+        log(f"detector at {BIT_RATES[rate]:g} Gb/s and code {code}: offset {found['offset_ps']:.2f} ps at VCTL "
+            f"{vctl:.3f} V, {found['gain']:.3f} of an ideal Hogge detector at {density:.3f} transitions a bit, "
             f"pump lag {found['lag_ns']:.2f} ns")
-        measured[code] = found
+        measured[rate] = found
 
-    # Give each band its code's figures
+    # Give each band its own figures
     values = {"pd_code": list(codes)}
-    for rate, code in zip(RATES, codes):
-        values[f"pd_{rate}_phase_ps"] = measured[code]["phase_ps"]
-        values[f"pd_{rate}_current_ua"] = measured[code]["current_ua"]
+    for rate in RATES:
+        found = measured.get(rate, measured["r540"])
+        values[f"pd_{rate}_phase_ps"] = found["phase_ps"]
+        values[f"pd_{rate}_current_ua"] = found["current_ua"]
     for key, name in (("pd_offset_ps", "offset_ps"), ("pd_gain", "gain"), ("pd_lag_ns", "lag_ns")):
-        values[key] = [measured[code][name] for code in codes]
+        values[key] = [measured.get(rate, measured["r540"])[name] for rate in RATES]
     return values
 
 
@@ -697,8 +715,8 @@ def lane_model():
     """The blocks that the model's eye and sampling margin read, and the model's eye; returns its figures.
 
     The eye runs the top band at the logic's code for band 2, the band that the lane deck holds. The
-    other bands' curves are measured at their ends only, and the jitter and lock figures are left to
-    the blocks bench.
+    other bands' ring curves are measured at their ends only, their detector takes the top band's figures,
+    and the jitter and lock figures are left to the blocks bench.
     """
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
@@ -715,7 +733,7 @@ def lane_model():
     curves, preset = ring(env, folder / "ring", preset_bands=(RATES.index("r540"),))
     values.update(curves)
     codes = logic_codes()
-    values.update(detector(env, folder / "pdcp", preset, values["icp_ua"], codes))
+    values.update(detector(env, folder / "pdcp", preset, values["icp_ua"], codes, rates=("r540",)))
     values["icp_code"] = codes
     log(f"pump codes at 1.62, 2.7 and 5.4 Gb/s: {' '.join(map(str, values['icp_code']))} from the logic's "
         f"reset values in {LOGIC_REGISTERS.relative_to(ROOT)}")

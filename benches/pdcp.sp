@@ -20,42 +20,62 @@ RICP0 icp0_drive icp0 1k
 VEN en_drive 0 {vdd}
 REN en_drive en 1k
 
-* ring output, 2.7 GHz, with its phase ramped
+* bit rate and measurement
+* RATE is the bit rate in Gb/s (5.4, 2.7 or 1.62), which picks the ring's band for the clock.
+* CURVE = 1 adds a ramp of the clock's phase through one UI after the two holds, for the detector's
+* curve, RAMP long for each UI.
+.param rate=5.4 curve=0 ramp=20n
+.param ui={1 / (rate * 1e9)} window={14 * ui} spacing=1.3e-9
+.param hold_a={2.3e-9 + window + 2 * spacing} hold_b={1.4e-9 + window + 2 * spacing}
+.param centre={0.0491 * rate} band={rate > 4 ? 2 : (rate > 2 ? 1 : 0)}
+VRATE rate_value 0 {rate}
+RRATE rate_value 0 1k
+VCURVE curve_value 0 {curve}
+RCURVE curve_value 0 1k
+VRAMP ramp_length 0 {ramp}
+RRAMP ramp_length 0 1k
+VHOLDA hold_a_length 0 {hold_a}
+RHOLDA hold_a_length 0 1k
+VHOLDB hold_b_length 0 {hold_b}
+RHOLDB hold_b_length 0 1k
+
+* ring output at the band's frequency, with its phase set by THETA
 * The ring itself is not simulated here, because its frequency at a held VCTL differs by up to 30%
 * between corners and the data could not be placed against it before the run. Its output is
 * rebuilt instead from the extracted ring in band 2 near 2.7 GHz at the four corners. The ring holds
-* I (R + Ron) of its loads at 0.124 VCC, so the output sits 0.060 VCC below VCC (within 5%) with a
-* fundamental of 0.099 VCC peak differential (0.089 to 0.113 VCC over the corners), and its
-* harmonics against the fundamental are the corners' mean. The source impedance is the drawn
-* band-2 load and its switch, so it follows the corner's rppd and PMOS.
-* THETA is the clock's advance in UI. It holds for SETTLE, ramps the clock edge from about 0.5 UI
-* late to 0.5 UI early in RAMP and returns at the same rate. RAMP is ten times the pump's own time
-* constant, because the fit within 0.15 UI of the zero reaches to 0.35 RAMP from the turning point,
-* where the lag's reversal has to have died out (at 15 ns the gain read 5% low at ss_hot).
-.param ramp=20n settle=0 ring_amplitude=0.099
-VRAMP ramp_length 0 {ramp}
-RRAMP ramp_length 0 1k
-VSETTLE settle_length 0 {settle}
-RSETTLE settle_length 0 1k
-VTHETA theta 0 pwl(0 -0.35 {settle} -0.35 {settle+ramp} 0.65 {settle+2*ramp} -0.35)
-BRINGP ringp_src 0 V = {vcc} * (0.940 + {ring_amplitude / 2} * (sin(2 * pi * 2.7e9 * time + pi * v(theta))
-+ + 0.070 * cos(3 * (2 * pi * 2.7e9 * time + pi * v(theta))) - 0.032 * sin(5 * (2 * pi * 2.7e9 * time + pi * v(theta)))
-+ - 0.015 * cos(7 * (2 * pi * 2.7e9 * time + pi * v(theta)))))
-BRINGN ringn_src 0 V = {vcc} * (0.940 - {ring_amplitude / 2} * (sin(2 * pi * 2.7e9 * time + pi * v(theta))
-+ + 0.070 * cos(3 * (2 * pi * 2.7e9 * time + pi * v(theta))) - 0.032 * sin(5 * (2 * pi * 2.7e9 * time + pi * v(theta)))
-+ - 0.015 * cos(7 * (2 * pi * 2.7e9 * time + pi * v(theta)))))
-XRRINGP ringp_src ringp_load 0 rppd w=2u l=3.15u b=0
-XSRINGP ringp vccl ringp_load vcc sg13_lv_pmos w=24u l=0.13u ng=4
-XRRINGN ringn_src ringn_load 0 rppd w=2u l=3.15u b=0
-XSRINGN ringn vccl ringn_load vcc sg13_lv_pmos w=24u l=0.13u ng=4
+* I (R + Ron) of its loads at 0.124 VCC in every band, so the output sits 0.060 VCC below VCC (within
+* 5%) with a fundamental of 0.099 VCC peak differential (0.089 to 0.113 VCC over the corners), and its
+* harmonics against the fundamental are the corners' mean. Bands 1 and 0 take the same shape, because
+* each band's frequency is set by its load resistance against the same stage capacitance. The source
+* impedance is the drawn load and switch of the band, so it follows the corner's rppd and PMOS.
+* THETA is the clock's advance in UI. It holds the clock 0.1 UI late against the eye's estimated
+* centre, then 0.1 UI early, and with CURVE it jumps to 0.3 UI early and ramps through 1.2 UI.
+.param ring_amplitude=0.099
+.param ring_l={band == 2 ? 3.15e-6 : (band == 1 ? 3.8e-6 : 6.7e-6)} ring_w={band == 2 ? 2e-6 : 1e-6}
+.param switch_w={band == 2 ? 24e-6 : (band == 1 ? 10e-6 : 5e-6)} switch_ng={band == 2 ? 4 : (band == 1 ? 2 : 1)}
+VTHETA theta 0 pwl(0 {centre - 0.1} {hold_a} {centre - 0.1} {hold_a + 100e-12} {centre + 0.1}
++ {hold_a + hold_b} {centre + 0.1} {hold_a + hold_b + 100e-12} {centre + 0.3}
++ {hold_a + hold_b + 100e-12 + 1.2 * ramp} {centre + 1.5})
+BRINGP ringp_src 0 V = {vcc} * (0.940 + {ring_amplitude / 2} * (sin(pi * {rate * 1e9} * time + pi * v(theta))
++ + 0.070 * cos(3 * (pi * {rate * 1e9} * time + pi * v(theta))) - 0.032 * sin(5 * (pi * {rate * 1e9} * time + pi * v(theta)))
++ - 0.015 * cos(7 * (pi * {rate * 1e9} * time + pi * v(theta)))))
+BRINGN ringn_src 0 V = {vcc} * (0.940 - {ring_amplitude / 2} * (sin(pi * {rate * 1e9} * time + pi * v(theta))
++ + 0.070 * cos(3 * (pi * {rate * 1e9} * time + pi * v(theta))) - 0.032 * sin(5 * (pi * {rate * 1e9} * time + pi * v(theta)))
++ - 0.015 * cos(7 * (pi * {rate * 1e9} * time + pi * v(theta)))))
+XRRINGP ringp_src ringp_load 0 rppd w={ring_w} l={ring_l} b=0
+XSRINGP ringp vccl ringp_load vcc sg13_lv_pmos w={switch_w} l=0.13u ng={switch_ng}
+XRRINGN ringn_src ringn_load 0 rppd w={ring_w} l={ring_l} b=0
+XSRINGN ringn vccl ringn_load vcc sg13_lv_pmos w={switch_w} l=0.13u ng={switch_ng}
 
 * data from the second CTLE stage, 67 ohm a side at top level, 0.24 V swing
-* The pattern is PRBS3 (1110010) at 5.4 Gb/s with 30 ps edges, repeated every 7 UI.
-VDP dp_src vcc pwl(0 0 447.96p 0 477.96p -0.24 818.33p -0.24 848.33p 0 1003.52p 0 1033.52p -0.24
-+ 1188.70p -0.24 1218.70p 0 1296.30p 0) r=0
+* The pattern is PRBS3 (1110010) at the bit rate with 30 ps edges, repeated every 7 UI.
+VDP dp_src vcc pwl(0 0 {2.5 * ui - 15e-12} 0 {2.5 * ui + 15e-12} -0.24 {4.5 * ui - 15e-12} -0.24
++ {4.5 * ui + 15e-12} 0 {5.5 * ui - 15e-12} 0 {5.5 * ui + 15e-12} -0.24 {6.5 * ui - 15e-12} -0.24
++ {6.5 * ui + 15e-12} 0 {7 * ui} 0) r=0
 RDP dp_src dp 67
-VDN dn_src vcc pwl(0 -0.24 447.96p -0.24 477.96p 0 818.33p 0 848.33p -0.24 1003.52p -0.24 1033.52p 0
-+ 1188.70p 0 1218.70p -0.24 1296.30p -0.24) r=0
+VDN dn_src vcc pwl(0 -0.24 {2.5 * ui - 15e-12} -0.24 {2.5 * ui + 15e-12} 0 {4.5 * ui - 15e-12} 0
++ {4.5 * ui + 15e-12} -0.24 {5.5 * ui - 15e-12} -0.24 {5.5 * ui + 15e-12} 0 {6.5 * ui - 15e-12} 0
++ {6.5 * ui + 15e-12} -0.24 {7 * ui} -0.24) r=0
 RDN dn_src dn 67
 
 * blocks above the listed cells
@@ -107,18 +127,25 @@ alterparam start_temp = $temp
 reset
 
 * keep only the vectors the measurements read
-* The run stops once the last window's clock edges are in, before the ramp ends. Keep the
-* largest step at 5 ps, because 6 ps aborted a mismatch sample with a time step too small.
+* Keep the largest step at 5 ps, because 6 ps aborted a mismatch sample with a time step too small.
+let rate = @vrate[dc] * 1e9
+let curve = @vcurve[dc]
 let ramp = @vramp[dc]
-let settle = @vsettle[dc]
-let stop = settle + 2 * ramp - 0.4e-9
+let hold_a = @vholda[dc]
+let hold_b = @vholdb[dc]
+let ui = 1 / rate
+let tck = 2 * ui
+let width = 14 * ui
+let spacing = 1.3e-9
+let step_time = hold_a + 50e-12
+let hold_end = hold_a + hold_b
+let ramp_start = hold_end + 100e-12
+let stop = hold_end
+if curve > 0.5
+  let stop = ramp_start + 1.2 * ramp
+end
 save v(dp) v(dn) v(ckp) v(ckn) i(vctl)
 tran 1p $&stop 0 5p
-
-let ui = 1 / 5.4e9
-let tck = 2 * ui
-let apex = settle + ramp
-let width = 7 * tck
 
 * find the data crossing phase at the detector input
 let total = 0
@@ -149,31 +176,119 @@ if highest - lowest > 5e-12
   quit 1
 end
 
-* average the current over 7 CK periods in windows mirrored about the apex
-* The pump's output lags its static curve by its time constant. The lag has opposite signs
-* on the two passes, so the mean of the two windows of a pair is the static current.
-let pairs = floor((ramp - 0.4e-9 - width / 2) / tck - 0.5) + 1
-let phase_ps = vector(pairs)
-let current_ua = vector(pairs)
-let lag_ua = vector(pairs)
+* settled net current and clock phase at the end of each hold
+* A window of 14 UI holds whole periods of the pattern and of the clock, so the ripple cancels.
+* Three windows SPACING apart settle geometrically, and their ratio gives the final current.
+let hold_current = vector(2)
+let hold_phase = vector(2)
+let last_window = vector(2)
+let settle_ratio = vector(2)
 let split_total = 0
 let k = 0
-while k < pairs
-  let x = (k + 0.5) * tck
-  let side = 0
-  while side < 2
-    let centre = apex - x
-    if side > 0.5
-      let centre = apex + x
-    end
+while k < 2
+  let finish = hold_a
+  if k > 0.5
+    let finish = hold_end
+  end
+  let current_1 = 0
+  let current_2 = 0
+  let current_3 = 0
+  let from = finish - width - 2 * spacing
+  let to = finish - 2 * spacing
+  meas tran current_1 avg i(vctl) from=$&from to=$&to
+  let from = finish - width - spacing
+  let to = finish - spacing
+  meas tran current_2 avg i(vctl) from=$&from to=$&to
+  let from = finish - width
+  meas tran current_3 avg i(vctl) from=$&from to=$&finish
+  let ratio = 0
+  if abs(current_2 - current_1) > 1e-12
+    let ratio = (current_3 - current_2) / (current_2 - current_1)
+  end
+  if ratio < 0
+    let ratio = 0
+  end
+  if ratio > 0.8
+    echo pdcp: failed: the net current has not settled by $&finish s (ratio $&ratio)
+    quit 1
+  end
+  let hold_current[k] = current_3 + (current_3 - current_2) * ratio / (1 - ratio)
+  let last_window[k] = current_3
+  let settle_ratio[k] = ratio
+
+  * clock phase in the last window, from its rising and falling edges
+  * Their mean leaves out the clock's duty error, which the detector splits between the even and odd samples.
+  let centre = finish - width / 2
+  let start = centre - tck
+  let rise_a = -1
+  let fall_a = -1
+  meas tran rise_a when v(ckp)=v(ckn) rise=1 td=$&start
+  meas tran fall_a when v(ckp)=v(ckn) fall=1 td=$&start
+  if rise_a < 0 or fall_a < 0
+    echo pdcp: failed: no clock edges around $&centre s
+    quit 1
+  end
+
+  * Sign: a positive offset means the clock edge comes after the eye's centre.
+  let rise_offset = rise_a - data_phase - ui / 2
+  let rise_offset = rise_offset - ui * floor(rise_offset / ui + 0.5)
+  let fall_offset = fall_a - data_phase - ui / 2
+  let fall_offset = fall_offset - ui * floor((fall_offset - rise_offset) / ui + 0.5)
+  let hold_phase[k] = (rise_offset + fall_offset) / 2 * 1e12
+  let split_total = split_total + rise_offset - fall_offset
+  let now_phase = hold_phase[k]
+  let now_current = hold_current[k] * 1e6
+  echo pdcp: hold ending $&finish s: clock $&now_phase ps from the eye centre, net $&now_current uA, ratio $&ratio
+  let k = k + 1
+end
+let edge_split_ps = split_total / 2 * 1e12
+
+* offset and gain from the line through the two holds
+let slope = (hold_current[0] - hold_current[1]) / (hold_phase[0] - hold_phase[1])
+if slope <= 0
+  echo pdcp: failed: the net current does not rise with the clock phase between the holds
+  quit 1
+end
+let offset = hold_phase[0] - hold_current[0] / slope
+if abs(offset) > ui * 1e12 * 0.3
+  echo pdcp: failed: the zero at $&offset ps lies outside the holds' reach
+  quit 1
+end
+let gain_ua_per_ui = slope * ui * 1e18
+
+* pump's own lag, the first moment of the step between the holds
+* The area between the settled current and the response, over the step, is gain x lag x step.
+let charge = 0
+meas tran charge integ i(vctl) from=$&step_time to=$&hold_end
+let ratio = settle_ratio[1]
+let tail = 0
+if ratio > 0
+  let decay = -spacing / ln(ratio)
+  let tail = (hold_current[1] - last_window[1]) * decay * exp(-width / (2 * decay))
+end
+let area = hold_current[1] * (hold_end - step_time) - charge + tail
+let lag_ns = area / (hold_current[1] - hold_current[0]) * 1e9
+if lag_ns <= 0
+  echo pdcp: failed: the step between the holds gave no lag
+  quit 1
+end
+
+* detector curve from the ramp, shifted back by the pump's lag
+* The current lags the phase by LAG, and the phase falls by one UI in RAMP. The first 0.2 UI of the
+* ramp, where the lag builds up, lies again at its end and is left out.
+if curve > 0.5
+  let shift = lag_ns * 1e-9 * ui / ramp * 1e12
+  let first = ramp_start + 0.2 * ramp + width / 2
+  let pairs = floor((stop - 0.1e-9 - width / 2 - first) / tck) + 1
+  let phase_ps = vector(pairs)
+  let current_ua = vector(pairs)
+  let k = 0
+  while k < pairs
+    let centre = first + k * tck
     let from = centre - width / 2
     let to = centre + width / 2
     let current = 0
     meas tran current avg i(vctl) from=$&from to=$&to
-
-    * clock phase at the window's centre, from the rising and the falling edges around it
-    * Each edge type is interpolated to the centre, and their mean leaves out the clock's
-    * duty error, which the detector splits between the even and odd samples.
     let start = centre - tck
     let rise_a = -1
     let rise_b = -1
@@ -187,8 +302,6 @@ while k < pairs
       echo pdcp: failed: no clock edges around $&centre s
       quit 1
     end
-
-    * Sign: a positive offset means the clock edge comes after the eye's centre.
     let rise_oa = rise_a - data_phase - ui / 2
     let rise_oa = rise_oa - ui * floor(rise_oa / ui + 0.5)
     let rise_ob = rise_b - data_phase - ui / 2
@@ -199,97 +312,25 @@ while k < pairs
     let fall_ob = fall_b - data_phase - ui / 2
     let fall_ob = fall_ob - ui * floor((fall_ob - fall_oa) / ui + 0.5)
     let fall_offset = fall_oa + (fall_ob - fall_oa) * (centre - fall_a) / (fall_b - fall_a)
-    let edge_offset = (rise_offset + fall_offset) / 2
-    let split_total = split_total + rise_offset - fall_offset
-    if side < 0.5
-      let offset_early = edge_offset
-      let i_early = current
-    else
-      let offset_late = edge_offset
-      let i_late = current
-    end
-    let side = side + 1
+    let phase_now = (rise_offset + fall_offset) / 2 * 1e12 + shift
+    let phase_now = phase_now - ui * 1e12 * floor(phase_now / (ui * 1e12) + 0.5)
+    let current_now = current * 1e6
+    let phase_ps[k] = phase_now
+    let current_ua[k] = current_now
+    echo pdcp: clock $&phase_now ps from the eye centre, net $&current_now uA
+    let k = k + 1
   end
 
-  * pair the two passes
-  let offset_late = offset_late - ui * floor((offset_late - offset_early) / ui + 0.5)
-  let phase_now = (offset_early + offset_late) / 2 * 1e12
-  let current_now = (i_early + i_late) / 2 * 1e6
-  let lag_now = (i_early - i_late) / 2 * 1e6
-  let phase_ps[k] = phase_now
-  let current_ua[k] = current_now
-  let lag_ua[k] = lag_now
-  echo pdcp: clock $&phase_now ps from the eye centre, net $&current_now uA, lag $&lag_now uA
-  let k = k + 1
-end
-let edge_split_ps = split_total / (2 * pairs) * 1e12
-
-* find the stable zero, where the current rises with the phase
-let best = ui * 1e12
-let offset = 1e9
-let k = 0
-while k < pairs - 1
-  let p0 = phase_ps[k]
-  let p1 = phase_ps[k + 1]
-  let c0 = current_ua[k]
-  let c1 = current_ua[k + 1]
-  if c0 * c1 <= 0 and c0 <> c1 and (c1 - c0) * (p1 - p0) > 0 and abs(p0) < ui * 1e12 * 0.45
-    let zero = p0 - c0 * (p1 - p0) / (c1 - c0)
-    if abs(zero) < best
-      let best = abs(zero)
-      let offset = zero
-    end
-  end
-  let k = k + 1
-end
-if offset > 1e8
-  echo pdcp: failed: the net current has no rising zero within 0.45 UI of the eye centre
-  quit 1
-end
-
-* fit the slope within 0.15 UI of the zero
-let n = 0
-let sx = 0
-let sy = 0
-let sxx = 0
-let sxy = 0
-let lag_total = 0
-let k = 0
-while k < pairs
-  let dx = phase_ps[k] - offset
-  if abs(dx) < ui * 1e12 * 0.15
-    let n = n + 1
-    let lag_total = lag_total + lag_ua[k]
-    let sx = sx + dx
-    let sy = sy + current_ua[k]
-    let sxx = sxx + dx * dx
-    let sxy = sxy + dx * current_ua[k]
-  end
-  let k = k + 1
-end
-if n < 3
-  echo pdcp: failed: fewer than three windows near the zero
-  quit 1
-end
-let slope = (n * sxy - sx * sy) / (n * sxx - sx * sx)
-let gain_ua_per_ui = slope * ui * 1e12
-
-* pump's own time constant from the same windows
-* The two passes differ by twice gain x tau x ramp rate, and the ramp moves one UI in RAMP.
-let lag_ns = lag_total / n / gain_ua_per_ui * ramp * 1e9
-
-* write the curve with the phase rising
-echo * clock phase from the eye centre (ps), net current into VCTL (uA) > pdcp_curve.txt
-let k = 0
-while k < pairs
-  let index = k
-  if phase_ps[1] > phase_ps[pairs - 2]
+  * write the curve with the phase rising
+  echo * clock phase from the eye centre (ps), net current into VCTL (uA) > pdcp_curve.txt
+  let k = 0
+  while k < pairs
     let index = pairs - 1 - k
+    let phase_now = phase_ps[index]
+    let current_now = current_ua[index]
+    echo $&phase_now $&current_now >> pdcp_curve.txt
+    let k = k + 1
   end
-  let phase_now = phase_ps[index]
-  let current_now = current_ua[index]
-  echo $&phase_now $&current_now >> pdcp_curve.txt
-  let k = k + 1
 end
 
 echo "offset_ps = $&offset"

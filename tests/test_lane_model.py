@@ -80,9 +80,10 @@ def test_lane_model_runs_the_eye_at_the_logic_codes(tmp_path, monkeypatch):
         calls["bands"] = tuple(preset_bands)
         return {"duty_pct": [50.0]}, 0.57
 
-    def detector(env, folder, vctl, currents, codes):
+    def detector(env, folder, vctl, currents, codes, rates=blocks.RATES):
         calls["vctl"] = vctl
         calls["detector_codes"] = list(codes)
+        calls["detector_rates"] = tuple(rates)
         return {"pd_gain": [0.6, 0.6, 0.6]}
 
     printed = "model_eye_width_ui = 0.75\nmodel_margin_mv = 233\n"
@@ -99,6 +100,7 @@ def test_lane_model_runs_the_eye_at_the_logic_codes(tmp_path, monkeypatch):
     found = blocks.lane_model()
     assert calls["bands"] == (2,) and calls["vctl"] == 0.57 and calls["command"] == "eye"
     assert "icp_code = 5 7 3\n" in calls["parameters"] and calls["detector_codes"] == [5, 7, 3]
+    assert calls["detector_rates"] == ("r540",)
     assert found["pump_code_r540"] == 3
     assert found["model_eye_width_ui"] == 0.75 and found["model_margin_mv"] == 233
 

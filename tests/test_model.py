@@ -180,10 +180,20 @@ def test_logic_codes(tmp_path):
         blocks.logic_codes(tmp_path / "absent.sv")
 
 
-def test_pdcp_conditions_read_from_the_deck():
-    density, ui_ps = blocks.pdcp_conditions(blocks.PDCP_DECK)
-    assert density == pytest.approx(4 / 7)
-    assert ui_ps == pytest.approx(185.185, abs=1e-3)
+def test_pdcp_conditions_read_from_the_deck(tmp_path):
+    assert blocks.pdcp_conditions(blocks.PDCP_DECK) == pytest.approx(4 / 7)
+
+    # A deck without its rate parameter or its pattern comment must fail
+    text = (blocks.ROOT / blocks.PDCP_DECK).read_text()
+    saved = blocks.ROOT
+    try:
+        blocks.ROOT = tmp_path
+        for broken in (text.replace(".param rate=", ".param speed="), text.replace("PRBS3 (1110010)", "PRBS3")):
+            (tmp_path / "deck.sp").write_text(broken)
+            with pytest.raises(blocks.BlocksError):
+                blocks.pdcp_conditions("deck.sp")
+    finally:
+        blocks.ROOT = saved
 
 
 def test_code_bits():
@@ -257,31 +267,56 @@ def test_detector_figures_refuse_missing_or_bad_figures(output):
         blocks.detector_figures(output, curve, 4, [1.0] * 8, 4 / 7, 185.0)
 
 
-def test_detector_runs_each_code_once_and_gives_each_band_its_own(tmp_path, monkeypatch):
-    runs = []
-    gain_of_code = {3: 1.2, 6: 2.4}
+def fake_detector_runs(monkeypatch, runs):
+    """Stand in for ngspice: each run's offset is its code, its lag its rate, and only a curve run writes a curve."""
+    gain_of_code = {1: 1.2, 3: 2.4, 6: 3.0}
 
     def fake_run(folder, name, text, allowed=()):
         folder.mkdir(parents=True, exist_ok=True)
-        code = int(re.search(r"icp2=(\d) icp1=(\d) icp0=(\d)", text).expand(r"\1\2\3"), 2)
-        runs.append(code)
-        (folder / "pdcp_curve.txt").write_text(f"* phase current\n-10 -1\n0 0\n10 {code}\n")
-        return detector_output(offset=code, gain=gain_of_code[code], lag=code / 2)
+        params = dict(item.split("=") for item in text.split())
+        code = int(params["icp2"] + params["icp1"] + params["icp0"], 2)
+        runs.append((float(params["rate"]), code, params["curve"]))
+        if params["curve"] == "1":
+            (folder / "pdcp_curve.txt").write_text("* phase current\n-10 -1\n0 0\n10 1\n")
+        return detector_output(offset=code, gain=gain_of_code[code], lag=float(params["rate"]))
 
     monkeypatch.setattr(blocks, "run_ngspice", fake_run)
     monkeypatch.setattr(blocks, "bench_deck", lambda env, path, params=None: " ".join(f"{k}={v}" for k, v in params.items()))
-    monkeypatch.setattr(blocks, "pdcp_conditions", lambda path: (4 / 7, 185.0))
+    monkeypatch.setattr(blocks, "pdcp_conditions", lambda path: 4 / 7)
+    return gain_of_code
+
+
+def test_detector_runs_each_band_at_its_own_rate_and_code(tmp_path, monkeypatch):
+    runs = []
+    gain_of_code = fake_detector_runs(monkeypatch, runs)
     currents = [1.0] * 8
-    for codes in ([3, 6, 3], [6, 3, 3]):
+    for codes in ([1, 3, 6], [6, 1, 1]):
         runs.clear()
         values = blocks.detector({}, tmp_path / "".join(map(str, codes)), 0.7, currents, codes)
-        assert sorted(runs) == [3, 6]
+
+        # The top band runs first and alone ramps for the curve
+        assert runs == [(5.4, codes[2], "1"), (2.7, codes[1], "0"), (1.62, codes[0], "0")]
         assert values["pd_code"] == codes
         assert values["pd_offset_ps"] == [float(code) for code in codes]
-        assert values["pd_lag_ns"] == [code / 2 for code in codes]
+        assert values["pd_lag_ns"] == [1.62, 2.7, 5.4]
         assert values["pd_gain"] == [pytest.approx(gain_of_code[code] / (2 * 4 / 7)) for code in codes]
-        for rate, code in zip(blocks.RATES, codes):
-            assert list(values[f"pd_{rate}_current_ua"]) == [-1, 0, code]
+
+        # The lower bands take the top band's curve scaled to their own UI
+        for rate, scale in (("r540", 1.0), ("r270", 2.0), ("r162", 5.4 / 1.62)):
+            assert list(values[f"pd_{rate}_current_ua"]) == [-1, 0, 1]
+            assert values[f"pd_{rate}_phase_ps"][0] == pytest.approx(-10 * scale)
+            assert values[f"pd_{rate}_phase_ps"][2] == pytest.approx(10 * scale)
+
+
+def test_detector_of_the_top_band_alone(tmp_path, monkeypatch):
+    runs = []
+    fake_detector_runs(monkeypatch, runs)
+    values = blocks.detector({}, tmp_path, 0.7, [1.0] * 8, [6, 3, 1], rates=("r540",))
+    assert runs == [(5.4, 1, "1")]
+    assert values["pd_offset_ps"] == [1.0, 1.0, 1.0] and values["pd_lag_ns"] == [5.4, 5.4, 5.4]
+    for rates in (("r270",), ("r540", "r999")):
+        with pytest.raises(blocks.BlocksError):
+            blocks.detector({}, tmp_path, 0.7, [1.0] * 8, [6, 3, 1], rates=rates)
 
 
 def test_stage_fit_known_answer():
