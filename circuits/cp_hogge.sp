@@ -35,11 +35,13 @@ XMPR DACO DACO VDD VDD sg13_lv_pmos w=8u l=2u m=8
 XMPO NB DACO VDD VDD sg13_lv_pmos w=8u l=2u m=8
 
 * bias diode and tails
-* The tails run at eight times the pump current, and the up mirror divides by eight,
-* which buys mirror bandwidth for the same matching.
+* The tails run at sixteen times the pump current, and the up mirror divides by sixteen.
+* A charge that the steering pairs move at an edge reaches VCTL divided by sixteen, and
+* it does not scale with I, so at code 1 a smaller ratio let the detector's mismatch
+* through as an offset of up to 10 ps.
 XMB NB NB VSS VSS sg13_lv_nmos w=12u l=24u m=20
-XMTX TXD NB VSS VSS sg13_lv_nmos w=12u l=24u m=16
-XMTY TYD NB VSS VSS sg13_lv_nmos w=12u l=24u m=8
+XMTX TXD NB VSS VSS sg13_lv_nmos w=12u l=24u m=32
+XMTY TYD NB VSS VSS sg13_lv_nmos w=12u l=24u m=16
 XMTC CHAIN NB VSS VSS sg13_lv_nmos w=12u l=24u m=1
 XMTF FOLB NB VSS VSS sg13_lv_nmos w=12u l=24u m=1
 
@@ -49,14 +51,16 @@ XMTF FOLB NB VSS VSS sg13_lv_nmos w=12u l=24u m=1
 XMSINK SINKD NB VSS VSS sg13_lv_nmos w=11.96u l=24u m=1
 
 * tail cascodes
-* They are narrow to keep the emitter nodes light, because every coulomb stored there
-* lands on one collector or the other.
-XMCX TAILX CASX TXD VSS sg13_lv_nmos w=2u l=0.5u m=16
-XMCY TAILY CASY TYD VSS sg13_lv_nmos w=2u l=0.5u m=8
+* One 2 um finger for each 8I keeps the emitter nodes light, because every coulomb stored
+* there lands on one collector or the other.
+XMCX TAILX CASX TXD VSS sg13_lv_nmos w=2u l=0.5u m=4
+XMCY TAILY CASY TYD VSS sg13_lv_nmos w=2u l=0.5u m=2
 
-* steering pairs, equal current density
-XQXP SUM XP TAILX VSS npn13G2 Nx=2
-XQXN DUMMY XN TAILX VSS npn13G2 Nx=2
+* steering pairs
+* The smallest devices switch fastest at these currents, and their junction charge is what
+* an uneven X or Y edge moves between the collectors.
+XQXP SUM XP TAILX VSS npn13G2 Nx=1
+XQXN DUMMY XN TAILX VSS npn13G2 Nx=1
 XQYP DUMMY YP TAILY VSS npn13G2 Nx=1
 XQYN SUM YN TAILY VSS npn13G2 Nx=1
 
@@ -65,10 +69,10 @@ XQYN SUM YN TAILY VSS npn13G2 Nx=1
 * about 1 V below VCC, so the collectors stay near the base level and out of saturation.
 * The collector diode and the up source are drawn as separate devices, because
 * each device's width error is its own and averages only across devices.
-* The gate area on SUM sets the pump's own pole. L = 1.85 um, half of the former 3.7 um,
-* brings it from about 4 ns to 1.6 ns at code 3 and ss_hot, at the cost of up to twice the
-* threshold part of the mirror's mismatch. The width stays at 0.6 um, because the width
-* error of each device does not shrink with its length.
+* The gate area on SUM over the summed current sets the pump's own pole. L = 1.85 um,
+* half of the former 3.7 um, brings it from about 4 ns to 1.6 ns at code 3 and ss_hot. The
+* width stays at 0.6 um, because the width error of each device does not shrink with its
+* length. Thirty-two devices carry the 16I that SUM averages at lock.
 XMDS1 SUM SUM VCC VCC sg13_lv_pmos w=0.6u l=1.85u m=2
 XMDS2 SUM SUM VCC VCC sg13_lv_pmos w=0.6u l=1.85u m=2
 XMDS3 SUM SUM VCC VCC sg13_lv_pmos w=0.6u l=1.85u m=2
@@ -77,10 +81,18 @@ XMDS5 SUM SUM VCC VCC sg13_lv_pmos w=0.6u l=1.85u m=2
 XMDS6 SUM SUM VCC VCC sg13_lv_pmos w=0.6u l=1.85u m=2
 XMDS7 SUM SUM VCC VCC sg13_lv_pmos w=0.6u l=1.85u m=2
 XMDS8 SUM SUM VCC VCC sg13_lv_pmos w=0.6u l=1.85u m=2
+XMDS9 SUM SUM VCC VCC sg13_lv_pmos w=0.6u l=1.85u m=2
+XMDS10 SUM SUM VCC VCC sg13_lv_pmos w=0.6u l=1.85u m=2
+XMDS11 SUM SUM VCC VCC sg13_lv_pmos w=0.6u l=1.85u m=2
+XMDS12 SUM SUM VCC VCC sg13_lv_pmos w=0.6u l=1.85u m=2
+XMDS13 SUM SUM VCC VCC sg13_lv_pmos w=0.6u l=1.85u m=2
+XMDS14 SUM SUM VCC VCC sg13_lv_pmos w=0.6u l=1.85u m=2
+XMDS15 SUM SUM VCC VCC sg13_lv_pmos w=0.6u l=1.85u m=2
+XMDS16 SUM SUM VCC VCC sg13_lv_pmos w=0.6u l=1.85u m=2
 * the dummy load keeps SUM's Vsg, so both pairs see one collector voltage
-XMDD DUMMY DUMMY VCC VCC sg13_lv_pmos w=0.6u l=1.85u m=32
+XMDD DUMMY DUMMY VCC VCC sg13_lv_pmos w=0.6u l=1.85u m=64
 
-* up source, an eighth of the summed collector current
+* up source, a sixteenth of the summed collector current
 * Sign: current flows into VCTL while XP > XN (2I) and out of it while YP > YN (I),
 * so the net current is 2I*duty(X) - I*duty(Y). A wide X pulse (clock late) pumps
 * VCTL up, which speeds the ring up.
