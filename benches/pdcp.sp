@@ -119,6 +119,11 @@ CK2QN ck2qn 0 15f
 .option gmin=1e-10
 .include benches/start/pdcp_nodesets.sp
 
+* Start the pump's summed collector node at its voltage at lock. In some mismatch samples a holding
+* latch of the detector comes up with Y high, which leaves SUM near VCC with no current, and the node
+* then took about 8 ns to come down, longer than the first hold.
+.ic v(xcp.sum)={vcc - 0.55}
+
 .control
 set noaskquit
 
@@ -126,8 +131,7 @@ set noaskquit
 alterparam start_temp = $temp
 reset
 
-* keep only the vectors the measurements read
-* Keep the largest step at 5 ps, because 6 ps aborted a mismatch sample with a time step too small.
+* read the schedule
 let rate = @vrate[dc] * 1e9
 let curve = @vcurve[dc]
 let ramp = @vramp[dc]
@@ -144,6 +148,9 @@ let stop = hold_end
 if curve > 0.5
   let stop = ramp_start + 1.2 * ramp
 end
+
+* keep only the vectors the measurements read
+* Keep the largest step at 5 ps, because 6 ps aborted a mismatch sample with a time step too small.
 save v(dp) v(dn) v(ckp) v(ckn) i(vctl)
 tran 1p $&stop 0 5p
 
@@ -257,7 +264,8 @@ end
 let gain_ua_per_ui = slope * ui * 1e18
 
 * pump's own lag, the first moment of the step between the holds
-* The area between the settled current and the response, over the step, is gain x lag x step.
+* The area between the settled current and the response, over the step in current, is the delay of
+* the current behind a slow ramp of the phase. The tail after the hold follows the last ratio.
 let charge = 0
 meas tran charge integ i(vctl) from=$&step_time to=$&hold_end
 let ratio = settle_ratio[1]
