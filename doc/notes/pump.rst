@@ -12,13 +12,13 @@ Phase loop pump (cp_hogge)
 
 The pump takes the detector's error pulse X and reference pulse Y as CML
 signals that have already passed an emitter follower in ``pd_hogge``, so each
-side swings between VCC - Vbe and VCC - 0.25 V - Vbe. Two npn pairs steer their
-tails at full swing. The error pair carries 16 units and the reference pair 8
-units, where a unit equals the pump current I. The collector of the error pair's
-XP side and the collector of the reference pair's YN side are summed in one
-thin-oxide PMOS diode on VCC. An eighth of the summed current is mirrored
-through a thick-oxide PMOS cascode, and a constant sink of one unit takes I away
-again. The sink is 0.33% narrower than a tail unit, which cancels the base
+side swings between VCC - Vbe and VCC - 0.25 V - Vbe. Two npn pairs of the
+smallest size steer their tails at full swing. The error pair carries 32 units
+and the reference pair 16 units, where a unit equals the pump current I. The
+collector of the error pair's XP side and the collector of the reference pair's
+YN side are summed in one thin-oxide PMOS diode on VCC. A sixteenth of the summed
+current is mirrored through a thick-oxide PMOS cascode, and a constant sink of
+one unit takes I away again. The sink is 0.33% narrower than a tail unit, which cancels the base
 current of the steering pairs and their small dynamic error at lock. The net
 current into VCTL is therefore::
 
@@ -50,19 +50,20 @@ are 1, 3 and 1 at 5.4, 2.7 and 1.62 Gb/s, and the lane's deck takes the code tha
 the logic's lock run ends with (see the ring and model notes for the figures).
 
 The collectors sit on thin-oxide PMOS diodes in an n-well at VCC (W = 0.6 um,
-L = 1.85 um, sixteen on SUM and two in the up source). With every steering
-current on SUM (X high, Y low, 24I) their gate and drain sit 0.79 V below VCC
+L = 1.85 um, thirty-two on SUM and two in the up source). With every steering
+current on SUM (X high, Y low, 48I) their gate and drain sit 0.79 V below VCC
 at code 3 and 0.92 V at code 7 at tt, and 1.02 V at code 7 and ss_hot. That
 keeps every thin-oxide device below 1.26 V across its terminals and forward
 biases the steering pairs' base-collector junctions by at most 0.27 V (code 7,
 ss_hot), and by 0.11 V at code 7 and tt. These are operating points of the pump
-on its own. The tails, the sink and the reference diode are one unit
+on its own with half the present device count and tail currents, which is the same
+current density. The tails, the sink and the reference diode are one unit
 (W = 12 um, L = 24 um) so that their 16:8:1 ratio holds. Each tail and the sink
 has a one-transistor regulated cascode that holds its drain at the same voltage,
 so the ratio does not move with VCTL or with the emitter voltage. The tail
-cascodes are narrow to keep the emitter nodes light.
+cascodes have one 2 um finger for each 8I to keep the emitter nodes light.
 
-The summed current on SUM averages about 8I at lock, and the gate area on SUM
+The summed current on SUM averages about 16I at lock, and the gate area on SUM
 sets the pump's own pole, which is the lag of the output current behind the
 duty of X and Y. It is short because the collector diode and the up source are
 1.85 um long. The lag falls as the square root of I, so it is longest at the
@@ -183,9 +184,9 @@ points.
 
 The pdcp bench (``benches/pdcp.sp``, bench ``pdcp``) holds VCTL at ``{vctl}`` and
 drives ``bias_gen``, ``clk_buf``, ``div_cml2``, ``pd_hogge`` and ``cp_hogge`` as in
-the lane. The pump runs at the lowest code that the logic uses (code 4, set by
+the lane. The pump runs at the lowest code that the logic uses (code 1, set by
 the ``.param icp2 icp1 icp0`` line, which the blocks bench may override). The
-data is PRBS3 at 5.4 Gb/s with 30 ps edges through the second CTLE stage's
+data is PRBS3 at the bit rate with 30 ps edges through the second CTLE stage's
 67 ohm, 0.24 V below VCC when low. The demultiplexers' input latches load the
 detector's streams.
 
@@ -259,32 +260,56 @@ corners' extremes instead (0.089 and 0.113 VCC, 15 ns ramp, commit 28e69a0)
 moved the offset by at most 0.07 ps and the gain by 0.1%, because ``clk_buf``
 restores the swing.
 
-THETA, the clock's advance, holds for ``settle`` (0 by default), ramps the
-clock edge from about 0.5 UI late to 0.5 UI early in ``ramp`` (20 ns) and
-returns at the same rate. The current into VCTL is averaged over seven CK
-periods in windows placed in pairs about the turning point. The two windows of a
-pair see the same clock phase with opposite ramp directions, so the pump's lag
-cancels in their mean, and their half-difference is the lag current, gain x tau
-x ramp rate. ``offset_ps`` is the clock edge against the data eye's centre at
-zero net current (positive when the clock edge comes after the centre),
-``gain_ua_per_ui`` is the fitted slope within 0.15 UI of that point, and
-``lag_ns`` is tau, the mean half-difference of the same windows over the gain
-and the ramp rate (one UI in ``ramp``). The clock's phase at a window's centre
-is interpolated from the rising edges around it and from the falling edges
-around it, and the mean of the two is used, so the clock's duty error
-(``edge_split_ps``, rising less falling) stays out of the offset. Each run
-writes its curve to ``pdcp_curve.txt`` (phase in ps, net current in uA). The
-deck uses only ``{vdd}``, ``{vcc}`` and ``{vctl}`` from signoff, so it can run
-behind ``.include`` lines for a header and a netlist, from the project's root or
-with it on ngspice's source path (the deck includes ``circuits/pd_hogge.sp``
-and ``circuits/div_cml2.sp``). Its run time is given after its results below.
+THETA, the clock's advance, holds the clock 0.1 UI late against the eye's
+estimated centre for ``hold_a`` and then 0.1 UI early for ``hold_b``. The current
+into VCTL is averaged over windows of 14 UI, which hold whole periods of the
+pattern and of the half-rate clock, so the ripple cancels (a window of 7 UI left
+19 nA between even and odd windows). Three windows 1.3 ns apart end each hold,
+and as the pump settles geometrically their ratio gives the settled current. The
+holds last 2.3 ns and 1.4 ns plus one window and two spacings, 7.5 and 6.6 ns
+at 5.4 Gb/s, so a run at 5.4 Gb/s simulates 14.1 ns. ``offset_ps`` is the clock
+edge against the data eye's centre where the line through the two settled
+currents crosses zero (positive when the clock edge comes after the centre), and
+``gain_ua_per_ui`` is the slope of that line. ``lag_ns`` is the first moment of
+the step between the holds, the area between the settled current and the
+response over the step in current, which is the delay of the current behind a
+slow phase ramp. A ratio above 0.55, far slower than the pump's own settling,
+leaves the last window as it is. The pump's summed node SUM starts at VCC - 0.55 V
+(an ``.ic``), because a detector latch that comes up against the others leaves
+SUM without current, and the node then takes about 10 ns to come down. The
+clock's phase in each hold is the mean of its rising and its falling edges, so the clock's duty error (``edge_split_ps``, rising less
+falling) stays out of the offset. The deck uses only ``{vdd}``, ``{vcc}`` and
+``{vctl}`` from signoff, so it can run behind ``.include`` lines for a header
+and a netlist, from the project's root or with it on ngspice's source path (the
+deck includes ``circuits/pd_hogge.sp`` and ``circuits/div_cml2.sp``).
 
-The ramp is about ten times the pump's lag. The gain fit reaches to 0.35 ramp
-from the turning point, where the reversal of the lag has to have died out, and
-at 15 ns the gain read 5% low at ss_hot (see the ramp table below). Static
-errors of the pump scale with I, so their offset in ps does not depend on the
-code. The charge that the steering pairs move at each edge does not scale with
-I, so that part of the offset grows towards the low codes.
+``rate`` sets the bit rate (5.4, 2.7 or 1.62 Gb/s), the clock at half of it, and
+the ring band whose load and switch drive ``clk_buf`` (band 2: rppd 2 um x
+3.15 um and 24 um PMOS, band 1: 1 um x 3.8 um and 10 um, band 0: 1 um x 6.7 um and
+5 um, as drawn in ``vco_ring``). Bands 1 and 0 take band 2's amplitude and
+harmonics against VCC. The ring holds I (R + Ron) of every band's load at
+0.124 VCC, and each band's frequency is set by its load against the same stage
+capacitance, so its swing and its shape over a period are about the same. The
+ring bench does not report them by band. The eye's centre is estimated as
+0.0491 UI times the rate in Gb/s of clock advance, from the 5.4 Gb/s runs, and
+the holds reach a zero within 0.3 UI of it.
+
+With ``curve=1`` the clock then jumps to 0.3 UI early and ramps through 1.2 UI in
+1.2 ``ramp`` (20 ns for each UI). Windows of 14 UI one CK period apart give the
+curve, each placed at its clock phase plus ``lag_ns`` times the ramp rate, and
+the first 0.2 UI of the ramp, where the lag builds up, is left out because the
+ramp's end covers it again. The curve goes to ``pdcp_curve.txt`` (phase in ps, net
+current in uA). Only the blocks bench asks for it, at 5.4 Gb/s.
+
+The holds replaced a ramp of 20 ns each way, whose paired windows cancelled the
+pump's lag only to first order. The lag falls as the summed current on SUM rises
+with the phase, and the term of second order, tau x dtau/dphase x (ramp rate)^2
+x gain, has the same sign on both passes. It put the zero 1.9 ps late at tt and
+code 1 with the former pump, and it is why the offset moved with the ramp's
+length (3.01, 2.64 and 1.84 ps at 15, 20 and 30 ns at ss_hot and code 4, see the
+table below). Static errors of the pump scale with I, so their offset in ps does
+not depend on the code. The charge that the steering pairs move at each edge does
+not scale with I, so that part of the offset grows towards the low codes.
 
 .. list-table:: cp_hogge, pump current I (uA) by code, pump bench, commit 5cea322
    :header-rows: 1
@@ -603,11 +628,300 @@ current that does not scale with the code. The likely part is the up mirror's th
 the shorter collector mirror doubled to cut the lag, and the pump's own static offset at ss_hot grows
 towards the low codes as noted above. This is the first attempt at code 1.
 
+The CI run on commit bdb3615 gave all 40 runs, from -8.58 to 12.14 ps with samples 11, 13 and 14 above
+10 ps at both VCTL.
+
+Second attempt at code 1
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The up mirror was not the main part. Runs of the deck with the clock held at one phase near the zero
+for 12 ns (tt, old pump, schematic), with the kit's mismatch switched off (``mm_ok=0``) everywhere but
+in some blocks, moved the zero by -2.0, -0.8 and 2.2 ps in samples 14, 19 and 11 with only the pump's
+own mismatch, and by 5.4, -9.8 and 4.9 ps with every other block's. In sample 14, ``pd_hogge`` with its
+XOR gates alone moved it by 10.2 ps, the latches by 0.1 ps, the clock path by 0.2 ps and ``bias_gen``
+by nothing. The pump alone with its bias (40 operating points at lock, X and Y low) gave an up mirror
+error with a sigma of 20 nA, 2.0 ps at code 1. With the detector's mismatch in sample 14 the duty of X
+and of Y (XP above XN, YP above YN) was the same as without it to six digits, while the net current
+differed by 103 nA. The offset came from the shapes of the X and Y edges, whose uneven charge the
+steering pairs passed on to SUM. At code 1 the error pair's tail was 22 uA against some tens of
+femtofarads of cascode drain and junctions on its emitter node. The charge does not scale with I (in
+sample 19 the other blocks' mismatch added 100 nA at code 1 and 120 nA at code 4), so its offset grows
+as 1/I.
+
+``cp_hogge`` now runs its tails at 32 and 16 units with a 1:16 up mirror (thirty-two collector
+devices, the same two in the up source), which divides that charge by sixteen on its way to VCTL. The
+steering pairs are the smallest npn (Nx=1) and the tail cascodes have one 2 um finger for each 8I. The
+summed current and the gate area on SUM both double, so the pump's pole stays, and the current density
+of every collector device, and with it the headroom, is unchanged. At the same fixed phase, samples 1
+to 5 and 7 to 11 spread with a sigma of 4.2 ps on the old pump, 2.5 ps with the narrow cascodes and
+Nx=1 pairs alone, and 2.5 ps on the new pump for samples 1 to 5 and 7 to 10 (1.5 ps without sample 3,
+at -6.6 ps).
+
+The detector bench now measures at two held phases instead of a ramp (see the bench above). On the
+new pump with the held deck:
+
+============ ================== ================== ================ ============
+Corner       Offset at 0.35 V   Offset at 0.85 V   Gain (uA/UI)     Lag (ns)
+============ ================== ================== ================ ============
+tt           -0.58 ps           -0.40 ps           1.596, 1.597     2.08, 2.00
+ss_hot       -0.47 ps           -0.28 ps           1.638, 1.629     2.37, 2.27
+ss_cold      -0.62 ps           -0.40 ps           1.176, 1.174     2.11, 2.03
+ff_cold      -0.66 ps           -0.42 ps           1.481, 1.480     1.99, 1.93
+============ ================== ================== ================ ============
+
+These are ``signoff sim`` of ``pdcp`` at code 1, commit cfd4f8d, schematic blocks. The lag stays within
+2.4 ns, a pole of at least 66 MHz against the loop's bandwidth of about 10 MHz.
+
+The 20 mismatch samples at tt (40 runs, ``signoff sim``, commit cfd4f8d) give -8.14 to
+1.76 ps, mean -1.00 ps and sigma 2.52 ps, against -8.58 to 12.14 ps (mean 4.5 ps, sigma 5.9 ps) on the
+old pump with the ramp deck. Each sample gives the same offset at both VCTL within 1.2 ps. Sample 3 is
+the worst at -8.14 and -7.94 ps, and the next are sample 19 (-5.2 ps) and sample 11 (-3.8 ps). The
+gain spreads from 1.44 to 1.68 uA/UI and the lag from 1.76 to 2.25 ns.
+
+.. list-table:: pdcp offset with mismatch, tt, code 1, new pump, held deck (ps)
+   :header-rows: 1
+
+   * - Sample
+     - VCTL 0.35 V
+     - VCTL 0.85 V
+   * - 1
+     - 1.33
+     - 1.49
+   * - 2
+     - -1.07
+     - -0.90
+   * - 3
+     - -8.14
+     - -7.94
+   * - 4
+     - -3.48
+     - -3.41
+   * - 5
+     - 0.45
+     - 0.43
+   * - 6
+     - -0.63
+     - 0.54
+   * - 7
+     - -1.16
+     - -1.00
+   * - 8
+     - 1.68
+     - 1.69
+   * - 9
+     - 1.60
+     - 1.75
+   * - 10
+     - -0.32
+     - -0.17
+   * - 11
+     - -3.76
+     - -3.73
+   * - 12
+     - -0.46
+     - -0.28
+   * - 13
+     - 0.96
+     - 1.15
+   * - 14
+     - 1.71
+     - 1.76
+   * - 15
+     - -0.88
+     - -0.69
+   * - 16
+     - -2.41
+     - -2.22
+   * - 17
+     - -0.77
+     - -1.58
+   * - 18
+     - -2.23
+     - -2.05
+   * - 19
+     - -5.23
+     - -5.19
+   * - 20
+     - 1.48
+     - 1.65
+
+The gain is now 1.00 to 1.04 of an ideal Hogge detector at every rate, against 1.11 to 1.27 before.
+The old pump's slow emitter nodes let a wider pulse switch further, which raised the gain at 5.4 Gb/s
+more than at the lower rates. The blocks bench, which runs each band at its own rate and code
+(``signoff sim`` of ``blocks`` at commit cfd4f8d, schematic blocks with the extracted ring), gives:
+
+.. list-table:: Detector and pump by band, blocks bench, VCTL at the top band's preset
+   :header-rows: 1
+
+   * - Corner
+     - Rate (Gb/s), code
+     - Offset (ps)
+     - Gain over ideal Hogge
+     - Lag (ns)
+     - pdcp CPU (s)
+   * - tt
+     - 5.4, 1
+     - -0.49
+     - 1.019
+     - 2.03
+     - 101.5 (with the curve)
+   * - tt
+     - 2.7, 3
+     - -0.16
+     - 0.996
+     - 2.38
+     - 40.8
+   * - tt
+     - 1.62, 1
+     - 0.81
+     - 0.996
+     - 1.78
+     - 53.4
+   * - ss_hot
+     - 5.4, 1
+     - -0.34
+     - 1.000
+     - 2.27
+     - 101.2 (with the curve)
+   * - ss_hot
+     - 2.7, 3
+     - 1.67
+     - 1.035
+     - 2.64
+     - 60.4
+   * - ss_hot
+     - 1.62, 1
+     - 4.52
+     - 1.012
+     - 1.94
+     - 71.7
+
+.. list-table:: Lane model on the blocks bench's parameters, same runs
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - Limit
+   * - Jitter transfer at 5.4 / 2.7 / 1.62 Gb/s (MHz)
+     - 9.16 / 8.60 / 4.05
+     - 7.76 / 8.40 / 4.24
+     - 7 to 13, 7 to 13, 3.78 to 7.02
+   * - Jitter tolerance at 20 MHz, 5.4 / 2.7 / 1.62 Gb/s (UIpp)
+     - 0.295 / 0.437 / 0.570
+     - 0.275 / 0.447 / 0.564
+     - at least 0.2
+   * - Jitter tolerance at 100 MHz, 5.4 / 2.7 / 1.62 Gb/s (UIpp)
+     - 0.354 / 0.527 / 0.554
+     - 0.328 / 0.537 / 0.563
+     - at least 0.2 (0.3 stretch at 5.4 Gb/s)
+   * - Lock at each rate (us)
+     - 43.67
+     - 43.67
+     - at most 60
+   * - Model eye (UI) and sampling margin (mV)
+     - 0.752, 233.1
+     - 0.713, 208.4
+     -
+   * - Whole blocks run (CPU s)
+     - 344
+     - 693
+     -
+
+The lower bands take the curve of the 5.4 Gb/s run scaled to their own UI, with their own offset,
+gain and lag. Every band runs at the top band's preset VCTL, which moves the offset by about 0.2 ps over
+0.35 to 0.85 V. The same benches at commit 0353803, before SUM was started at its voltage at lock,
+gave the same figures at tt within 0.02 MHz, and at ss_hot a gain of 0.962 at 5.4 Gb/s and a jitter
+transfer of 7.49 MHz there.
+
 At zero phase error the pump's net current is minus the offset times the gain:
 about -13 to -15 nA at tt, -48 to -49 nA at ss_hot, -21 nA at ss_cold and -2 to -3 nA
 at ff_cold, at code 4 and VCTL 0.35 and 0.85 V.
 
-A pdcp run is set by its largest time step. Nearly every accepted step sits at
+The held deck simulates 14.1 ns at 5.4 Gb/s, against 39.6 ns for the ramp of 20 ns each way. On the
+same circuit (the pump of commit bdb3615, code 1, VCTL 0.35 V, schematic blocks) the two decks give the
+figures below. The ramp deck's figures are those of the CI run on bdb3615, and the held deck's come
+from ngspice runs of the held deck's ``signoff sim`` folders at commit 0353803 with the old pump's
+netlist, on the shared machine with a load of about seven. The ramp deck took 131 CPU s at tt on the
+same machine and load.
+
+.. list-table:: Held deck against the ramp deck, old pump, code 1
+   :header-rows: 1
+
+   * - Corner, VCTL
+     - Ramp deck: offset (ps), gain (uA/UI), lag (ns)
+     - Held deck: offset (ps), gain (uA/UI), lag (ns)
+     - Held deck CPU (s)
+   * - tt, 0.35 V
+     - 3.60, 1.888, 2.28
+     - 1.62, 1.866, 2.29
+     - 50.2
+   * - tt, 0.85 V
+     - 3.61, 1.886, 2.19
+     - 1.76, 1.869, 2.21
+     -
+   * - ss_hot, 0.35 V
+     - 6.62, 1.994, 2.63
+     - 4.28, 1.896, 2.76
+     - 57.5
+
+The gain agrees within 1.2% and the lag within 1% at tt. The offset does not agree within 0.3 ps, and
+it should not: the held clock at one phase for 12 to 18 ns (tt, same circuit) put the zero at 1.64 to
+1.73 ps with a slope of 1.78 to 1.87 uA/UI, so the ramp deck read the offset about 1.9 ps late, from
+the pump's lag that depends on the phase (see the bench above). At ss_hot the held deck's gain is 4.9%
+below the ramp deck's and its lag 5% above, because the first hold ends while the current still
+wanders (see below). On the new pump the held deck took 50.6 CPU s at tt and 47.6 s at ss_hot on the
+same machine (commit 0353803), 45.4 s at tt at commit cfd4f8d with a lighter load, and in the blocks bench 41 to 78 CPU s at 2.7 and 1.62 Gb/s and 101 to 131 s at 5.4 Gb/s
+with the curve.
+
+Two lengths of the holds at ss_hot and code 1 (new pump, VCTL 0.35 V, the holds 4 ns longer each for
+the second) gave:
+
+.. list-table:: Hold length, pdcp bench, ss_hot, code 1, new pump
+   :header-rows: 1
+
+   * - Holds (ns)
+     - Offset (ps)
+     - Gain (uA/UI)
+     - Lag (ns)
+     - CPU (s)
+     - Deck
+   * - 7.5 and 6.6
+     - -0.08
+     - 1.571
+     - 2.48
+     - 47.6
+     - 0353803
+   * - 11.5 and 10.6
+     - 0.29
+     - 1.776
+     - 2.41
+     - 79.6
+     - 0353803
+   * - 7.5 and 6.6
+     - -0.47
+     - 1.638
+     - 2.37
+     -
+     - cfd4f8d
+   * - 11.5 and 10.6
+     - 0.30
+     - 1.776
+     - 2.41
+     - 71.1
+     - cfd4f8d
+
+With the deck in use (cfd4f8d) the two lengths are 0.77 ps and 8% of gain apart, so they do not
+agree within 0.5 ps and 3%. The longer holds give the same figures with and without the start of SUM
+at its voltage at lock. At ss_hot the first hold's current rises
+from 175 to 262 nA over its first 12 ns and falls back to 239 nA by 20 ns (a run holding the first
+phase for 20 ns), while the clock's edge split falls from -4.5 to -1.1 ps. The kit's npn13G2 has a
+thermal time constant of about 5 ns (rth 11.3 kK/W, cth 0.43 pF at Nx=1), and every HBT starts from
+the operating point's static heating, so the clock path and the detector settle thermally over some
+tens of nanoseconds. The first hold's current stays within 1 nA from 5.4 to 10 ns at tt (old pump)
+and from 7.5 to 20 ns at ff_cold (new pump).
+
+The rest of this part is about the ramp deck. A pdcp run is set by its largest time step. Nearly every accepted step sits at
 that limit, apart from the cuts at the data source's breakpoints, and about four
 fifths of the CPU time goes into loading the devices, so the time follows the
 simulated length over the step. The table gives the options tried at tt and
@@ -991,18 +1305,49 @@ the fix.
   over the same runs, as the clock path settles from its operating point. The
   kit's self-heating (about 5 ns for each npn13G2) fits the edge split, but the
   hold moved the offset the other way, so the cause is not found yet.
+- At code 1 the mismatch samples spread from -8.6 to 12.1 ps, three of them
+  above the 10 ps limit. The spread was blamed on the up mirror's threshold
+  mismatch, which the halved mirror length doubled, but that error had a sigma
+  of only 2.0 ps at code 1. Most of it came from ``pd_hogge``'s mismatch, which
+  left the duty of X and Y as it was and changed the shape of their edges. The
+  steering pairs' slow emitter nodes (a 22 uA error tail at code 1) turned the
+  uneven edges into a charge at each pulse that does not scale with I. The
+  tails now run at 32 and 16 units with a 1:16 up mirror, Nx=1 steering pairs
+  and narrower tail cascodes (see Results).
+- The ramp deck's paired windows cancelled the pump's lag to first order only.
+  The lag falls as the summed current rises with the phase, and the term of
+  second order has one sign on both passes, which read the offset about 1.9 ps
+  late at tt and code 1 and made it move with the ramp's length. The bench now
+  reads the settled current at two held phases, which also cut a run from 131
+  to about 50 CPU s.
+- The first version of the held deck extrapolated every hold from the ratio of
+  its last three windows. At ss_hot the first hold still drifts by some 10 nA
+  a nanosecond as the HBTs heat up (ratio 0.79), and the extrapolation added
+  40 nA, which put the offset 1.45 ps early against holds 4 ns longer. At
+  ff_cold a ratio of 0.95 stopped the run. Ratios above 0.55, far slower than
+  the pump's own settling (0.29 to 0.39), now leave the last window as it is,
+  which puts the offset at ss_hot 0.37 ps early and the gain 13% low against
+  the longer holds (the extrapolated gain happened to agree within 0.2%).
+- In the first mismatch run of the held deck, samples 15 to 18 and 20 read
+  their offset 4 to 6 ps lower at VCTL 0.35 V than at 0.85 V, with gains up to
+  2.30 uA/UI. In sample 15 the operating point came up with the detector's Q0
+  latch against Q1, so Y was high and SUM sat 0.25 V below VCC with no
+  current. The net current stayed at -I for 3 ns and settled only after 10 ns,
+  beyond the first hold. The deck now starts SUM at VCC - 0.55 V with an
+  ``.ic``, and sample 15 then reads -0.88 ps and 1.564 uA/UI, against -0.88 ps
+  and 1.573 uA/UI with a first hold of 20 ns. Holding the detector's X and Y
+  outputs low at the operating point instead read 4.66 ps.
 
 Open items
 ----------
 
-- The loop model should carry the pump's own pole (``lag_ns``, 75 to 104 MHz
-  at codes 3 and 4) beside the filter's own pole near 40 MHz.
-- The offset moves by up to 1.2 ps with the ramp's length and start at ss_hot
-  (see the design notes), so two ramp lengths do not yet agree within 0.5 ps.
-- The offset sigma with mismatch is 3.2 ps at code 4 (2.7 ps at code 7 with the
-  former pump). The share of the shorter up mirror has not been separated from
-  the detector's, whose HBTs each get a 10% area spread in the kit's mismatch
-  model.
+- At ss_hot the first hold ends while the detector and the clock path still
+  heat up from the operating point, so holds 4 ns longer move the offset by
+  0.77 ps and the gain by 8%, and two lengths do not agree within 0.5 ps and
+  3% there. Starting the HBTs' thermal nodes at their switching mean, or
+  holding longer at about 5 CPU s for each nanosecond, would remove it.
+- The lower bands take the 5.4 Gb/s curve scaled to their UI, and every band
+  runs at the top band's preset VCTL.
 - The steering pairs' base-collector forward bias was taken from operating
   points of the pump alone (at most 0.27 V, code 7 and ss_hot), not while
   switching in the lane.
