@@ -745,6 +745,10 @@ gain spreads from 1.44 to 1.68 uA/UI and the lag from 1.76 to 2.25 ns.
      - 1.48
      - 1.65
 
+The pump bench on the new pump (``signoff sim`` of ``pump``, commit 99bd734, schematic) gives a lasting
+VCTL step of 0.003 mV at tt and 0.026 mV at ss_hot when EN rises (largest excursion 0.25 and 0.21 mV),
+and I of 1.032 to 3.359 uA at tt and 1.075 to 3.449 uA at ss_hot over codes 0 to 7, as before.
+
 The gain is now 1.00 to 1.04 of an ideal Hogge detector at every rate, against 1.11 to 1.27 before.
 The old pump's slow emitter nodes let a wider pulse switch further, which raised the gain at 5.4 Gb/s
 more than at the lower rates. The blocks bench, which runs each band at its own rate and code
