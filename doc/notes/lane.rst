@@ -184,3 +184,41 @@ Operating points at ss_hot and ff_cold with the duty corrector
    solves the last converged preset's operating point again and starts the failed preset from it. At
    ff_cold the failed fourth preset then converged by plain Newton steps in 15 s. Regenerate the files
    after any change to the lane's circuits or to ``START``.
+
+Operating points at 105 C
+   At 105 C no start removes ngspice's gmin stepping. One npn13G2 fed 1 uA of base current with 2 kOhm
+   to VCC, at ss_hot's kit sections, fails the plain Newton iteration and converges only by dynamic gmin
+   stepping, from 50 C up, with self-heating off (``selft=0``), with a nodeset on every node at its own
+   solution, and with ``itl1`` raised to 2000. The same deck converges by plain Newton steps at 27 C. The
+   VBIC model of ngspice-45 starts every junction at its critical voltage in the first iteration,
+   whatever the nodesets say. In the CI run on commit bdb3615 every operating point of every
+   bench checked at ss_hot fell back to dynamic gmin stepping after "The temperature limiting function
+   received NaN" (13 of 13 in the ring bench, and the lane, detector, corrector, crossing,
+   demultiplexer and divider decks alike), and none in the ring and lane decks at tt, ss_cold or
+   ff_cold.
+
+   The ring bench's operating point at ss_hot (BAND2, VCTL 0.35 V) took 72 s of CPU by dynamic gmin
+   stepping from the tt nodesets and 76 s from a nodeset on each of its 3089 nodes at its own solution.
+   The inner nodes of the VBIC and PSP devices (2348 of them) take no nodeset and no ``.ic``, so a
+   ``tran ... uic`` from the full solution stopped at its first time point, at a VBIC inner collector
+   that started at 0 V. The ring bench's runs that failed in CI failed again in trial decks: the VCC 5%
+   up run converged in 29 s with no nodesets at all and failed from the tt nodesets, and BAND0 at
+   VCTL 0.85 V failed by dynamic gmin stepping from the tt nodesets, from none, from the BAND2
+   solution and with KLU. Holding the seven holding latches of the clock path by ``.ic`` as well made
+   both runs fail sooner. The lane's second preset at ss_hot (VCTL 0.6745 V) failed by gmin and source
+   stepping with no nodesets too, as it did from the generated start and from the first preset's
+   solution. Which runs fail therefore moves with the start, and a start generated for ss_hot can't
+   make these benches converge. The hot corners' starts were left as they are.
+
+Whole-lane operating point of the thin-oxide stress bench
+   ``benches/lv_stress.sp`` solves a plain ``op``, where ngspice applies no ``.ic``, so the corrector's
+   integrator INT is free. With the ring at its balanced point the sense pair's CKN side and the PMOS
+   source carry 10 uA each into INT, and the corrector's loop through ``clk_buf`` has no DC gain limit,
+   so INT is set by the devices' output conductances alone. At VCC 2.625 V at ss_hot's kit sections
+   and -40 C the operating point converged only by source stepping (dynamic and true gmin stepping
+   failed), and a DC sweep of the temperature from there failed to continue at the next 5 C step. With
+   INT held at VCC - 0.33 V by a source behind 1 Ohm, as the bench holds VCTL, the -40 C point converged
+   by dynamic gmin stepping, but every later point of the sweep fell back to stepping, and the 105 C
+   operating point still failed by gmin and source stepping. ngspice then starts its transient
+   operating point (10 us at 100 ns steps by default), which the bench's 20 minutes cut off in CI. The
+   row ``lv_terminal_max`` has no value at ss_hot and ff_cold.

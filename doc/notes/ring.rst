@@ -305,6 +305,17 @@ nodesets, as the deck had none before. ``signoff sim corners/crossed.toml divpfd
 commit 8d559b9 then counted the 1.62 Gb/s ratio and failed in the 2.7 and 5.4 Gb/s runs, as on commit
 dc6b694.
 
+Start at 105 C
+--------------
+
+A start generated for ss_hot would not remove the gmin stepping there. At 105 C ngspice-45 falls back
+to dynamic gmin stepping in every operating point with an npn13G2, from the point's own solution on
+every node as well (see ``doc/notes/lane.rst``, Operating points at 105 C). In trial decks at ss_hot the
+VCC 5% up run converged with no nodesets and failed from the tt set, and BAND0 at VCTL 0.85 V failed
+from the tt set, from none, from the BAND2 solution, with KLU and with ``rshunt=1e8``. Holding the
+seven holding latches by ``.ic`` through the operating point made both runs fail sooner. The ss_hot
+margins therefore still have no value, and the bench still starts the hot corners from the tt set.
+
 Accuracy and cost
 -----------------
 
