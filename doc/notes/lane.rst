@@ -219,6 +219,7 @@ Whole-lane operating point of the thin-oxide stress bench
    failed), and a DC sweep of the temperature from there failed to continue at the next 5 C step. With
    INT held at VCC - 0.33 V by a source behind 1 Ohm, as the bench holds VCTL, the -40 C point converged
    by dynamic gmin stepping, but every later point of the sweep fell back to stepping, and the 105 C
-   operating point still failed by gmin and source stepping. ngspice then starts its transient
+   operating point still failed by gmin and source stepping. At ff_cold's kit sections with INT held
+   the same way, -40 C converged by source stepping and 105 C failed as before. ngspice then starts its transient
    operating point (10 us at 100 ns steps by default), which the bench's 20 minutes cut off in CI. The
    row ``lv_terminal_max`` has no value at ss_hot and ff_cold.
