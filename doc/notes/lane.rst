@@ -189,11 +189,14 @@ Operating points at 105 C
    At 105 C no start removes ngspice's gmin stepping. One npn13G2 fed 1 uA of base current with 2 kOhm
    to VCC, at ss_hot's kit sections, fails the plain Newton iteration and converges only by dynamic gmin
    stepping, from 50 C up, with self-heating off (``selft=0``), with a nodeset on every node at its own
-   solution, and with ``itl1`` raised to 2000. The same deck converges by plain Newton steps at 27 C. The
-   VBIC model of ngspice-45 starts every junction at its critical voltage in the first iteration,
-   whatever the nodesets say. In the CI run on commit bdb3615 every operating point of every
-   bench checked at ss_hot fell back to dynamic gmin stepping after "The temperature limiting function
-   received NaN" (13 of 13 in the ring bench, and the lane, detector, corrector, crossing,
+   solution, and with ``itl1`` raised to 2000. The same deck converges by plain Newton steps at 27 C. In
+   a trial copy of the kit's card (not used in any bench) the plain iteration at 105 C converged with
+   ``xvo``, the temperature exponent of the quasi-saturation voltage ``vo``, set to 0 or 0.3 instead of
+   1.5, and the base and collector moved by less than 10 uV. With ``xvo`` at 0 it failed again for
+   ``vo`` raised from 0.8 to 1.2 V, and that card converged at 27 C. The failure therefore lies in
+   ngspice's VBIC with the kit's ``vo`` mapped to a hot temperature, which the project can't change.
+   In the CI run on commit bdb3615 every operating point of every bench checked at ss_hot fell back to
+   dynamic gmin stepping (13 of 13 in the ring bench, and the lane, detector, corrector, crossing,
    demultiplexer and divider decks alike), and none in the ring and lane decks at tt, ss_cold or
    ff_cold.
 
@@ -201,14 +204,30 @@ Operating points at 105 C
    stepping from the tt nodesets and 76 s from a nodeset on each of its 3089 nodes at its own solution.
    The inner nodes of the VBIC and PSP devices (2348 of them) take no nodeset and no ``.ic``, so a
    ``tran ... uic`` from the full solution stopped at its first time point, at a VBIC inner collector
-   that started at 0 V. The ring bench's runs that failed in CI failed again in trial decks: the VCC 5%
-   up run converged in 29 s with no nodesets at all and failed from the tt nodesets, and BAND0 at
-   VCTL 0.85 V failed by dynamic gmin stepping from the tt nodesets, from none, from the BAND2
-   solution and with KLU. Holding the seven holding latches of the clock path by ``.ic`` as well made
-   both runs fail sooner. The lane's second preset at ss_hot (VCTL 0.6745 V) failed by gmin and source
-   stepping with no nodesets too, as it did from the generated start and from the first preset's
-   solution. Which runs fail therefore moves with the start, and a start generated for ss_hot can't
-   make these benches converge. The hot corners' starts were left as they are.
+   that started at 0 V. A failed operating point prints an error, which voids the ring deck's whole
+   run, so the deck can't try again. The two runs that failed in CI behave as follows in trial decks:
+
+   ========================== ======================= ======================= =======================
+   Start                      VCC 5% up (BAND2)       BAND0 at VCTL 0.85 V    Note
+   ========================== ======================= ======================= =======================
+   tt nodesets, gmin 1e-9 S   fails                   fails                   as in CI
+   no nodesets, gmin 1e-9 S   converges (29 s)        fails
+   BAND2 solution, 1e-9 S                             fails
+   tt nodesets, KLU                                   fails
+   tt nodesets, rshunt 1e8                            fails
+   tt nodesets, gmin 1e-10 S  converges (67 s)        converges (69 s)
+   no nodesets, gmin 1e-10 S  fails                   converges (29 s)        corrector level 64 uV off
+   no nodesets, latches held  fails                   fails                   seven latches, ``.ic``
+   ========================== ======================= ======================= =======================
+
+   With gmin at 1e-10 S in every run at 105 C, ``signoff sim signoff/bierate.toml ring --corner ss_hot``
+   on a trial copy of commit dfda5db converged BAND0 at 0.85 V (0.9992 GHz) and failed the VCC 5% up run
+   again, whose corrector level the search had put 64 uV from the trial deck's. Which run fails
+   therefore moves with microvolts of the start, and no start, gmin or solver tried makes every run
+   converge. The lane's second preset at ss_hot (VCTL 0.6745 V) failed dynamic gmin stepping from the
+   generated start, from the first preset's solution, with no nodesets, with gmin at 1e-9 and 1e-10 S,
+   and with the clock held decided by ``.ic`` as in the ring bench. The hot corners' starts and the
+   benches were left as they are.
 
 Whole-lane operating point of the thin-oxide stress bench
    ``benches/lv_stress.sp`` solves a plain ``op``, where ngspice applies no ``.ic``, so the corrector's

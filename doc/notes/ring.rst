@@ -310,11 +310,13 @@ Start at 105 C
 
 A start generated for ss_hot would not remove the gmin stepping there. At 105 C ngspice-45 falls back
 to dynamic gmin stepping in every operating point with an npn13G2, from the point's own solution on
-every node as well (see ``doc/notes/lane.rst``, Operating points at 105 C). In trial decks at ss_hot the
-VCC 5% up run converged with no nodesets and failed from the tt set, and BAND0 at VCTL 0.85 V failed
-from the tt set, from none, from the BAND2 solution, with KLU and with ``rshunt=1e8``. Holding the
-seven holding latches by ``.ic`` through the operating point made both runs fail sooner. The ss_hot
+every node as well, because of the kit's temperature mapping of the quasi-saturation voltage in
+ngspice's VBIC (see ``doc/notes/lane.rst``, Operating points at 105 C). The runs that fail move with
+microvolts of the start. With gmin at 1e-10 S at 105 C, a trial run of the bench at ss_hot converged
+BAND0 at 0.85 V (0.9992 GHz), which failed in CI, and failed the VCC 5% up run instead. The ss_hot
 margins therefore still have no value, and the bench still starts the hot corners from the tt set.
+The runs that converged in that trial gave 1.6699 and 3.3122 GHz in BAND2 (margin 22.7%) and 0.4615
+and 0.9992 GHz in BAND0 (margin 23.4%).
 
 Accuracy and cost
 -----------------
