@@ -226,8 +226,11 @@ Operating points at 105 C
    therefore moves with microvolts of the start, and no start, gmin or solver tried makes every run
    converge. The lane's second preset at ss_hot (VCTL 0.6745 V) failed dynamic gmin stepping from the
    generated start, from the first preset's solution, with no nodesets, with gmin at 1e-9 and 1e-10 S,
-   and with the clock held decided by ``.ic`` as in the ring bench. The hot corners' starts and the
-   benches were left as they are.
+   and with the clock held decided by ``.ic`` as in the ring bench. With ``bias_gen``'s core and its
+   outputs (VBG, PG, OG, VFB, VB1, NT, VCCL, VTERM, VREF) held by ``.ic`` at the generated start's
+   values, which do not depend on the preset, dynamic gmin stepping failed and true gmin stepping
+   converged, with the filter and the corrector at their preset, but that operating point and its
+   first 0.1 ps took 886 s of CPU. The hot corners' starts and the benches were left as they are.
 
 Whole-lane operating point of the thin-oxide stress bench
    ``benches/lv_stress.sp`` solves a plain ``op``, where ngspice applies no ``.ic``, so the corrector's
