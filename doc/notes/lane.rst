@@ -243,5 +243,7 @@ Whole-lane operating point of the thin-oxide stress bench
    by dynamic gmin stepping, but every later point of the sweep fell back to stepping, and the 105 C
    operating point still failed by gmin and source stepping. At ff_cold's kit sections with INT held
    the same way, -40 C converged by source stepping and 105 C failed as before. ngspice then starts its transient
-   operating point (10 us at 100 ns steps by default), which the bench's 20 minutes cut off in CI. The
-   row ``lv_terminal_max`` has no value at ss_hot and ff_cold.
+   operating point (10 us at 100 ns steps by default), which the bench's 20 minutes cut off in CI. With
+   the transient operating point set to 20 ns at 10 ps steps after a 2 ns supply ramp (``optran 0 0 0
+   10p 20n 2n``), the ss_hot deck with INT held had not finished after 11 minutes of CPU. The row
+   ``lv_terminal_max`` has no value at ss_hot and ff_cold.
