@@ -201,7 +201,7 @@ Operating points at 105 C
    ff_cold.
 
    The ring bench's operating point at ss_hot (BAND2, VCTL 0.35 V) took 72 s of CPU by dynamic gmin
-   stepping from the tt nodesets and 76 s from a nodeset on each of its 3089 nodes at its own solution.
+   stepping from the tt nodesets and 76 s from a nodeset on each of its 911 nodes at its own solution.
    The inner nodes of the VBIC and PSP devices (2348 of them) take no nodeset and no ``.ic``, so a
    ``tran ... uic`` from the full solution stopped at its first time point, at a VBIC inner collector
    that started at 0 V. A failed operating point prints an error, which voids the ring deck's whole
@@ -238,7 +238,7 @@ Whole-lane operating point of the thin-oxide stress bench
    source carry 10 uA each into INT, and the corrector's loop through ``clk_buf`` has no DC gain limit,
    so INT is set by the devices' output conductances alone. At VCC 2.625 V at ss_hot's kit sections
    and -40 C the operating point converged only by source stepping (dynamic and true gmin stepping
-   failed), and a DC sweep of the temperature from there failed to continue at the next 5 C step. With
+   failed), and a DC sweep of the temperature from there fell back to stepping at its next 5 C step. With
    INT held at VCC - 0.33 V by a source behind 1 Ohm, as the bench holds VCTL, the -40 C point converged
    by dynamic gmin stepping, but every later point of the sweep fell back to stepping, and the 105 C
    operating point still failed by gmin and source stepping. At ff_cold's kit sections with INT held
