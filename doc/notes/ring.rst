@@ -310,8 +310,9 @@ Start at 105 C
 
 A start generated for ss_hot would not remove the gmin stepping there. At 105 C ngspice-45 falls back
 to dynamic gmin stepping in every operating point with an npn13G2, from the point's own solution on
-every node as well, because of the kit's temperature mapping of the quasi-saturation voltage in
-ngspice's VBIC (see ``doc/notes/lane.rst``, Operating points at 105 C). The runs that fail move with
+every node as well. A one-transistor trial traces this to ngspice's VBIC with the kit's
+quasi-saturation voltage mapped to 105 C (see ``doc/notes/lane.rst``, Operating points at 105 C). The
+runs that fail move with
 microvolts of the start. With gmin at 1e-10 S at 105 C, a trial run of the bench at ss_hot converged
 BAND0 at 0.85 V (0.9992 GHz), which failed in CI, and failed the VCC 5% up run instead. The ss_hot
 margins therefore still have no value, and the bench still starts the hot corners from the tt set.
