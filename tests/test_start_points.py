@@ -322,3 +322,41 @@ def test_corner_without_a_start_gets_none():
     at = lines.index("* start ff_hot_low")
     assert lines[at + 1].startswith(".elseif") and lines[at + 2] == "* start tt for any other corner"
     assert start_points.read_blocks(text) == {"tt": blocks["tt"]}
+
+
+def test_held_node_stays_in_its_corners_block():
+    print("a hot corner's block with a node held by .ic")
+    assert start_points.RECIPES["ring"].hold == ("xbias.vb1",)
+    assert "ss_hot" in start_points.HOT_CORNERS and "tt" not in start_points.HOT_CORNERS
+    recipe = start_points.RECIPES["ring"]
+    blocks = {"tt": [".nodeset v(a)=1.0000"], "ss_hot": [".nodeset v(a)=1.1000", ".ic v(xbias.vb1)=0.6707"]}
+    corners = [(TT, [("start_temp", 27, 0.5)]), (SS_HOT, [("start_temp", 105, 0.5)])]
+    text = start_points.corner_file("ring", recipe, corners, blocks)
+    assert start_points.read_blocks(text) == blocks
+    lines = text.splitlines()
+    assert not any(line.startswith(".ic") for line in lines[lines.index(".else"):])
+
+
+def test_deck_holds_the_node_at_its_corner_only(tmp_path):
+    print("running ngspice on a deck whose ss_hot block holds a node through the operating point")
+    executable = shutil.which("ngspice")
+    if executable is None:
+        pytest.fail("ngspice is not on PATH")
+    recipe = start_points.Recipe(deck="", bench="", output="", vctl="vctl", bands=(), decide=())
+    corners = [(TT, [("start_temp", 27, 0.5)]), (SS_HOT, [("start_temp", 105, 0.5)])]
+    blocks = {"tt": [".nodeset v(b)=0.5000"], "ss_hot": [".nodeset v(b)=0.5000", ".ic v(b)=0.3000"]}
+    include = tmp_path / "start.sp"
+    include.write_text(start_points.corner_file("test", recipe, corners, blocks))
+    results = {}
+    for temp in (27, 105):
+        deck = tmp_path / f"held_{temp}.sp"
+        deck.write_text("\n".join([
+            "* held node", f".temp {temp}", ".param vctl=0.6", "V1 a 0 1", "R1 a b 1k", "R2 b 0 1k", "C1 b 0 1p",
+            f".include {include}", ".control", "alterparam start_temp = $temp", "reset", "tran 1p 2p",
+            "print v(b)[0]", ".endc", ".end"]) + "\n")
+        done = subprocess.run([executable, "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
+        match = re.search(r"^v\(b\)\[0\] = (\S+)", done.stdout, flags=re.MULTILINE)
+        assert match, done.stdout + done.stderr
+        results[temp] = float(match.group(1))
+    assert results[27] == pytest.approx(0.5)
+    assert results[105] == pytest.approx(0.3)
