@@ -218,19 +218,22 @@ Operating points at 105 C
    tt nodesets, gmin 1e-10 S  converges (67 s)        converges (69 s)
    no nodesets, gmin 1e-10 S  fails                   converges (29 s)        corrector level 64 uV off
    no nodesets, latches held  fails                   fails                   seven latches, ``.ic``
+   tt nodesets, VB1 held      converges (47 s)        converges (65 s)        ``bias_gen``'s Q1 node
    ========================== ======================= ======================= =======================
 
    With gmin at 1e-10 S in every run at 105 C, ``signoff sim signoff/bierate.toml ring --corner ss_hot``
    on a trial copy of commit dfda5db converged BAND0 at 0.85 V (0.9992 GHz) and failed the VCC 5% up run
    again, whose corrector level the search had put 64 uV from the trial deck's. Which run fails
-   therefore moves with microvolts of the start, and no start, gmin or solver tried makes every run
-   converge. The lane's second preset at ss_hot (VCTL 0.6745 V) failed dynamic gmin stepping from the
+   therefore moves with microvolts of the start. The stepping failed at ``bias_gen``'s Q1, whose core
+   also has a state without current, and holding Q1's node VB1 at its own level through the operating
+   point made every run that had failed converge. The ring deck now does so at the hot corners (see
+   ``doc/notes/ring.rst``, Start at 105 C), and the bench ran whole at ss_hot. The lane's second preset at ss_hot (VCTL 0.6745 V) failed dynamic gmin stepping from the
    generated start, from the first preset's solution, with no nodesets, with gmin at 1e-9 and 1e-10 S,
    and with the clock held decided by ``.ic`` as in the ring bench. With ``bias_gen``'s core and its
    outputs (VBG, PG, OG, VFB, VB1, NT, VCCL, VTERM, VREF) held by ``.ic`` at the generated start's
    values, which do not depend on the preset, dynamic gmin stepping failed and true gmin stepping
    converged, with the filter and the corrector at their preset, but that operating point and its
-   first 0.1 ps took 886 s of CPU. The hot corners' starts and the benches were left as they are.
+   first 0.1 ps took 886 s of CPU.
 
 Whole-lane operating point of the thin-oxide stress bench
    ``benches/lv_stress.sp`` solves a plain ``op``, where ngspice applies no ``.ic``, so the corrector's

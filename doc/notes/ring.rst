@@ -308,16 +308,34 @@ dc6b694.
 Start at 105 C
 --------------
 
-A start generated for ss_hot would not remove the gmin stepping there. At 105 C ngspice-45 falls back
-to dynamic gmin stepping in every operating point with an npn13G2, from the point's own solution on
-every node as well. A one-transistor trial traces this to ngspice's VBIC with the kit's
-quasi-saturation voltage mapped to 105 C (see ``doc/notes/lane.rst``, Operating points at 105 C). The
-runs that fail move with
-microvolts of the start. With gmin at 1e-10 S at 105 C, a trial run of the bench at ss_hot converged
-BAND0 at 0.85 V (0.9992 GHz), which failed in CI, and failed the VCC 5% up run instead. The ss_hot
-margins therefore still have no value, and the bench still starts the hot corners from the tt set.
-The runs that converged in that trial gave 1.6699 and 3.3122 GHz in BAND2 (margin 22.7%) and 0.4615
-and 0.9992 GHz in BAND0 (margin 23.4%).
+At 105 C ngspice-45 falls back to dynamic gmin stepping in every operating point with an npn13G2, from
+the point's own solution on every node as well (see ``doc/notes/lane.rst``, Operating points at 105 C).
+In the ring deck that stepping failed in some runs with a time step too small at ``bias_gen``'s Q1,
+whose core also has a state without current, and the runs that failed moved with microvolts of the
+start. With Q1's node VB1 held by ``.ic`` through the operating point, each run that had failed
+converged, so the hot corners' blocks of ``ring_nodesets.sp`` hold VB1 at the corner's own level and
+keep the tt set's nodesets on every other node. The band, VCTL and VCC move VB1 by less than 0.1 mV,
+and the hold is released at t = 0 like the clock's. ``benches/start_points.py`` solves one operating
+point (BAND2, VCTL 0.35 V) at each hot corner for the level, and where that fails, as at ff_hot_low,
+solves it with VB1 held at another hot corner's level and then again with nothing held, from a nodeset
+on every node of that solution. The levels are 0.6707 V at ss_hot and 0.6594 V at ff_hot_low. The
+ss_hot_fastrc block is not generated yet.
+
+``signoff sim signoff/bierate.toml ring --corner ss_hot`` on commit d918ca8 (extracted ring) then ran
+whole, every operating point by dynamic gmin stepping, in 1033 s of CPU:
+
+============ ================== ================== ================== ========= ========= ==========
+Corner       BAND0              BAND1              BAND2              Duty      df/dVCC   Amplitude
+             (GHz, margin)      (GHz, margin)      (GHz, margin)      (%)       (MHz/V)   (mV)
+============ ================== ================== ================== ========= ========= ==========
+ss_hot       0.4616 / 0.9994,   0.7782 / 1.6524,   1.6699 / 3.3124,   49.83     255       206
+             23.38 %            22.40 %            22.68 %
+============ ================== ================== ================== ========= ========= ==========
+
+The band edges lie within 0.012% of the same runs without the hold (BAND2 from the tt set as in CI,
+BAND0 from the trial at a gmin of 1e-10 S). The cost is the stepping: the 14 runs took about 74 s each,
+against about 1.4 s for an operating point by plain Newton steps at the other corners, so the run is
+far above the 3 to 4 minutes of a cold corner.
 
 Accuracy and cost
 -----------------
