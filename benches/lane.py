@@ -70,6 +70,13 @@ NODESETS = {
 # gmin and source stepping, at bias_gen's Q1.
 START_POINTS = ROOT / "benches" / "start"
 
+# Nodes held by .ic through the operating point at 105 C, at the level of the corner's generated start
+# At 105 C ngspice falls back to gmin stepping in every operating point, and the stepping failed in some
+# presets at bias_gen's Q1, whose core also has a state without current. With Q1's node VB1 held at its
+# own level, which the filter and the corrector do not move, the failed preset converged.
+HOT_CORNERS = ("ss_hot", "ff_hot_low", "ss_hot_fastrc")
+HELD_NODES = ("xbias.vb1",)
+
 # R1 C2 of loop_filter (2.49 kOhm, 1.59 pF at tt)
 FILTER_TAU_RIPPLE = 3.96e-9
 
@@ -209,7 +216,9 @@ def lane_params(options):
 
 
 def preset_ics(vctl, dcc):
-    return {**{node: f"{vctl:.6f}" for node in FILTER_NODES}, "dccint": f"{{vcc{dcc:+.6f}}}"}
+    """The filter and corrector presets, and at 105 C the held nodes of the run's corner."""
+    return {**{node: f"{vctl:.6f}" for node in FILTER_NODES}, "dccint": f"{{vcc{dcc:+.6f}}}",
+            **held_nodes(os.environ.get("SIGNOFF_CORNER", ""))}
 
 
 def transmitter(bits, start):
@@ -274,6 +283,14 @@ def corner_starts(corner, folder=START_POINTS):
     if not found:
         raise LaneError(f"{path}: no node voltage")
     return found
+
+
+def held_nodes(corner, folder=START_POINTS):
+    """Nodes of a hot corner's generated start that the lane decks hold through the operating point."""
+    if corner not in HOT_CORNERS:
+        return {}
+    start = corner_starts(corner, folder)
+    return {node: f"{start[node]:.6f}" for node in HELD_NODES if node in start}
 
 
 def solved_point(env, options, folder, name, vctl, dcc, bits, tx_start, starts=None):

@@ -86,3 +86,21 @@ def test_every_corner_has_its_generated_start():
     for corner in lane.START:
         found = lane.corner_starts(corner)
         assert len(found) > 1000 and 0.2 < found["vctl"] < 1.0, corner
+
+
+def test_hot_corners_hold_vb1_at_their_start(tmp_path, monkeypatch):
+    print("holding bias_gen's VB1 through the operating point at 105 C only")
+    (tmp_path / "lane_ss_hot.txt").write_text("* generated\nxbias.vb1 0.670716\nvctl 0.678\n")
+    (tmp_path / "lane_tt.txt").write_text("* generated\nxbias.vb1 0.746700\n")
+    assert lane.held_nodes("ss_hot", tmp_path) == {"xbias.vb1": "0.670716"}
+    assert lane.held_nodes("tt", tmp_path) == {}
+    assert lane.held_nodes("ss_hot_fastrc", tmp_path) == {}
+    (tmp_path / "lane_ff_hot_low.txt").write_text("xbias.vb1 abc\n")
+    with pytest.raises(lane.LaneError):
+        lane.held_nodes("ff_hot_low", tmp_path)
+
+    monkeypatch.setenv("SIGNOFF_CORNER", "ss_hot")
+    ics = lane.preset_ics(0.6745, -0.3365)
+    assert ics["xbias.vb1"] == "0.670716" and ics["vctl"] == "0.674500" and ics["dccint"] == "{vcc-0.336500}"
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    assert "xbias.vb1" not in lane.preset_ics(0.55, -0.34)
