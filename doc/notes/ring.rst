@@ -332,6 +332,12 @@ ss_hot       0.4616 / 0.9994,   0.7782 / 1.6524,   1.6699 / 3.3124,   49.83     
              23.38 %            22.40 %            22.68 %
 ============ ================== ================== ================== ========= ========= ==========
 
+``signoff sim corners/crossed.toml ring --corner ff_hot_low`` on commit d918ca8 converged every
+operating point it reached and oscillated in every band: BAND0 0.6373 / 1.3928 GHz (margin 21.3%),
+BAND1 1.0595 / 2.2655 GHz (21.5%) and BAND2 2.2662 / 4.4713 GHz (16.1%). It reached the 20 minutes
+that ``corners/crossed.toml`` gives the bench (1043 s of CPU) before its last two runs, BAND2 at VCTL 0
+and VDD, so it printed no figure.
+
 The band edges lie within 0.012% of the same runs without the hold (BAND2 from the tt set as in CI,
 BAND0 from the trial at a gmin of 1e-10 S). The cost is the stepping: the 14 runs took about 74 s each,
 against about 1.4 s for an operating point by plain Newton steps at the other corners, so the run is
