@@ -233,7 +233,12 @@ Operating points at 105 C
    outputs (VBG, PG, OG, VFB, VB1, NT, VCCL, VTERM, VREF) held by ``.ic`` at the generated start's
    values, which do not depend on the preset, dynamic gmin stepping failed and true gmin stepping
    converged, with the filter and the corrector at their preset, but that operating point and its
-   first 0.1 ps took 886 s of CPU.
+   first 0.1 ps took 886 s of CPU. With VB1 alone held, the same operating point converged by dynamic
+   gmin stepping in 131 s. Every lane deck therefore holds VB1 by ``.ic`` at 105 C, at the level of the
+   corner's generated start (``preset_ics`` in ``benches/lane.py``; 0.670716 V at ss_hot), which the
+   filter and the corrector do not move. In ``signoff sim signoff/bierate.toml lane --corner ss_hot`` on
+   commit 52bd692 the first preset took 207 s of CPU (ring +6976 ppm, as in CI) and the second, which
+   failed in CI, converged and took 216 s (VCTL 0.67451 V, ring +1759 ppm, duty 50.68%).
 
 Whole-lane operating point of the thin-oxide stress bench
    ``benches/lv_stress.sp`` solves a plain ``op``, where ngspice applies no ``.ic``, so the corrector's
