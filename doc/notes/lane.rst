@@ -256,5 +256,5 @@ Whole-lane operating point of the thin-oxide stress bench
    10p 20n 2n``), the ss_hot deck with INT held had not finished after 11 minutes of CPU. A transient
    operating point with INT held and ``bias_gen``'s VB1 held by ``.ic`` at ss_hot's level failed by gmin
    and source stepping too, with no nodesets and with the lane's generated ss_hot start as nodesets
-   (killed in true gmin stepping after 9 minutes), so the held VB1 that mends the ring and lane decks
+   (stopped in true gmin stepping after 13 minutes), so the held VB1 that mends the ring and lane decks
    does not mend this one. The row ``lv_terminal_max`` has no value at ss_hot and ff_cold.
