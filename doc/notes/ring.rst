@@ -321,8 +321,8 @@ solves it with VB1 held at another hot corner's level and then again with nothin
 on every node of that solution. The levels are 0.6707 V at ss_hot and 0.6594 V at ff_hot_low. The
 ss_hot_fastrc block is not generated yet.
 
-``signoff sim signoff/bierate.toml ring --corner ss_hot`` on commit d918ca8 (extracted ring) then ran
-whole, every operating point by dynamic gmin stepping, in 1033 s of CPU:
+``signoff sim signoff/bierate.toml ring --corner ss_hot`` with the files of commit d918ca8 (extracted
+ring, the other blocks schematic) then ran whole, every operating point by dynamic gmin stepping, in 1033 s of CPU:
 
 ============ ================== ================== ================== ========= ========= ==========
 Corner       BAND0              BAND1              BAND2              Duty      df/dVCC   Amplitude
@@ -332,7 +332,7 @@ ss_hot       0.4616 / 0.9994,   0.7782 / 1.6524,   1.6699 / 3.3124,   49.83     
              23.38 %            22.40 %            22.68 %
 ============ ================== ================== ================== ========= ========= ==========
 
-``signoff sim corners/crossed.toml ring --corner ff_hot_low`` on commit d918ca8 converged every
+``signoff sim corners/crossed.toml ring --corner ff_hot_low`` with the same files converged every
 operating point it reached and oscillated in every band: BAND0 0.6373 / 1.3928 GHz (margin 21.3%),
 BAND1 1.0595 / 2.2655 GHz (21.5%) and BAND2 2.2662 / 4.4713 GHz (16.1%). It reached the 20 minutes
 that ``corners/crossed.toml`` gives the bench (1043 s of CPU) before its last two runs, BAND2 at VCTL 0
