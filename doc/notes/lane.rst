@@ -238,7 +238,25 @@ Operating points at 105 C
    corner's generated start (``preset_ics`` in ``benches/lane.py``; 0.670716 V at ss_hot), which the
    filter and the corrector do not move. In ``signoff sim signoff/bierate.toml lane --corner ss_hot`` on
    commit 52bd692 the first preset took 207 s of CPU (ring +6976 ppm, as in CI) and the second, which
-   failed in CI, converged and took 216 s (VCTL 0.67451 V, ring +1759 ppm, duty 50.68%).
+   failed in CI, converged and took 216 s (VCTL 0.67451 V, ring +1759 ppm, duty 50.68%). The search
+   settled in three presets (VCTL 0.67334 V, +148 ppm, corrector at VCC - 0.3377 V), and the whole lane
+   ran, its operating point by dynamic gmin stepping, with the ss_hot figures below (schematic blocks,
+   extracted ring). The command took 1974 s of CPU: 541 s for the blocks, 664 s for the three presets
+   and 764 s for the whole lane.
+
+   ======================== ============
+   Figure                   ss_hot
+   ======================== ============
+   errors, bits             0 of 127
+   eye_width_ui             0.708
+   eye_height_mv            446
+   sampling_margin_mv       214
+   clock_to_crossing_min_ui 0.239
+   duty_pct                 50.80
+   energy_pj_per_bit        12.39
+   vctl_drift_mv            1.09
+   model eye width, margin  +0.81 %, -2.61 % against the transistors
+   ======================== ============
 
 Whole-lane operating point of the thin-oxide stress bench
    ``benches/lv_stress.sp`` solves a plain ``op``, where ngspice applies no ``.ic``, so the corrector's
