@@ -184,3 +184,95 @@ Operating points at ss_hot and ff_cold with the duty corrector
    solves the last converged preset's operating point again and starts the failed preset from it. At
    ff_cold the failed fourth preset then converged by plain Newton steps in 15 s. Regenerate the files
    after any change to the lane's circuits or to ``START``.
+
+Operating points at 105 C
+   At 105 C no start removes ngspice's gmin stepping. One npn13G2 fed 1 uA of base current with 2 kOhm
+   to VCC, at ss_hot's kit sections, fails the plain Newton iteration and converges only by dynamic gmin
+   stepping, from 50 C up, with self-heating off (``selft=0``), with a nodeset on every node at its own
+   solution, and with ``itl1`` raised to 2000. The same deck converges by plain Newton steps at 27 C. In
+   a trial copy of the kit's card (not used in any bench) the plain iteration at 105 C converged with
+   ``xvo``, the temperature exponent of the quasi-saturation voltage ``vo``, set to 0 or 0.3 instead of
+   1.5, and the base and collector moved by less than 10 uV. With ``xvo`` at 0 it failed again for
+   ``vo`` raised from 0.8 to 1.2 V, and that card converged at 27 C. The failure therefore lies in
+   ngspice's VBIC with the kit's ``vo`` mapped to a hot temperature, which the project can't change.
+   In the CI run on commit bdb3615 every operating point of every bench checked at ss_hot fell back to
+   dynamic gmin stepping (13 of 13 in the ring bench, and the lane, detector, corrector, crossing,
+   demultiplexer and divider decks alike), and none in the ring and lane decks at tt, ss_cold or
+   ff_cold.
+
+   The ring bench's operating point at ss_hot (BAND2, VCTL 0.35 V) took 72 s of CPU by dynamic gmin
+   stepping from the tt nodesets and 76 s from a nodeset on each of its 911 nodes at its own solution.
+   The inner nodes of the VBIC and PSP devices (2348 of them) take no nodeset and no ``.ic``, so a
+   ``tran ... uic`` from the full solution stopped at its first time point, at a VBIC inner collector
+   that started at 0 V. A failed operating point prints an error, which voids the ring deck's whole
+   run, so the deck can't try again. The two runs that failed in CI behave as follows in trial decks:
+
+   ========================== ======================= ======================= =======================
+   Start                      VCC 5% up (BAND2)       BAND0 at VCTL 0.85 V    Note
+   ========================== ======================= ======================= =======================
+   tt nodesets, gmin 1e-9 S   fails                   fails                   as in CI
+   no nodesets, gmin 1e-9 S   converges (29 s)        fails
+   BAND2 solution, 1e-9 S                             fails
+   tt nodesets, KLU                                   fails
+   tt nodesets, rshunt 1e8                            fails
+   tt nodesets, gmin 1e-10 S  converges (67 s)        converges (69 s)
+   no nodesets, gmin 1e-10 S  fails                   converges (29 s)        corrector level 64 uV off
+   no nodesets, latches held  fails                   fails                   seven latches, ``.ic``
+   tt nodesets, VB1 held      converges (47 s)        converges (65 s)        ``bias_gen``'s Q1 node
+   ========================== ======================= ======================= =======================
+
+   With gmin at 1e-10 S in every run at 105 C, ``signoff sim signoff/bierate.toml ring --corner ss_hot``
+   on a trial copy of commit dfda5db converged BAND0 at 0.85 V (0.9992 GHz) and failed the VCC 5% up run
+   again, whose corrector level the search had put 64 uV from the trial deck's. Which run fails
+   therefore moves with microvolts of the start. The stepping failed at ``bias_gen``'s Q1, whose core
+   also has a state without current, and holding Q1's node VB1 at its own level through the operating
+   point made every run that had failed converge. The ring deck now does so at the hot corners (see
+   ``doc/notes/ring.rst``, Start at 105 C), and the bench ran whole at ss_hot. The lane's second preset at ss_hot (VCTL 0.6745 V) failed dynamic gmin stepping from the
+   generated start, from the first preset's solution, with no nodesets, with gmin at 1e-9 and 1e-10 S,
+   and with the clock held decided by ``.ic`` as in the ring bench. With ``bias_gen``'s core and its
+   outputs (VBG, PG, OG, VFB, VB1, NT, VCCL, VTERM, VREF) held by ``.ic`` at the generated start's
+   values, which do not depend on the preset, dynamic gmin stepping failed and true gmin stepping
+   converged, with the filter and the corrector at their preset, but that operating point and its
+   first 0.1 ps took 886 s of CPU. With VB1 alone held, the same operating point converged by dynamic
+   gmin stepping in 131 s. Every lane deck therefore holds VB1 by ``.ic`` at 105 C, at the level of the
+   corner's generated start (``preset_ics`` in ``benches/lane.py``; 0.670716 V at ss_hot), which the
+   filter and the corrector do not move. In ``signoff sim signoff/bierate.toml lane --corner ss_hot`` on
+   commit 52bd692 the first preset took 207 s of CPU (ring +6976 ppm, as in CI) and the second, which
+   failed in CI, converged and took 216 s (VCTL 0.67451 V, ring +1759 ppm, duty 50.68%). The search
+   settled in three presets (VCTL 0.67334 V, +148 ppm, corrector at VCC - 0.3377 V), and the whole lane
+   ran, its operating point by dynamic gmin stepping, with the ss_hot figures below (schematic blocks,
+   extracted ring). The command took 1974 s of CPU: 541 s for the blocks, 664 s for the three presets
+   and 764 s for the whole lane.
+
+   ======================== ============
+   Figure                   ss_hot
+   ======================== ============
+   errors, bits             0 of 127
+   eye_width_ui             0.708
+   eye_height_mv            446
+   sampling_margin_mv       214
+   clock_to_crossing_min_ui 0.239
+   duty_pct                 50.80
+   energy_pj_per_bit        12.39
+   vctl_drift_mv            1.09
+   model eye width, margin  +0.81 %, -2.61 % against the transistors
+   ======================== ============
+
+Whole-lane operating point of the thin-oxide stress bench
+   ``benches/lv_stress.sp`` solves a plain ``op``, where ngspice applies no ``.ic``, so the corrector's
+   integrator INT is free. With the ring at its balanced point the sense pair's CKN side and the PMOS
+   source carry 10 uA each into INT, and the corrector's loop through ``clk_buf`` has no DC gain limit,
+   so INT is set by the devices' output conductances alone. At VCC 2.625 V at ss_hot's kit sections
+   and -40 C the operating point converged only by source stepping (dynamic and true gmin stepping
+   failed), and a DC sweep of the temperature from there fell back to stepping at its next 5 C step. With
+   INT held at VCC - 0.33 V by a source behind 1 Ohm, as the bench holds VCTL, the -40 C point converged
+   by dynamic gmin stepping, but every later point of the sweep fell back to stepping, and the 105 C
+   operating point still failed by gmin and source stepping. At ff_cold's kit sections with INT held
+   the same way, -40 C converged by source stepping and 105 C failed as before. ngspice then starts its transient
+   operating point (10 us at 100 ns steps by default), which the bench's 20 minutes cut off in CI. With
+   the transient operating point set to 20 ns at 10 ps steps after a 2 ns supply ramp (``optran 0 0 0
+   10p 20n 2n``), the ss_hot deck with INT held had not finished after 11 minutes of CPU. A transient
+   operating point with INT held and ``bias_gen``'s VB1 held by ``.ic`` at ss_hot's level failed by gmin
+   and source stepping too, with no nodesets and with the lane's generated ss_hot start as nodesets
+   (stopped in true gmin stepping after 13 minutes), so the held VB1 that mends the ring and lane decks
+   does not mend this one. The row ``lv_terminal_max`` has no value at ss_hot and ff_cold.
