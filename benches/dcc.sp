@@ -95,7 +95,8 @@ foreach sign 1 2
   alterparam vos = $offsets[$sign]
 
   * Secant on the integrator's level below VCC: each run reads the duty and the error current over whole
-  * periods, with the integrator held at its preset through the operating point.
+  * periods, with the integrator held at its preset through the operating point. A step of 4 ps gives
+  * the duty of a 2 ps step within 0.002 point, because the clock's edges take about 25 ps.
   let vlist = vector(4)
   let elist = vector(4)
   let dlist = vector(4)
@@ -105,7 +106,7 @@ foreach sign 1 2
   while nrun < 4 and ok = 1
     alterparam dint = $&vnext
     reset
-    tran 2p $&tstop 0 2p
+    tran 4p $&tstop 0 4p
     if vcnom = 0
       let vcnom = v(vcc)[0]
     end
@@ -157,13 +158,12 @@ foreach sign 1 2
     echo dcc: $name: integrator at VCC $&vnext V, duty $&duty %, slope $&slope V/s, power $&power mW
     let nrun = nrun + 1
 
-    * next level: a step of 50 mV the way the error points, then secant steps
+    * next level: a step by the integrator's typical gain, then secant steps
+    * The slope falls by 7.7e6 to 1.04e7 V/s for each volt that the level rises over the four corners,
+    * so the first step lands within about 20% of the level and the secant closes in two more runs.
     let kl = nrun - 1
     if nrun = 1
-      let vnext = vlist[0] + 0.05
-      if elist[0] < 0
-        let vnext = vlist[0] - 0.05
-      end
+      let vnext = vlist[0] + elist[0] / 8.6e6
     else
       let kp = nrun - 2
       let de = elist[kl] - elist[kp]
