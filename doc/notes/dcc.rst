@@ -112,8 +112,8 @@ preset at tt: a 2.7 GHz sine of 127 mV a side around VCC - 0.15 V on each side, 
 band's load and switch). Its 20 to 80% edge of 76 ps matches the ring's. A held offset of +30 mV and of
 -30 mV splits the two sides' means. ``bias_gen`` feeds ``clk_buf`` (IB6) and ``dcc`` (IB15), and
 ``clk_buf`` carries the lane's clock loads (``pd_hogge``, ``div_cml2``, the demultiplexers and the clock
-crossing), as in the ring bench. For each sign the deck runs a secant like the one above (a first step
-of 50 mV, the slope over four periods, at most four runs) at a 2 ps step and a reltol of 1e-4, and prints:
+crossing), as in the ring bench. For each sign the deck runs a secant like the one above (the slope over
+four periods, at most four runs) at a 4 ps step and a reltol of 1e-4, and prints:
 
 ========================= ============================================================================
 Figure                    Definition
@@ -151,6 +151,66 @@ clock's edges. The forward base-collector voltage of the first pair stays near 0
 full steer moves at most 50 uA more onto one side, which adds at most 29 mV on the 575 ohm loads, so it
 stays below 0.26 V. At tt the power is 0.15 mW of the corrector's own VCC current (60 uA), 0.25 mW of
 its bias from IB15 and 0.25 mW of correction current, each taken at VCC.
+
+Run time
+--------
+
+Each of the deck's runs solves a new operating point and then 3.4 ns of transient. The first secant step
+is the slope over a typical gain of 8.6e6 V/s a volt (7.7e6 to 1.04e7 over the corners) rather than 50
+mV, and the step is 4 ps instead of 2 ps, because the clock's edges take about 25 ps. The first step
+saves two runs at tt and one at ss_cold and costs two at ff_cold, where the gain is highest, so over the
+four corners it takes 28 runs against 29, and the saving comes from the step. At tt a 4 ps step gave the
+duty of the 2 ps run within 0.002 point from the same levels. The runs below are ``signoff sim
+signoff/bierate.toml dcc --corner CORNER`` on commit d368127 and the CI run on commit bdb3615, all
+schematic figures. CPU times are from a loaded machine, where the old deck took 471 CPU s at tt against
+2.8 to 4.9 CPU minutes a corner in the quiet CI run.
+
+.. list-table:: Corrector bench, old and new deck
+   :header-rows: 1
+
+   * - Corner
+     - Runs, old and new
+     - Error +30 (point), old and new
+     - Error -30 (point), old and new
+     - Power (mW), old and new
+     - Forward Vbc (V), old and new
+     - CPU of the new run (s)
+   * - tt
+     - 8, 6
+     - 0.000, 0.001
+     - -0.257, -0.249
+     - 0.6516, 0.6516
+     - 0.2166, 0.2165
+     - 219
+   * - ss_hot
+     - 8, 8
+     - 0.020, 0.006
+     - -0.330, -0.330
+     - 0.5560, 0.5561
+     - 0.2065, 0.2064
+     - 226
+   * - ss_cold
+     - 7, 6
+     - 0.004, 0.033
+     - -0.304, -0.303
+     - 0.5700, 0.5701
+     - 0.2135, 0.2135
+     - 130
+   * - ff_cold
+     - 6, 8
+     - 0.044, 0.038
+     - -0.342, -0.322
+     - 0.7649, 0.7649
+     - 0.2267, 0.2267
+     - 228
+
+Every error moved by less than 0.03 point, the power by less than 0.02% and the forward voltage by less
+than 0.1 mV. The error moves with where the secant stops inside its last 0.3 mV of level, about 0.08 point
+a millivolt. The cost is now about half of the old deck's on the same machine. About half of each run is
+the operating point (18 CPU s at tt), which falls back to dynamic and then true gmin stepping because the
+deck has no nodesets and its latches sit balanced. With nodesets on the deck's 264 named nodes the same
+operating point takes 129 iterations and 1.3 s instead of 2361 iterations and 18.8 s. A start generated
+by ``benches/start_points.py`` for this deck would bring each corner to about a minute of quiet CPU.
 
 Mismatch
 --------
