@@ -718,3 +718,162 @@ ss_hot and the blocks run's model at ff_cold were void (see ``signoff/pending``)
 the cost of a complete run. The ring bench at ss_hot took about 40 minutes of wall time in the trial runs
 before it, because every operating point there goes through gmin stepping, and the budget of about 150 CPU
 minutes is still missed. The ring, pdcp and blocks runs at the hot corners are the largest parts left.
+
+Lane with the duty corrector
+----------------------------
+
+In the CI run on commit bdb3615 the lane's main transient took 942 CPU s at tt, 2273 s at ss_cold and
+1364 s at ff_cold, against 446 to 459, 596 and 824 to 898 s before the corrector and the degeneration of
+``clk_buf`` went in. The largest part of the rise is the main run's operating point, which at ss_cold
+took most of the run. The rest is the corrector's share of the transient and the machine.
+
+The main deck of that run at tt (its ``lane.sp``, same preset) was run directly with ngspice to 12 ns
+with ``rusage all``, as it is, without ``dcc``, and without ``dcc`` and the degeneration:
+
+.. list-table:: Main deck at tt to 12 ns, loaded machine
+   :header-rows: 1
+
+   * - Deck
+     - Operating point (iterations, CPU s)
+     - Time points (accepted, rejected)
+     - Transient iterations (a point)
+     - Transient CPU (s)
+   * - as in CI
+     - 1472, 198
+     - 2654, 15
+     - 11767 (4.43)
+     - 282
+   * - without ``dcc``
+     - 1350, 177
+     - 2615, 0
+     - 10184 (3.89)
+     - 243
+   * - without ``dcc`` and the degeneration
+     - 1342, 170
+     - 2619, 2
+     - 10476 (4.00)
+     - 254
+   * - as in CI, with the start of the whole deck
+     - 133, 17
+     -
+     -
+     -
+
+The time step is not the cause. The run at tt accepted 8172 points where the 5 ps maximum step alone
+gives 7554, it rejected 15 in 12 ns, and no node of the corrector or of the degenerated emitters holds
+the step down. Every transient iteration costs about 24 ms in all three decks. The corrector adds 14%
+to the Newton iterations a point, because its sense pair switches fully at every clock edge, which is
+what the circuit does, so that part stays. The degeneration adds nothing that the spread between runs
+shows.
+
+The operating point is the cause. The generated starts (``benches/start/lane_*.txt``) hold every node
+of the preset deck, but the main deck adds the data crossings and the deserializer
+(``benches/lane_words.sp``, 424 nodes), which had none. From there ngspice's first Newton iterations
+hand the HBTs' temperature limiting a NaN, and the operating point falls back to dynamic gmin stepping,
+whose iterations cost about 130 ms each. At tt that is about 190 CPU s a run. At ss_cold both gmin
+methods fail and source stepping completes, which took 1454 CPU s of the loaded machine on its own, most
+of that corner's 2273 s. The preset runs, whose decks the starts cover, converge directly.
+
+``python3 benches/lane.py words CORNER RUN_FOLDER`` now solves the whole deck once at the corner's
+``START`` and writes the nodes beyond the preset deck's start into ``benches/start/words/``, and the main
+run adds them to its nodesets. Run it again, as ``lane.py start``, after a change to the circuits of the
+lane. With it the operating point at tt takes 133 iterations and 17 CPU s and reaches the same point (the
+detector and clock nodes within 1 uV).
+
+What the model's eye reads
+--------------------------
+
+The lane's own model run (``lane_model`` in ``benches/blocks.py``) feeds the model's ``eye`` command,
+which reads band 2 only: the front end, the loop filter, the phase pump's current at band 2's code, the
+detector at that code (its curve, its gain against an ideal Hogge detector, its offset and its lag), the
+clock duty and band 2's ring curve. It reads neither the frequency pump nor bands 0 and 1. The model's
+``Lane`` constructor (``model/cdr.cpp``) still requires every band's curve and detector figures, the
+frequency pump's current and the current at every pump code, so the run keeps them. The frequency pump
+(about 1 CPU s) and the pump codes (about 10 s) cost little, and the detector runs are being cut to
+band 2's code.
+
+The ends of bands 0 and 1 are 2916 of the ring deck's 4360 time points at tt (1203, 598, 739 and 376
+points against 465, 247, three duty runs of 351 and 277 in band 2), so about two thirds of the ring part,
+which took 110 to 382 CPU s a lane run in the CI run on commit bdb3615. To leave them out, the
+constructor would read a band's curve only where the parameters hold one and ``Lane::setup`` would fail
+for a band without it, and ``lane_model`` would drop the four end runs from the curve deck's plan, as
+``preset_bands_deck`` does for the runs near the preset.
+
+The main run was then repeated with the start of the whole deck from each corner's preset of the CI run
+(``LANE_PRESET``, run by ``lane.lane`` with that run's header and cells, commit d159f85), so that only
+the start differs. The CI run was quiet and these ran on a loaded machine, so their CPU times compare
+only roughly.
+
+.. list-table:: Main run from the CI run's preset, CI run (bdb3615) and with the start of the whole deck
+   :header-rows: 1
+
+   * - Figure
+     - tt, CI
+     - tt, new
+     - ss_cold, CI
+     - ss_cold, new
+     - ff_cold, CI
+     - ff_cold, new
+   * - ``lane_cpu_s``
+     - 942
+     - 724
+     - 2273
+     - 711
+     - 1364
+     - 1341
+   * - ``errors`` of ``bits``
+     - 0 of 127
+     - 0 of 127
+     - 0 of 127
+     - 0 of 127
+     - 0 of 127
+     - 0 of 127
+   * - ``eye_width_ui``
+     - 0.732503
+     - 0.732503
+     - 0.69595
+     - 0.69595
+     - 0.72871
+     - 0.72871
+   * - ``eye_height_mv``
+     - 489.430
+     - 489.432
+     - 492.295
+     - 492.316
+     - 521.164
+     - 521.189
+   * - ``sampling_margin_mv``
+     - 244.285
+     - 244.286
+     - 246.101
+     - 246.100
+     - 260.914
+     - 260.912
+   * - ``clock_to_crossing_min_ui``
+     - 0.352403
+     - 0.351950
+     - 0.340362
+     - 0.340691
+     - 0.359902
+     - 0.359562
+   * - ``duty_pct``
+     - 50.9909
+     - 50.9904
+     - 50.8829
+     - 50.8829
+     - 50.9342
+     - 50.9341
+   * - ``energy_pj_per_bit``
+     - 14.9076
+     - 14.9076
+     - 12.4551
+     - 12.4552
+     - 18.0399
+     - 18.0399
+
+Every figure stays within the tolerances of the step study above. The clock-to-crossing distance moves
+by 0.08 ps at most, because the deserializer now starts in another of its states. At ff_cold the CI
+run's operating point had passed through dynamic gmin stepping quickly, so its cost is the transient
+at 3 ps. The same operating point from the ``START`` guess took 1284 CPU s, so the cost of the fallback
+depends on the preset as much as on the corner.
+
