@@ -877,3 +877,38 @@ run's operating point had passed through dynamic gmin stepping quickly, so its c
 at 3 ps. The same operating point from the ``START`` guess took 1284 CPU s, so the cost of the fallback
 depends on the preset as much as on the corner.
 
+Tolerances do not bind the Newton iterations either. From the same start at tt, 6 ns of the main run
+took 5259 transient iterations with the default vntol of 1 uV and 5224 with 10 uV, at 1352 accepted
+points in both, so the small node voltages of the HBTs' thermal nodes and the logic do not hold the
+iterations up.
+
+Cost of the lane bench now
+--------------------------
+
+With the start of the whole deck the main run costs its transient alone. From the CI run on commit
+bdb3615, and with the main runs above in place of its main runs, the whole lane bench comes to about:
+
+========= ============== ============== ============== ============== ==================
+Corner    Model run (s)  Presets (s)    Main, CI (s)   Main, new (s)  Whole, new (min)
+========= ============== ============== ============== ============== ==================
+tt        382            118 (1 run)    942            724            about 20
+ss_cold   464            280 (2 runs)   2273           711            about 24
+ff_cold   512            880 (3 runs)   1364           1341           about 45
+========= ============== ============== ============== ============== ==================
+
+This misses the aim of 12 CPU minutes at tt and 17 at the costliest corner. The main transient alone
+takes about 12 CPU minutes at tt, because its 202 bits cost about 3.9 Newton iterations a point at the
+5 ps step, each of about 24 ms. What is left:
+
+* The detector runs of the model run (251 s at tt for two codes) fall to one code.
+* Bands 0 and 1 in the ring deck (about two thirds of its 110 to 382 s) need the model change above.
+* At ff_cold the three preset runs at 3 ps (185, 249 and 446 s) cost more than the model run. A 4 ps
+  step there cuts each run by a quarter, but moves the clock-to-crossing distance from one preset by
+  7.2 ps (see Step at ff_cold above), so it needs the comparison with each step's own preset.
+* KLU, whose singular-matrix warnings came from the gmin stepping of the operating point that the start
+  now avoids, saved about 13% at tt before.
+
+By the rule of the time limits above the lane bench needs 90 minutes, twice its slowest quiet run
+(ff_cold, about 45 CPU minutes with three preset runs and about 38 with two), and ``dcc`` needs 6,
+twice about 2.5 quiet minutes and 1.25 times the 4.1 minutes of wall time at ss_hot on the loaded
+machine.
