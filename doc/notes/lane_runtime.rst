@@ -905,8 +905,14 @@ takes about 12 CPU minutes at tt, because its 202 bits cost about 3.9 Newton ite
 * At ff_cold the three preset runs at 3 ps (185, 249 and 446 s) cost more than the model run. A 4 ps
   step there cuts each run by a quarter, but moves the clock-to-crossing distance from one preset by
   7.2 ps (see Step at ff_cold above), so it needs the comparison with each step's own preset.
-* KLU, whose singular-matrix warnings came from the gmin stepping of the operating point that the start
-  now avoids, saved about 13% at tt before.
+* KLU. Its singular-matrix warnings came from the gmin stepping of the operating point, which the start
+  now avoids. With ``LANE_SOLVER=klu`` and the start, the main run from the CI run's preset took 522 CPU
+  s at tt and 641 s at ss_cold with no warning, against 724 and 711 s for Sparse on the loaded machine
+  (6 ns from one start at tt: 76.9 against 84.6 s, the same 5255 and 5259 iterations). Errors, eye width,
+  duty and energy stayed as they were, the eye height and sampling margin within 0.03 mV and the
+  clock-to-crossing distance within 0.1 ps (0.352071 and 0.340785 UI). The preset runs still fall back
+  to gmin stepping at ss_hot, where KLU warned, so KLU fits the main run only, and ss_hot and ff_cold
+  have not been run with it.
 
 By the rule of the time limits above the lane bench needs 90 minutes, twice its slowest quiet run
 (ff_cold, about 45 CPU minutes with three preset runs and about 38 with two), and ``dcc`` needs 6,
