@@ -910,9 +910,10 @@ takes about 12 CPU minutes at tt, because its 202 bits cost about 3.9 Newton ite
   s at tt and 641 s at ss_cold with no warning, against 724 and 711 s for Sparse on the loaded machine
   (6 ns from one start at tt: 76.9 against 84.6 s, the same 5255 and 5259 iterations). Errors, eye width,
   duty and energy stayed as they were, the eye height and sampling margin within 0.03 mV and the
-  clock-to-crossing distance within 0.1 ps (0.352071 and 0.340785 UI). The preset runs still fall back
-  to gmin stepping at ss_hot, where KLU warned, so KLU fits the main run only, and ss_hot and ff_cold
-  have not been run with it.
+  clock-to-crossing distance within 0.1 ps (0.352071 and 0.340785 UI). At ff_cold it took 1045 CPU s
+  against 1341 s, but the eye height moved by 0.58 mV (521.747 against 521.164 mV), outside the 0.5 mV
+  of a cut, so KLU stays out for now. The preset runs still fall back to gmin stepping at ss_hot, where
+  KLU warned, so KLU could only ever serve the main run, and ss_hot has not been run with it.
 
 By the rule of the time limits above the lane bench needs 90 minutes, twice its slowest quiet run
 (ff_cold, about 45 CPU minutes with three preset runs and about 38 with two), and ``dcc`` needs 6,
