@@ -162,7 +162,10 @@ is not built yet, and the case stands in ``signoff/pending``.
        and gives the model each band's gain, offset and lag, which the model takes as a pole. The gain of
        0.548 at code 4 was itself an error of the 15 ns ramp, which caught the lag. With a 20 ns ramp the
        gain is 1.1 to 1.3 of an ideal detector, so the codes came down to 1, 3 and 1 at 1.62, 2.7 and
-       5.4 Gb/s. ``phase_offset`` at code 1 is open (see ``signoff/pending``).
+       5.4 Gb/s. At code 1 the detector's own mismatch set a charge a edge that does not scale with the
+       pump current, so ``cp_hogge``'s tails are doubled and its up mirror divides by 16. The detector
+       bench now reads the settled current at two held clock phases, because a ramp read the offset about
+       2 ps late, and it runs at each band's bit rate.
      - ``blocks`` bench (``jitter_transfer_r540``, ``_r270``, ``_r162`` with the detector at each band's
        code, ``jtran_peak_RATE_db``), ``pdcp`` bench (``phase_offset``, ``phase_offset_corners`` at the
        lowest code).
@@ -193,9 +196,12 @@ is not built yet, and the case stands in ``signoff/pending``.
        fell back to gmin stepping from the tt nodesets.
      - Minor
      - Each start file holds one set of nodesets a corner under ``.if`` conditions on the temperature,
-       the supplies and the kit's corner parameters. The hot corners still start from the tt set, because
-       ngspice falls back to gmin stepping there even from a run's own solution, so both crossed items
-       stay open. The lane starts from a generated solution of every node at each corner.
+       the supplies and the kit's corner parameters. At 105 C no operating point with an npn13G2 converges
+       by plain Newton steps in ngspice-45, so every one needs gmin stepping, which failed in some runs at
+       ``bias_gen``'s Q1. The ring and lane decks hold Q1's node VB1 at the corner's own level through the
+       operating point at the hot corners, and the ring and lane benches now run whole at ss_hot. The
+       lane starts from a generated solution of every node at each corner. The crossed items and the
+       thin-oxide stress bench at 105 C stay open (``signoff/pending``).
      - ``make crossed``, and the ring bench's CPU time at ss_hot.
    * - D6
      - A whole CI run cost about 256 CPU minutes, which a 2-core machine can't finish in 120 minutes.
@@ -214,9 +220,10 @@ is not built yet, and the case stands in ``signoff/pending``.
    * - C2
      - The detector bench's ramp, sized for code 7, could not measure code 4's 5 to 7 ns lag.
      - Serious
-     - The lag at the lowest code is 2 to 2.5 ns and the ramp 20 ns. At ss_hot and code 4 the 20 and
-       30 ns ramps agree within 0.02% of gain but lie 0.8 ps apart in offset, so the two-length record
-       is open (``doc/notes/pump.rst``).
+     - The lag at the lowest code is 1.8 to 2.4 ns. The bench now holds the clock at two phases instead
+       of ramping it. At ss_hot and code 1, holds of 7.5 and 6.6 ns against 11.5 and 10.6 ns lie 0.77 ps
+       and 8% of gain apart, because the current still drifts over the first 20 ns, so the two-length
+       record is open (``doc/notes/pump.rst``).
      - ``pdcp`` at ss_hot and the lowest code with two ramp lengths, recorded in ``doc/notes/pump.rst``.
    * - C3
      - A pump code chosen from a ring gain that the logic measures with ``cp_pfd``'s charge would widen the

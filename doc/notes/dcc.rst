@@ -270,7 +270,10 @@ it had not settled after a microsecond: the duty was 0.12 point from the preset 
 the end of the run from VCC while its duty already agreed with the preset, and both runs end 4 to 5 mV
 below the preset's level, so the duty's relation to INT moves slowly over the first microsecond
 (probably with the HBTs' temperatures), which the short runs of the search do not see. The preset's
-duty, not its level, is what agrees with the settled loop.
+duty, not its level, is what agrees with the settled loop. ``make dcc-settle`` on commit 8562fc8 gave the same figures to the last
+digit shown, so the run from VSS still ends 0.117 point from the preset after a microsecond, which is
+more than the 0.1 point asked. That run starts INT at VCC - 2.6 V, 0.1 V below VSS at tt, and it has
+not been run again from VSS itself.
 
 Failures met during design
 --------------------------

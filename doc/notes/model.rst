@@ -605,8 +605,11 @@ Detector gain depends on the bit rate
    at the lower rates. With the detector measured at 1.62 Gb/s, and the gain at 2.7 Gb/s scaled by
    1.092/1.232, the model on ss_hot's parameters of 83177a2 gives 5.07 MHz at 1.62 Gb/s (code 2) and 8.77 MHz
    at 2.7 Gb/s (code 3), against 6.47 and 9.97 MHz. With code 1 at 1.62 Gb/s the same ratio puts ss_hot near
-   4.0 MHz, inside the window by about 7%. This stays open until the detector bench can run at each band's
-   rate, after which the blocks bench should run it once a band.
+   4.0 MHz, inside the window by about 7%. The detector bench now takes the bit rate as a parameter, and
+   the blocks bench runs it once a band at that band's rate and code (``doc/notes/pump.rst``). With the
+   redesigned pump the gain is 1.00 to 1.04 of an ideal Hogge detector at every rate, and ``signoff sim
+   signoff/bierate.toml blocks`` on commit dee7edb, with that pump and the new ring curve deck, gave 8.12, 9.95 and 5.00 MHz at ff_cold and 8.51,
+   8.71 and 4.45 MHz at ss_cold (5.4, 2.7 and 1.62 Gb/s, model on schematic blocks and the extracted ring).
 
 Planted pump fault stopped the blocks bench
    With the detector at each band's code, the blocks bench on a copy of 83177a2 with
