@@ -612,6 +612,11 @@ Detector gain depends on the bit rate
    8.71 and 4.45 MHz at ss_cold (5.4, 2.7 and 1.62 Gb/s, model on schematic blocks and the extracted ring).
 
 Planted pump fault stopped the blocks bench
+   With the redesigned pump the patch draws the error tail with 24 units instead of 32. The blocks bench
+   on a copy of commit dee7edb with the patch applied (tt, schematic) gave 0.124 UIpp at 100 MHz and
+   0.106 UIpp at 20 MHz at 5.4 Gb/s, so ``jtol_r540_100m`` fails as the fault requires, and the jitter
+   transfer fell to 7.01, 6.65 and 3.41 MHz. The rest of this entry is the earlier record.
+
    With the detector at each band's code, the blocks bench on a copy of 83177a2 with
    ``tests/faults/pump_tail_ratio.patch`` applied (tt, schematic) measured offsets of 29.49, 28.59 and 28.15 ps at
    codes 1, 2 and 3 and gave ``jtol_100m_r540_ui`` = 0.135 and ``jtol_20m_r540_ui`` = 0.112 UIpp, so
