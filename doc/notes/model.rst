@@ -613,7 +613,7 @@ Detector gain depends on the bit rate
 
 Planted pump fault stopped the blocks bench
    With the redesigned pump the patch draws the error tail with 24 units instead of 32. The blocks bench
-   on a copy of commit dee7edb with the patch applied (tt, schematic) gave 0.124 UIpp at 100 MHz and
+   on a copy of commit d30d207 with the patch applied (tt, schematic) gave 0.124 UIpp at 100 MHz and
    0.106 UIpp at 20 MHz at 5.4 Gb/s, so ``jtol_r540_100m`` fails as the fault requires, and the jitter
    transfer fell to 7.01, 6.65 and 3.41 MHz. The rest of this entry is the earlier record.
 
