@@ -640,7 +640,9 @@ in the 5.4 Gb/s run. The attempts on top of those listed in ``doc/notes/lane_run
 ``signoff sim corners/crossed.toml divpfd --corner ff_hot_low`` on commit c820aa3, which goes straight
 to gmin stepping at the hot corners, now counts ``ratio_r162`` = 6 and ``ratio_r270`` = 10 there (150 s of
 CPU). The 5.4 Gb/s run still fails by dynamic and true gmin stepping, source stepping and the transient
-operating point, so ``ratio_r540`` has no value at ff_hot_low.
+operating point, so ``ratio_r540`` has no value at ff_hot_low. A copy of that run's deck with
+``bias_gen``'s VB1 held at 0.6594 V by ``.ic`` through the operating point, the ring bench's hold at
+this corner, failed in the 5.4 Gb/s run the same way.
 
 Thin-oxide stress bench
 -----------------------
