@@ -44,8 +44,8 @@ RING_SETTLED = 6e-9
 
 # Starting guesses: the filter voltage and transmitter delay at each corner, the ring's gain, and
 # the pump's mean drop on R1 per UI of phase
-START = {"tt": (0.5520, 114.7e-12), "ss_hot": (0.6780, 124.0e-12), "ss_cold": (0.6161, 107.0e-12),
-         "ff_cold": (0.4688, 86.5e-12)}
+START = {"tt": (0.5520, 114.7e-12), "ss_hot": (0.6734, 137.3e-12), "ss_cold": (0.6160, 112.0e-12),
+         "ff_cold": (0.4710, 110.0e-12)}
 RING_GAIN_PPM_PER_V = 2.0e6
 PUMP_SLOPE_MV_PER_UI = -5.4
 
