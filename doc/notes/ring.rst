@@ -336,7 +336,10 @@ ss_hot       0.4616 / 0.9994,   0.7782 / 1.6524,   1.6699 / 3.3124,   49.83     
 operating point it reached and oscillated in every band: BAND0 0.6373 / 1.3928 GHz (margin 21.3%),
 BAND1 1.0595 / 2.2655 GHz (21.5%) and BAND2 2.2662 / 4.4713 GHz (16.1%). It reached the 20 minutes
 that ``corners/crossed.toml`` gives the bench (1043 s of CPU) before its last two runs, BAND2 at VCTL 0
-and VDD, so it printed no figure.
+and VDD, so it printed no figure. With the bench's limit there raised to 40 minutes, the same command on
+commit eedea76 (niced beside other runs) ran whole in 21 minutes of wall time and printed every figure:
+margins 21.3, 21.5 and 16.1% at 0.81, 1.35 and 2.7 GHz, duty 49.87%, df/dVCC 282 MHz/V and a smallest
+amplitude of 210 mV.
 
 The band edges lie within 0.012% of the same runs without the hold (BAND2 from the tt set as in CI,
 BAND0 from the trial at a gmin of 1e-10 S). The cost is the stepping: the 14 runs took about 74 s each,
