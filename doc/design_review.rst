@@ -199,9 +199,10 @@ is not built yet, and the case stands in ``signoff/pending``.
        the supplies and the kit's corner parameters. At 105 C no operating point with an npn13G2 converges
        by plain Newton steps in ngspice-45, so every one needs gmin stepping, which failed in some runs at
        ``bias_gen``'s Q1. The ring and lane decks hold Q1's node VB1 at the corner's own level through the
-       operating point at the hot corners, and the ring and lane benches now run whole at ss_hot. The
-       lane starts from a generated solution of every node at each corner. The crossed items and the
-       thin-oxide stress bench at 105 C stay open (``signoff/pending``).
+       operating point at the hot corners, and the ring and lane benches now run whole at ss_hot, the
+       ring bench at ff_hot_low too. The lane starts from a generated solution of every node at each
+       corner. The divider bench's 5.4 Gb/s run at ff_hot_low and the thin-oxide stress bench at 105 C
+       stay open (``signoff/pending``).
      - ``make crossed``, and the ring bench's CPU time at ss_hot.
    * - D6
      - A whole CI run cost about 256 CPU minutes, which a 2-core machine can't finish in 120 minutes.
