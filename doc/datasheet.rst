@@ -274,14 +274,33 @@ Pad and ESD capacitance (fF)                  223              195              
 Crossing errors after 31 equal bits           0                0                0                0
 ============================================= ================ ================ ================ ================
 
-Every block works at the crossed corners except where an operating point fails (transient operating
-point, time step too small at ``bias_gen``'s Q1) and the figure is not counted (".."). The divider bench
-fails at ff_hot_low in its 2.7 and 5.4 Gb/s runs. The ring bench at ss_cold_high runs whole from its
-own start. At ff_hot_low, which still starts from the tt set, BAND1 and BAND2 gave no oscillation, and
-the run timed out. Its BAND0 margin, 25.4%, is worked out from the band edges that the deck printed (0.604
-and 1.339 GHz), as signoff gives the run no figure. These are listed in ``signoff/pending`` and not
-mended yet. The pad capacitance falls below 200 fF wherever the capacitors are at their best case, as it does at ff_cold.
-The specification holds it at tt only.
+Every block works at the crossed corners except where an operating point fails (time step too small
+at ``bias_gen``'s Q1) and the figure is not counted (".."). The ring bench at ff_hot_low now holds
+``bias_gen``'s VB1 through its operating points, as at ss_hot, and ``signoff sim corners/crossed.toml ring
+--corner ff_hot_low`` on commit eedea76 ran whole: margins 21.3, 21.5 and 16.1% at 0.81, 1.35 and 2.7 GHz,
+duty 49.87%. The divider bench on commit c820aa3 counts 6 and 10 there, and its 5.4 Gb/s run still fails
+in its operating point, which stays in ``signoff/pending``. The pad capacitance falls below 200 fF
+wherever the capacitors are at their best case, as it does at ff_cold. The specification holds it at
+tt only.
+
+The lane ran at the crossed corners on commit eedea76 (``signoff sim corners/crossed.toml lane``, extracted
+ring, other blocks schematic), with the redesigned pump and no start of its own at these corners:
+
+============================================= ================ ================ ================ ================
+Lane at 5.4 Gb/s                              ss_cold_high     ff_hot_low       ss_hot_fastrc    ff_cold_slowrc
+============================================= ================ ================ ================ ================
+Wrong bits of counted bits                    0/127            failed           0/127            0/127
+Eye width at the detector input (UI)          0.705            ..               0.737            0.697
+Eye height (mVppd)                            504              ..               438              513
+Half-rate clock duty (%)                      51.09            ..               50.65            51.13
+Energy (pJ/bit)                               14.6             ..               14.9             15.1
+Preset runs                                   5                ..               4                4
+============================================= ================ ================ ================ ================
+
+At ff_hot_low the lane's own model run stopped in the ring curve deck, whose operating points at that
+corner failed by gmin stepping (the curve deck holds no VB1 there), so the transistor lane did not run.
+At ss_hot_fastrc the whole lane's operating point failed once by time step, and the run went on from
+the last converged preset's solution. These runs proved the crossed lane only at 5.4 Gb/s over 127 bits.
 
 Power
 -----
@@ -298,7 +317,7 @@ Limitations of this revision
 - Only the ring is drawn and extracted. The other blocks are schematics with estimated wire loads.
 - The clock duty with mismatch misses its lower limit in one of its ten samples (46.19% in sample 6).
 - The stretch tolerance of 0.3 UIpp at 100 MHz and 5.4 Gb/s is missed at ss_hot and ss_cold.
-- At the crossed corner ff_hot_low the ring bench's operating point fails in some runs on the drawn
-  ring, and the crossed rows other than ring, pump and divider predate the change of
-  the ring's steering and the pump's reference.
+- At the crossed corner ff_hot_low the divider bench's 5.4 Gb/s run and the lane's model run fail in
+  their operating points, and the crossed block rows other than ring, pump and divider predate the
+  change of the ring's steering and the pump's reference.
 - ``signoff/pending`` lists every open row with its reason.
