@@ -17,6 +17,13 @@ CASES = ROOT / "tests" / "cases"
 VCC, VDD = 2.5, 1.2
 
 
+def ngspice():
+    executable = shutil.which("ngspice")
+    if executable is None:
+        pytest.fail("ngspice is not on PATH")
+    return executable
+
+
 def listings_for(recipe, nodes):
     """One listing a run, from functions of (band, vctl, vcc, vdd) in the order of runs()."""
     listings = []
@@ -248,9 +255,7 @@ def test_file_keeps_each_corners_block():
 
 def test_deck_picks_its_corners_block(tmp_path):
     print("running ngspice on a deck with a block for tt and one for ss_hot")
-    executable = shutil.which("ngspice")
-    if executable is None:
-        pytest.fail("ngspice is not on PATH")
+    executable = ngspice()
     recipe = start_points.Recipe(deck="", bench="", output="", vctl="vctl", bands=(), decide=())
     signature = {"sg13g2_lv_nmos_ctl": (1.208, 0.4939), "rsh_rppd": (260.0, 286.0), "cap_cpara": (1.0, 1.1),
                  "vbic_is": (1.0, 0.74)}
@@ -339,9 +344,7 @@ def test_held_node_stays_in_its_corners_block():
 
 def test_deck_holds_the_node_at_its_corner_only(tmp_path):
     print("running ngspice on a deck whose ss_hot block holds a node through the operating point")
-    executable = shutil.which("ngspice")
-    if executable is None:
-        pytest.fail("ngspice is not on PATH")
+    executable = ngspice()
     recipe = start_points.Recipe(deck="", bench="", output="", vctl="vctl", bands=(), decide=())
     corners = [(TT, [("start_temp", 27, 0.5)]), (SS_HOT, [("start_temp", 105, 0.5)])]
     blocks = {"tt": [".nodeset v(b)=0.5000"], "ss_hot": [".nodeset v(b)=0.5000", ".ic v(b)=0.3000"]}
