@@ -68,29 +68,24 @@ depends on the state in which the dividers start, so the logic finds the alignme
 Results
 -------
 
-The tables of this section come from the CI run on commit dc6b694, before the duty-cycle corrector, the
-balanced ring wiring, the faster pump mirror and the pump codes 1, 3 and 1 (they were 4, 7 and 4). The
-figures of the present revision, from the CI run on commit bdb3615, are in the README, and the runs that
-were void there are listed in ``signoff/pending``.
-
-The lane, block and model figures come from one whole CI run (``.ci/run`` on a clean clone of commit
-dc6b694), whose circuits, layout, benches and model are this revision's, one run a corner. Each lane run
-counts 127 PRBS7 bits after 32 settling bits, which proves no low error rate. The lane starts from the
-loop's own rest point with the phase pump on at the code that the logic's lock run ends with (code 4 at
-5.4 Gb/s at every corner; see ``doc/notes/lane.rst``).
+The tables of this section come from one whole CI run (``.ci/run`` on a clean clone of commit 318cf0c,
+with the lock beside it), one run a corner. Each lane run counts 127 PRBS7 bits after 32 settling bits,
+which proves no low error rate. The lane starts from the loop's own rest point with the phase pump on at
+code 1, the code that the logic runs at 5.4 Gb/s, and with the duty-cycle corrector at its preset (see
+``doc/notes/lane.rst``).
 
 ============================================= ======= ======= ======= ======= ====================
 Lane at 5.4 Gb/s (extracted ring)             tt      ss_hot  ss_cold ff_cold Limit
 ============================================= ======= ======= ======= ======= ====================
 Wrong bits of counted bits                    0/127   0/127   0/127   0/127   0
-Eye width at the detector input (UI)          0.732   0.708   0.696   0.729   at least 0.6
-Eye height (mVppd)                            491     444     493     522     at least 60
-Sampling margin (mV)                          245     200     246     261     no row
-Clock edge to nearest data crossing (UI)      0.26    0.19    0.25    0.25    no row
-Half-rate clock duty (%)                      49.66   49.82   49.68   49.55   47 to 53
-Energy (pJ/bit)                               14.8    12.3    12.4    17.9    at most 20 at tt
-VCTL drift over the counted bits (mV)         0.53    1.41    0.61    0.86    no row
-Lane CPU time, presets included (s)           614     647     735     975     no row
+Eye width at the detector input (UI)          0.733   0.708   0.696   0.729   at least 0.6
+Eye height (mVppd)                            489     447     492     521     at least 60
+Sampling margin (mV)                          244     219     246     261     no row
+Clock edge to nearest data crossing (UI)      0.36    0.26    0.31    0.36    no row
+Half-rate clock duty (%)                      50.99   50.80   50.88   50.94   47 to 53
+Energy (pJ/bit)                               14.9    12.4    12.5    18.1    at most 20 at tt
+VCTL drift over the counted bits (mV)         0.75    0.91    0.40    0.47    no row
+Lane CPU time, presets included (s)           838     1850    1267    2414    no row
 ============================================= ======= ======= ======= ======= ====================
 
 The block figures come from the same run. The six ring rows come from the extracted layout and the other
@@ -99,18 +94,17 @@ rows from schematics. ".." marks a corner at which the bench does not run or its
 ============================================= ============= ============= ============= ============= ==================
 Block figure                                  tt            ss_hot        ss_cold       ff_cold       Limit
 ============================================= ============= ============= ============= ============= ==================
-Ring margin at 0.81 GHz (%)                   34.7          19.0          34.3          23.2          at least 10
-Ring margin at 1.35 GHz (%)                   34.3          18.1          33.5          23.3          at least 10
-Ring margin at 2.7 GHz (%)                    29.8          18.7          34.7          18.9          at least 10
-Ring duty at the detector clock (%)           49.69         49.85         49.69         49.59         47 to 53
-Ring gain at presets 0/1/2 (GHz/V)            2.5/3.7/5.5   2.1/2.8/3.8   3.0/4.1/6.1   3.6/4.6/5.1   no row
-Ring pushing by VDD / VCC (MHz/V)             0.5 / 218     0.2 / 236     0.2 / 258     1.1 / 90      no row
-Pump current I at code 4 (uA)                 2.37          2.45          1.74          2.25          no row
-VCTL step at pump enable (mV)                 0.018         0.046         0.020         0.002         at most 1
-Detector and pump offset, VCTL 0.35 V (ps)    +0.84         +2.17         +0.76         -0.94         within 10
-Detector and pump offset, VCTL 0.85 V (ps)    +0.82         +2.28         +0.80         -0.91         within 10
-Demultiplexer setup, worst sampler (ps)       191.1         193.3         191.3         189.4         at least 46
-Demultiplexer hold, worst sampler (ps)        178.8         176.4         178.6         180.5         at least 46
+Ring margin at 0.81 GHz (%)                   30.9          23.4          39.3          18.1          at least 10
+Ring margin at 1.35 GHz (%)                   30.7          22.4          38.8          18.6          at least 10
+Ring margin at 2.7 GHz (%)                    26.5          22.7          35.6          14.7          at least 10
+Ring duty at the detector clock (%)           49.82         49.83         49.79         49.74         47 to 53
+Ring pushing by VDD / VCC (MHz/V)             0.5 / 217     0.4 / 255     0.2 / 266     0.8 / 52      no row
+Pump current I at code 1 (uA)                 1.37          1.42          1.01          1.30          no row
+VCTL step at pump enable (mV)                 0.003         0.026         0.004         0.004         at most 1
+Detector and pump offset, VCTL 0.35 V (ps)    -0.58         -0.47         -0.62         -0.66         within 10
+Detector and pump offset, VCTL 0.85 V (ps)    -0.40         -0.28         -0.40         -0.42         within 10
+Demultiplexer setup, worst sampler (ps)       191.2         193.2         191.3         189.3         at least 46
+Demultiplexer hold, worst sampler (ps)        178.7         176.4         178.6         180.6         at least 46
 Shift setup / hold at the flop pins (ps)      ..            280 / 248     ..            215 / 317     at least 50
 Parallel-load setup / hold (ps)               ..            584 / 99      ..            480 / 230     at least 50
 Divide ratios at 1.62 / 2.7 / 5.4 Gb/s        6 / 10 / 20   6 / 10 / 20   6 / 10 / 20   6 / 10 / 20   6 / 10 / 20
@@ -119,23 +113,22 @@ Equaliser largest forward Vbc (V)             0.26          0.24          0.27  
 Pad and ESD capacitance at 2.7 GHz (fF)       209           227           223           191           at least 200 at tt
 Termination (ohm)                             50.1          54.6          54.4          45.9          42.5 to 57.5
 Crossing errors after 31 equal bits           0             0             0             0             0
-Largest thin-oxide terminal voltage (V)       ..            1.262         ..            1.268         at most 1.32
+Largest thin-oxide terminal voltage (V)       ..            failed        ..            failed         at most 1.32
 Channel loss at 2.7 GHz (dB)                  14.00         ..            ..            ..            13.5 to 14.5
 ============================================= ============= ============= ============= ============= ==================
 
-The deserializer bench runs at ss_hot and ff_cold only, where its rows are judged. The detector and pump
-offset with mismatch (20 samples at tt, both ends of VCTL) lies within -6.2 to +7.4 ps in all 40 runs.
+The deserializer bench runs at ss_hot and ff_cold only, where its rows are judged. The thin-oxide stress
+bench's whole-lane operating point fails at 105 C with the corrector in the lane, so its row has no value
+(``signoff/pending``). The detector and pump offset with mismatch at code 1 (20 samples at tt, both ends of
+VCTL) lies within -8.14 to +1.76 ps in all 40 runs.
 
-The clock duty with mismatch (10 samples at tt, on the extracted ring) gives a value in every sample, 46.19
-to 50.90%. Sample 6 lies below the specification's 47%, so the row stays open in ``signoff/pending``.
-Without mismatch the ring bench gives 49.59 to 49.85% over the corners. On the schematic ring with the old
-band loads (CI run on commit 7565fb9) the eight samples that finished gave 49.68 to 52.18%, and samples 5
-and 7 stopped in the clock crossing's ``cml2cmos`` with a time step too small.
+The clock duty with mismatch (10 samples at tt, bench ``duty``, extracted ring, corrector at its preset)
+lies within 48.78 to 51.25%. Before the corrector the same samples spread from 46.19 to 50.90%.
 
 ======== ======= ======= ======= ======= ======= ======= ======= ======= ======= =======
 Sample   1       2       3       4       5       6       7       8       9       10
 ======== ======= ======= ======= ======= ======= ======= ======= ======= ======= =======
-Duty (%) 50.21   50.55   50.90   50.51   48.39   46.19   48.00   49.56   50.67   48.72
+Duty (%) 49.97   50.17   49.92   48.78   49.70   51.25   50.12   48.93   49.85   50.84
 ======== ======= ======= ======= ======= ======= ======= ======= ======= ======= =======
 
 Lane model
@@ -150,26 +143,22 @@ worst of their four sign combinations, and no amplitude noise.
 ============================================= ===================== ===================== ===================== ===================== ====================
 Lane model                                    tt                    ss_hot                ss_cold               ff_cold               Limit
 ============================================= ===================== ===================== ===================== ===================== ====================
-Jitter transfer, 5.4 / 2.7 / 1.62 Gb/s (MHz)  10.65 / 10.11 / 5.24  7.75 / 8.09 / 4.61    9.34 / 9.28 / 4.96    9.81 / 9.79 / 6.03    7-13, 7-13, 3.78-7.02
-Peaking, 5.4 / 2.7 / 1.62 Gb/s (dB)           1.6 / 1.7 / 2.8       1.7 / 1.7 / 2.6       1.5 / 1.5 / 2.5       2.0 / 2.0 / 2.9       no row
-Tolerance at 20 MHz (UIpp)                    0.28 / 0.45 / 0.57    0.26 / 0.48 / 0.55    0.26 / 0.46 / 0.57    0.28 / 0.33 / 0.45    at least 0.2
-Tolerance at 100 MHz (UIpp)                   0.32 / 0.51 / 0.55    0.29 / 0.54 / 0.55    0.29 / 0.53 / 0.56    0.31 / 0.37 / 0.46    at least 0.2
-Tolerance at 100 MHz, 5.4 Gb/s (UIpp)         0.324                 0.295                 0.294                 0.308                 at least 0.3 (stretch)
+Jitter transfer, 5.4 / 2.7 / 1.62 Gb/s (MHz)  9.16 / 8.59 / 4.05    7.73 / 8.40 / 4.25    8.51 / 8.71 / 4.45    8.12 / 9.95 / 5.00    7-13, 7-13, 3.78-7.02
+Peaking, 5.4 / 2.7 / 1.62 Gb/s (dB)           2.0 / 2.2 / 3.7       2.0 / 1.9 / 3.0       1.9 / 1.9 / 2.9       2.6 / 2.3 / 3.7       no row
+Tolerance at 20 MHz (UIpp)                    0.29 / 0.44 / 0.57    0.28 / 0.45 / 0.56    0.27 / 0.44 / 0.55    0.29 / 0.42 / 0.55    at least 0.2
+Tolerance at 100 MHz (UIpp)                   0.35 / 0.53 / 0.55    0.33 / 0.54 / 0.56    0.32 / 0.53 / 0.55    0.34 / 0.51 / 0.54    at least 0.2
+Tolerance at 100 MHz, 5.4 Gb/s (UIpp)         0.354                 0.328                 0.324                 0.337                 at least 0.3 (stretch)
 Lock from reset, every rate (us)              43.7                  43.7                  43.7                  43.7                  at most 60
 Eye width at the detector input (UI)          0.752                 0.713                 0.723                 0.755                 no row
-Sampling margin (mV)                          233                   209                   239                   254                   no row
+Sampling margin (mV)                          233                   208                   239                   254                   no row
 ============================================= ===================== ===================== ===================== ===================== ====================
 
 The jitter transfer rows are met at every corner with one pump code for each band (1, 3 and 1 at 5.4,
 2.7 and 1.62 Gb/s, the logic's reset values), with the detector's gain, offset and lag measured at each
-band's code with data at 5.4 Gb/s. The pump's reference rises with temperature, and the ring's
-steering flattens on its fast side. With the extracted ring this holds the loop gain (pump current times
-the ring's gain at the preset, as the model takes them) within 1.6 times over the corners in each band
-(third attempt in ``doc/notes/model.rst``). The stretch tolerance of 0.3 UIpp at 100 MHz and 5.4 Gb/s is
-met at tt and ff_cold and missed at ss_hot and ss_cold. The eye and margin rows above come from the model
-alone with the lane's PRBS7 pattern. Against the transistor lane the eye width differs by +2.6, +0.8,
-+3.9 and +3.7% and the sampling margin by -4.7, +4.0, -3.1 and -2.8% at tt, ss_hot, ss_cold and ff_cold,
-within the 20% of the agreement rows.
+band's own bit rate and code. The stretch tolerance of 0.3 UIpp at 100 MHz and 5.4 Gb/s is met at every
+corner. The eye and margin rows above come from the model alone with the lane's PRBS7 pattern. Against
+the transistor lane the eye width differs by +2.6, +0.8, +3.9 and +3.7% and the sampling margin by -4.6,
+-4.7, -3.0 and -2.8% at tt, ss_hot, ss_cold and ff_cold, within the 20% of the agreement rows.
 
 Drawn ring
 ----------
@@ -315,8 +304,7 @@ Limitations of this revision
 - The transistor lane runs 5.4 Gb/s only. The other rates are covered by the ring's band margins.
 - The lane run counts 127 bits at each corner, which proves no low error rate.
 - Only the ring is drawn and extracted. The other blocks are schematics with estimated wire loads.
-- The clock duty with mismatch misses its lower limit in one of its ten samples (46.19% in sample 6).
-- The stretch tolerance of 0.3 UIpp at 100 MHz and 5.4 Gb/s is missed at ss_hot and ss_cold.
+- The thin-oxide stress bench has no value at 105 C, where its whole-lane operating point fails.
 - At the crossed corner ff_hot_low the divider bench's 5.4 Gb/s run and the lane's model run fail in
   their operating points, and the crossed block rows other than ring, pump and divider predate the
   change of the ring's steering and the pump's reference.

@@ -919,3 +919,34 @@ By the rule of the time limits above the lane bench needs 90 minutes, twice its 
 (ff_cold, about 45 CPU minutes with three preset runs and about 38 with two), and ``dcc`` needs 6,
 twice about 2.5 quiet minutes and 1.25 times the 4.1 minutes of wall time at ss_hot on the loaded
 machine.
+
+CI run on commit 318cf0c
+------------------------
+
+The whole ``.ci/run`` on a clean clone of commit 318cf0c (8 cores, nothing else running) gave the run
+times below for the spec check, each the span of a run's files, so on 8 busy cores they stand for CPU
+time only roughly. The planted faults then rerun ``blocks`` and the pad and logic benches.
+
+================ ======= ================ =====================================
+Bench            Runs    Sum (min)        Longest run (min)
+================ ======= ================ =====================================
+``lane``         4       123.6            44.5 (ff_cold, 3 ps, one preset run)
+``pdcp``         48      46.4             1.5
+``blocks``       4       35.3             12.1 (ss_hot)
+``lv_stress``    2       33.6             17.7 (ff_cold, operating point fails)
+``ring``         4       24.4             15.6 (ss_hot, 14 operating points by gmin stepping)
+``dcc``          4       14.0             4.0
+``divpfd``       4       11.7             4.1
+``des``          2       9.3              5.0
+``duty``         10      8.3              1.1
+``pump``         4       7.9              2.1
+others           23      8.4              1.3
+================ ======= ================ =====================================
+
+The spec check's runs add up to about 323 minutes, against about 394 in the CI run on commit bdb3615,
+where ss_hot's lane and ring runs were void and cost less. That is still about twice the budget of 150
+CPU minutes, so a 2-core machine would not finish inside 120 minutes. The largest parts left are the
+lane at ff_cold (its main run at 3 ps), the hot corners' operating points (about 74 s each by gmin
+stepping, 14 in the ring bench, 14 in the ring curve deck and one for each lane preset), and the
+thin-oxide stress bench, whose failing operating points at 105 C run into ngspice's transient
+operating point for most of 20 minutes before they give up.

@@ -9,56 +9,54 @@ SystemVerilog control logic trains the lane, and a C++ lane model carries the ji
 
 ## Results
 
-Every figure here comes from one whole CI run (`.ci/run` on a clean clone of commit bdb3615, with the
+Every figure here comes from one whole CI run (`.ci/run` on a clean clone of commit 318cf0c, with the
 lock beside it), unless a row says otherwise. The ring (`vco_ring`) is drawn, and every bench simulates
 its extracted netlist. The other blocks are schematics with the kit's models, junction areas and estimated
 wire loads. The lane figures come from the transistor lane in ngspice, one run a corner. A run counts 127
-PRBS7 bits at 5.4 Gb/s after 32 bits of settling, which proves no low error rate. "void" marks a run that
-gave no figure, and `signoff/pending` gives the reason for each.
+PRBS7 bits at 5.4 Gb/s after 32 bits of settling, which proves no low error rate.
 
 | Lane at 5.4 Gb/s (extracted ring, other blocks schematic) | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Wrong bits of counted bits | 0 of 127 | void | 0 of 127 | 0 of 127 | 0 of at least 127 |
-| Eye width at the detector input (UI) | 0.733 | void | 0.696 | 0.729 | at least 0.6 |
-| Eye height (mVppd) | 489 | void | 492 | 521 | at least 60 |
-| Sampling margin (mV) | 244 | void | 246 | 261 | no row |
-| Half-rate clock duty, corrector preset (%) | 50.99 | void | 50.88 | 50.93 | 47 to 53 |
-| Energy (pJ/bit) | 14.9 | void | 12.5 | 18.0 | at most 20 at tt (stretch) |
+| Wrong bits of counted bits | 0 of 127 | 0 of 127 | 0 of 127 | 0 of 127 | 0 of at least 127 |
+| Eye width at the detector input (UI) | 0.733 | 0.708 | 0.696 | 0.729 | at least 0.6 |
+| Eye height (mVppd) | 489 | 447 | 492 | 521 | at least 60 |
+| Sampling margin (mV) | 244 | 219 | 246 | 261 | no row |
+| Half-rate clock duty, corrector preset (%) | 50.99 | 50.80 | 50.88 | 50.94 | 47 to 53 |
+| Energy (pJ/bit) | 14.9 | 12.4 | 12.5 | 18.1 | at most 20 at tt (stretch) |
 
 | Block figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Ring margin at 0.81 / 1.35 / 2.7 GHz (%), extracted | 30.9 / 30.7 / 26.5 | void | 39.3 / 38.8 / 35.6 | 18.1 / 18.6 / 14.7 | at least 10 |
-| Detector and pump offset at code 1, VCTL 0.35 / 0.85 V (ps) | +3.6 / +3.6 | +6.6 / +6.6 | +4.9 / +4.8 | +2.0 / +2.1 | within 10 |
+| Ring margin at 0.81 / 1.35 / 2.7 GHz (%), extracted | 30.9 / 30.7 / 26.5 | 23.4 / 22.4 / 22.7 | 39.3 / 38.8 / 35.6 | 18.1 / 18.6 / 14.7 | at least 10 |
+| Detector and pump offset at code 1, VCTL 0.35 / 0.85 V (ps) | -0.58 / -0.40 | -0.47 / -0.28 | -0.62 / -0.40 | -0.66 / -0.42 | within 10 |
+| Corrector's residual duty error at +30 / -30 mV (point) | +0.001 / -0.249 | +0.006 / -0.330 | +0.033 / -0.303 | +0.038 / -0.322 | within 0.5 |
+| Corrector's power (mW) | 0.65 | 0.56 | 0.57 | 0.76 | at most 0.8 |
 
 With mismatch (ten samples at tt, bench `duty`) the half-rate clock's duty lies within 48.78 to 51.25%
-(limit 47 to 53%), where it spread from 46.19 to 50.90% before the duty-cycle corrector. The detector and
-pump offset with mismatch at code 1 is open: in runs outside CI, 3 of 40 samples lie above 10 ps.
+(limit 47 to 53%). The detector and pump offset with mismatch at code 1, the lowest code the logic runs,
+lies within -8.14 to +1.76 ps over 20 samples at both ends of VCTL (limit within 10 ps).
 
 The jitter and lock figures come from the C++ lane model of the same run (bench `blocks`), fed by the
-block simulations of each corner, with the detector measured at each band's own pump code (1, 3 and 1 at
-5.4, 2.7 and 1.62 Gb/s) with data at 5.4 Gb/s. The tolerance is an estimate at an error rate of 1e-9,
-assuming 0.02 UI rms random jitter, 10 ps of detector offset and 3% of duty error in their worst signs.
+block simulations of each corner, with the detector measured at each band's own bit rate and pump code
+(code 1 at 5.4 Gb/s, 3 at 2.7 Gb/s and 1 at 1.62 Gb/s). The tolerance is an estimate at an error rate of
+1e-9, assuming 0.02 UI rms random jitter, 10 ps of detector offset and 3% of duty error in their worst signs.
 
 | Lane model | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
-| Jitter transfer at 5.4 / 2.7 / 1.62 Gb/s (MHz) | 11.06 / 10.09 / 4.76 | 9.72 / 9.97 / 4.94 | 10.98 / 10.19 / 5.24 | void | 7 to 13, 7 to 13, 3.78 to 7.02 |
-| Tolerance at 20 / 100 MHz, 5.4 Gb/s (UIpp) | 0.286 / 0.356 | 0.254 / 0.313 | 0.258 / 0.322 | void | at least 0.2 (0.3 stretch at 100 MHz) |
-| Lock from reset, every rate (us) | 43.7 | 43.7 | 43.7 | void | at most 60 |
+| Jitter transfer at 5.4 / 2.7 / 1.62 Gb/s (MHz) | 9.16 / 8.59 / 4.05 | 7.73 / 8.40 / 4.25 | 8.51 / 8.71 / 4.45 | 8.12 / 9.95 / 5.00 | 7 to 13, 7 to 13, 3.78 to 7.02 |
+| Tolerance at 20 / 100 MHz, 5.4 Gb/s (UIpp) | 0.295 / 0.354 | 0.276 / 0.328 | 0.269 / 0.324 | 0.291 / 0.337 | at least 0.2 (0.3 stretch at 100 MHz) |
+| Lock from reset, every rate (us) | 43.7 | 43.7 | 43.7 | 43.7 | at most 60 |
 
-This revision is not a release. With the corrector in the clock path, the lane's and the ring bench's
-operating points at ss_hot fail for some presets, and the model at ff_cold rejects the lowest band's
-curve, whose top flattens above the control range. The thin-oxide stress bench's whole-lane operating
-points fail at ss_hot and ff_cold too. Those runs are void, that CI run ended `SIGNOFF FAIL` for
-`signoff/bierate.toml` (and `SIGNOFF PASS` for `signoff/ring.toml`), and every failed row is now listed in
-`signoff/pending` with the rest of the open items. The datasheet (`doc/datasheet.rst`) and the design notes
+This revision is not a release. Its CI run ended `SIGNOFF OPEN` for `signoff/bierate.toml` and
+`SIGNOFF PASS` for `signoff/ring.toml`. The thin-oxide stress bench's whole-lane operating point still
+fails at 105 C, the divider bench's 5.4 Gb/s run at the crossed corner ff_hot_low fails the same way, and
+the IBIS file, the IBIS-AMI library and the logic's OpenROAD flow are not built yet. `signoff/pending`
+lists each of them with its reason. The datasheet (`doc/datasheet.rst`) and the design notes
 (`doc/notes/`) carry the detail.
 
 The drawn ring has its own sign-off configuration, `signoff/ring.toml`, which runs the kit's DRC, LVS
 and a capacitance extraction, simulates the extracted ring with its bias in the bench `ring_alone`, and
 holds the P and N stage nodes' wiring within 5% of each other. The block is 15 277 um2 and carries
 687.2 fF of extracted wiring, with its P and N stage nodes within 2.7%.
-
-The IBIS file, the IBIS-AMI library and the logic's OpenROAD flow are not built yet.
 
 ## Signal path
 
