@@ -220,10 +220,10 @@ def lane_params(options):
             "icp2": (code >> 2) & 1, "icp1": (code >> 1) & 1, "icp0": code & 1}
 
 
-def preset_ics(vctl, dcc):
-    """The filter and corrector presets, and at 105 C the held nodes of the run's corner."""
+def preset_ics(corner, vctl, dcc):
+    """The filter and corrector presets, and at 105 C the held nodes of the corner."""
     return {**{node: f"{vctl:.6f}" for node in FILTER_NODES}, "dccint": f"{{vcc{dcc:+.6f}}}",
-            **held_nodes(os.environ.get("SIGNOFF_CORNER", ""))}
+            **held_nodes(corner)}
 
 
 def transmitter(bits, start):
@@ -304,7 +304,7 @@ def solved_point(env, options, folder, name, vctl, dcc, bits, tx_start, starts=N
     The point is the first time point of a transient, because the preset's .ic holds only there.
     """
     text = deck_text(env, options, f"bierate lane operating point {name}", [CLOCK_PATH], lane_params(options),
-                     preset_ics(vctl, dcc), transmitter(bits, tx_start),
+                     preset_ics(env["SIGNOFF_CORNER"], vctl, dcc), transmitter(bits, tx_start),
                      ["set wr_singlescale", "set wr_vecnames", "option numdgt=12", "tran 1e-13 1e-13",
                       f"wrdata {name}.txt all", "quit"], starts)
     run_ngspice(folder, name, text)
@@ -336,8 +336,8 @@ def preset_run(env, options, folder, index, vctl, dcc, bits, tx_start, stop, sta
     """Lane without its data crossings and deserializer, which do not load the clock path."""
     name = f"preset{index}"
     text = deck_text(env, options, f"bierate lane preset run {index}", [CLOCK_PATH], lane_params(options),
-                     preset_ics(vctl, dcc), transmitter(bits, tx_start), control_lines(options, stop, PRESET_SAVED,
-                                                                                       f"{name}.txt"), starts)
+                     preset_ics(env["SIGNOFF_CORNER"], vctl, dcc), transmitter(bits, tx_start),
+                     control_lines(options, stop, PRESET_SAVED, f"{name}.txt"), starts)
     cpu = run_ngspice(folder, name, text)
     data = waveform.read_wrdata(folder / f"{name}.txt", PRESET_SAVED)
     check_start(data, vctl, dcc, float(env["SIGNOFF_VCC"]), name)
@@ -490,7 +490,7 @@ def main_run(env, options, folder, vctl, dcc, bits, tx_start, stop):
 
     def run(starts):
         text = deck_text(env, options, "bierate lane", [CLOCK_PATH, WORD_PATH], lane_params(options),
-                         preset_ics(vctl, dcc), transmitter(bits, tx_start),
+                         preset_ics(env["SIGNOFF_CORNER"], vctl, dcc), transmitter(bits, tx_start),
                          control_lines(options, stop, saved, "lane.txt"), {**words, **(starts or {})})
         return run_ngspice(folder, "lane", text)
 
@@ -652,7 +652,7 @@ def write_word_start(corner, run_folder):
     env, options, vctl, delay, folder = start_setting(corner, run_folder)
 
     # Solve the whole deck from the preset deck's start
-    ics = preset_ics(vctl, DCC_START_V)
+    ics = preset_ics(corner, vctl, DCC_START_V)
     text = deck_text(env, options, "bierate lane operating point, whole deck", [CLOCK_PATH, WORD_PATH],
                      lane_params(options), ics, transmitter(prbs7(SENT_BITS, PRBS_SEED), TX_START + delay),
                      ["set wr_singlescale", "set wr_vecnames", "option numdgt=12", "tran 1e-13 1e-13",

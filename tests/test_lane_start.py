@@ -88,7 +88,7 @@ def test_every_corner_has_its_generated_start():
         assert len(found) > 1000 and 0.2 < found["vctl"] < 1.0, corner
 
 
-def test_hot_corners_hold_vb1_at_their_start(tmp_path, monkeypatch):
+def test_hot_corners_hold_vb1_at_their_start(tmp_path):
     print("holding bias_gen's VB1 through the operating point at 105 C only")
     (tmp_path / "lane_ss_hot.txt").write_text("* generated\nxbias.vb1 0.670716\nvctl 0.678\n")
     (tmp_path / "lane_tt.txt").write_text("* generated\nxbias.vb1 0.746700\n")
@@ -99,8 +99,6 @@ def test_hot_corners_hold_vb1_at_their_start(tmp_path, monkeypatch):
     with pytest.raises(lane.LaneError):
         lane.held_nodes("ff_hot_low", tmp_path)
 
-    monkeypatch.setenv("SIGNOFF_CORNER", "ss_hot")
-    ics = lane.preset_ics(0.6745, -0.3365)
+    ics = lane.preset_ics("ss_hot", 0.6745, -0.3365)
     assert ics["xbias.vb1"] == "0.670716" and ics["vctl"] == "0.674500" and ics["dccint"] == "{vcc-0.336500}"
-    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
-    assert "xbias.vb1" not in lane.preset_ics(0.55, -0.34)
+    assert "xbias.vb1" not in lane.preset_ics("tt", 0.55, -0.34)
