@@ -297,6 +297,12 @@ def expression(node, points, recipe, vcc, vdd):
     return f"{{{supply}-({body})}}" if grouped else f"{{{supply}-{body}}}"
 
 
+def continued(entries, per_line=5, keyword=".nodeset"):
+    """Lines of a card that starts with keyword and goes on with + lines, per_line entries a line."""
+    return [" ".join([keyword if index == 0 else "+"] + entries[index:index + per_line])
+            for index in range(0, len(entries), per_line)]
+
+
 def nodeset_lines(listings, recipe, vcc, vdd, skip, per_line=5, keyword=".nodeset", only=None):
     """.nodeset lines from the listings of every run."""
     names = sorted(set.intersection(*(set(listing) for listing in listings)))
@@ -306,11 +312,7 @@ def nodeset_lines(listings, recipe, vcc, vdd, skip, per_line=5, keyword=".nodese
         raise StartError("the listings share no node")
     entries = [f"v({name})={expression(name, [listing[name] for listing in listings], recipe, vcc, vdd)}"
                for name in names]
-    lines = []
-    for index in range(0, len(entries), per_line):
-        lead = keyword if index == 0 else "+"
-        lines.append(" ".join([lead] + entries[index:index + per_line]))
-    return lines
+    return continued(entries, per_line, keyword)
 
 
 def device_node(name, recipe):
@@ -606,8 +608,7 @@ def shifted(lines, recipe, values, listing, per_line=5):
         moved.append(f"v({name})={value}")
     if not moved:
         raise StartError("the nodesets hold no entry")
-    return [" ".join([".nodeset" if index == 0 else "+"] + moved[index:index + per_line])
-            for index in range(0, len(moved), per_line)]
+    return continued(moved, per_line)
 
 
 def stepped(output):
@@ -748,15 +749,14 @@ def held_start(key, recipe, corner, header, startup, start, guess=None):
         skip = fixed_nodes(body) | set(recipe.hold)
         every = [f"v({node})={number(value)}" for node, value in sorted(first.items())
                  if "#" not in node and node not in skip and not device_node(node, recipe)]
-        listing = solved("held_free", [" ".join([".nodeset" if index == 0 else "+"] + every[index:index + 5])
-                                       for index in range(0, len(every), 5)])
+        listing = solved("held_free", continued(every))
     missing = [node for node in recipe.hold if node not in listing]
     if missing:
         raise StartError(f"{name}: no {', '.join(missing)} in the operating point")
 
     # keep the nearby nodesets of every other node, and hold these
     kept = [f"v({node})={value}" for node, value in entries(start[1]) if node not in recipe.hold]
-    lines = [" ".join([".nodeset" if index == 0 else "+"] + kept[index:index + 5]) for index in range(0, len(kept), 5)]
+    lines = continued(kept)
     held = ".ic " + " ".join(f"v({node})={number(listing[node])}" for node in recipe.hold)
     log(f"{name}: {held[4:]}")
     return lines + [held]
