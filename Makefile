@@ -60,7 +60,7 @@ crossed: all
 START_JOBS ?= 2
 .PHONY: start-points
 start-points: layout
-	$(PYTHON) benches/start_points.py pdcp ring ring_curve ring_alone divpfd -j $(START_JOBS)
+	$(PYTHON) benches/start_points.py pdcp ring ring_curve ring_alone divpfd dcc -j $(START_JOBS)
 
 # Duty corrector run for a microsecond from each rail against its preset, outside CI
 # The dcc bench's signoff run at tt gives the header and cells.

@@ -38,6 +38,9 @@ XL14 ib14 0 dcc_bias_load
 * a fraction of a millivolt on its integrator, so reltol is tighter than there.
 .option gmin=1e-9 reltol=1e-4
 
+* start of the operating point at each corner
+.include start/dcc_nodesets.sp
+
 * Hold the clock decided through the operating point, as the ring bench does, and preset the
 * integrator, which settles over hundreds of nanoseconds.
 .ic v(ckp)={vcc-0.17} v(ckn)={vcc-0.07} v(dccint)={vcc+dint}
@@ -78,6 +81,9 @@ XCOBN obn 0 cparasitic c=10f
 XCCK2 ck2 0 cparasitic c=100f
 
 .control
+* pick this corner's operating point start, which takes effect at the next reset
+alterparam start_temp = $temp
+
 set names = ( pos neg )
 set offsets = ( 0.03 -0.03 )
 set failed = 0

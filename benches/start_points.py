@@ -52,7 +52,7 @@ between the points that the runs solve.
 
 Run it again after any change to the circuits of the benches:
 
-    python3 benches/start_points.py pdcp ring ring_curve ring_alone divpfd -j 2    (or make start-points)
+    python3 benches/start_points.py pdcp ring ring_curve ring_alone divpfd dcc -j 2    (or make start-points)
 
 The header and cells come from a signoff sim run of the bench at tt, through the configuration
 of its recipe, which the script starts in build/start_points/ (a few minutes), unless --from
@@ -83,6 +83,7 @@ class Recipe:
     crossed: bool = False
     cases: tuple = ()
     hold: tuple = ()
+    free_hot: bool = False
 
 
 @dataclass(frozen=True)
@@ -130,6 +131,12 @@ DIVPFD_RATES = (
     ("rate1", (("rate1", 1), ("rate0", 0), ("fring", 3.24e9), ("rring", 610))),
 )
 
+# The corrector bench's held offsets, each with an expression of vos that is 1 at that offset and 0 at the other
+DCC_OFFSETS = (
+    ("(0.5+vos/0.06)", (("vos", 0.03),)),
+    ("(0.5-vos/0.06)", (("vos", -0.03),)),
+)
+
 RECIPES = {
     "ring": Recipe(
         deck="benches/ring.sp", bench="ring", output="benches/start/ring_nodesets.sp", vctl="vctl_set",
@@ -150,6 +157,11 @@ RECIPES = {
         bands=(),
         decide=CLOCK_LATCHES + (("dea_p", "dea_n"), ("deb_p", "deb_n"), ("doa_p", "doa_n"), ("dob_p", "dob_n")),
         crossed=True),
+    "dcc": Recipe(
+        deck="benches/dcc.sp", bench="dcc", output="benches/start/dcc_nodesets.sp", vctl="", bands=(),
+        decide=CLOCK_LATCHES + (("xdemuxeven.a1p", "xdemuxeven.a1n"), ("xdemuxeven.b2p", "xdemuxeven.b2n"),
+                                ("xdemuxodd.a1p", "xdemuxodd.a1n"), ("xdemuxodd.b2p", "xdemuxodd.b2n")),
+        cases=DCC_OFFSETS, free_hot=True),
     "divpfd": Recipe(
         deck="benches/divpfd.sp", bench="divpfd", output="benches/start/divpfd_nodesets.sp", vctl="", bands=(),
         decide=(), crossed=True, cases=DIVPFD_RATES),
@@ -778,7 +790,11 @@ def write_start(key, corners, template, startup):
             near = nearest(corner, [known[name] for name in list(blocks) + list(old) if name in known])
             start = (near.name, blocks.get(near.name) or old[near.name]) if near else None
         try:
-            if recipe.hold and corner.name in HOT_CORNERS:
+            # Leave a deck whose hot operating points step quicker from no start than from any nodesets
+            if recipe.free_hot and corner.name in HOT_CORNERS:
+                log(f"{Path(recipe.output).stem} {corner.name}: no nodesets, gmin stepping from none")
+                blocks[corner.name] = []
+            elif recipe.hold and corner.name in HOT_CORNERS:
                 # start from the set that the deck takes for a corner without its own, the first corner's
                 first = next((name for name in known if name in {**old, **blocks} and name not in HOT_CORNERS), None)
                 start = (first, blocks.get(first) or old[first]) if first else None
