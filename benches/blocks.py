@@ -458,28 +458,56 @@ quit
     return {"ifreq_ua": [0.5 * (up + down)]}
 
 
+def deck_bands(text, variable, bands, what):
+    """The curve deck with its list of bands in variable set to bands."""
+    line = f"set {variable} = ( 0 1 2 )"
+    if text.count(line) != 1:
+        raise BlocksError(f"{RING_DECK}: no single '{line}' line to choose the bands {what}")
+    if not bands or any(band not in range(len(RATES)) for band in bands):
+        raise BlocksError(f"bad bands {bands!r} {what}")
+    return text.replace(line, f"set {variable} = ( {' '.join(str(band) for band in sorted(set(bands)))} )")
+
+
 def preset_bands_deck(text, bands):
     """The curve deck with runs near the preset in the given bands only."""
-    line = "set presetbands = ( 0 1 2 )"
-    if text.count(line) != 1:
-        raise BlocksError(f"{RING_DECK}: no single '{line}' line to choose the bands near the preset")
-    if not bands or any(band not in range(len(RATES)) for band in bands):
-        raise BlocksError(f"bad bands {bands!r} for the runs near the preset")
-    return text.replace(line, f"set presetbands = ( {' '.join(str(band) for band in sorted(set(bands)))} )")
+    return deck_bands(text, "presetbands", bands, "near the preset")
 
 
-def ring(env, folder, preset_bands=(0, 1, 2)):
-    """Ring frequency against VCTL in each band, the top band's preset and the clock's duty at the detector.
+def curve_bands_deck(text, bands):
+    """The curve deck with runs in the given bands only; the top band must be one of them."""
+    top = RATES.index("r540")
+    if top not in bands:
+        raise BlocksError(f"bad bands {bands!r} for the curves: band {top} gives the duty and times the others")
+    return deck_bands(text, "curvebands", bands, "for the curves")
 
-    Bands left out of preset_bands are measured at their two ends only.
+
+def ring(env, folder, preset_bands=(0, 1, 2), curve_bands=(0, 1, 2)):
+    """Ring frequency against VCTL in each band of curve_bands, the top band's preset and the clock's duty at the
+    detector.
+
+    Bands left out of preset_bands are measured at their two ends only, and bands left out of curve_bands not at
+    all, so their curves are missing from the values.
     """
+    if not set(preset_bands) <= set(curve_bands):
+        raise BlocksError(f"bands {sorted(preset_bands)} near the preset are not all among the curves' "
+                          f"{sorted(curve_bands)}")
     text = bench_deck(env, RING_DECK)
+
+    # Clear old curve files, so each file read comes from this run
+    for rate in RATES:
+        (folder / f"ring_curve_{rate}.txt").unlink(missing_ok=True)
+    if tuple(curve_bands) != (0, 1, 2):
+        text = curve_bands_deck(text, curve_bands)
     if tuple(preset_bands) != (0, 1, 2):
         text = preset_bands_deck(text, preset_bands)
     output = run_ngspice(folder, "ring", text, RING_MAY_FAIL)
     values = {}
     for rate in RATES:
         path = folder / f"ring_curve_{rate}.txt"
+        if RATES.index(rate) not in curve_bands:
+            if path.exists():
+                raise BlocksError(f"ring: {RING_DECK} wrote {path.name}, a band it was not to measure")
+            continue
         if not path.exists():
             raise BlocksError(f"ring: {RING_DECK} wrote no {path.name}")
         table = read_table(path, 2)
@@ -711,12 +739,21 @@ def blocks():
     return figures
 
 
+def top_band_detector(values):
+    """Detector values without the curves of the bands below the top one, which took the top band's."""
+    for rate in RATES[:-1]:
+        for kind in ("phase_ps", "current_ua"):
+            if values.pop(f"pd_{rate}_{kind}", None) is None:
+                raise BlocksError(f"the detector gave no pd_{rate}_{kind} to leave out")
+    return values
+
+
 def lane_model():
     """The blocks that the model's eye and sampling margin read, and the model's eye; returns its figures.
 
     The eye runs the top band at the logic's code for band 2, the band that the lane deck holds. The
-    other bands' ring curves are measured at their ends only, their detector takes the top band's figures,
-    and the jitter and lock figures are left to the blocks bench.
+    parameters hold no ring or detector curve of the other bands, so the model fails any command that
+    needs them, and the jitter and lock figures are left to the blocks bench.
     """
     env = environment()
     folder = Path(env["SIGNOFF_DIR"])
@@ -730,10 +767,12 @@ def lane_model():
     values.update(loop_filter(env, folder / "filter"))
     values.update(frequency_pump(env, folder / "pfd_pump"))
     values.update(pump(env, folder / "pump"))
-    curves, preset = ring(env, folder / "ring", preset_bands=(RATES.index("r540"),))
+    top = RATES.index("r540")
+    curves, preset = ring(env, folder / "ring", preset_bands=(top,), curve_bands=(top,))
     values.update(curves)
     codes = logic_codes()
-    values.update(detector(env, folder / "pdcp", preset, values["icp_ua"], codes, rates=("r540",)))
+    values.update(top_band_detector(detector(env, folder / "pdcp", preset, values["icp_ua"], codes,
+                                             rates=("r540",))))
     values["icp_code"] = codes
     log(f"pump codes at 1.62, 2.7 and 5.4 Gb/s: {' '.join(map(str, values['icp_code']))} from the logic's "
         f"reset values in {LOGIC_REGISTERS.relative_to(ROOT)}")

@@ -97,10 +97,21 @@ set targets = ( 0.81e9 1.35e9 2.7e9 )
 * The VBIC model stops with too small a time step above about 8 ps, so the steps are small in every band.
 set steps = ( 8p 8p 6p )
 
+* Bands whose curves are measured. The lane's own model run needs only the top band's, so it lists
+* band 2 alone, and the other bands get no runs and no curve file.
+set curvebands = ( 0 1 2 )
+
 * Runs are (band, VCTL, kind). Kind 1 is a curve end, kinds 2 and 3 lie near the preset and are
 * added as results come in. The top band runs first, because its periods are the shortest and the
 * other bands' ends are timed from its ends.
-set plan = ( 2 0.35 1 2 0.85 1 0 0.35 1 0 0.85 1 1 0.35 1 1 0.85 1 )
+set plan = ( )
+foreach pb 2 0 1
+  foreach cb $curvebands
+    if $cb = $pb
+      set plan = ( $plan $pb 0.35 1 $pb 0.85 1 )
+    end
+  end
+end
 
 * Lowest ratio of the two lower bands' ends to the top band's at the same VCTL over the corners, less
 * about 5%
@@ -465,9 +476,9 @@ while run < nrun
   let nrun = $#plan / 3
 end
 
-* preset and curve of each band
+* preset and curve of each measured band
 let nall = $#runfreq
-foreach band 0 1 2
+foreach band $curvebands
   let nb = $band + 1
   set name = $names[$&nb]
   let ft = $targets[$&nb]

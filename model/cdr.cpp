@@ -211,8 +211,10 @@ Lane::Lane(const Parameters& parameters) {
   filter_ = {parameters.scalar("filter_r_ohm"), parameters.scalar("filter_c1_f"), parameters.scalar("filter_c2_f")};
   if (!(filter_.r > 0.0 && filter_.c1 > 0.0 && filter_.c2 > 0.0)) throw ParameterError("filter values must be positive");
 
+  // Read each band's ring curve where the parameters hold one
   for (int rate = 0; rate < kRateCount; ++rate) {
     const std::string name = std::string("ring_") + kRateName[rate];
+    if (!parameters.has(name + "_vctl_v") && !parameters.has(name + "_hz")) continue;
     rings_[rate] = RingCurve(parameters.table(name + "_vctl_v"), parameters.table(name + "_hz"), name);
   }
 
@@ -238,14 +240,18 @@ Lane::Lane(const Parameters& parameters) {
     if (values->size() != kRateCount)
       throw ParameterError("pd_gain, pd_offset_ps and pd_lag_ns hold one value a rate (1.62, 2.7, 5.4 Gb/s)");
   for (int rate = 0; rate < kRateCount; ++rate) {
+    offsets_[rate] = offsets[rate] * 1e-12;
+    if (!(lags[rate] > 0.0)) throw ParameterError("pd_lag_ns must be positive");
+    lags_[rate] = lags[rate] * 1e-9;
+
+    // Read the band's detector curve where the parameters hold one
     const std::string name = std::string("pd_") + kRateName[rate];
+    if (!parameters.has(name + "_phase_ps") && !parameters.has(name + "_current_ua")) continue;
     const auto& phase = parameters.table(name + "_phase_ps", 3);
     std::vector<double> seconds(phase.size());
     for (std::size_t i = 0; i < phase.size(); ++i) seconds[i] = phase[i] * 1e-12;
     detectors_[rate] = Detector(seconds, parameters.table(name + "_current_ua", 3), gains[rate]);
-    offsets_[rate] = offsets[rate] * 1e-12;
-    if (!(lags[rate] > 0.0)) throw ParameterError("pd_lag_ns must be positive");
-    lags_[rate] = lags[rate] * 1e-9;
+    detector_read_[rate] = true;
   }
   duty_ = parameters.scalar("duty_pct") * 1e-2;
   if (!(duty_ > 0.3 && duty_ < 0.7)) throw ParameterError("duty_pct lies outside 30 to 70%");
@@ -258,10 +264,39 @@ int Lane::code(int rate) const {
   return codes_.size() == 1 ? codes_[0] : codes_[rate];
 }
 
-LoopSetup Lane::setup(int rate) const { return setup(rate, code(rate)); }
+bool Lane::has_ring(int band) const { return band >= 0 && band < kRateCount && !rings_[band].empty(); }
+
+bool Lane::has_detector(int band) const { return band >= 0 && band < kRateCount && detector_read_[band]; }
+
+void Lane::check_band(int band) const {
+  if (band < 0 || band >= kRateCount) throw std::invalid_argument("rate code must be 0, 1 or 2");
+  const std::string name = kRateName[band];
+  const std::string which = "band " + std::to_string(band) + " (" + name + ")";
+  if (!has_ring(band))
+    throw ParameterError(which + " is not measured: the parameters hold no ring_" + name + "_vctl_v and ring_" + name +
+                         "_hz");
+  if (!has_detector(band))
+    throw ParameterError(which + " is not measured: the parameters hold no pd_" + name + "_phase_ps and pd_" + name +
+                         "_current_ua");
+}
+
+const RingCurve& Lane::ring(int band) const {
+  check_band(band);
+  return rings_[band];
+}
+
+const Detector& Lane::detector(int band) const {
+  check_band(band);
+  return detectors_[band];
+}
+
+LoopSetup Lane::setup(int rate) const {
+  check_band(rate);
+  return setup(rate, code(rate));
+}
 
 LoopSetup Lane::setup(int rate, int code) const {
-  if (rate < 0 || rate >= kRateCount) throw std::invalid_argument("rate code must be 0, 1 or 2");
+  check_band(rate);
   if (code < 0 || code >= code_count()) throw std::invalid_argument("pump code out of range");
   return {rate,   kBitRate[rate], pump_ua_[code] * 1e-6, offsets_[rate], duty_, filter_, rings_[rate], detectors_[rate],
           lags_[rate]};

@@ -109,26 +109,33 @@ class Lane {
  public:
   explicit Lane(const Parameters& parameters);
 
+  // A band's ring curve and detector curve may be left out of the parameters. Setting up that band,
+  // or asking for its curves, then throws ParameterError.
   LoopSetup setup(int rate) const;
   LoopSetup setup(int rate, int code) const;
   int code(int rate) const;
   int code_count() const { return static_cast<int>(pump_ua_.size()); }
   const Filter& filter() const { return filter_; }
-  const RingCurve& ring(int band) const { return rings_[band]; }
+  const RingCurve& ring(int band) const;
+  bool has_ring(int band) const;
   double frequency_pump() const { return frequency_pump_; }
   double duty() const { return duty_; }
 
   // Detector and pump as measured at each band's own code
   double offset(int band) const { return offsets_[band]; }
   double lag(int band) const { return lags_[band]; }
-  const Detector& detector(int band) const { return detectors_[band]; }
+  const Detector& detector(int band) const;
+  bool has_detector(int band) const;
 
  private:
+  void check_band(int band) const;
+
   Filter filter_;
   std::array<RingCurve, kRateCount> rings_;
   std::vector<double> pump_ua_;
   std::vector<int> codes_;
   std::array<Detector, kRateCount> detectors_;
+  std::array<bool, kRateCount> detector_read_{};
   std::array<double, kRateCount> offsets_{};
   std::array<double, kRateCount> lags_{};
   double duty_;

@@ -386,6 +386,50 @@ void test_tolerance() {
   near(error_rate(centred, data, 100e6, 0.0), 2 * 0.5 * q_function(0.5 / 0.02), 1e-30, "error rate of a centred clock");
 }
 
+// Bands 0 and 1 left out, as the lane's own model run writes them
+void test_missing_bands(const std::string& text) {
+  std::printf("parameter files without bands 0 and 1\n");
+  std::string top = text;
+  for (const char* key : {"ring_r162_vctl_v", "ring_r162_hz", "ring_r270_vctl_v", "ring_r270_hz", "pd_r162_phase_ps",
+                          "pd_r162_current_ua", "pd_r270_phase_ps", "pd_r270_current_ua"})
+    top = replace_line(top, key, "");
+  const Lane full(Parameters::parse(text, "full"));
+  const Lane cut(Parameters::parse(top, "top band"));
+  check(cut.has_ring(2) && cut.has_detector(2), "band 2 read");
+  check(!cut.has_ring(0) && !cut.has_ring(1) && !cut.has_detector(0) && !cut.has_detector(1), "bands 0 and 1 absent");
+  check(full.has_ring(0) && full.has_detector(1), "a full file holds every band");
+
+  // Band 2 sets up as from the full file
+  const LoopSetup a = full.setup(2), b = cut.setup(2);
+  check(a.pump == b.pump && a.offset == b.offset && a.duty == b.duty && a.lag == b.lag, "band 2's pump and detector");
+  for (double vctl : {0.3, 0.5, 0.6, 0.9})
+    check(a.ring.frequency(vctl) == b.ring.frequency(vctl), "band 2's ring at " + std::to_string(vctl) + " V");
+  for (double error : {-20e-12, 0.0, 15e-12})
+    check(a.detector.shape(error) == b.detector.shape(error), "band 2's detector at " + std::to_string(error) + " s");
+
+  // A missing band fails wherever it is needed
+  for (int band : {0, 1}) {
+    const std::string name = "band " + std::to_string(band);
+    throws<ParameterError>([&] { cut.setup(band); }, "setting up missing " + name);
+    throws<ParameterError>([&] { cut.setup(band, 0); }, "setting up missing " + name + " at code 0");
+    throws<ParameterError>([&] { cut.ring(band); }, "ring curve of missing " + name);
+    throws<ParameterError>([&] { cut.detector(band); }, "detector of missing " + name);
+  }
+
+  // A band with a ring curve but no detector curve is not measured either
+  const Lane ring_only(Parameters::parse(replace_line(replace_line(text, "pd_r162_phase_ps", ""), "pd_r162_current_ua", ""),
+                                         "ring only"));
+  check(ring_only.has_ring(0) && !ring_only.has_detector(0), "band 0 holds its ring curve only");
+  throws<ParameterError>([&] { ring_only.setup(0); }, "setting up band 0 without its detector");
+  bool named = false;
+  try {
+    cut.setup(1);
+  } catch (const ParameterError& error) {
+    named = std::string(error.what()).find("ring_r270_vctl_v") != std::string::npos;
+  }
+  check(named, "the error names the missing band's curve");
+}
+
 void test_parameters() {
   std::printf("parameter files that must fail\n");
   const std::string text = hand_text();
@@ -414,7 +458,10 @@ void test_parameters() {
   throws<ParameterError>([&] { Lane(Parameters::parse(replace_line(text, "pd_gain", "pd_gain = 0.9"), "gain")); },
                          "one pd_gain for three rates");
   throws<ParameterError>([&] { Lane(Parameters::parse(replace_line(text, "pd_r270_phase_ps", ""), "curve")); },
-                         "missing detector curve of one band");
+                         "detector phases without currents");
+  throws<ParameterError>([&] { Lane(Parameters::parse(replace_line(text, "ring_r162_hz", ""), "curve")); },
+                         "ring VCTL without frequencies");
+  test_missing_bands(text);
 
   // Each rate takes its own band's detector figures
   const std::string mixed = replace_line(replace_line(replace_line(text, "pd_gain", "pd_gain = 0.5 0.7 0.9"),
