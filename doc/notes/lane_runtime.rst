@@ -786,18 +786,72 @@ What the model's eye reads
 The lane's own model run (``lane_model`` in ``benches/blocks.py``) feeds the model's ``eye`` command,
 which reads band 2 only: the front end, the loop filter, the phase pump's current at band 2's code, the
 detector at that code (its curve, its gain against an ideal Hogge detector, its offset and its lag), the
-clock duty and band 2's ring curve. It reads neither the frequency pump nor bands 0 and 1. The model's
-``Lane`` constructor (``model/cdr.cpp``) still requires every band's curve and detector figures, the
-frequency pump's current and the current at every pump code, so the run keeps them. The frequency pump
-(about 1 CPU s) and the pump codes (about 10 s) cost little, and the detector runs are being cut to
-band 2's code.
+clock duty and band 2's ring curve. It reads neither the frequency pump nor bands 0 and 1.
 
-The ends of bands 0 and 1 are 2916 of the ring deck's 4360 time points at tt (1203, 598, 739 and 376
-points against 465, 247, three duty runs of 351 and 277 in band 2), so about two thirds of the ring part,
-which took 110 to 382 CPU s a lane run in the CI run on commit bdb3615. To leave them out, the
-constructor would read a band's curve only where the parameters hold one and ``Lane::setup`` would fail
-for a band without it, and ``lane_model`` would drop the four end runs from the curve deck's plan, as
-``preset_bands_deck`` does for the runs near the preset.
+The model's ``Lane`` constructor (``model/cdr.cpp``) now reads a band's ring curve and detector curve
+only where the parameters hold them. ``Lane::setup``, ``Lane::ring`` and ``Lane::detector`` throw for a
+band without them, with a message that names the missing keys, so ``codes``, ``jtran``, ``jtol`` and
+``all`` exit with 1 on such a file while ``eye`` runs. The ring curve deck takes the bands it measures
+from its ``curvebands`` list, and ``lane_model`` lists band 2 alone, as it does for the runs near the
+preset, and leaves the lower bands' detector curves (copies of band 2's) out of ``model_params.txt``.
+The detector's gain, offset and lag still hold one value a band, and the frequency pump and the pump
+codes stay, because the constructor still reads them and they cost about 10 CPU s together. The blocks
+bench keeps every band.
+
+You can check the cut against the model run of commit e1a87bd with the same headers and cells. Both
+write the same ``model_params.txt`` apart from the lower bands, and band 2's runs give the same
+frequencies to the printed digit.
+
+.. list-table:: Lane's own model run before (e1a87bd) and after (4a46ca8)
+   :header-rows: 1
+
+   * - Figure
+     - tt, e1a87bd
+     - tt, 4a46ca8
+     - ss_hot, e1a87bd
+     - ss_hot, 4a46ca8
+   * - ``model_eye_width_ui``
+     - 0.751878
+     - 0.751878
+     - 0.713403
+     - 0.713403
+   * - ``model_margin_mv``
+     - 233.135
+     - 233.135
+     - 208.409
+     - 208.409
+   * - ``vctl_preset_r540_v``
+     - 0.552944
+     - 0.552944
+     - 0.674176
+     - 0.674176
+   * - ``duty_pct``
+     - 49.8038
+     - 49.8038
+     - 49.8477
+     - 49.8477
+   * - Ring deck (CPU s)
+     - 71.7
+     - 41.8
+     - 292.5
+     - 163.9
+   * - Detector at band 2's code (CPU s)
+     - 149.8
+     - 151.0
+     - 160.4
+     - 153.7
+   * - Whole model run (CPU s)
+     - 240
+     - 219
+     - 488
+     - 353
+
+The ring deck makes four runs in place of eight at both corners (both ends, the duty run and one
+step towards the preset in band 2). The machine was loaded, so the times compare only roughly. At tt
+the new run shared it with more jobs than the old one (its front end took 13.3 CPU s against 8.7 s), and
+the two ss_hot runs ran side by side. At ss_hot each operating point still goes through gmin stepping,
+so the cut saves about 130 CPU s there and about 30 s at tt. The detector run at band 2's code is now
+the larger part of the model run at every corner.
 
 The main run was then repeated with the start of the whole deck from each corner's preset of the CI run
 (``LANE_PRESET``, run by ``lane.lane`` with that run's header and cells, commit d159f85), so that only
