@@ -270,6 +270,9 @@ bool Lane::has_detector(int band) const { return band >= 0 && band < kRateCount 
 
 void Lane::check_band(int band) const {
   if (band < 0 || band >= kRateCount) throw std::invalid_argument("rate code must be 0, 1 or 2");
+  if (has_ring(band) && has_detector(band)) return;
+
+  // Name the missing curve
   const std::string name = kRateName[band];
   const std::string which = "band " + std::to_string(band) + " (" + name + ")";
   if (!has_ring(band))
