@@ -853,6 +853,12 @@ the two ss_hot runs ran side by side. At ss_hot each operating point still goes 
 so the cut saves about 130 CPU s there and about 30 s at tt. The detector run at band 2's code is now
 the larger part of the model run at every corner.
 
+The whole lane bench then ran once at tt on commit 334f483, on the loaded machine. It took 1266 CPU s,
+of which the model run took 208 s (ring deck 43.5 s), the preset run 195 s and the main run 854 s. The
+lane gave an eye width of 0.732505 UI and a sampling margin of 244.28 mV with no error in 127 bits, so
+``model_eye_width_error_pct`` came to +2.64 and ``model_margin_error_pct`` to -4.56. The lane bench was
+not run at the other corners.
+
 The main run was then repeated with the start of the whole deck from each corner's preset of the CI run
 (``LANE_PRESET``, run by ``lane.lane`` with that run's header and cells, commit d159f85), so that only
 the start differs. The CI run was quiet and these ran on a loaded machine, so their CPU times compare
