@@ -241,14 +241,14 @@ ss_hot and the CI run on commit 318cf0c at the cold corners. All figures are sch
      - 0.033, 0.026
      - -0.303, -0.302
      - 0.570, 0.570
-     - about 170 in CI, 122
+     - no paired old run, 122
    * - ff_cold
      - 0.038, 0.032
      - -0.322, -0.320
      - 0.765, 0.765
-     - about 240 in CI, 171
+     - no paired old run, 171
 
-The errors moved by less than 0.01 point, inside the secant's own stop of 0.05 point, and the operating
+The four old runs of the CI run on commit 318cf0c took 14.0 minutes together. The errors moved by less than 0.01 point, inside the secant's own stop of 0.05 point, and the operating
 points at tt and the cold corners now converge by plain Newton steps. Run ``make start-points`` again after
 any change to the circuits of this deck.
 
