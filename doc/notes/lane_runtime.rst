@@ -961,7 +961,8 @@ takes about 12 CPU minutes at tt, because its 202 bits cost about 3.9 Newton ite
 5 ps step, each of about 24 ms. What is left:
 
 * The detector runs of the model run (251 s at tt for two codes) fall to one code.
-* Bands 0 and 1 in the ring deck (about two thirds of its 110 to 382 s) need the model change above.
+* Bands 0 and 1 in the ring deck (about two thirds of its 110 to 382 s) are now left out, with the model
+  change above (see What the model's eye reads).
 * At ff_cold the three preset runs at 3 ps (185, 249 and 446 s) cost more than the model run. A 4 ps
   step there cuts each run by a quarter, but moves the clock-to-crossing distance from one preset by
   7.2 ps (see Step at ff_cold above), so it needs the comparison with each step's own preset.
