@@ -30,27 +30,48 @@ VHOLD vctl_hold 0 0.6
 RHOLD vctl_hold vctl 1
 
 .control
-* VCC 2.625 V and VDD 1.26 V at 105 C and at the corner's own temperature
-set failed = 0
+* Turn off ngspice's transient operating point by giving it a zero step. Where gmin and source
+* stepping fail at 105 C it crawls for 12 to 17 CPU minutes and then fails as well.
+optran 1 1 1 0 1u 0
+
+* VCC 2.625 V and VDD 1.26 V
+set filetype = ascii
+set corner_temp = $temp
 let vhigh = 2.625
 let dhigh = 1.26
 alterparam vcc = $&vhigh
 alterparam vdd = $&dhigh
 reset
-set filetype = ascii
-op
-write lv_op_corner.raw
 
-* reuse the corner's operating point when the corner is already at 105 C
-if $temp = 105
+* solve 105 C first, so that a run whose hot point fails stops there
+option temp = 105
+op
+let found = length(v(vcc))
+if found > 0
+  unlet found
   write lv_op_hot.raw
+  if $corner_temp = 105
+    write lv_op_corner.raw
+  end
 else
-  destroy all
-  option temp = 105
-  op
-  write lv_op_hot.raw
+  echo lv_stress: the operating point at 105 C failed
+  quit
 end
 destroy all
+
+* solve the corner's own temperature, where it differs
+if $corner_temp <> 105
+  option temp = $corner_temp
+  op
+  let found = length(v(vcc))
+  if found > 0
+    unlet found
+    write lv_op_corner.raw
+  else
+    echo lv_stress: the operating point at the corner's temperature failed
+  end
+  destroy all
+end
 .endc
 
 .end
