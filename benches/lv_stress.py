@@ -2,13 +2,33 @@
 # Largest thin-oxide terminal voltage
 
 import itertools
+import math
 import os
 import sys
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
 LV_CELLS = ("sg13_lv_nmos", "sg13_lv_pmos")
 TERMINALS = ("d", "g", "s", "b")
-RAW_FILES = ("lv_op_corner.raw", "lv_op_hot.raw")
+RAW_FILES = ("lv_dc_corner.raw", "lv_dc_hot.raw")
+
+# Supplies of the stress point
+VCC_HIGH = 2.625
+VDD_HIGH = 1.26
+
+# Holds on every node of ss_hot's generated lane start, written by "lv_stress.py holds"
+# The start is at VCC 2.375 V and VDD 1.14 V. The nodes at VDD are raised to 1.26 V.
+STARTS = ROOT / "benches" / "start"
+HOLDS = STARTS / "lv_stress_holds.sp"
+HOT_START = ("ss_hot", 1.14)
+HOLD_GAINS = ("hold_hot",)
+
+# A node within this of the start's VDD sits at VDD.
+AT_VDD_V = 0.002
+
+# Nodes of the lane bench that the stress deck does not have, or drives itself
+NOT_HELD = ("vcc", "vdd", "vctl", "time")
+NOT_HELD_PREFIX = "tx_"
 
 
 class StressError(RuntimeError):
@@ -107,25 +127,44 @@ def lv_devices(top, subckts):
 
 
 def read_raw(path):
-    """Node voltages at the first point of an ASCII raw file."""
+    """Node voltages at the last point of an ASCII raw file, with every point checked."""
     path = Path(path)
     if not path.is_file():
         raise StressError(f"operating point {path} is missing")
     lines = path.read_text().splitlines()
     try:
         count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
         start = lines.index("Variables:") + 1
         names = [lines[start + index].split()[1] for index in range(count)]
-        values_at = lines.index("Values:") + 1
-        first = [lines[values_at].split()[1]] + [lines[values_at + index].strip() for index in range(1, count)]
-        values = [float(value) for value in first]
+        tokens = " ".join(lines[lines.index("Values:") + 1:]).split()
+        if points < 1 or len(tokens) != points * (count + 1):
+            raise ValueError(f"{len(tokens)} values for {points} points of {count} vectors")
+        for point in range(points):
+            if int(tokens[point * (count + 1)]) != point:
+                raise ValueError(f"point {point} is out of order")
+        values = [float(value) for value in tokens[(points - 1) * (count + 1) + 1:]]
     except (StopIteration, ValueError, IndexError) as error:
-        raise StressError(f"{path} is not an ASCII raw file with one point: {error}") from error
+        raise StressError(f"{path} is not an ASCII raw file: {error}") from error
+    if not all(math.isfinite(value) for value in values):
+        raise StressError(f"{path} holds a value that is not a number at its last point")
     voltages = {}
     for name, value in zip(names, values):
         if name.startswith("v(") and name.endswith(")"):
             voltages[name[2:-1].lower()] = value
     return voltages
+
+
+def check_released(voltages, name):
+    """Fail a sweep that stopped before the stress supplies, or with a hold still on."""
+    # The gains are exactly zero at the end of a sweep, and the supplies within rounding of their levels.
+    for node, level, tolerance in (("vcc", VCC_HIGH, 1e-9), ("vdd", VDD_HIGH, 1e-9),
+                                   *[(gain, 0.0, 0.0) for gain in HOLD_GAINS]):
+        if node not in voltages:
+            raise StressError(f"{name} has no voltage for {node}")
+        if abs(voltages[node] - level) > tolerance:
+            raise StressError(f"{name} ends with {node} at {voltages[node]:.6g} V, not {level:g} V; "
+                              "the sweep did not reach its end")
 
 
 def worst(devices, voltages):
@@ -148,6 +187,51 @@ def worst(devices, voltages):
     return best
 
 
+def read_start(corner, folder=STARTS):
+    """Node voltages of a corner's generated lane start and of its data path start."""
+    found = {}
+    for path in (Path(folder) / f"lane_{corner}.txt", Path(folder) / "words" / f"lane_{corner}.txt"):
+        if not path.is_file():
+            raise StressError(f"start {path} is missing")
+        for line in path.read_text().splitlines():
+            if not line.strip() or line.startswith("*"):
+                continue
+            fields = line.split()
+            try:
+                if len(fields) != 2:
+                    raise ValueError
+                value = float(fields[1])
+            except ValueError:
+                raise StressError(f"{path}: cannot read the line {line!r}") from None
+            if not math.isfinite(value):
+                raise StressError(f"{path}: {fields[0]} is {value}")
+            found[fields[0].lower()] = value
+    return found
+
+
+def hold_lines(gain, start, vdd):
+    """One B source a node, drawing the gain node's value in siemens times the node's distance from its level."""
+    lines = []
+    for index, (node, value) in enumerate(sorted(start.items())):
+        if node in NOT_HELD or node.startswith(NOT_HELD_PREFIX) or "#" in node:
+            continue
+        if abs(value - vdd) < AT_VDD_V:
+            value += VDD_HIGH - vdd
+        lines.append(f"B{gain}_{index} {node} 0 I = v({gain}) * (v({node}) - {value:.6f})")
+    if not lines:
+        raise StressError(f"no node to hold for {gain}")
+    return lines
+
+
+def write_holds(folder=STARTS, output=HOLDS):
+    """Write the stress deck's holds from the lane's generated start."""
+    corner, vdd = HOT_START
+    lines = hold_lines("hold_hot", read_start(corner, folder), vdd)
+    header = f"* Generated by benches/lv_stress.py holds from the lane start of {corner}; do not edit"
+    Path(output).write_text("\n".join([header, *lines]) + "\n")
+    log(f"wrote {output}: {len(lines)} holds")
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
@@ -156,7 +240,9 @@ def main():
         log(f"{len(devices)} thin-oxide devices")
         results = []
         for name in RAW_FILES:
-            value, path, pair = worst(devices, read_raw(folder / name))
+            voltages = read_raw(folder / name)
+            check_released(voltages, name)
+            value, path, pair = worst(devices, voltages)
             log(f"{name}: {value:.4f} V across {pair} of {path}")
             results.append(value)
     except StressError as error:
@@ -166,4 +252,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    if sys.argv[1:] == ["holds"]:
+        write_holds()
+    else:
+        main()
