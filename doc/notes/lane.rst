@@ -276,3 +276,67 @@ Whole-lane operating point of the thin-oxide stress bench
    and source stepping too, with no nodesets and with the lane's generated ss_hot start as nodesets
    (stopped in true gmin stepping after 13 minutes), so the held VB1 that mends the ring and lane decks
    does not mend this one. The row ``lv_terminal_max`` has no value at ss_hot and ff_cold.
+
+   Attempt 3 reaches the stress point by continuation from the lane's generated start at ss_hot
+   (``benches/start/lane_ss_hot.txt`` and ``benches/start/words/lane_ss_hot.txt``, solved at VCC
+   2.375 V and VDD 1.14 V). ``benches/start/lv_stress_holds.sp``, which ``python3 benches/lv_stress.py
+   holds`` writes, holds every node of that start with a B source that draws g times the node's
+   distance from its level, and the nodes at VDD are raised to 1.26 V. At 105 C a DC sweep raises VCC
+   from 2.375 V to 2.625 V in 1 mV steps while g falls from 1 S over 15 decades to exactly zero at
+   2.625 V, so the sweep's last point is the free lane's own operating point. ``benches/lv_stress.py``
+   reads that last point and fails a sweep that stopped early or ended with g above zero. The corner's
+   own temperature, where it differs, is a plain ``op`` with the holds off. The bench also turns off
+   ngspice's transient operating point (``optran 1 1 1 0 1u 0``: a zero step sets the fallback off,
+   see ``README.optran`` and ``com_optran`` in ngspice's ``optran.c``), and it stops when the hot sweep
+   fails.
+
+   The trials that led there ran at 105 C with the transient operating point off, on commit e1a87bd's
+   circuits, by ngspice on the deck that signoff writes. Every first point of an analysis starts from
+   ngspice's junction initialisation, so a continuation has to begin inside one DC sweep.
+
+   ============================================================ =========================================
+   Trial (ss_hot's kit sections unless named)                   Outcome
+   ============================================================ =========================================
+   nodesets from the start, nodes above 1.30 V raised by        first point in dynamic gmin stepping after
+   0.25 V, INT and VB1 held, ``op`` at VCC 2.625 V              9 CPU minutes (stopped)
+   every node held at 1 S to those raised levels                gmin and source stepping failed (84 s)
+   every node held at 1 S to the start, ``op`` at VCC 2.375 V   converged by dynamic gmin stepping (55 s)
+   the same holds released by a DC sweep of a dummy source      all 61 points in 36 s; INT settles at
+   at VCC 2.375 V and VDD 1.14 V                                2.043 V
+   a gain that reads v(vcc) without a bound                     first point failed, as v(vcc) is 0 V in
+                                                                the first iteration, where the gain
+                                                                comes to 10 to the 142 S
+   levels that follow v(vcc)                                    first point failed
+   a gain switched by a node (a source set by ``alter``)        first point failed, as the holds are off
+                                                                in the first iteration
+   VCC and VDD ramped in a transient, holds released in time    transient operating point converged after
+   after the ramp, nodesets and ``.ic`` as in the lane bench    about 10 CPU minutes (stopped at 14)
+   ``dc temp -40 105 1`` at ff_cold's kit sections, no holds    -39 C fell back to stepping (stopped)
+   the sweep of VCC, bounded gain, steps of 2.5 mV              stopped at 2.43 V
+   the same, steps of 1 mV                                      reached 2.625 V: 251 points in 69 s
+   the same at ff's kit sections (105 C, hot sweep only)        reached 2.625 V in one deck and stopped at
+                                                                2.479 V in another that differs only in
+                                                                holds with zero gain, with steps of 1 mV
+                                                                and of 0.5 mV; steps of 2.5 mV reached it
+   ============================================================ =========================================
+
+   With every hold intact, the figures at the free operating point are as follows. The ff figure is
+   the hot sweep alone, and the -40 C point of ff_cold was not reached in these runs.
+
+   ============ ========= ======================== =====================
+   Kit sections Figure    Worst device, terminals  CPU of the ngspice run
+   ============ ========= ======================== =====================
+   ss_hot       1.2621 V  ``xbanddrv.x2.xmop``, ds 69 s (1 mV steps)
+   ff, 105 C    1.2678 V  ``xbanddrv.x2.xmop``, ds 37 s (2.5 mV steps)
+   ============ ========= ======================== =====================
+
+   These are the figures the lane had before the duty-cycle corrector (1.262 V and 1.268 V), but
+   they are not the row's values. ``signoff sim`` writes every name into the drawn ring as a flat name on every
+   deck line, so ``xvco.x1_xq1.t`` (the thermal node of the ring's device ``X1_XQ1``) becomes
+   ``xvco.x1_xq1_t``, which is no node, and the 82 holds on the ring's device-internal nodes land on
+   new nodes. Without those holds the first point fails by gmin and source stepping. The figures
+   above come from the deck with those 82 lines put back to the generated names. Under ``signoff sim`` the hot sweep
+   therefore fails at its first point, and the run stops with no value after 78 s of CPU at ss_hot and
+   76 s at ff_cold, against 728 s at ss_hot on commit e1a87bd (130 s and 111 s on commit 9c52d31, which
+   only turned the transient operating point off). The row ``lv_terminal_max`` stays without a value
+   until the sweep can name the ring's device-internal nodes.
