@@ -89,6 +89,12 @@ SETTINGS = {"step_ps": 5.0, "solver": "sparse", "reltol": 1e-3, "trtol": 7.0, "m
             "tail_bits": TAIL_BITS}
 CORNER_STEP_PS = {"ff_cold": 3.0}
 
+# Solver at each corner, Sparse where none is named
+# Use KLU only where the preset and main runs gave Sparse's figures with it (see Solver in Lane run
+# time). At ss_hot a preset run with KLU reached another start through true gmin stepping and moved the
+# ring by 111 ppm, and at ff_cold the main run's eye height moved by 0.58 mV.
+CORNER_SOLVER = {"tt": "klu", "ss_cold": "klu"}
+
 # Hierarchy above the listed leaf cells, and the channel
 PARENTS = ["circuits/pd_hogge.sp", "circuits/div_cml2.sp", "circuits/demux_cml.sp",
            "circuits/des_1to5.sp", "circuits/div_cmos.sp", "channel/channel.sp"]
@@ -140,7 +146,8 @@ def environment():
 
 def settings(corner):
     """Simulator settings, each overridable by LANE_<NAME> in the environment."""
-    chosen = dict(SETTINGS, step_ps=CORNER_STEP_PS.get(corner, SETTINGS["step_ps"]))
+    chosen = dict(SETTINGS, step_ps=CORNER_STEP_PS.get(corner, SETTINGS["step_ps"]),
+                  solver=CORNER_SOLVER.get(corner, SETTINGS["solver"]))
     for name, default in SETTINGS.items():
         text = os.environ.get(f"LANE_{name.upper()}")
         if text:

@@ -131,6 +131,15 @@ set noaskquit
 alterparam start_temp = $temp
 reset
 
+* pick the solver
+* Use KLU at -40 C only, where the operating point converges by plain Newton steps and KLU gives the
+* default solver's figures in about nine tenths of the time. At 27 C and 105 C the operating point goes
+* through gmin or source stepping, where KLU can take another path to another start, and at tt that
+* moved the offsets of two mismatch samples by 0.13 and 0.37 ps.
+if $temp < 0
+  option klu
+end
+
 * read the schedule
 let rate = @vrate[dc] * 1e9
 let curve = @vcurve[dc]

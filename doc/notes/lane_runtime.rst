@@ -950,3 +950,277 @@ lane at ff_cold (its main run at 3 ps), the hot corners' operating points (about
 stepping, 14 in the ring bench, 14 in the ring curve deck and one for each lane preset), and the
 thin-oxide stress bench, whose failing operating points at 105 C run into ngspice's transient
 operating point for most of 20 minutes before they give up.
+
+Solver
+------
+
+ngspice's KLU solver runs the same decks as the default Sparse solver in less CPU time, but where an
+operating point goes through gmin or source stepping it can take another path there and start the
+transient elsewhere. Each deck below was run with both solvers by hand with ngspice, from the run
+folders of ``signoff sim`` on commit e1a87bd, with the solver card as the only difference. The runs of a
+pair followed each other on the shared machine, so their CPU times (user plus system) compare only to
+about 20%.
+
+Detector deck
+~~~~~~~~~~~~~
+
+``benches/pdcp.sp`` at the four corners (``--samples 0``), at tt for three mismatch samples at VCTL
+0.35 V (``--samples 3``, fixed seeds), and as the ``blocks`` bench runs it at tt (VCTL 0.57 V, the top
+band's preset read from the ring curve, at each band's pump code). The tolerances are 0.05 ps for the
+offset, 1% for the gain and 2% for the lag. "Stepping" counts the operating point's gmin and source
+stepping, and "Singular" the singular-matrix warnings, all of them inside completed stepping.
+
+.. list-table:: ``pdcp`` with Sparse and KLU
+   :header-rows: 1
+
+   * - Run
+     - offset_ps, Sparse / KLU
+     - gain_ua_per_ui, Sparse / KLU
+     - lag_ns, Sparse / KLU
+     - Stepping, Singular (KLU)
+     - CPU s, Sparse / KLU
+   * - tt, VCTL 0.35 V
+     - -0.575574 / -0.575563
+     - 1.59585 / 1.59585
+     - 2.07616 / 2.07616
+     - gmin, 1
+     - 59.4 / 54.3
+   * - tt, VCTL 0.85 V
+     - -0.403360 / -0.403359
+     - 1.59661 / 1.59661
+     - 1.99689 / 1.99689
+     - gmin, 1
+     - 61.6 / 54.6
+   * - tt, sample 1
+     - 1.33046 / 1.46145
+     - 1.66227 / 1.65145
+     - 2.04058 / 2.05392
+     - gmin, 1
+     - 69.5 / 49.7
+   * - tt, sample 2
+     - -1.06679 / -1.07071
+     - 1.59342 / 1.59290
+     - 2.10931 / 2.10828
+     - gmin, 2
+     - 52.6 / 51.5
+   * - tt, sample 3
+     - -8.14338 / -7.77584
+     - 1.61967 / 1.64859
+     - 1.99936 / 2.00358
+     - gmin, then source stepping with Sparse; gmin with KLU, 0
+     - 76.5 / 53.5
+   * - tt, ``blocks``, 5.4 Gb/s with the ramp
+     - -0.488387 / -0.488387
+     - 1.59547 / 1.59547
+     - 2.02423 / 2.02423
+     - gmin, 1
+     - 148.0 / 134.8
+   * - tt, ``blocks``, 2.7 Gb/s
+     - -0.146692 / -0.146692
+     - 2.32197 / 2.32197
+     - 2.36405 / 2.36405
+     - gmin, 1
+     - 74.9 / 59.0
+   * - ss_hot, VCTL 0.35 V
+     - -0.471252 / -0.471254
+     - 1.63844 / 1.63844
+     - 2.37009 / 2.37010
+     - gmin, 0
+     - 72.7 / 57.9
+   * - ss_hot, VCTL 0.85 V
+     - -0.279350 / -0.279405
+     - 1.62866 / 1.62865
+     - 2.26695 / 2.26694
+     - gmin, 0
+     - 72.8 / 39.8
+   * - ss_cold, VCTL 0.35 V
+     - -0.615415 / -0.615415
+     - 1.17556 / 1.17556
+     - 2.11280 / 2.11280
+     - none, 0
+     - 80.3 / 74.5
+   * - ss_cold, VCTL 0.85 V
+     - -0.400321 / -0.400321
+     - 1.17444 / 1.17444
+     - 2.02747 / 2.02747
+     - none, 0
+     - 80.4 / 65.6
+   * - ff_cold, VCTL 0.35 V
+     - -0.655606 / -0.655606
+     - 1.48134 / 1.48134
+     - 1.99362 / 1.99362
+     - none, 0
+     - 69.7 / 67.3
+   * - ff_cold, VCTL 0.85 V
+     - -0.422588 / -0.422588
+     - 1.47976 / 1.47976
+     - 1.92721 / 1.92721
+     - none, 0
+     - 81.8 / 73.3
+
+At -40 C the operating point converges from the generated start by plain Newton steps, and KLU gives
+every figure to six digits. At 27 C and 105 C the HBT self-heating receives a NaN in the first
+iteration and the operating point goes through stepping with either solver. Without mismatch KLU then
+lands on the same start, but in mismatch samples 1 and 3 it moved the offset by 0.13 and 0.37 ps and
+sample 3's gain by 1.8%, outside the tolerances. The difference comes from the start: in sample 1 the
+second hold's net current agrees within 0.01%, while the first hold's last window differs by 2%. Note
+that sample 3 also depends on the path within Sparse, which there needed source stepping after both
+gmin methods failed.
+
+The deck therefore selects KLU in its control section at -40 C only (``if $temp < 0``, after the
+``reset`` that picks the corner's start), that is at ss_cold and ff_cold and at the crossed corners
+ss_cold_high and ff_cold_slowrc, which were not run. ``signoff sim signoff/bierate.toml pdcp --corner
+ss_cold,tt --samples 0`` with the change printed "Using KLU" and the same figures at ss_cold, and
+"Using SPARSE 1.3" and the same figures at tt. ss_hot met every check here but stays on Sparse,
+because its operating point goes through the same stepping as tt, where the samples moved, and the
+ring curve deck had trouble with KLU at 105 C.
+
+KLU saved 2 to 15 CPU s of 70 to 82 s a run at the cold corners, about 10%. A CI run makes 4 ``pdcp``
+runs at -40 C, and the ``blocks`` and lane benches about 14 more of the same deck there, so the cut is
+worth about 2 CPU minutes a CI run.
+
+Lane
+~~~~
+
+The lane bench sets the solver for every deck of a corner, the preset runs as well as the main run,
+so a corner gets KLU only where both give Sparse's figures. At ss_hot the lane ran through ``signoff
+sim`` with Sparse, and its last preset deck and its main deck were run again with KLU. At tt and
+ss_cold the lane ran with ``LANE_SOLVER=klu``, and its last preset deck and its main deck were run
+again with Sparse. Each pair thus starts from one preset.
+
+.. list-table:: Last preset run with Sparse and KLU
+   :header-rows: 1
+
+   * - Corner
+     - Ring (ppm), Sparse / KLU
+     - Pump offset (mV), Sparse / KLU
+     - Duty (%), Sparse / KLU
+     - Operating point with KLU
+     - CPU s, Sparse / KLU
+   * - tt
+     - -92.91 / -93.00
+     - 0.0376 / 0.0375
+     - 50.991 / 50.991
+     - plain Newton steps, as Sparse
+     - 114 / 61
+   * - ss_hot
+     - +19.45 / -91.50
+     - -0.0183 / -0.0749
+     - 50.803 / 50.800
+     - dynamic gmin failed after a singular matrix, true gmin completed
+     - 389 / 221
+   * - ss_cold
+     - +13.42 / +14.87
+     - 0.0339 / 0.0319
+     - 50.877 / 50.876
+     - plain Newton steps, as Sparse
+     - 163 / 116
+
+.. list-table:: Main run with Sparse and KLU, from one preset
+   :header-rows: 1
+
+   * - Figure
+     - tt, Sparse
+     - tt, KLU
+     - ss_hot, Sparse
+     - ss_hot, KLU
+     - ss_cold, Sparse
+     - ss_cold, KLU
+   * - ``lane_cpu_s``
+     - 766
+     - 583
+     - 1269
+     - 750
+     - 878
+     - 755
+   * - ``errors`` of ``bits``
+     - 0 of 127
+     - 0 of 127
+     - 0 of 127
+     - 0 of 127
+     - 0 of 127
+     - 0 of 127
+   * - ``eye_width_ui``
+     - 0.732505
+     - 0.732505
+     - 0.707627
+     - 0.707627
+     - 0.696014
+     - 0.696014
+   * - ``eye_height_mv``
+     - 489.406
+     - 489.406
+     - 446.941
+     - 446.928
+     - 492.218
+     - 492.227
+   * - ``sampling_margin_mv``
+     - 244.283
+     - 244.283
+     - 218.704
+     - 218.671
+     - 246.148
+     - 246.148
+   * - ``clock_to_crossing_min_ui``
+     - 0.357235
+     - 0.357220
+     - 0.261396
+     - 0.261152
+     - 0.316133
+     - 0.316287
+   * - ``duty_pct``
+     - 50.9936
+     - 50.9935
+     - 50.8023
+     - 50.8024
+     - 50.8778
+     - 50.8779
+   * - ``energy_pj_per_bit``
+     - 14.9230
+     - 14.9230
+     - 12.4048
+     - 12.4048
+     - 12.4658
+     - 12.4658
+   * - ``vctl_drift_mv``
+     - 0.746502
+     - 0.746466
+     - 0.914329
+     - 0.913685
+     - 0.406255
+     - 0.406519
+
+At tt and ss_cold both decks converge by plain Newton steps with either solver, and KLU moved no
+figure of the main run by more than 0.01 mV or 0.03 ps. At ss_hot the main run agreed as closely, with
+a singular matrix at ``ringn`` inside its completed gmin stepping, but the preset deck with KLU failed
+dynamic gmin stepping, reached another start through true gmin stepping and ran the ring 111 ppm
+slower, which changes the preset that the main run starts from. The ss_cold run with
+``LANE_SOLVER=klu`` took two preset runs, and its ``blocks`` part ran the detector deck with KLU at
+-40 C and gave the same offset, gain, lag and curve as Sparse (the curve's current within 1e-7 uA). No
+log of these lane runs holds a line that voids a run by the bench's log check.
+
+.. list-table:: Solver at each corner
+   :header-rows: 1
+
+   * - Corner
+     - ``pdcp`` deck
+     - Lane, preset and main runs
+   * - tt
+     - Sparse (mismatch samples moved)
+     - KLU
+   * - ss_hot
+     - Sparse (stepping, as at tt)
+     - Sparse (preset moved)
+   * - ss_cold
+     - KLU
+     - KLU
+   * - ff_cold
+     - KLU
+     - Sparse (eye height moved by 0.58 mV in an earlier study, not run again)
+
+``CORNER_SOLVER`` in ``benches/lane.py`` holds the lane's choice, and ``LANE_SOLVER`` still overrides
+it. The choice also reaches ``lane.py start`` and ``lane.py words``, whose generated starts were not
+written again. With KLU the lane's main run cost 24% less CPU at tt and 14% less at ss_cold in these
+pairs, and its preset runs 30 to 45% less, so a CI run saves about 7 CPU minutes there. KLU would save
+about 40% of ss_hot's main run, but only if the preset runs kept Sparse, which the bench's one setting
+for every deck does not allow.
