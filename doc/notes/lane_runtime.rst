@@ -13,7 +13,7 @@ Settings used in CI
 Setting                     Value
 =========================== ================================================================
 Maximum step                5 ps, 3 ps at ff_cold
-Solver                      Sparse
+Solver                      KLU at tt and ss_cold, Sparse at ss_hot and ff_cold (see Solver)
 Integration                 trapezoidal, reltol 1e-3, trtol 7
 Bits sent                   159 (32 settling and 127 counted)
 Simulated                   to the last sent bit's arrival at the detector plus 36 bits
