@@ -18,6 +18,7 @@ from lanelib import bits as bitlib  # noqa: E402
 from lanelib import align, clock, energy, eye, loop, waveform  # noqa: E402
 from lanelib.prbs import prbs7  # noqa: E402
 from lanelib.spicelog import trouble_lines  # noqa: E402
+from lanelib.startfile import StartFileError, read_start_file  # noqa: E402
 from lanelib.transmitter import transmitter_lines  # noqa: E402
 from lanelib.waveform import MeasurementError  # noqa: E402
 
@@ -275,20 +276,10 @@ def corner_starts(corner, folder=START_POINTS):
     path = Path(folder) / f"lane_{corner}.txt"
     if not path.exists():
         return {}
-    found = {}
-    for line in path.read_text().splitlines():
-        if not line.strip() or line.startswith("*"):
-            continue
-        fields = line.split()
-        try:
-            if len(fields) != 2:
-                raise ValueError
-            value = float(fields[1])
-        except ValueError:
-            raise LaneError(f"{path}: cannot read the line {line!r}") from None
-        if not math.isfinite(value):
-            raise LaneError(f"{path}: {fields[0]} is {value}")
-        found[fields[0]] = value
+    try:
+        found = read_start_file(path)
+    except StartFileError as error:
+        raise LaneError(str(error)) from None
     if not found:
         raise LaneError(f"{path}: no node voltage")
     return found

@@ -8,6 +8,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+from lanelib.startfile import StartFileError, read_start_file  # noqa: E402
+
 LV_CELLS = ("sg13_lv_nmos", "sg13_lv_pmos")
 TERMINALS = ("d", "g", "s", "b")
 RAW_FILES = ("lv_dc_corner.raw", "lv_dc_hot.raw")
@@ -193,19 +197,10 @@ def read_start(corner, folder=STARTS):
     for path in (Path(folder) / f"lane_{corner}.txt", Path(folder) / "words" / f"lane_{corner}.txt"):
         if not path.is_file():
             raise StressError(f"start {path} is missing")
-        for line in path.read_text().splitlines():
-            if not line.strip() or line.startswith("*"):
-                continue
-            fields = line.split()
-            try:
-                if len(fields) != 2:
-                    raise ValueError
-                value = float(fields[1])
-            except ValueError:
-                raise StressError(f"{path}: cannot read the line {line!r}") from None
-            if not math.isfinite(value):
-                raise StressError(f"{path}: {fields[0]} is {value}")
-            found[fields[0].lower()] = value
+        try:
+            found.update((name.lower(), value) for name, value in read_start_file(path).items())
+        except StartFileError as error:
+            raise StressError(str(error)) from None
     return found
 
 
