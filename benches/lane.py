@@ -84,11 +84,11 @@ WORD_STARTS = START_POINTS / "words"
 FILTER_TAU_RIPPLE = 3.96e-9
 
 # Simulator settings, which the run-time study overrides from the environment
-# At ff_cold a 4 ps step moved the clock-to-crossing distance by 7 ps from the same preset, outside
-# the 1 ps that a cut may move a time, so that corner stays at 3 ps.
+# ff_cold runs at 4 ps. From one preset the 4 ps ring runs about 480 ppm faster than at 3 ps, which
+# the preset search takes out, and with its own preset every row's figure stays within a cut's tolerance.
 SETTINGS = {"step_ps": 5.0, "solver": "sparse", "reltol": 1e-3, "trtol": 7.0, "method": "trap",
             "tail_bits": TAIL_BITS}
-CORNER_STEP_PS = {"ff_cold": 3.0}
+CORNER_STEP_PS = {"ff_cold": 4.0}
 
 # Solver at each corner, Sparse where none is named
 # Use KLU only where the preset and main runs gave Sparse's figures with it (see Solver in Lane run

@@ -34,7 +34,7 @@ def test_unknown_corner_gets_sparse():
 
 def test_corner_step_and_solver_are_independent():
     print("checking that ff_cold keeps its step with Sparse and tt its step with KLU", flush=True)
-    assert (lane.settings("ff_cold")["step_ps"], lane.settings("ff_cold")["solver"]) == (3.0, "sparse")
+    assert (lane.settings("ff_cold")["step_ps"], lane.settings("ff_cold")["solver"]) == (4.0, "sparse")
     assert (lane.settings("tt")["step_ps"], lane.settings("tt")["solver"]) == (5.0, "klu")
 
 

@@ -12,7 +12,7 @@ Settings used in CI
 =========================== ================================================================
 Setting                     Value
 =========================== ================================================================
-Maximum step                5 ps, 3 ps at ff_cold
+Maximum step                5 ps, 4 ps at ff_cold (see Step at ff_cold)
 Solver                      KLU at tt and ss_cold, Sparse at ss_hot and ff_cold (see Solver)
 Integration                 trapezoidal, reltol 1e-3, trtol 7
 Bits sent                   159 (32 settling and 127 counted)
@@ -559,6 +559,60 @@ one preset, so ff_cold stays at 3 ps. The comparison with each step's own preset
 4 ps, but it measures the search's spread, not the step's effect.
 5 ps was not run with its own preset. The main transient takes 76% of the time points of 3 ps, and so
 does a preset run (2415 against 3189).
+
+ff_cold now runs at 4 ps. The step changes the ring's frequency by about 480 ppm, which the preset search
+takes out as it takes out any other offset of the ring, so the comparison that counts is each step with
+its own preset, on the rows that the lane's figures are judged by. Two whole lane runs on the same
+circuits (``signoff sim signoff/bierate.toml lane --corner ff_cold``, the model cut to band 2 and the
+solvers of the section Solver, 3 ps with ``LANE_STEP_PS=3`` on a machine loaded with other simulations
+and 4 ps on a quieter one) gave:
+
+.. list-table:: Lane at ff_cold at 3 and 4 ps, each with its own preset
+   :header-rows: 1
+
+   * - Figure
+     - 3 ps
+     - 4 ps
+   * - Preset runs, preset (VCTL, transmitter delay)
+     - 1, 0.47100 V, 110.0 ps
+     - 2, 0.47073 V, 115.1 ps
+   * - ``errors`` of ``bits``
+     - 0 of 127
+     - 0 of 127
+   * - ``eye_width_ui``
+     - 0.728739
+     - 0.729115
+   * - ``eye_height_mv``
+     - 521.323
+     - 521.192
+   * - ``sampling_margin_mv``
+     - 260.829
+     - 260.797
+   * - ``duty_pct``
+     - 50.945
+     - 50.916
+   * - ``energy_pj_per_bit``
+     - 18.0554
+     - 18.0554
+   * - ``model_eye_width_error_pct``
+     - 3.663
+     - 3.609
+   * - ``model_margin_error_pct``
+     - -2.780
+     - -2.768
+   * - ``clock_to_crossing_min_ui`` (no row)
+     - 0.3566
+     - 0.3392
+   * - ``lane_cpu_s``, ``total_cpu_s``
+     - 2251, 2792 (loaded)
+     - 1255, 1604
+
+Every row's figure moved by less than 0.1 ps of eye width and 0.2 mV of eye height and margin. The
+clock-to-crossing distance moved by 3.2 ps, less than the spread of the two 4 ps presets above (4.0 ps),
+so it measures where the search stopped rather than the step. The 3 ps run's CPU times come from a loaded
+machine. Against the quiet 3 ps main run of the section Cost of the lane bench now (1341 CPU s) the 4 ps
+main run took 1255 s, and its two preset runs took 165 and 184 s against 541 s for the one loaded 3 ps
+preset run, which comes to about 5 CPU minutes less a CI run.
 
 The ring runs about 480 ppm faster at 4 ps than at 3 ps, so the old starting guess took three preset
 runs. ``START`` in ``benches/lane.py`` was set again from the first lane runs on the balanced ring
