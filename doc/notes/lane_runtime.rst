@@ -1339,3 +1339,82 @@ written again. With KLU the lane's main run cost 24% less CPU at tt and 14% less
 pairs, and its preset runs 30 to 45% less, so a CI run saves about 7 CPU minutes there. KLU would save
 about 40% of ss_hot's main run, but only if the preset runs kept Sparse, which the bench's one setting
 for every deck does not allow.
+
+CI run on commit bd7ecdc
+------------------------
+
+Since the CI run on commit 318cf0c these cuts went in, each checked against the old figures in its own
+section:
+
+* The planted pump fault reruns the ``blocks`` bench at tt only, through the project's row
+  ``jtol_r540_100m_tt``, which holds the specification's limit there. The row ``jtol_r540_100m`` still
+  holds it at every corner.
+* The thin-oxide stress bench turns ngspice's transient operating point off, so a failing operating
+  point ends the run in about 80 CPU s instead of 12 to 17 minutes (``doc/notes/lane.rst``, attempt 3).
+* The lane's own model run measures band 2 alone (What the model's eye reads).
+* The corrector bench starts from generated nodesets below 105 C (``doc/notes/dcc.rst``, Run time).
+* KLU serves the lane at tt and ss_cold and the detector deck at -40 C (Solver).
+* The lane runs at 4 ps at ff_cold (Step at ff_cold).
+
+The whole ``.ci/run`` on a clean clone of commit bd7ecdc (8 cores, empty home folder, the lock beside it,
+nothing else running) took 48.4 minutes of wall time (2905 s) and 291.5 CPU minutes (user 290m21s, system
+1m10s), against 67.3 and 360.4 on commit 318cf0c. Its spec check took 2273 s and the planted faults 376 s
+(2672 and 1128 s before). Every figure of a row is that of the run on commit 318cf0c, or moved by less than
+a cut's tolerance. The run spans of the spec check were:
+
+================ ======= ================ =====================================
+Bench            Runs    Sum (min)        Longest run (min)
+================ ======= ================ =====================================
+``lane``         4       105.2            37.7 (ss_hot, three preset runs)
+``pdcp``         48      49.1             1.5
+``blocks``       4       33.3             12.0 (ss_hot)
+``ring``         4       29.2             17.9 (ss_hot)
+``divpfd``       4       12.4             4.4
+``dcc``          4       11.3             4.2 (ss_hot)
+``duty``         10      10.8             1.5
+``pump``         4       8.2              2.2
+``des``          2       8.1              4.3
+``lv_stress``    2       2.5              1.3
+others           26      8.0              1.3
+================ ======= ================ =====================================
+
+The spans add up to about 278 minutes against about 323 before. The lane runs took these CPU times, from
+their ``command.log``:
+
+========= ======================== ============== ================ =================
+Corner    Model run (ring, pdcp)   Preset runs    Main run         Solver, step
+========= ======================== ============== ================ =================
+tt        36, 138 s                1, 98 s        633 s            KLU, 5 ps
+ss_hot    151, 146 s               3, 909 s       998 s            Sparse, 5 ps
+ss_cold   45, 145 s                2, 244 s       779 s            KLU, 5 ps
+ff_cold   53, 152 s                2, 361 s       1228 s           Sparse, 4 ps
+========= ======================== ============== ================ =================
+
+This still misses the budget of about 150 CPU minutes by a factor of about two, so a machine with two
+cores would need about 2.4 hours, and CI's cost stays open. What is left, largest first:
+
+* The lane's main runs (about 61 CPU minutes) cost what their 202 bits cost at 3 to 5 Newton iterations a
+  time point. Only fewer bits or a coarser step would cut them further, and both are at the limits shown
+  in the sections above.
+* The 48 ``pdcp`` runs and the detector runs of ``blocks`` and the lane (about 60 runs of 40 to 150 CPU s).
+  At 27 C and 105 C the deck's operating point goes through gmin stepping, because its divider sits
+  balanced at the operating point. Holding the divider's outputs decided by ``.ic`` through the operating
+  point made it converge in 134 iterations against 1298 at tt (1.2 against 5.8 s), but at 105 C it
+  slowed it (46 against 19 s). It also changes the state the divider starts from, and the worst mismatch
+  sample's offset depends on the path its operating point takes (see Solver), so it was not taken
+  without a new run of all 40 samples.
+* The hot corners' operating points, which go through gmin stepping from any start (the ring bench's
+  thirteen runs at ss_hot took 17.9 minutes, the ``blocks`` run at ss_hot 712 CPU s against 404 to 451 s
+  at the others). Plain Newton steps fail there even from a deck's own solution. On the ring deck at
+  ss_hot, dynamic gmin stepping failed with ``itl2=200`` and with ``gminfactor`` 3 or 100, and spice3 gmin
+  stepping and source stepping alone failed, so the default stepping stays.
+* Preset runs. ``START`` in ``benches/lane.py`` and the corrector's starting level lag the searches of
+  this CI run at ss_hot, ss_cold and ff_cold, which cost four more preset runs (about 15
+  CPU minutes). Taking their last presets (0.67331 V, 128.9 ps, -0.3378 V at ss_hot; 0.61599 V, 114.7 ps,
+  -0.3376 V at ss_cold; 0.47073 V, 115.1 ps at ff_cold) needs the lane's starts written again
+  (``lane.py start`` and ``lane.py words``).
+
+Every run of this CI run stayed under half of its bench's ``minutes`` in ``signoff/bierate.toml`` on 8
+busy cores (the lane at ss_hot took 37.7 of 100, the ring at ss_hot 17.9 of 60, ``blocks`` at ss_hot 12.0
+of 30), except ``pump``, whose run at ss_hot took 2.2 of its 4 minutes. Its limit is now 5 minutes. The
+table in Time limits above predates these benches' current limits.
