@@ -207,12 +207,13 @@ is not built yet, and the case stands in ``signoff/pending``.
    * - D6
      - A whole CI run cost about 256 CPU minutes, which a 2-core machine can't finish in 120 minutes.
      - Serious
-     - The lane's own model run measures only what the model's eye reads, the duty samples run in a
-       bench of the top band's duty alone instead of the whole ring bench, the detector bench reads two
-       held phases in a third of the time, the whole lane deck starts from a generated solution, and
-       each bench's time limit is at least twice its slowest run. The spec check of the CI run on commit
-       318cf0c still adds up to about 323 minutes of runs, twice the budget (open,
-       ``doc/notes/lane_runtime.rst``).
+     - The lane's own model run measures band 2 alone, the duty samples run in a bench of the top
+       band's duty alone instead of the whole ring bench, the detector bench reads two held phases in a
+       third of the time, the whole lane deck and the corrector bench start from generated solutions,
+       KLU serves where paired runs gave Sparse's figures, the lane runs at 4 ps at ff_cold, the planted
+       pump fault reruns ``blocks`` at tt only, and a failing stress-bench operating point gives up in
+       about 80 CPU s. The CI run on commit bd7ecdc took 291.5 CPU minutes against 360.4 on commit
+       318cf0c, still about twice the budget (open, ``doc/notes/lane_runtime.rst``).
      - The wall and CPU time of each whole CI run (``doc/notes/lane_runtime.rst``).
    * - C1
      - No transistor run can show the corrector settled, because its pole is far below any affordable
