@@ -9,7 +9,7 @@ SystemVerilog control logic trains the lane, and a C++ lane model carries the ji
 
 ## Results
 
-Every figure here comes from one whole CI run (`.ci/run` on a clean clone of commit 318cf0c, with the
+Every figure here comes from one whole CI run (`.ci/run` on a clean clone of commit bd7ecdc, with the
 lock beside it), unless a row says otherwise. The ring (`vco_ring`) is drawn, and every bench simulates
 its extracted netlist. The other blocks are schematics with the kit's models, junction areas and estimated
 wire loads. The lane figures come from the transistor lane in ngspice, one run a corner. A run counts 127
@@ -21,14 +21,14 @@ PRBS7 bits at 5.4 Gb/s after 32 bits of settling, which proves no low error rate
 | Eye width at the detector input (UI) | 0.733 | 0.708 | 0.696 | 0.729 | at least 0.6 |
 | Eye height (mVppd) | 489 | 447 | 492 | 521 | at least 60 |
 | Sampling margin (mV) | 244 | 219 | 246 | 261 | no row |
-| Half-rate clock duty, corrector preset (%) | 50.99 | 50.80 | 50.88 | 50.94 | 47 to 53 |
+| Half-rate clock duty, corrector preset (%) | 50.99 | 50.80 | 50.88 | 50.92 | 47 to 53 |
 | Energy (pJ/bit) | 14.9 | 12.4 | 12.5 | 18.1 | at most 20 at tt (stretch) |
 
 | Block figure | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|
 | Ring margin at 0.81 / 1.35 / 2.7 GHz (%), extracted | 30.9 / 30.7 / 26.5 | 23.4 / 22.4 / 22.7 | 39.3 / 38.8 / 35.6 | 18.1 / 18.6 / 14.7 | at least 10 |
 | Detector and pump offset at code 1, VCTL 0.35 / 0.85 V (ps) | -0.58 / -0.40 | -0.47 / -0.28 | -0.62 / -0.40 | -0.66 / -0.42 | within 10 |
-| Corrector's residual duty error at +30 / -30 mV (point) | +0.001 / -0.249 | +0.006 / -0.330 | +0.033 / -0.303 | +0.038 / -0.322 | within 0.5 |
+| Corrector's residual duty error at +30 / -30 mV (point) | +0.002 / -0.249 | +0.006 / -0.330 | +0.026 / -0.302 | +0.032 / -0.320 | within 0.5 |
 | Corrector's power (mW) | 0.65 | 0.56 | 0.57 | 0.76 | at most 0.8 |
 
 With mismatch (ten samples at tt, bench `duty`) the half-rate clock's duty lies within 48.78 to 51.25%
@@ -48,7 +48,7 @@ block simulations of each corner, with the detector measured at each band's own 
 
 This revision is not a release. Its CI run ended `SIGNOFF OPEN` for `signoff/bierate.toml` and
 `SIGNOFF PASS` for `signoff/ring.toml`. The thin-oxide stress bench's whole-lane operating point still
-fails at 105 C, the divider bench's 5.4 Gb/s run at the crossed corner ff_hot_low fails the same way, and
+fails at 105 C under `signoff sim` (a continuation reached it outside signoff, see the pending row), the divider bench's 5.4 Gb/s run at the crossed corner ff_hot_low fails the same way, and
 the IBIS file, the IBIS-AMI library and the logic's OpenROAD flow are not built yet. `signoff/pending`
 lists each of them with its reason. The datasheet (`doc/datasheet.rst`) and the design notes
 (`doc/notes/`) carry the detail.
@@ -95,7 +95,9 @@ python3 -m pip install -r requirements.txt && make test
 ```
 
 `make signoff` runs every bench of `signoff/bierate.toml` at every corner, and `signoff run
-signoff/ring.toml` checks the drawn ring. CI runs both. `make crossed` runs each block's shortest
+signoff/ring.toml` checks the drawn ring. CI runs both. A whole CI run on commit bd7ecdc took 48 minutes
+of wall time and 291 CPU minutes on 8 cores, so a machine with 2 cores needs about 2.4 hours, above the
+aim of 30 minutes (`doc/notes/lane_runtime.rst` gives each bench's cost). `make crossed` runs each block's shortest
 bench at the crossed corners of `corners/crossed.toml`, outside CI.
 
 ## Layout of the repository
