@@ -68,7 +68,7 @@ depends on the state in which the dividers start, so the logic finds the alignme
 Results
 -------
 
-The tables of this section come from one whole CI run (``.ci/run`` on a clean clone of commit 318cf0c,
+The tables of this section come from one whole CI run (``.ci/run`` on a clean clone of commit bd7ecdc,
 with the lock beside it), one run a corner. Each lane run counts 127 PRBS7 bits after 32 settling bits,
 which proves no low error rate. The lane starts from the loop's own rest point with the phase pump on at
 code 1, the code that the logic runs at 5.4 Gb/s, and with the duty-cycle corrector at its preset (see
@@ -81,11 +81,11 @@ Wrong bits of counted bits                    0/127   0/127   0/127   0/127   0
 Eye width at the detector input (UI)          0.733   0.708   0.696   0.729   at least 0.6
 Eye height (mVppd)                            489     447     492     521     at least 60
 Sampling margin (mV)                          244     219     246     261     no row
-Clock edge to nearest data crossing (UI)      0.36    0.26    0.31    0.36    no row
-Half-rate clock duty (%)                      50.99   50.80   50.88   50.94   47 to 53
+Clock edge to nearest data crossing (UI)      0.36    0.26    0.32    0.34    no row
+Half-rate clock duty (%)                      50.99   50.80   50.88   50.92   47 to 53
 Energy (pJ/bit)                               14.9    12.4    12.5    18.1    at most 20 at tt
-VCTL drift over the counted bits (mV)         0.75    0.91    0.40    0.47    no row
-Lane CPU time, presets included (s)           838     1850    1267    2414    no row
+VCTL drift over the counted bits (mV)         0.75    0.91    0.41    0.39    no row
+Lane CPU time, presets included (s)           731     1907    1023    1589    no row
 ============================================= ======= ======= ======= ======= ====================
 
 The block figures come from the same run. The six ring rows come from the extracted layout and the other
@@ -118,8 +118,12 @@ Channel loss at 2.7 GHz (dB)                  14.00         ..            ..    
 ============================================= ============= ============= ============= ============= ==================
 
 The deserializer bench runs at ss_hot and ff_cold only, where its rows are judged. The thin-oxide stress
-bench's whole-lane operating point fails at 105 C with the corrector in the lane, so its row has no value
-(``signoff/pending``). The detector and pump offset with mismatch at code 1 (20 samples at tt, both ends of
+bench's whole-lane operating point fails at 105 C under ``signoff sim`` with the corrector in the lane, so
+its row has no value (``signoff/pending``). A DC sweep of VCC that releases holds on every node of the
+lane's start reached that point when ngspice ran the deck with the holds on the drawn ring's inner nodes
+named as generated, and gave 1.262 V at ss_hot and 1.268 V for the ff sections at 105 C (schematic, with
+the extracted ring), but signoff writes those names flat, so under signoff the sweep's first point fails
+(``doc/notes/lane.rst``). The detector and pump offset with mismatch at code 1 (20 samples at tt, both ends of
 VCTL) lies within -8.14 to +1.76 ps in all 40 runs.
 
 The clock duty with mismatch (10 samples at tt, bench ``duty``, extracted ring, corrector at its preset)
@@ -157,7 +161,7 @@ The jitter transfer rows are met at every corner with one pump code for each ban
 2.7 and 1.62 Gb/s, the logic's reset values), with the detector's gain, offset and lag measured at each
 band's own bit rate and code. The stretch tolerance of 0.3 UIpp at 100 MHz and 5.4 Gb/s is met at every
 corner. The eye and margin rows above come from the model alone with the lane's PRBS7 pattern. Against
-the transistor lane the eye width differs by +2.6, +0.8, +3.9 and +3.7% and the sampling margin by -4.6,
+the transistor lane the eye width differs by +2.6, +0.8, +3.9 and +3.6% and the sampling margin by -4.6,
 -4.7, -3.0 and -2.8% at tt, ss_hot, ss_cold and ff_cold, within the 20% of the agreement rows.
 
 Drawn ring
@@ -304,7 +308,8 @@ Limitations of this revision
 - The transistor lane runs 5.4 Gb/s only. The other rates are covered by the ring's band margins.
 - The lane run counts 127 bits at each corner, which proves no low error rate.
 - Only the ring is drawn and extracted. The other blocks are schematics with estimated wire loads.
-- The thin-oxide stress bench has no value at 105 C, where its whole-lane operating point fails.
+- The thin-oxide stress bench has no value at 105 C, where its whole-lane operating point fails under
+  ``signoff sim``.
 - At the crossed corner ff_hot_low the divider bench's 5.4 Gb/s run and the lane's model run fail in
   their operating points, and the crossed block rows other than ring, pump and divider predate the
   change of the ring's steering and the pump's reference.
