@@ -615,7 +615,9 @@ Planted pump fault stopped the blocks bench
    With the redesigned pump the patch draws the error tail with 24 units instead of 32. The blocks bench
    on a copy of commit d30d207 with the patch applied (tt, schematic) gave 0.124 UIpp at 100 MHz and
    0.106 UIpp at 20 MHz at 5.4 Gb/s, so ``jtol_r540_100m`` fails as the fault requires, and the jitter
-   transfer fell to 7.01, 6.65 and 3.41 MHz. The rest of this entry is the earlier record.
+   transfer fell to 7.01, 6.65 and 3.41 MHz. The fault now guards ``jtol_r540_100m_tt``, the project's
+   row with the same limit at tt alone, so its rerun of the blocks bench costs one corner. In the CI run on
+   commit bd7ecdc it was caught there. The rest of this entry is the earlier record.
 
    With the detector at each band's code, the blocks bench on a copy of 83177a2 with
    ``tests/faults/pump_tail_ratio.patch`` applied (tt, schematic) measured offsets of 29.49, 28.59 and 28.15 ps at
