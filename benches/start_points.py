@@ -115,6 +115,8 @@ DRAWN = ("xvco",)
 RING_BANDS = ("band0", "band1", "band2")
 RING_VCTL_POINTS = (0, 0.35, 0.5, 0.6, 0.7, 0.85, 1.2)
 CLOCK_LATCHES = (("ck2qp", "ck2qn"), ("xpd.l1p", "xpd.l1n"), ("q1p", "q1n"))
+DEMUX_LATCHES = (("xdemuxeven.a1p", "xdemuxeven.a1n"), ("xdemuxeven.b2p", "xdemuxeven.b2n"),
+                 ("xdemuxodd.a1p", "xdemuxodd.a1n"), ("xdemuxodd.b2p", "xdemuxodd.b2n"))
 
 # Corners at 105 C, and the nodes that a recipe holds there by .ic through the operating point
 # At 105 C ngspice falls back to gmin stepping in every operating point from any start, and in the ring
@@ -141,8 +143,7 @@ RECIPES = {
     "ring": Recipe(
         deck="benches/ring.sp", bench="ring", output="benches/start/ring_nodesets.sp", vctl="vctl_set",
         bands=RING_BANDS, vctl_points=RING_VCTL_POINTS,
-        decide=CLOCK_LATCHES + (("xdemuxeven.a1p", "xdemuxeven.a1n"), ("xdemuxeven.b2p", "xdemuxeven.b2n"),
-                                ("xdemuxodd.a1p", "xdemuxodd.a1n"), ("xdemuxodd.b2p", "xdemuxodd.b2n")),
+        decide=CLOCK_LATCHES + DEMUX_LATCHES,
         drawn=DRAWN, crossed=True, hold=BIAS_HOLD),
     "ring_curve": Recipe(
         deck="benches/ring_curve.sp", bench="ring", output="benches/start/ring_curve_nodesets.sp",
@@ -159,8 +160,7 @@ RECIPES = {
         crossed=True),
     "dcc": Recipe(
         deck="benches/dcc.sp", bench="dcc", output="benches/start/dcc_nodesets.sp", vctl="", bands=(),
-        decide=CLOCK_LATCHES + (("xdemuxeven.a1p", "xdemuxeven.a1n"), ("xdemuxeven.b2p", "xdemuxeven.b2n"),
-                                ("xdemuxodd.a1p", "xdemuxodd.a1n"), ("xdemuxodd.b2p", "xdemuxodd.b2n")),
+        decide=CLOCK_LATCHES + DEMUX_LATCHES,
         cases=DCC_OFFSETS, free_hot=True),
     "divpfd": Recipe(
         deck="benches/divpfd.sp", bench="divpfd", output="benches/start/divpfd_nodesets.sp", vctl="", bands=(),
