@@ -1403,7 +1403,7 @@ cores would need about 2.4 hours, and CI's cost stays open. What is left, larges
   slowed it (46 against 19 s). It also changes the state the divider starts from, and the worst mismatch
   sample's offset depends on the path its operating point takes (see Solver), so it was not taken
   without a new run of all 40 samples. For the same reason ``start_points.py pdcp`` no longer writes a
-  start: on commit 4b5953d's circuits every corner failed its check, with ``ck2qp`` and ``ck2qn`` out of
+  start: on the circuits of commit e1a87bd, unchanged since, every corner it tried failed its check, with ``ck2qp`` and ``ck2qn`` out of
   their held state after the third pass, so ``benches/start/pdcp_nodesets.sp`` keeps its older blocks.
 * The hot corners' operating points, which go through gmin stepping from any start (the ring bench's
   thirteen runs at ss_hot took 17.9 minutes, the ``blocks`` run at ss_hot 712 CPU s against 404 to 451 s
