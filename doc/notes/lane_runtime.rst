@@ -1360,7 +1360,10 @@ The whole ``.ci/run`` on a clean clone of commit bd7ecdc (8 cores, empty home fo
 nothing else running) took 48.4 minutes of wall time (2905 s) and 291.5 CPU minutes (user 290m21s, system
 1m10s), against 67.3 and 360.4 on commit 318cf0c. Its spec check took 2273 s and the planted faults 376 s
 (2672 and 1128 s before). Every figure of a row is that of the run on commit 318cf0c, or moved by less than
-a cut's tolerance. The run spans of the spec check were:
+a cut's tolerance. A second whole run on commit 9e1b573, whose benches and circuits are those of bd7ecdc,
+took 39.3 minutes and 237.3 CPU minutes (user 236m25s, system 0m56s) under the same conditions, with the
+same presets and every figure the same. Its lane main runs took 555 to 1051 CPU s against 633 to 1228 s,
+so the machine alone moves a whole run's CPU time by about a fifth. The run spans of the spec check were:
 
 ================ ======= ================ =====================================
 Bench            Runs    Sum (min)        Longest run (min)

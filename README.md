@@ -95,9 +95,9 @@ python3 -m pip install -r requirements.txt && make test
 ```
 
 `make signoff` runs every bench of `signoff/bierate.toml` at every corner, and `signoff run
-signoff/ring.toml` checks the drawn ring. CI runs both. A whole CI run on commit bd7ecdc took 48 minutes
-of wall time and 291 CPU minutes on 8 cores, so a machine with 2 cores needs about 2.4 hours, above the
-aim of 30 minutes (`doc/notes/lane_runtime.rst` gives each bench's cost). `make crossed` runs each block's shortest
+signoff/ring.toml` checks the drawn ring. CI runs both. Whole CI runs on commits bd7ecdc and 9e1b573 took 48 and 39
+minutes of wall time and 291 and 237 CPU minutes on 8 cores, so a machine with 2 cores needs about 2 to
+2.4 hours, above the aim of 30 minutes (`doc/notes/lane_runtime.rst` gives each bench's cost). `make crossed` runs each block's shortest
 bench at the crossed corners of `corners/crossed.toml`, outside CI.
 
 ## Layout of the repository
