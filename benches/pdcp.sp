@@ -50,10 +50,15 @@ RHOLDB hold_b_length 0 1k
 * impedance is the drawn load and switch of the band, so it follows the corner's rppd and PMOS.
 * THETA is the clock's advance in UI. It holds the clock 0.1 UI late against the eye's estimated
 * centre, then 0.1 UI early, and with CURVE it jumps to 0.3 UI early and ramps through 1.2 UI.
+* At t = 0 it sits at the 5.4 Gb/s run's first phase, where the start points were taken, and moves to
+* the first hold within 0.5 ns. At 1.62 Gb/s the first hold's phase puts the clock at its crossing at
+* t = 0, and there an operating point of a mismatch sample failed with every latch of the clock path
+* undecided.
+.param theta_start={0.0491 * 5.4 - 0.1}
 .param ring_amplitude=0.099
 .param ring_l={band == 2 ? 3.15e-6 : (band == 1 ? 3.8e-6 : 6.7e-6)} ring_w={band == 2 ? 2e-6 : 1e-6}
 .param switch_w={band == 2 ? 24e-6 : (band == 1 ? 10e-6 : 5e-6)} switch_ng={band == 2 ? 4 : (band == 1 ? 2 : 1)}
-VTHETA theta 0 pwl(0 {centre - 0.1} {hold_a} {centre - 0.1} {hold_a + 100e-12} {centre + 0.1}
+VTHETA theta 0 pwl(0 {theta_start} 0.5n {centre - 0.1} {hold_a} {centre - 0.1} {hold_a + 100e-12} {centre + 0.1}
 + {hold_a + hold_b} {centre + 0.1} {hold_a + hold_b + 100e-12} {centre + 0.3}
 + {hold_a + hold_b + 100e-12 + 1.2 * ramp} {centre + 1.5})
 BRINGP ringp_src 0 V = {vcc} * (0.940 + {ring_amplitude / 2} * (sin(pi * {rate * 1e9} * time + pi * v(theta))
