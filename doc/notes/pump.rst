@@ -186,6 +186,8 @@ The pdcp bench (``benches/pdcp.sp``, bench ``pdcp``) holds VCTL at ``{vctl}`` an
 drives ``bias_gen``, ``clk_buf``, ``div_cml2``, ``pd_hogge`` and ``cp_hogge`` as in
 the lane. The pump runs at the lowest code that the logic uses (code 1, set by
 the ``.param icp2 icp1 icp0`` line, which the blocks bench may override). The
+offset rows take it at 5.4 and 1.62 Gb/s at code 1 and at 2.7 Gb/s at code 3,
+the codes that the logic runs at those rates. The
 data is PRBS3 at the bit rate with 30 ps edges through the second CTLE stage's
 67 ohm, 0.24 V below VCC when low. The demultiplexers' input latches load the
 detector's streams.
@@ -292,7 +294,10 @@ harmonics against VCC. The ring holds I (R + Ron) of every band's load at
 capacitance, so its swing and its shape over a period are about the same. The
 ring bench does not report them by band. The eye's centre is estimated as
 0.0491 UI times the rate in Gb/s of clock advance, from the 5.4 Gb/s runs, and
-the holds reach a zero within 0.3 UI of it.
+the holds reach a zero within 0.3 UI of it. At t = 0 THETA sits at the 5.4 Gb/s
+run's first phase, where the start points were taken, and it reaches the first
+hold's phase within 0.5 ns, so the clock path's latches start decided at every
+rate.
 
 With ``curve=1`` the clock then jumps to 0.3 UI early and ramps through 1.2 UI in
 1.2 ``ramp`` (20 ns for each UI). Windows of 14 UI one CK period apart give the
@@ -1167,6 +1172,91 @@ linearity at ss_hot matches tt within 0.6 ps over the same delays.
 
 Each block also sinks the 100 uA that ``bias_gen`` pushes into its IBIAS.
 
+Offset at the lower rates
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The logic also runs code 1 at 1.62 Gb/s and code 3 at 2.7 Gb/s. With the kit's
+mismatch models at tt (seeds 1 to 20, both VCTL ends, ``signoff sim`` of ``pdcp``
+on commit 320be81, schematic blocks) the offset misses the specification's 10 ps
+at both lower rates:
+
+.. list-table:: pdcp offset with mismatch, tt, 40 runs a rate
+   :header-rows: 1
+
+   * - Rate (Gb/s), code
+     - Offset (ps)
+     - Sigma (ps)
+     - Samples outside 10 ps
+   * - 5.4, 1
+     - -8.14 to +1.76
+     - 2.55
+     - none
+   * - 2.7, 3
+     - -11.97 to +3.64
+     - 3.65
+     - 3
+   * - 1.62, 1
+     - -21.74 to +8.95
+     - 7.02
+     - 3 and 11
+
+Without mismatch the corners give -0.66 to -0.28 ps at 5.4 Gb/s and -0.38 to
++4.63 ps at 1.62 Gb/s (ss_hot the largest), on the same commit.
+
+The cause is the up mirror's ratio error. XMOU1 and XMOU2 against the 32
+collector devices leave a net current at lock in proportion to I, so the offset
+grows with the UI. Operating points of the same seeds with X and Y held low
+give a net current of 1.36% of I sigma (up to +3.81% in sample 3), and the
+offsets follow it at 4.65, 2.34 and 1.39 ps per percent at 1.62, 2.7 and
+5.4 Gb/s (0.75, 0.63 and 0.75 UI per unit, correlation 0.88, 0.85 and 0.72).
+With the pump's own mismatch switched off, the other blocks leave 3.5 ps sigma
+at 1.62 Gb/s. Twenty samples within 10 ps there need the ratio error near
+0.45%.
+
+No sizing of the collector mirror gets there at a lag the loop can carry. On
+the pump alone (tt, code 1, 40 samples, the lag read as the group delay of the
+up current at 16I, which gives the drawn pump 1.96 ns against the bench's 2.0
+to 2.1 ns), the square of the ratio error in percent times the lag in
+nanoseconds stayed between 7 and 10:
+
+.. list-table:: Collector mirror sizings, pump alone, tt, code 1
+   :header-rows: 1
+
+   * - SUM devices and up source
+     - Ratio error sigma (%)
+     - Lag (ns)
+   * - As drawn, 0.6 um x 1.85 um
+     - 1.89
+     - 1.96
+   * - Twice the devices
+     - 1.50
+     - 2.64
+   * - Width 4x
+     - 1.53
+     - 3.89
+   * - Width and length 2x
+     - 1.01
+     - 6.93
+   * - Width and length 3x
+     - 0.74
+     - 15.3
+   * - Width and length 4x
+     - 0.62
+     - 27.2
+
+So 0.45% costs 35 to 50 ns of lag. The model's jitter transfer at tt stays in
+its windows up to about 20 ns of pump lag and leaves them at 35 ns (6.98 MHz
+at 2.7 Gb/s, 10 dB of peaking), and the held deck's three windows follow a lag
+of at most about 2.2 ns. Up sources built as series strings of the unit (2, 3
+and 4 deep) gave 1.10, 0.94 and 0.72% at 3.8, 6.8 and 11.0 ns, with the
+nominal ratio moving by up to 3.9% between corners. A capacitor from the dummy
+load's node to VCTL carries the fast part of the up current with no DC, and
+40 fF took the drawn mirror's lag from 1.96 to 0.31 ns, but its share is a MIM
+capacitance against MOS gate capacitance, so part of each step is left to
+settle with the slow mirror's own lag, longer than the deck's holds. The pump
+stays as drawn, and the offset rows at 1.62 and 2.7 Gb/s stay open
+(``signoff/pending``, attempt 1).
+
 Design notes
 ------------
 
@@ -1341,6 +1431,15 @@ the fix.
   ``.ic``, and sample 15 then reads -0.88 ps and 1.564 uA/UI, against -0.88 ps
   and 1.573 uA/UI with a first hold of 20 ns. Holding the detector's X and Y
   outputs low at the operating point instead read 4.66 ps.
+- At 1.62 Gb/s the first hold's phase put the ring source at its crossing at
+  t = 0. The clock path's latches came up undecided, the operating point of
+  mismatch sample 14 at VCTL 0.35 V failed, and the other runs carried the
+  clock path's slow start into the offset (tt at VCTL 0.35 V and sample 4 at
+  VCTL 0.85 V read +0.52 and -8.35 ps, against +0.09 and -5.64 ps with both
+  holds 30 ns longer). THETA now starts at the 5.4 Gb/s run's first phase, where
+  the start points were taken. The same two runs read +0.80 and -5.13 ps, against
+  +0.08 and -5.71 ps with the longer holds, every sample runs, and the 5.4 Gb/s
+  runs are unchanged.
 
 Open items
 ----------
@@ -1348,8 +1447,10 @@ Open items
 - At ss_hot the first hold ends while the detector and the clock path still
   heat up from the operating point, so holds 4 ns longer move the offset by
   0.77 ps and the gain by 8%, and two lengths do not agree within 0.5 ps and
-  3% there. Starting the HBTs' thermal nodes at their switching mean, or
-  holding longer at about 5 CPU s for each nanosecond, would remove it.
+  3% there. At 1.62 Gb/s and tt, holds 30 ns longer move the offset by
+  -0.72 ps (no mismatch, VCTL 0.35 V) and -0.58 ps (sample 4, VCTL 0.85 V).
+  Starting the HBTs' thermal nodes at their switching mean, or holding longer
+  at about 5 CPU s for each nanosecond, would remove it.
 - The lower bands take the 5.4 Gb/s curve scaled to their UI, and every band
   runs at the top band's preset VCTL.
 - The steering pairs' base-collector forward bias was taken from operating
