@@ -123,8 +123,10 @@ its row has no value (``signoff/pending``). A DC sweep of VCC that releases hold
 lane's start reached that point when ngspice ran the deck with the holds on the drawn ring's inner nodes
 named as generated, and gave 1.262 V at ss_hot and 1.268 V for the ff sections at 105 C (schematic, with
 the extracted ring), but signoff writes those names flat, so under signoff the sweep's first point fails
-(``doc/notes/lane.rst``). The detector and pump offset with mismatch at code 1 (20 samples at tt, both ends of
-VCTL) lies within -8.14 to +1.76 ps in all 40 runs.
+(``doc/notes/lane.rst``). The detector and pump offset with mismatch at 5.4 Gb/s and code 1 (20 samples at tt,
+both ends of VCTL) lies within -8.14 to +1.76 ps in all 40 runs. At 1.62 Gb/s, where the logic also runs code 1,
+samples fail the 10 ps limit, and the same 20 samples read -21.74 to +8.95 ps with samples 3 and 11 outside it
+at both ends of VCTL (schematic blocks, ``signoff sim`` of bench ``pdcp`` on commit 320be81).
 
 The clock duty with mismatch (10 samples at tt, bench ``duty``, extracted ring, corrector at its preset)
 lies within 48.78 to 51.25%. Before the corrector the same samples spread from 46.19 to 50.90%.

@@ -32,8 +32,11 @@ PRBS7 bits at 5.4 Gb/s after 32 bits of settling, which proves no low error rate
 | Corrector's power (mW) | 0.65 | 0.56 | 0.57 | 0.76 | at most 0.8 |
 
 With mismatch (ten samples at tt, bench `duty`) the half-rate clock's duty lies within 48.78 to 51.25%
-(limit 47 to 53%). The detector and pump offset with mismatch at code 1, the lowest code the logic runs,
-lies within -8.14 to +1.76 ps over 20 samples at both ends of VCTL (limit within 10 ps).
+(limit 47 to 53%). The detector and pump offset with mismatch at 5.4 Gb/s and code 1, the lowest code the
+logic runs, lies within -8.14 to +1.76 ps over 20 samples at both ends of VCTL (limit within 10 ps). At
+1.62 Gb/s, where the logic also runs code 1, samples fail the 10 ps limit, and the same 20 samples read
+-21.74 to +8.95 ps with samples 3 and 11 outside it at both ends of VCTL (schematic blocks, `signoff sim`
+of bench `pdcp` on commit 320be81).
 
 The jitter and lock figures come from the C++ lane model of the same run (bench `blocks`), fed by the
 block simulations of each corner, with the detector measured at each band's own bit rate and pump code
