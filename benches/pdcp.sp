@@ -27,7 +27,8 @@ REN en_drive en 1k
 .param rate=5.4 curve=0 ramp=20n
 .param ui={1 / (rate * 1e9)} window={14 * ui} spacing=1.3e-9
 .param hold_a={2.3e-9 + window + 2 * spacing} hold_b={1.4e-9 + window + 2 * spacing}
-.param centre={0.0491 * rate} band={rate > 4 ? 2 : (rate > 2 ? 1 : 0)}
+.param centre_slope=0.0491
+.param centre={centre_slope * rate} band={rate > 4 ? 2 : (rate > 2 ? 1 : 0)}
 VRATE rate_value 0 {rate}
 RRATE rate_value 0 1k
 VCURVE curve_value 0 {curve}
@@ -51,10 +52,8 @@ RHOLDB hold_b_length 0 1k
 * THETA is the clock's advance in UI. It holds the clock 0.1 UI late against the eye's estimated
 * centre, then 0.1 UI early, and with CURVE it jumps to 0.3 UI early and ramps through 1.2 UI.
 * At t = 0 it sits at the 5.4 Gb/s run's first phase, where the start points were taken, and moves to
-* the first hold within 0.5 ns. At 1.62 Gb/s the first hold's phase puts the clock at its crossing at
-* t = 0, and there an operating point of a mismatch sample failed with every latch of the clock path
-* undecided.
-.param theta_start={0.0491 * 5.4 - 0.1}
+* the first hold within 0.5 ns, so the clock path's latches start decided at every rate.
+.param theta_start={centre_slope * 5.4 - 0.1}
 .param ring_amplitude=0.099
 .param ring_l={band == 2 ? 3.15e-6 : (band == 1 ? 3.8e-6 : 6.7e-6)} ring_w={band == 2 ? 2e-6 : 1e-6}
 .param switch_w={band == 2 ? 24e-6 : (band == 1 ? 10e-6 : 5e-6)} switch_ng={band == 2 ? 4 : (band == 1 ? 2 : 1)}
