@@ -244,7 +244,7 @@ is not built yet, and the case stands in ``signoff/pending``.
        and the corrector takes 0.56 to 0.77 mW.
      - ``dcc`` bench (power and worst forward base-collector voltage at every corner).
    * - P1
-     - At 1.62 Gb/s and code 1 the offset with mismatch spans -21.7 to +8.9 ps.
+     - At 1.62 Gb/s, code 1, the offset with mismatch spans -21.7 to +8.9 ps.
      - Serious
-     - Open. A mirror ratio error near 0.45% costs 35 to 50 ns of lag.
+     - Open after three attempts: a 0.6% mirror error left 5.7 ps sigma and moved corners past 10 ps.
      - ``phase_offset``, ``phase_offset_r162`` and ``phase_offset_r270``.

@@ -1210,14 +1210,16 @@ give a net current of 1.36% of I sigma (up to +3.81% in sample 3), and the
 offsets follow it at 4.65, 2.34 and 1.39 ps per percent at 1.62, 2.7 and
 5.4 Gb/s (0.75, 0.63 and 0.75 UI per unit, correlation 0.88, 0.85 and 0.72).
 With the pump's own mismatch switched off, the other blocks leave 3.5 ps sigma
-at 1.62 Gb/s. Twenty samples within 10 ps there need the ratio error near
-0.45%.
+at 1.62 Gb/s. Twenty samples within 10 ps there would need the ratio error near
+0.45% if the pump's other mismatch added nothing, but with the ratio error at
+0.6% the third attempt below still spread 5.7 ps sigma, more than those two
+parts give (about 4.5 ps).
 
-No sizing of the collector mirror gets there at a lag the loop can carry. On
-the pump alone (tt, code 1, 40 samples, the lag read as the group delay of the
-up current at 16I, which gives the drawn pump 1.96 ns against the bench's 2.0
-to 2.1 ns), the square of the ratio error in percent times the lag in
-nanoseconds stayed between 7 and 10:
+The first attempt scaled the collector mirror in the drawn unit's shape, and no
+such sizing gets there at a lag the loop can carry. On the pump alone (tt, code
+1, 40 samples, the lag read as the group delay of the up current at 16I, which
+gives the drawn pump 1.96 ns against the bench's 2.0 to 2.1 ns), the square of
+the ratio error in percent times the lag in nanoseconds stayed between 7 and 10:
 
 .. list-table:: Collector mirror sizings, pump alone, tt, code 1
    :header-rows: 1
@@ -1253,9 +1255,63 @@ nominal ratio moving by up to 3.9% between corners. A capacitor from the dummy
 load's node to VCTL carries the fast part of the up current with no DC, and
 40 fF took the drawn mirror's lag from 1.96 to 0.31 ns, but its share is a MIM
 capacitance against MOS gate capacitance, so part of each step is left to
-settle with the slow mirror's own lag, longer than the deck's holds. The pump
-stays as drawn, and the offset rows at 1.62 and 2.7 Gb/s stay open
-(``signoff/pending``, attempt 1).
+settle with the slow mirror's own lag, longer than the deck's holds.
+
+The second and third attempts changed the up source and ran the ``pdcp`` bench
+at 1.62 Gb/s, code 1 and tt on the kit's mismatch samples (seeds 1 to 20, both
+VCTL ends, schematic blocks), each on an uncommitted copy of commit 2328b89 with
+every hold 25 ns longer for the samples of the second and third rows and 12 ns
+longer for the other runs, because these up sources answer a phase step later.
+The pump-alone figures are operating points with X and Y held low (``cp_hogge``
+with ``bias_gen``, VCTL 0.35 V, 200 samples, 40 for the second row) and the time
+to 63% of the up current's step when X rises.
+
+.. list-table:: Up sources at code 1, tt, schematic
+   :header-rows: 1
+
+   * - Up source
+     - Ratio error sigma, pump alone (%)
+     - To 63% (ns)
+     - Offsets at 1.62 Gb/s, 40 runs (ps)
+     - Corners at 1.62 Gb/s (ps)
+   * - As drawn, two 0.6 um x 1.85 um
+     - 1.58
+     - 1.44
+     - -21.7 to +8.9, sigma 7.02 (commit 320be81)
+     - -0.38 to +4.63
+   * - Sixteen times the devices in the same unit (review finding P1's sizing)
+     - 1.15
+     - 5.1
+     - -37.9 to -21.5, nominal -28.2 and -27.4
+     - not run
+   * - Eight of 0.6 um x 7.7 um
+     - 0.61
+     - 5.9
+     - -8.7 to +9.2, sigma 5.65
+     - +11.4 at ss_hot, -10.4 at ff_cold
+   * - Four of 0.6 um x 7.55 um and four strings of four 0.6 um x 1.85 um
+     - 0.61
+     - 6.5
+     - -12.9 to +10.1, sigma 5.86, samples 3 and 5 outside
+     - -8.4 to +5.2
+
+Sixteen times the devices left the ratio 5.5% high and 4.4 to 4.7 ps of sigma
+about its nominal. An up source with as much gate area as the thirty-two diodes,
+in devices four times as long, cuts the static ratio error from 1.6% to 0.6%. A
+long device carries about 4% more current than the length ratio gives, and that
+excess moves between corners (against the drawn pump's ratio, -1.4% at ss_hot
+and +1.6% at ff_cold), which took the corners past 10 ps. Strings of diode-sized
+devices move the other way, and four of each kept the corners within 10 ps. With
+either, the samples still spread 5.7 to 5.9 ps sigma against 7.0 ps, so most of
+what is left is not the static ratio, and twenty samples within 10 ps stay a
+matter of the draw. The long devices also draw their channel charge through the
+cascode's source when SUM moves, so the bench's first moment of the lag rose
+from about 2 ns to 12.7 to 15.3 ns at code 1 and tt (with the eight long devices
+the model's jitter transfer at tt still held, 8.71, 10.48 and 5.24 MHz with 3.8,
+2.9 and 4.8 dB of peaking). A PMOS follower driving the mirror's gates (100 and
+300 uA, pump alone) went into relaxation oscillation, because it can raise the
+gates only with its bias current. The pump stays as drawn, and the offset rows
+at 1.62 and 2.7 Gb/s stay open (``signoff/pending``, attempt 3).
 
 Design notes
 ------------
