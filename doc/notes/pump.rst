@@ -1260,11 +1260,11 @@ settle with the slow mirror's own lag, longer than the deck's holds.
 The second and third attempts changed the up source and ran the ``pdcp`` bench
 at 1.62 Gb/s, code 1 and tt on the kit's mismatch samples (seeds 1 to 20, both
 VCTL ends, schematic blocks), each on an uncommitted copy of commit 2328b89 with
-every hold 25 ns longer for the samples of the second and third rows and 12 ns
-longer for the other runs, because these up sources answer a phase step later.
-The pump-alone figures are operating points with X and Y held low (``cp_hogge``
-with ``bias_gen``, VCTL 0.35 V, 200 samples, 40 for the second row) and the time
-to 63% of the up current's step when X rises.
+every hold 25 ns longer for the tt runs of the second and third rows and 12 ns
+longer for the rest, because these up sources answer a phase step later. The
+pump-alone figures are operating points with X and Y held low (``cp_hogge`` with
+``bias_gen``, VCTL 0.35 V, 200 samples, 40 for the second row) and the time to
+63% of the up current's step when X rises.
 
 .. list-table:: Up sources at code 1, tt, schematic
    :header-rows: 1
