@@ -27,6 +27,8 @@ VIAS = ["Via1", "Via2", "Via3", "Via4"]
 # to V4.b1). All arrays sit on one grid centred on the delay cell's axis, so that
 # overlapping arrays share their vias and both halves of the cell mirror exactly.
 VIA, VIA_SPACE, VIA_ENC = 0.19, 0.29, 0.05
+# Metal1 beside a line wider than 0.3 um over a run of more than 1 um keeps 0.22 um (M1.e)
+M1_WIDE_SPACE = 0.22
 GRID = 0.005
 AXIS = 14.6
 
@@ -132,6 +134,7 @@ RES_Y = 44.7
 
 # Columns (u of the device centre)
 NPN_U = {"outer": 10.8, "inner": 3.6}
+COLLECTOR_HALF = 1.5
 XC_U = (0.3, 0.7)
 JOG_U = {"INN": (7.0, 7.4), "INP": (7.8, 8.2)}
 
@@ -214,8 +217,8 @@ def draw_npn(half, device, centre, base_track, emitter_bus, reach):
     half.via_array("Via2", centre - 1.3, emitter_bus[0], centre + 1.3, emitter_bus[1])
 
     # take the collector up to the output bus
-    half.rect("Metal1", centre - 1.5, NPN_Y + 1.01, centre + 1.5, OUT_Y[1])
-    half.stack("Metal1", "Metal3", centre - 1.5, OUT_Y[0], centre + 1.5, OUT_Y[1])
+    half.rect("Metal1", centre - COLLECTOR_HALF, NPN_Y + 1.01, centre + COLLECTOR_HALF, OUT_Y[1])
+    half.stack("Metal1", "Metal3", centre - COLLECTOR_HALF, OUT_Y[0], centre + COLLECTOR_HALF, OUT_Y[1])
 
     # bring the base out beside the emitter wire
     half.rect("Metal1", centre - 2.2, NPN_Y - 1.26, centre, NPN_Y - 1.02)
@@ -234,9 +237,11 @@ def draw_band(half, band):
     half.place(switch, u0, SWITCH_Y)
     strips = [u0 + 0.07 + 0.51 * k for k in range(spec["ng"] + 1)]
 
-    # join the drains to the output bus
-    drain = max(width, spec["wire"]) / 2
-    half.rect("Metal1", centre - drain, OUT_Y[0] + 0.2, centre + drain, SWITCH_Y - 0.2)
+    # Join the drains to the output bus. The wire runs beside the outer collector's wide Metal1,
+    # so it stops M1_WIDE_SPACE short of it and keeps its width on the other side.
+    drain = max(width, spec["wire"])
+    right = min(centre + drain / 2, NPN_U["outer"] - COLLECTOR_HALF - M1_WIDE_SPACE)
+    half.rect("Metal1", right - drain, OUT_Y[0] + 0.2, right, SWITCH_Y - 0.2)
     half.rect("Metal2", u0, OUT_Y[0] + 0.2, u0 + width, SWITCH_Y - 0.3)
     half.via_array("Via1", u0, OUT_Y[0] + 0.2, u0 + width, SWITCH_Y - 0.3)
     half.via_array("Via2", u0, OUT_Y[0] + 0.2, u0 + width, OUT_Y[1])

@@ -133,6 +133,12 @@ pair, tied to the VSS track, mended it.
 switch's drain plate, two arrays overlapped off grid. All arrays now sit on one grid centred on the cell's
 axis, so arrays that overlap share their vias.
 
+**Drain wire beside a wide collector (M1.e).** In each half of each delay cell, BAND0's 1 um Metal1
+drain wire ran 0.195 um from the outer transistor's 3 um collector Metal1 over 2.3 um, where a line
+wider than 0.3 um needs 0.22 um beside it over a run of more than 1 um. The kit's DRC deck does not
+report this space (its M1.e check compares Metal1 with its own wide part and passed all eight). The
+drain wire now stops 0.22 um short of the collector and keeps its 1 um width towards the axis.
+
 **LVS.** The cell, the row and the whole block matched at their first runs. Two trial errors on a scratch
 copy (an uncrossed return wire and an rppd 5 % long) were refused by the match, as expected.
 
