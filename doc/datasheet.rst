@@ -177,9 +177,13 @@ floorplan, checks and design failures are described in ``doc/notes/layout.rst``.
 .. image:: vco_ring_layout.png
    :alt: Layout of vco_ring, the four delay cells in a row above the bias and replica section
 
-``signoff/ring.toml`` checks the block. In its run on commit 6fc69fb the kit's DRC deck found no
-violation, LVS matched the schematic uniquely, and the extraction, which is capacitance only, gave
-687.2 fF of wiring. Each stage node carries 21.9 to 22.9 fF of it, CKP and CKN 33.6 and 34.3 fF and the
+``signoff/ring.toml`` checks the block. On the layout of commit 6ace20b the kit's DRC deck found no
+violation and LVS matched the schematic uniquely (``signoff run signoff/ring.toml --only drawn``). That
+deck's M1.e check does not report every space under 0.22 um beside a Metal1 line wider than 0.3 um, and
+no check in CI looks for one. A KLayout space check run outside CI on the same layout found no Metal1
+space under 0.22 um and no Metal2 to Metal5 space under 0.24 um over a run of more than 1 um. In the run
+on commit 6fc69fb the extraction, which is capacitance only, gave 687.2 fF of wiring (687.17 fF on
+commit 6ace20b). Each stage node carries 21.9 to 22.9 fF of it, CKP and CKN 33.6 and 34.3 fF and the
 tail gate rails 61 to 69 fF. The P and N node of every stage pair differ by 2.7% at most
 (``ring_pn_balance``, at most 5%). The planted fault (one band switch's drain left off its output) was
 caught by LVS, and the configuration ended with ``SIGNOFF PASS``.

@@ -61,6 +61,12 @@ carries 21.9 to 22.9 fF of it, CKP and CKN 33.6 and 34.3 fF, and the filtered ta
 schematic's estimated wire loads on CKP and CKN (15 fF each) were taken out when the extraction replaced
 them. Every bench of ``signoff/bierate.toml`` now simulates the extracted ring.
 
+The deck's M1.e check does not report every space under 0.22 um beside a Metal1 line wider than 0.3 um
+(see the design failures below), and no check in CI looks for one. On the layout of commit 6ace20b a
+KLayout space check run outside CI found no Metal1 space under 0.22 um and no Metal2 to Metal5 space under
+0.24 um over a run of more than 1 um, and the kit's deck and LVS passed
+(``signoff run signoff/ring.toml --only drawn``).
+
 ``ring_alone`` carries the ring with ``vco_bias``, ``band_drv`` and ``bias_gen`` from their schematics and
 the clock buffer as its load, and prints the smallest of the six tuning margins, either side of 0.81, 1.35
 and 2.7 GHz over VCTL 0.35 to 0.85 V. After each run, ``benches/ring_balance.py`` reads the extracted
