@@ -237,8 +237,8 @@ def draw_band(half, band):
     half.place(switch, u0, SWITCH_Y)
     strips = [u0 + 0.07 + 0.51 * k for k in range(spec["ng"] + 1)]
 
-    # Join the drains to the output bus. The wire runs beside the outer collector's wide Metal1,
-    # so it stops M1_WIDE_SPACE short of it and keeps its width on the other side.
+    # Join the drains to the output bus. BAND0's wire runs beside the outer collector's wide
+    # Metal1, so a drain wire stops M1_WIDE_SPACE short of it and keeps its width on the other side.
     drain = max(width, spec["wire"])
     right = min(centre + drain / 2, NPN_U["outer"] - COLLECTOR_HALF - M1_WIDE_SPACE)
     half.rect("Metal1", right - drain, OUT_Y[0] + 0.2, right, SWITCH_Y - 0.2)
